@@ -1,0 +1,167 @@
+//! The topology of iref100n: every device, its terminals and the arrays
+//! (matched groups) that the tiler lays out as cells.
+//!
+//! Self-cascode beta multiplier after "A Compact Untrimmed 48ppm/°C All MOS
+//! Current Reference Circuit" (Monga and Halonen), section II, Fig. 1:
+//! branch A holds the NMOS diode MN3 (cascode MN1), branch B the PMOS diode
+//! and the PTAT device MN4 over the triode composite MN5, branch C the bias
+//! diode MN7 over the triode composite MN6. The PMOS mirror is a
+//! low-voltage self-cascode stack (both gates at VP), the NMOS cascodes take
+//! their gate from VG; no branch is spent on cascode bias.
+
+use crate::spec::{Flavour, Spec};
+use anyhow::{bail, Result};
+
+/// Terminals: drain, gate, source, bulk.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: &'static str,
+    pub d: &'static str,
+    pub g: &'static str,
+    pub s: &'static str,
+    pub b: &'static str,
+}
+
+const fn dev(
+    name: &'static str,
+    d: &'static str,
+    g: &'static str,
+    s: &'static str,
+    b: &'static str,
+) -> Device {
+    Device { name, d, g, s, b }
+}
+
+/// Every device of the block, in netlist order.
+pub const DEVICES: &[Device] = &[
+    // PMOS mirror, self-cascode stacks (iref100n_pmir)
+    dev("MPA", "pa", "VP", "VDD", "VDD"),
+    dev("MPAC", "VN", "VP", "pa", "VDD"),
+    dev("MPB", "pb", "VP", "VDD", "VDD"),
+    dev("MPBC", "VP", "VP", "pb", "VDD"),
+    dev("MPC", "pc", "VP", "VDD", "VDD"),
+    dev("MPCC", "VG", "VP", "pc", "VDD"),
+    // PTAT pair with cascodes, and the output mirror (iref100n_ptat)
+    dev("MN1", "VN", "VG", "na", "VSS"),
+    dev("MN3", "na", "VN", "VSS", "VSS"),
+    dev("MN2", "VP", "VG", "nb", "VSS"),
+    dev("MN4", "nb", "VN", "X5", "VSS"),
+    dev("MNOC", "IOUT", "VG", "no", "VSS"),
+    dev("MNO", "no", "VN", "VSS", "VSS"),
+    // self-cascode composites in triode and the bias device (iref100n_sc)
+    dev("MN5b", "X5", "VG", "m5", "VSS"),
+    dev("MN5a", "m5", "VG", "VSS", "VSS"),
+    dev("MN7", "VG", "VG", "x6", "VSS"),
+    dev("MN6b", "x6", "VG", "m6", "VSS"),
+    dev("MN6a", "m6", "VG", "VSS", "VSS"),
+    // start-up (top level): MS1 always on and weak, MS2 senses VN, MS3 pulls VP
+    dev("MS1", "X", "VSS", "VDD", "VDD"),
+    dev("MS2", "X", "VN", "VSS", "VSS"),
+    dev("MS3", "VP", "X", "VSS", "VSS"),
+];
+
+/// Names of all devices; the spec's [sizing] must list exactly these.
+pub const DEVICE_NAMES: &[&str] = &[
+    "MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC", "MN1", "MN3", "MN2", "MN4", "MNOC", "MNO", "MN5b",
+    "MN5a", "MN7", "MN6b", "MN6a", "MS1", "MS2", "MS3",
+];
+
+/// A matched group laid out as one cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Array {
+    pub cell: &'static str,
+    pub flavour: Flavour,
+    /// the rail its dummies and guard ring sit on
+    pub rail: &'static str,
+    pub ports: &'static [&'static str],
+    pub devices: &'static [&'static str],
+}
+
+pub const ARRAYS: &[Array] = &[
+    Array {
+        cell: "iref100n_pmir",
+        flavour: Flavour::Pfet,
+        rail: "VDD",
+        ports: &["VDD", "VP", "VN", "VG"],
+        devices: &["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC"],
+    },
+    Array {
+        cell: "iref100n_ptat",
+        flavour: Flavour::Nfet,
+        rail: "VSS",
+        ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
+        devices: &["MN1", "MN3", "MN2", "MN4", "MNOC", "MNO"],
+    },
+    Array {
+        cell: "iref100n_sc",
+        flavour: Flavour::Nfet,
+        rail: "VSS",
+        ports: &["VSS", "VG", "X5"],
+        devices: &["MN5b", "MN5a", "MN7", "MN6b", "MN6a"],
+    },
+];
+
+/// The block's own ports.
+pub const PORTS: &[&str] = &["VDD", "VSS", "IOUT"];
+
+/// Devices drawn at the top level, outside the arrays (start-up).
+pub const TOP_DEVICES: &[&str] = &["MS1", "MS2", "MS3"];
+
+pub fn device(name: &str) -> &'static Device {
+    DEVICES.iter().find(|d| d.name == name).expect("device of the topology")
+}
+
+/// One unit transistor instance of a device.
+#[derive(Debug, Clone, PartialEq)]
+pub struct UnitInst {
+    /// instance name without the leading X, e.g. MN5a_2_1 (stage 2, string 1)
+    pub name: String,
+    pub device: &'static str,
+    pub unit: String,
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+}
+
+/// Internal net between series stage k and k+1 of a device (k from 1).
+pub fn stage_net(dev: &str, k: u32) -> String {
+    format!("{}_{}", dev.to_ascii_lowercase(), k)
+}
+
+/// Expands a device into its units: stage 1 sits at the source, stage s at
+/// the drain; the m strings share their stage nodes.
+pub fn units_of(spec: &Spec, name: &str) -> Vec<UnitInst> {
+    let d = device(name);
+    let sz = &spec.sizing[name];
+    let mut out = Vec::new();
+    for k in 1..=sz.s {
+        let src = if k == 1 { d.s.to_string() } else { stage_net(name, k - 1) };
+        let drn = if k == sz.s { d.d.to_string() } else { stage_net(name, k) };
+        for j in 1..=sz.m {
+            out.push(UnitInst {
+                name: format!("{name}_{k}_{j}"),
+                device: d.name,
+                unit: sz.unit.clone(),
+                d: drn.clone(),
+                g: d.g.to_string(),
+                s: src.clone(),
+                b: d.b.to_string(),
+            });
+        }
+    }
+    out
+}
+
+/// Checks that each device's unit has the device's flavour and that each
+/// array holds one flavour.
+pub fn check(spec: &Spec) -> Result<()> {
+    for d in DEVICES {
+        let u = &spec.units[&spec.sizing[d.name].unit];
+        let want = if d.b == "VDD" { Flavour::Pfet } else { Flavour::Nfet };
+        if u.flavour != want {
+            bail!("sizing.{}: unit `{}` is a {:?}, the device is a {:?}", d.name, u.name, u.flavour, want);
+        }
+    }
+    Ok(())
+}

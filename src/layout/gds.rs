@@ -1,0 +1,77 @@
+//! Writes a tiled cell as GDS with gds21: one structure per unit kind (the
+//! generator's shapes, renamed so that the output does not depend on
+//! Magic's cell names) and the cell's own structure. Dates are fixed, so
+//! the same spec gives byte-identical GDS on every run.
+
+use super::geom::Rect;
+use super::tiler::CellLayout;
+use anyhow::Result;
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+
+/// Name of a unit's structure in every cell that uses it.
+pub fn unit_struct(unit: &str) -> String {
+    format!("ditsize_unit_{unit}")
+}
+
+fn fixed_dates() -> GdsDateTimes {
+    let t = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: t.clone(), accessed: t }
+}
+
+fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: vec![
+            GdsPoint::new(r.x0, r.y0),
+            GdsPoint::new(r.x1, r.y0),
+            GdsPoint::new(r.x1, r.y1),
+            GdsPoint::new(r.x0, r.y1),
+            GdsPoint::new(r.x0, r.y0),
+        ],
+        ..Default::default()
+    })
+}
+
+pub fn library(cell: &CellLayout) -> GdsLibrary {
+    let mut lib = GdsLibrary::new(cell.cell.clone());
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    for (name, g) in &cell.units {
+        let mut st = GdsStruct::new(unit_struct(name));
+        st.dates = fixed_dates();
+        for (l, r) in &g.shapes {
+            st.elems.push(boundary(*l, r));
+        }
+        lib.structs.push(st);
+    }
+    let mut top = GdsStruct::new(cell.cell.clone());
+    top.dates = fixed_dates();
+    for p in &cell.placed {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: unit_struct(&p.unit),
+            xy: GdsPoint::new(p.x, p.y),
+            ..Default::default()
+        }));
+    }
+    for (l, r) in &cell.shapes {
+        top.elems.push(boundary(*l, r));
+    }
+    for t in &cell.labels {
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: t.text.clone(),
+            layer: t.layer.0,
+            texttype: t.layer.1,
+            xy: GdsPoint::new(t.x, t.y),
+            ..Default::default()
+        }));
+    }
+    lib.structs.push(top);
+    lib
+}
+
+pub fn to_bytes(cell: &CellLayout) -> Result<Vec<u8>> {
+    let mut buf = Vec::new();
+    library(cell).write(&mut buf).map_err(|e| anyhow::anyhow!("writing GDS of {}: {e:?}", cell.cell))?;
+    Ok(buf)
+}

@@ -1,0 +1,8 @@
+//! ditsize: sizes and builds a resistorless nanoampere current reference on
+//! SKY130 from a short spec file. One module a stage of the flow.
+
+pub mod circuit;
+pub mod files;
+pub mod layout;
+pub mod netlist;
+pub mod spec;

@@ -1,0 +1,67 @@
+# ditsize
+
+ditsize sizes and builds a resistorless nanoampere current reference on
+SKY130 from a short spec file, so the same signed-off cell comes back for the
+next chip without anyone opening the schematic.
+
+First block: **iref100n**, the self-cascode beta-multiplier of "A Compact
+Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
+section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
+**delay_stage**, a current-starved DLL delay stage.
+
+## The two commands
+
+On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
+ngspice, Magic, Netgen, KLayout, Rust and `signoff` on the PATH):
+
+    make            # the main job: spec -> netlists -> unit transistors -> tiled arrays (GDS, LEF)
+    make test       # the tests of the tool (cargo test)
+
+then `make signoff` runs `signoff run signoff/iref100n.toml`, and `bash .ci/run`
+does all of it as CI does (installs, builds from source, tests, signs off,
+prints signoff/pending).
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff` (`signoff help`).
+It judges what the flow built: DRC (KLayout's deck and Magic's full rules),
+LVS (Magic and Netgen), extraction, LEF, the specification's rows on the
+extracted netlists, the rebuilt views and the planted faults. Its last line is
+the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which CI prints: those
+rows are not met.
+
+The specification is signoff/iref100n.limits.toml, a copy of the locked one
+(`rsync -rl --exclude pending ../shared/lock/ .`), included unchanged by
+signoff/iref100n.toml.
+
+## Flow
+
+| stage | command | reads | writes |
+|---|---|---|---|
+| netlist | `ditsize netlist specs/iref100n.toml` | spec (its `[sizing]`) | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
+| units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
+| tile | `ditsize tile specs/iref100n.toml` | spec, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
+| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies |
+
+`make views` copies build/views/iref100n/ into the committed views/iref100n/;
+signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
+without regenerated views fails.
+
+## Not built yet
+
+The the sizing stages (tables, solve, centre, budget), the
+whole-block assembly (start-up, routing between the arrays, pins), the
+symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
+
+## Files
+
+    specs/iref100n.toml        the spec file (first sizing in units)
+    src/                       the tool: spec, circuit (topology), netlist, layout/{units,tiler,gds,lef,check,geom}
+    magic/units.tcl            draws the unit transistors
+    benches/                   ngspice decks for sign-off
+    signoff/                   iref100n.toml, the copied limits, pending
+    views/iref100n/            committed views (generated; first line says by what)
+    docs/                      first sizing, review table, block status
+    tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
+    .ci/run                    CI
