@@ -163,5 +163,17 @@ pub fn check(spec: &Spec) -> Result<()> {
             bail!("sizing.{}: unit `{}` is a {:?}, the device is a {:?}", d.name, u.name, u.flavour, want);
         }
     }
+    // design-review R1: with MN7 drawn from the same unit length as MN5/MN6
+    // the loop has no threshold offset and Iref ∝ I_SQ(T) cannot be nulled
+    let l_of = |dev: &str| spec.units[&spec.sizing[dev].unit].l_um;
+    for tri in ["MN5a", "MN5b", "MN6a", "MN6b"] {
+        if (l_of("MN7") - l_of(tri)).abs() < 1e-9 {
+            bail!(
+                "sizing.MN7: its unit length {} um equals {tri}'s; MN7 must be drawn at another unit length \
+                 than MN5/MN6 (design-review R1: no TC null without a threshold offset)",
+                l_of("MN7")
+            );
+        }
+    }
     Ok(())
 }

@@ -64,7 +64,7 @@ struct RawSpec {
     /// S4/S3, the PTAT pair's ratio (Monga and Halonen, section II-B, eq. (9))
     ptat_ratio: Spanned<f64>,
     unit: BTreeMap<String, RawUnit>,
-    sizing: BTreeMap<String, Spanned<RawSize>>,
+    sizing: Spanned<BTreeMap<String, Spanned<RawSize>>>,
 }
 
 /// A unit transistor: drawn once by Magic, tiled by ditsize.
@@ -147,6 +147,11 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
     let iref_na = c.positive(&raw.iref_na, "iref_na")?;
     let ptat_ratio = c.positive(&raw.ptat_ratio, "ptat_ratio")?;
     let (tmin, tmax) = (*raw.temp_c.min.get_ref(), *raw.temp_c.max.get_ref());
+    for (v, key) in [(&raw.temp_c.min, "temp_c.min"), (&raw.temp_c.max, "temp_c.max")] {
+        if !v.get_ref().is_finite() {
+            return c.err(v.span(), key, "must be a finite temperature");
+        }
+    }
     if !(tmin < tmax) {
         return c.err(raw.temp_c.max.span(), "temp_c.max", "must be above temp_c.min");
     }
@@ -167,7 +172,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         );
     }
     let mut sizing = BTreeMap::new();
-    for (k, sz) in &raw.sizing {
+    for (k, sz) in raw.sizing.get_ref() {
         let r = sz.get_ref();
         let unit = r.unit.get_ref();
         if !units.contains_key(unit) {
@@ -181,13 +186,13 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         sizing.insert(k.clone(), Size { unit: unit.clone(), m, s });
     }
     // the topology's devices must all be sized, and nothing else
-    let at_sizing = raw.sizing.values().next().map(|v| v.span()).unwrap_or(0..0);
+    let at_sizing = raw.sizing.span();
     for dev in crate::circuit::DEVICE_NAMES {
         if !sizing.contains_key(*dev) {
             return c.err(at_sizing.clone(), &format!("sizing.{dev}"), "missing: every device of the block needs a size");
         }
     }
-    for (k, sz) in &raw.sizing {
+    for (k, sz) in raw.sizing.get_ref() {
         if !crate::circuit::DEVICE_NAMES.contains(&k.as_str()) {
             return c.err(sz.span(), &format!("sizing.{k}"), "no such device in the block");
         }

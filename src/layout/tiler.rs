@@ -128,19 +128,30 @@ pub fn palindrome(counts: &[(&str, usize)]) -> Vec<Option<String>> {
     t
 }
 
-/// Rows and columns for n units: at most MAX_COLS a row; filler dummies
-/// go into the middle so the pattern stays a palindrome.
-pub fn fold(mut t: Vec<Option<String>>) -> Vec<Vec<Option<String>>> {
+/// Rows and columns for n units: at most MAX_COLS a row. `singles` is the
+/// number of devices of an odd unit count, whose odd units sit in the
+/// palindrome's middle; with any, the row count is odd, so that middle is the
+/// middle of the centre row and not a row end. Filler dummies go on both
+/// sides of the middle, so the pattern stays a palindrome and the singles
+/// stay at the centre.
+pub fn fold(mut t: Vec<Option<String>>, singles: usize) -> Vec<Vec<Option<String>>> {
     let n = t.len();
     if n == 0 {
         return Vec::new();
     }
-    let rows = n.div_ceil(MAX_COLS);
+    let mut rows = n.div_ceil(MAX_COLS);
+    if singles > 0 && rows % 2 == 0 {
+        rows += 1;
+    }
     let cols = n.div_ceil(rows);
     let pad = rows * cols - n;
-    let mid = n / 2;
-    for _ in 0..pad {
-        t.insert(mid, None);
+    let half = (n - singles) / 2;
+    let before = pad / 2;
+    for _ in 0..before {
+        t.insert(half, None);
+    }
+    for _ in 0..pad - before {
+        t.insert(half + before + singles, None);
     }
     t.chunks(cols).map(|c| c.to_vec()).collect()
 }
@@ -292,7 +303,7 @@ pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> R
             .filter(|d| &spec.sizing[**d].unit == k)
             .map(|d| (*d, insts[*d].len()))
             .collect();
-        let grid = fold(palindrome(&counts));
+        let grid = fold(palindrome(&counts), counts.iter().filter(|(_, n)| n % 2 == 1).count());
         let cols = grid.iter().map(|r| r.len()).max().unwrap_or(0);
         let mut next: BTreeMap<&str, usize> = BTreeMap::new();
         let dummy_row = |rows: &mut Vec<Row>| {
@@ -401,6 +412,17 @@ pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> R
         for (net, a, b) in iv {
             ch.tracks.insert(net.clone(), (lv[&net], a, b));
         }
+    }
+    // every active row of a kind gets the channel heights of the kind's
+    // fullest row, so the rows sit at one pitch and the pattern stays
+    // point-symmetric in y
+    let mut most: BTreeMap<(String, bool), usize> = BTreeMap::new();
+    for (ri, isg, ch) in &chans {
+        let e = most.entry((rows[*ri].unit.clone(), *isg)).or_insert(0);
+        *e = (*e).max(ch.levels);
+    }
+    for (ri, isg, ch) in chans.iter_mut() {
+        ch.levels = most[&(rows[*ri].unit.clone(), *isg)];
     }
     // y: rows from the top down
     let mut y = 0;
@@ -587,7 +609,7 @@ mod tests {
 
     #[test]
     fn even_counts_share_one_centroid() {
-        let g = fold(palindrome(&[("A", 4), ("B", 8), ("C", 4)]));
+        let g = fold(palindrome(&[("A", 4), ("B", 8), ("C", 4)]), 0);
         let (ca, cb, cc) = (centroid(&g, "A"), centroid(&g, "B"), centroid(&g, "C"));
         assert_eq!(ca, cb);
         assert_eq!(cb, cc);
@@ -615,8 +637,18 @@ mod tests {
     }
 
     #[test]
+    fn odd_units_sit_in_the_centre_row() {
+        // two rows would put the palindrome's middle at a row end
+        let g = fold(palindrome(&[("A", 1), ("B", 8), ("C", 1)]), 2);
+        assert_eq!(g.len() % 2, 1);
+        let mid = &g[g.len() / 2];
+        assert!(mid.iter().any(|s| s.as_deref() == Some("A")));
+        assert!(mid.iter().any(|s| s.as_deref() == Some("C")));
+    }
+
+    #[test]
     fn filler_keeps_the_palindrome() {
-        let g = fold(palindrome(&[("A", 10), ("B", 8)]));
+        let g = fold(palindrome(&[("A", 10), ("B", 8)]), 0);
         let flat: Vec<Option<String>> = g.concat();
         let mut r = flat.clone();
         r.reverse();
@@ -628,7 +660,7 @@ mod tests {
     fn left_edge_levels() {
         let iv = vec![
             ("a".to_string(), 0, 1000),
-            ("b".to_string(), 1500, 2000),
+            ("b".to_string(), 1000 + TP, 2000),
             ("c".to_string(), 500, 1800),
         ];
         let (lv, n) = assign_levels(&iv);
