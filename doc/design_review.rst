@@ -19,8 +19,9 @@ apart and fail together.
 Rule for delay_bias (not built yet): IBIAS is a PMOS-diode input from which
 the bias current is *drawn*; the delay bench sinks 100 nA from it with an
 ideal source, and one gating run joins iref100n's IOUT to delay_bias's IBIAS
-and measures the stage delay with that current. Pending row:
-``ditsize:case:iout_into_ibias``.
+and measures the stage delay with that current. The case stands in the
+reason of the pending row ``delay_stage:*`` (the pending list may only
+narrow the locked rows), until delay_stage is built.
 
 Case 2: low supply and cold together
 ------------------------------------

@@ -283,3 +283,14 @@ fn a_device_with_a_unit_of_the_other_flavour_fails_the_circuit_check() {
     assert!(format!("{e:#}").contains("sizing.MPA"), "{e:#}");
 }
 
+
+// design-review R1: MN7 at the unit length of MN5/MN6 gives no threshold
+// offset and no TC null; the spec parses but the circuit check refuses it.
+#[test]
+fn mn7_at_the_unit_length_of_mn5_is_refused() {
+    let path = "tests/cases/mn7_same_length_as_mn5.toml";
+    let src = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join(path)).unwrap();
+    let spec = ditsize::spec::parse(path, &src).expect("the case parses");
+    let err = ditsize::circuit::check(&spec).expect_err("R1 must refuse it").to_string();
+    assert!(err.contains("sizing.MN7") && err.contains("R1"), "{err}");
+}

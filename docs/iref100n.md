@@ -1,0 +1,36 @@
+# iref100n — status
+
+100 nA resistorless self-cascode beta-multiplier reference on sky130 at
+1.8 V, after "A Compact Untrimmed 48ppm/°C All MOS Current Reference
+Circuit" (Monga and Halonen), section II, Fig. 1. Ports: VDD, VSS, IOUT
+(sinks Iref from a node held at 0.9 V). This page is a status report, not
+the datasheet (`ditsize characterise`, not built yet).
+
+| view | state | run that shows it |
+|---|---|---|
+| spec | specs/iref100n.toml, first sizing in units | docs/iref100n-first-sizing.md |
+| schematic | views/iref100n/iref100n.spice (`ditsize netlist`) | — |
+| layout | three array cells iref100n_pmir, iref100n_ptat, iref100n_sc; the whole block (start-up, routing between the arrays, pins) is not laid out | `make` |
+| DRC | the three array cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
+| LVS | the three array cells match their subcircuits | same run, check lvs |
+| extraction | the three array cells extracted | same run, check pex |
+| LEF | the three array cells | same run, check lef |
+| corners | op and line benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
+| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.068, over the 0.0333 row | same run, mismatch/schematic |
+
+Figures on the schematic, from the run `signoff run signoff/iref100n.toml`
+(benches/op.sp, benches/line.sp; build/signoff/iref100n/spec/values.csv):
+
+| row | figure | limit | schematic |
+|---|---|---|---|
+| iref | Iref at tt, 27 °C | 90..110 nA | 100.06 nA |
+| idd | Idd at 85 °C, five corners | ≤ 500 nA | 322..363 nA |
+| line | 1.62..1.98 V, 27 °C, five corners | ≤ 3 %/V | 0.37..0.49 %/V |
+| line_cold_hot (project row) | same at −40 and 85 °C | ≤ 3 %/V | 0.31..0.70 %/V |
+| mismatch | σ/μ, 30 samples, tt | ≤ 0.0333 | 0.068 (missed) |
+| tc, startup_* | — | — | no bench yet |
+
+Stretch rows (tc_stretch, area, psrr_1k, noise_1k, startup_supply) are not
+measured yet: no tc, psrr, noise or startup bench, no whole layout. The
+three array cells take 10 958 + 7 580 + 2 278 µm² (signoff's area figures),
+over the 20 000 µm² stretch before the start-up is added.

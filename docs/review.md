@@ -1,0 +1,22 @@
+# Review table: the design-review findings and what shows each fix
+
+One row for each finding R1–R12 of the plan's design review (kept outside
+this repository, beside it as shared/design-review.md). Each row names the
+test or run that shows the fix holds, or the stage, not built yet, that is
+to carry it (its row stays in signoff/pending). The cases of the second
+review (issue 4) are in doc/design_review.rst.
+
+| id | finding (short) | shown by | status |
+|---|---|---|---|
+| R1 | no TC null with identical thresholds | specs/iref100n.toml draws MN7 from unit `n7` (L = 2 µm), MN5/MN6 from `nr` (L = 7.2 µm); `circuit::check` refuses MN7 at the unit length of a triode composite: test `mn7_at_the_unit_length_of_mn5_is_refused` (tests/spec.rs, case tests/cases/mn7_same_length_as_mn5.toml). The TC null itself: the solver (ditsize:solver) and the tc bench (iref100n:spec:tc) are not built | rule held; null not shown |
+| R2 | PTAT voltage mis-stated (bulk at VSS) | not built: the bulk-referenced UICM (ditsize:uicm). Measured for the first sizing: V_DS5 = 73.8 mV at tt, 27 °C (docs/iref100n-first-sizing.md, ngspice op) | open |
+| R3 | composite and unknowns ill-posed | the spec fixes S4/S3 (`ptat_ratio`) and `spec::parse` refuses a sizing whose S4/S3 differs: tests `ptat_ratio_disagrees_with_the_sizing`, `ptat_ratio_just_past_and_within_the_tolerance`; each composite is one device of m × s units. The two-unknown solver is not built (ditsize:solver) | partly |
+| R4 | one A_VT per flavour is wrong | not built: mismatch tables per drawn unit and inversion level (ditsize:tables, ditsize:budget) | open |
+| R5 | views compared with themselves | stages write build/views/iref100n/; views/iref100n/ holds committed copies; `[[rebuilt]]` in signoff/iref100n.toml compares the two: `signoff run signoff/iref100n.toml`, check rebuilt, 4 of 4 items passed (run of this issue). The datasheet and Verilog-A are later stages (`make characterise`, not built) | shown |
+| R6 | wildcard pending hides regressions | signoff/pending lists each failing item of iref100n by its narrowest key (`iref100n:spec:iref`, `iref100n:spec:mismatch/schematic`, ...), no `iref100n:*`; `signoff lock` passes on it; .ci/run prints it | shown |
+| R7 | start-up can pass trivially | not built: the startup bench (iref100n:spec:startup_*) and the start-up fault (ditsize:fault:startup_open, which needs the whole-block layout) | open |
+| R8 | NaN and non-convergence pass | spec parser: every number is gated as `!(x > 0.0)` or `is_finite`, tests `nan_width`, `infinite_temperature_is_refused`, `zero_width`, `negative_width`; layout check: a missing or garbled GDS fails, tests `check_file_fails_a_missing_file`, `check_file_fails_a_garbled_file`, and a layout without gates fails, `a_layout_without_gates_cannot_be_checked`. Solver errors: not built | shown for the parser and the layout check |
+| R9 | designed exactly at the limits | not built: the budget at ≤ 2.5 % and `ditsize centre` (ditsize:budget, ditsize:solver). The first sizing reads σ/μ = 0.068 on the schematic (signoff, mismatch/schematic), over the row | open |
+| R10 | TC check blind to a swapped sense | not built: the prediction check with signed ends (ditsize:predict) | open |
+| R11 | delay stage swamped by wiring | not built (delay_stage:*) | open |
+| R12 | tables break the time budget | the tables are not built (ditsize:tables). The Makefile keeps stages apart: Magic's units depend only on build/iref100n/units.txt and magic/units.tcl, never on the binary, so a fault that patches the tiler rebuilds only the tile (`touch src/layout/tiler.rs; make -n tile` lists no Magic run, run of this issue); each [[fault]] names `make tile` as its build | shown for the units |
