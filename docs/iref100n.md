@@ -15,11 +15,11 @@ the datasheet (`ditsize characterise`, not built yet).
 | LVS | the three array cells match their subcircuits | same run, check lvs |
 | extraction | the three array cells extracted | same run, check pex |
 | LEF | the three array cells | same run, check lef |
-| corners | op and line benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
+| corners | op, line, tc and startup benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
 | Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.068, over the 0.0333 row | same run, mismatch/schematic |
 
 Figures on the schematic, from the run `signoff run signoff/iref100n.toml`
-(benches/op.sp, benches/line.sp; build/signoff/iref100n/spec/values.csv):
+(benches/op.sp, line.sp, tc.sp, startup.sp; build/signoff/iref100n/spec/values.csv):
 
 | row | figure | limit | schematic |
 |---|---|---|---|
@@ -28,9 +28,14 @@ Figures on the schematic, from the run `signoff run signoff/iref100n.toml`
 | line | 1.62..1.98 V, 27 °C, five corners | ≤ 3 %/V | 0.37..0.49 %/V |
 | line_cold_hot (project row) | same at −40 and 85 °C | ≤ 3 %/V | 0.31..0.70 %/V |
 | mismatch | σ/μ, 30 samples, tt | ≤ 0.0333 | 0.068 (missed) |
-| tc, startup_* | — | — | no bench yet |
+| tc | box TC −40..85 °C, five corners | ≤ 300 ppm/°C | tt 278, ss 293, ff 285, sf 362, fs 320 (sf, fs missed) |
+| startup_time | t95 on a 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 14.6..17.0 µs (taken on the start-up overshoot, as defined; the bench also prints tsettle_us, the last exit from ±5 %: 90..112 µs) |
+| startup_alive | Iref at 1 ms | ≥ 50 nA | 94.6..109.0 nA |
+| startup_settled | drift 0.8..1 ms | ≤ 1 % | 0 % |
 
-Stretch rows (tc_stretch, area, psrr_1k, noise_1k, startup_supply) are not
-measured yet: no tc, psrr, noise or startup bench, no whole layout. The
+Stretch rows, which gate nothing: tc_stretch (≤ 100 ppm/°C) is missed at
+every corner on the schematic; startup_supply (1.62 and 1.98 V at −40 and
+85 °C) is met on the schematic; area, psrr_1k and noise_1k are not measured
+(no whole layout, no psrr or noise bench). The
 three array cells take 10 958 + 7 580 + 2 278 µm² (signoff's area figures),
 over the 20 000 µm² stretch before the start-up is added.
