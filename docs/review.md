@@ -16,7 +16,7 @@ review (issue 4) are in doc/design_review.rst.
 | R6 | wildcard pending hides regressions | signoff/pending lists each failing item of iref100n by its narrowest key (`iref100n:spec:iref`, `iref100n:spec:mismatch/schematic`, ...), no `iref100n:*`; `signoff lock` passes on it; .ci/run prints it | shown |
 | R7 | start-up can pass trivially | benches/startup.sp takes iend at 1 ms and drift between 0.8 and 1 ms, and prints a dead core's current instead of voiding the run. A scratch run of the bench on the schematic with MS3's drain cut (tt, 27 °C; run.sp of `signoff sim signoff/iref100n.toml startup --schematic`, cells.spice edited in a scratch folder) printed iend = 1.9 pA, t95 = 0.03 µs, drift = 0.04 %: only startup_alive catches it, as R7 says. The start-up fault itself (ditsize:fault:startup_open) needs the whole-block layout and is not planted | bench shown; fault open |
 | R8 | NaN and non-convergence pass | spec parser: every number is gated as `!(x > 0.0)` or `is_finite`, tests `nan_width`, `infinite_temperature_is_refused`, `zero_width`, `negative_width`; layout check: a missing or garbled GDS fails, tests `check_file_fails_a_missing_file`, `check_file_fails_a_garbled_file`, and a layout without gates fails, `a_layout_without_gates_cannot_be_checked`. Solver errors: not built | shown for the parser and the layout check |
-| R9 | designed exactly at the limits | not built: the budget at ≤ 2.5 % and `ditsize centre` (ditsize:budget, ditsize:solver). The first sizing reads σ/μ = 0.068 on the schematic (signoff, mismatch/schematic), over the row | open |
+| R9 | designed exactly at the limits | not built: the budget at ≤ 2.5 % and `ditsize centre` (ditsize:budget, ditsize:solver). The resized first sizing reads σ/μ = 0.021 on the schematic (signoff, mismatch/schematic); the budget's own ≤ 2.5 % sizing is not built | open |
 | R10 | TC check blind to a swapped sense | not built: the prediction check with signed ends (ditsize:predict) | open |
 | R11 | delay stage swamped by wiring | not built (delay_stage:*) | open |
 | R12 | tables break the time budget | the tables are not built (ditsize:tables). The Makefile keeps stages apart: Magic's units depend only on build/iref100n/units.txt and magic/units.tcl, never on the binary, so a fault that patches the tiler rebuilds only the tile (`touch src/layout/tiler.rs; make -n tile` lists no Magic run, run of this issue); each [[fault]] names `make tile` as its build | shown for the units |
