@@ -294,3 +294,24 @@ fn mn7_at_the_unit_length_of_mn5_is_refused() {
     let err = ditsize::circuit::check(&spec).expect_err("R1 must refuse it").to_string();
     assert!(err.contains("sizing.MN7") && err.contains("R1"), "{err}");
 }
+
+// A refused spec writes nothing: `ditsize netlist` on a garbled file leaves
+// its build folder empty and exits non-zero, naming the file and line.
+#[test]
+fn a_refused_spec_writes_nothing() {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let build = std::env::temp_dir().join(format!("ditsize-refused-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&build);
+    std::fs::create_dir_all(&build).unwrap();
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_ditsize"))
+        .current_dir(root)
+        .args(["--build", build.to_str().unwrap(), "netlist", "tests/cases/w_zero.toml"])
+        .output()
+        .expect("ditsize runs");
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success(), "a refused spec must fail: {stderr}");
+    assert!(stderr.contains("tests/cases/w_zero.toml:") && stderr.contains("key `unit."), "{stderr}");
+    let left: Vec<_> = std::fs::read_dir(&build).unwrap().collect();
+    assert!(left.is_empty(), "files written for a refused spec: {left:?}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
