@@ -60,11 +60,11 @@ pub const DEVICES: &[Device] = &[
     dev("MS3", "VP", "X", "VSS", "VSS"),
 ];
 
-/// Names of all devices; the spec's [sizing] must list exactly these.
-pub const DEVICE_NAMES: &[&str] = &[
-    "MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC", "MN1", "MN3", "MN2", "MN4", "MNOC", "MNO", "MN5b",
-    "MN5a", "MN7", "MN6b", "MN6a", "MS1", "MS2", "MS3",
-];
+/// Names of all devices, in netlist order; the spec's [sizing] must list
+/// exactly these.
+pub fn device_names() -> impl Iterator<Item = &'static str> {
+    DEVICES.iter().map(|d| d.name)
+}
 
 /// A matched group laid out as one cell.
 #[derive(Debug, Clone, PartialEq)]

@@ -187,13 +187,13 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
     }
     // the topology's devices must all be sized, and nothing else
     let at_sizing = raw.sizing.span();
-    for dev in crate::circuit::DEVICE_NAMES {
-        if !sizing.contains_key(*dev) {
+    for dev in crate::circuit::device_names() {
+        if !sizing.contains_key(dev) {
             return c.err(at_sizing.clone(), &format!("sizing.{dev}"), "missing: every device of the block needs a size");
         }
     }
     for (k, sz) in raw.sizing.get_ref() {
-        if !crate::circuit::DEVICE_NAMES.contains(&k.as_str()) {
+        if !crate::circuit::device_names().any(|d| d == k.as_str()) {
             return c.err(sz.span(), &format!("sizing.{k}"), "no such device in the block");
         }
     }

@@ -62,7 +62,7 @@ fn real_spec_parses() {
     }
     // every device of the topology is sized, and nothing else
     let mut names: Vec<&str> = s.sizing.keys().map(|k| k.as_str()).collect();
-    let mut want: Vec<&str> = ditsize::circuit::DEVICE_NAMES.to_vec();
+    let mut want: Vec<&str> = ditsize::circuit::device_names().collect();
     names.sort();
     want.sort();
     assert_eq!(names, want);
