@@ -3,8 +3,9 @@
 *   iend_na   Iref at 1 ms
 *   t95_us    the first time Iref reaches 95 % of Iref(1 ms)
 *   drift_pct |I(1 ms) - I(0.8 ms)| / I(1 ms) * 100
-* also prints tsettle_us (no row judges it): the last time Iref is outside +-5 % of Iref(1 ms),
-* since t95 as defined is taken on the start-up overshoot
+*   tsettle_us the last time Iref is outside +-5 % of Iref(1 ms), sampled every 0.5 us at most
+*             (t95 alone is met on a start-up overshoot)
+* also prints ipeak_ratio = ipeak / Iref(1 ms), the start-up overshoot (no row judges it)
 * start-up is live: no .ic, no .nodeset, no uic; the t = 0 operating point has VDD = 0
 * the nA core needs tight tolerances: with ngspice's defaults the settled transient current is wrong
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16 method=gear
@@ -48,9 +49,11 @@ let drift_pct = abs(iend_na - i08_na) / iend_na * 100
 let outside = abs(iref_na - iend_na) gt (0.05 * iend_na)
 let tsettle_us = vecmax(outside * time) * 1e6
 let ipeak_na = vecmax(iref_na)
+let ipeak_ratio = ipeak_na / iend_na
 let vdd_end = v(vdd)[length(time) - 1]
 echo "vdd_end = $&vdd_end"
 echo "ipeak_na = $&ipeak_na"
+echo "ipeak_ratio = $&ipeak_ratio"
 echo "tsettle_us = $&tsettle_us"
 echo "t95_us = $&t95_us"
 echo "drift_pct = $&drift_pct"

@@ -55,6 +55,7 @@ pub const DEVICES: &[Device] = &[
     dev("MN6b", "x6", "VG", "m6", "VSS"),
     dev("MN6a", "m6", "VG", "VSS", "VSS"),
     // start-up (top level): MS1 always on and weak, MS2 senses VN, MS3 pulls VP
+    // weakly (a limited kick: docs/iref100n-startup.md)
     dev("MS1", "X", "VSS", "VDD", "VDD"),
     dev("MS2", "X", "VN", "VSS", "VSS"),
     dev("MS3", "VP", "X", "VSS", "VSS"),

@@ -207,14 +207,29 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         units,
         sizing,
     };
-    // S4/S3 from the sizing must be the ratio the spec asks for
-    let ratio = spec.aspect("MN4") / spec.aspect("MN3");
+    // the self-cascode tops must mirror branch B in the ratio of the bottoms,
+    // else the branch-current ratio is not one number
+    let (bot, top) = (spec.mirror_ratio(), spec.aspect("MPBC") / spec.aspect("MPAC"));
+    if (top / bot - 1.0).abs() > 1e-9 {
+        let span = raw.sizing.get_ref()["MPBC"].span();
+        return c.err(
+            span,
+            "sizing.MPBC",
+            &format!("S_MPBC/S_MPAC = {top:.4} differs from S_MPB/S_MPA = {bot:.4}; the PMOS mirror ratio must be one number"),
+        );
+    }
+    // the current-density ratio of the sizing must be the ratio the spec asks for
+    let ratio = spec.density_ratio();
     if (ratio / ptat_ratio - 1.0).abs() > 1e-9 {
         let span = raw.ptat_ratio.span();
         return c.err(
             span,
             "ptat_ratio",
-            &format!("the sizing gives S4/S3 = {ratio:.4}, not {ptat_ratio}"),
+            &format!(
+                "the sizing gives (S4/S3) / (S_MPB/S_MPA) = {ratio:.4}, not {ptat_ratio} \
+                 (S4/S3 = {:.4}, mirror ratio {bot:.4})",
+                spec.aspect("MN4") / spec.aspect("MN3")
+            ),
         );
     }
     Ok(spec)
@@ -226,6 +241,16 @@ impl Spec {
         let sz = &self.sizing[dev];
         let u = &self.units[&sz.unit];
         sz.m as f64 * u.w_um / (sz.s as f64 * u.l_um)
+    }
+
+    /// I_B/I_A, the PMOS mirror ratio of branch B to branch A.
+    pub fn mirror_ratio(&self) -> f64 {
+        self.aspect("MPB") / self.aspect("MPA")
+    }
+
+    /// The PTAT pair's current-density ratio K = (S4/I_B)/(S3/I_A) (Monga and Halonen, section II: V_X5 = n U_T ln K in weak inversion).
+    pub fn density_ratio(&self) -> f64 {
+        self.aspect("MN4") / self.aspect("MN3") / self.mirror_ratio()
     }
 }
 

@@ -70,8 +70,11 @@ fn real_spec_parses() {
         assert!(s.units.contains_key(&sz.unit), "{d}: unit {}", sz.unit);
         assert!(sz.m >= 1 && sz.s >= 1, "{d}");
     }
-    // S4/S3 from the sizing is the ratio asked for
-    assert!((s.aspect("MN4") / s.aspect("MN3") / s.ptat_ratio - 1.0).abs() < 1e-9);
+    // the current-density ratio from the sizing is the ratio asked for
+    assert!((s.density_ratio() / s.ptat_ratio - 1.0).abs() < 1e-9);
+    // branch B carries twice branch A's current (docs/iref100n-startup.md), so S4/S3 = 2 K
+    assert_eq!(s.mirror_ratio(), 2.0);
+    assert!((s.aspect("MN4") / s.aspect("MN3") - 2.0 * s.ptat_ratio).abs() < 1e-9);
     ditsize::circuit::check(&s).expect("each device has a unit of its flavour");
 }
 
@@ -237,6 +240,17 @@ fn ptat_ratio_disagrees_with_the_sizing() {
     // the sizing changed (MN4 m = 7), the ratio kept
     let msg = refused_at("ptat_sizing_off.toml", "ptat_ratio", 11);
     assert!(msg.contains("7.0000"), "{msg}");
+    // the PMOS mirror doubled for branch B (MPB m = 4), MN4 kept at 8: K = 4
+    let msg = refused_at("ptat_mirror_off.toml", "ptat_ratio", 14);
+    assert!(msg.contains("= 4.0000") && msg.contains("mirror ratio 2.0000"), "{msg}");
+}
+
+#[test]
+fn mirror_tops_must_follow_the_bottoms() {
+    // MPB doubled (m = 4) and MPBC kept at m = 2: the mirror ratio is 2 at the
+    // bottom and 1 at the top
+    let msg = refused_at("mirror_top_off.toml", "sizing.MPBC", 58);
+    assert!(msg.contains("1.0000") && msg.contains("2.0000"), "{msg}");
 }
 
 #[test]

@@ -62,6 +62,6 @@ symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
-    docs/                      first sizing, review table, block status
+    docs/                      first sizing, start-up, review table, block status
     tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI

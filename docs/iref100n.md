@@ -8,30 +8,39 @@ the datasheet (`ditsize characterise`, not built yet).
 
 | view | state | run that shows it |
 |---|---|---|
-| spec | specs/iref100n.toml, first sizing in units | docs/iref100n-first-sizing.md |
+| spec | specs/iref100n.toml, first sizing in units, changed for start-up settling | docs/iref100n-first-sizing.md, docs/iref100n-startup.md |
 | schematic | views/iref100n/iref100n.spice (`ditsize netlist`) | — |
 | layout | three array cells iref100n_pmir, iref100n_ptat, iref100n_sc; the whole block (start-up, routing between the arrays, pins) is not laid out | `make` |
 | DRC | the three array cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
 | LVS | the three array cells match their subcircuits | same run, check lvs |
 | extraction | the three array cells extracted | same run, check pex |
 | LEF | the three array cells | same run, check lef |
-| corners | op, line, tc and startup benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
-| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.021 | same run, mismatch/schematic |
+| corners | op, line, tc, startup and startup_slow benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
+| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.022 | same run, mismatch/schematic |
 
 Figures on the schematic, from the run `signoff run signoff/iref100n.toml`
 (benches/op.sp, line.sp, tc.sp, startup.sp; build/signoff/iref100n/spec/values.csv):
 
 | row | figure | limit | schematic |
 |---|---|---|---|
-| iref | Iref at tt, 27 °C | 90..110 nA | 99.94 nA |
-| tc | box TC −40..85 °C, five corners | ≤ 300 ppm/°C | tt 246, ss 263, ff 265, sf 276, fs 255 |
-| line | 1.62..1.98 V, 27 °C, five corners | ≤ 3 %/V | 0.15..0.17 %/V |
-| line_cold_hot (project row) | same at −40 and 85 °C | ≤ 3 %/V | 0.13..0.25 %/V |
-| idd | Idd at 85 °C, five corners | ≤ 500 nA | 316..366 nA |
-| mismatch | σ/μ, 30 samples, tt | ≤ 0.0333 | 0.021 |
-| startup_time | t95 on a 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 15.0..17.8 µs (taken on the start-up overshoot, as defined; the bench also prints tsettle_us, the last exit from ±5 %) |
-| startup_alive | Iref at 1 ms | ≥ 50 nA | 93.2..110.2 nA |
-| startup_settled | drift 0.8..1 ms | ≤ 1 % | at most 0.008 % |
+| iref | Iref at tt, 27 °C | 90..110 nA | 99.76 nA |
+| tc | box TC −40..85 °C, five corners | ≤ 300 ppm/°C | tt 250, ss 267, ff 260, sf 278, fs 251 |
+| line | 1.62..1.98 V, 27 °C, five corners | ≤ 3 %/V | 0.17..0.20 %/V |
+| line_cold_hot (project row) | same at −40 and 85 °C | ≤ 3 %/V | 0.14..0.30 %/V |
+| idd | Idd at 85 °C, five corners | ≤ 500 nA | 411..475 nA (of which the start-up's MS1 28..37 nA) |
+| mismatch | σ/μ, 30 samples, tt | ≤ 0.0333 | 0.022 |
+| startup_time | t95 on a 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 21.7..85.7 µs |
+| startup_settle | last time outside ±5 % of Iref(1 ms), 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 57.3..97.3 µs (worst ss, −40 °C); peak 1.00..1.53 × Iref(1 ms) |
+| startup_alive | Iref at 1 ms | ≥ 50 nA | 93.0..109.9 nA |
+| startup_settled | drift 0.8..1 ms | ≤ 1 % | at most 0.0001 % |
+| startup_slow (project row) | Iref at 3 ms on a 1 ms ramp, 1.62 and 1.98 V, −40 and 85 °C | ≥ 50 nA | 95.0..110.0 nA (Iref reaches 95 % at 0.76..1.04 ms, with the supply) |
+
+The start-up rows, their cause and the change that met startup_settle (branch
+B doubled, smaller PMOS mirror units, small cascode units, a weak kick) are in
+docs/iref100n-startup.md, with the per-corner table of tsettle and
+ipeak_ratio, the loop's time constant (37.4 µs at tt, 27 °C, from
+`signoff sim signoff/iref100n.toml settle --corner tt`; a hand estimate from
+the operating point gives 37.7 µs) and the start-up's static current.
 
 Every binding row is met on the schematic; none is signed off, because the
 rows hold after extraction and the block is not laid out whole. The design
@@ -39,10 +48,11 @@ target of 200 ppm/°C is not reached at any corner (docs/iref100n-first-sizing.m
 section 8).
 
 Stretch rows, which gate nothing: tc_stretch (≤ 100 ppm/°C) is missed at
-every corner on the schematic; startup_supply (1.62 and 1.98 V at −40 and
-85 °C) is met on the schematic (t95 13.4..20.8 µs); area, psrr_1k and
-noise_1k are not measured (no whole layout, no psrr or noise bench). The
-three array cells take 20 614 + 8 110 + 11 002 µm² (signoff's area figures
-for iref100n_pmir, _ptat, _sc), twice the 20 000 µm² stretch before the
-start-up is added: the dummy rows and end dummies of 8 × 16 µm units and the
-routing channels cost more than the 5 093 µm² of core gate area.
+every corner on the schematic, and so is tc_mismatch (mean TC of 30 samples
+at tt: 268 ppm/°C); startup_supply (1.62 and 1.98 V at −40 and 85 °C) is met
+on the schematic (t95 17.5..149.9 µs, the latter at ss, 85 °C, 1.62 V where
+the current now comes up from below); area, psrr_1k and noise_1k are not
+measured (no whole layout, no psrr or noise bench). The three array cells
+take 13 024 + 10 264 + 13 723 µm² (signoff's area figures for iref100n_pmir, _ptat, _sc), above
+the 20 000 µm² stretch before the start-up is added: the dummy rows, end
+dummies and routing channels cost more than the 3 839 µm² of core gate area.

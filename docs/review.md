@@ -1,6 +1,6 @@
 # Review table: the design-review findings and what shows each fix
 
-One row for each finding R1–R12 of the plan's design review (kept outside
+One row for each finding R1–R12 of the plan's design review, and for the later findings (D-numbers) taken up so far (kept outside
 this repository, beside it as shared/design-review.md). Each row names the
 test or run that shows the fix holds, or the stage, not built yet, that is
 to carry it (its row stays in signoff/pending). The cases of the second
@@ -20,3 +20,4 @@ review (issue 4) are in doc/design_review.rst.
 | R10 | TC check blind to a swapped sense | not built: the prediction check with signed ends (ditsize:predict) | open |
 | R11 | delay stage swamped by wiring | not built (delay_stage:*) | open |
 | R12 | tables break the time budget | the tables are not built (ditsize:tables). The Makefile keeps stages apart: Magic's units depend only on build/iref100n/units.txt and magic/units.tcl, never on the binary, so a fault that patches the tiler rebuilds only the tile (`touch src/layout/tiler.rs; make -n tile` lists no Magic run, run of this issue); each [[fault]] names `make tile` as its build | shown for the units |
+| D3 | t95 taken on the start-up overshoot | the project's startup_settle row (locked) reads benches/startup.sp's tsettle_us, the last time outside ±5 % of Iref(1 ms); the bench also prints ipeak_ratio. Before the change it read 210..264 µs with peaks of 22..172× (issue 6). After it (docs/iref100n-startup.md: branch B doubled, pu 5 × 10 µm, cascodes on a 2 × 4 µm unit, MS3 two 0.5 × 8 µm in series, MS2 eight 2/1 units): `signoff run signoff/iref100n.toml`, item startup_settle/schematic passes, 57.3..97.3 µs over five corners × −40/27/85 °C, peak at most 1.53×; a 1 ms ramp still starts the core (project row startup_slow). Pending until the block is laid out whole and extracted | shown on the schematic |
