@@ -9,7 +9,7 @@ use ditsize::layout::tiler::{self, CellLayout};
 use ditsize::layout::units::{self, UnitGeom};
 use ditsize::layout::{check, gds};
 use ditsize::spec::{self, Flavour, Spec};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 fn real_spec() -> Spec {
@@ -433,11 +433,23 @@ fn drop_placed(cell: &CellLayout, drop: &[usize]) -> Vec<(Layer, Rect)> {
 }
 
 /// Drops each end dummy of each live row in turn: the check fails when a
-/// live unit becomes the row's end, and passes when the next slot is a
-/// dummy too (a filler dummy of the fold).
+/// live unit becomes the row's end. When the next slot is a dummy too (a
+/// filler dummy of the fold), the row end still is a dummy; the cell then
+/// fails only if a live row sits next to the row, whose end gate has lost its
+/// neighbour (the dummies no longer surround the array), and passes otherwise.
 fn end_dummies(cell: &CellLayout) -> usize {
     let mut failed = 0;
+    let mut all_ys: Vec<i32> = cell.placed.iter().map(|p| p.y).collect();
+    all_ys.sort();
+    all_ys.dedup();
+    let live = active_rows(cell);
     for y in active_rows(cell) {
+        let at = all_ys.binary_search(&y).expect("row");
+        let live_neighbour = [at.checked_sub(1), Some(at + 1)]
+            .iter()
+            .flatten()
+            .filter_map(|&i| all_ys.get(i))
+            .any(|n| live.contains(n));
         let mut row: Vec<usize> = (0..cell.placed.len()).filter(|&i| cell.placed[i].y == y).collect();
         row.sort_by_key(|&i| cell.placed[i].x);
         let n = row.len();
@@ -449,6 +461,10 @@ fn end_dummies(cell: &CellLayout) -> usize {
                 let p = problems(&cell.cell, &shapes);
                 assert!(has(&p, "a row end lacks its dummy"), "{} row y={y}: {p:?}", cell.cell);
                 failed += 1;
+            } else if live_neighbour {
+                let p = problems(&cell.cell, &shapes);
+                assert!(has(&p, "the dummies do not surround the array"), "{} row y={y}: {p:?}", cell.cell);
+                assert!(!has(&p, "a row end lacks its dummy"), "{} row y={y}: {p:?}", cell.cell);
             } else {
                 assert_clean(&cell.cell, &shapes);
             }
@@ -785,7 +801,6 @@ fn the_fixed_hole_cases_are_what_their_generator_writes() {
 }
 
 #[test]
-#[ignore = "misses:dummy_row_hole in signoff/pending: the check passes a dummy row with a hole"]
 fn a_hole_in_the_top_or_bottom_dummy_row_fails() {
     // fixed GDS: one unit out of the top dummy row, one out of the bottom row
     for (file, top) in HOLE_CASES {
@@ -797,4 +812,96 @@ fn a_hole_in_the_top_or_bottom_dummy_row_fails() {
         assert!(msg.contains(side), "{file}: {msg}");
         assert_eq!(msg.lines().count(), 1, "{file}: one gate lost its neighbour: {msg}");
     }
+}
+
+#[test]
+fn a_hole_in_any_dummy_row_fails() {
+    // every dummy row of every array (the sections of each unit kind have
+    // their own), each unit in turn
+    for k in 0..ARRAYS.len() {
+        let cell = tile(k);
+        for y in dummy_rows(&cell) {
+            for i in row_at(&cell, y) {
+                let p = problems(&cell.cell, &drop_placed(&cell, &[i]));
+                assert!(has(&p, "the dummies do not surround the array"), "{} row y={y} unit {i}: {p:?}", cell.cell);
+            }
+        }
+    }
+}
+
+/// Rows for `unsurrounded`: each row a list of (x0, x1, dummy), stacked at
+/// 10 um pitch from y = 0, 2 um tall.
+fn rows_of(spec: &[Vec<(i32, i32, bool)>]) -> (BTreeMap<(i32, i32), Vec<usize>>, BTreeSet<usize>, Vec<Rect>) {
+    let mut rows = BTreeMap::new();
+    let mut dummy = BTreeSet::new();
+    let mut gates = Vec::new();
+    for (r, row) in spec.iter().enumerate() {
+        let y = r as i32 * 10_000;
+        for &(x0, x1, d) in row {
+            if d {
+                dummy.insert(gates.len());
+            }
+            rows.entry((y, y + 2000)).or_insert_with(Vec::new).push(gates.len());
+            gates.push(Rect::new(x0, y, x1, y + 2000));
+        }
+    }
+    (rows, dummy, gates)
+}
+
+/// n gates of 1 um at 2 um pitch from x0; the first and last dummies unless all are.
+fn row_of(x0: i32, n: usize, all_dummy: bool) -> Vec<(i32, i32, bool)> {
+    (0..n).map(|i| (x0 + 2000 * i as i32, x0 + 2000 * i as i32 + 1000, all_dummy || i == 0 || i + 1 == n)).collect()
+}
+
+#[test]
+fn a_dummy_row_as_wide_as_the_live_row_passes_and_one_unit_narrower_fails() {
+    let live = row_of(0, 6, false);
+    let full = row_of(0, 6, true);
+    let (rows, d, g) = rows_of(&[full.clone(), live.clone(), full.clone()]);
+    assert!(check::unsurrounded(&rows, &d, &g).is_empty());
+    // one unit narrower, at each end of the bottom row, then of the top row
+    let short_right = row_of(0, 5, true);
+    let short_left = row_of(2000, 5, true);
+    for short in [&short_right, &short_left] {
+        let (rows, d, g) = rows_of(&[short.clone(), live.clone(), full.clone()]);
+        let out = check::unsurrounded(&rows, &d, &g);
+        assert_eq!(out.len(), 1, "{out:?}");
+        assert!(!out[0].1, "the gate misses its neighbour below: {out:?}");
+        let (rows, d, g) = rows_of(&[full.clone(), live.clone(), short.clone()]);
+        let out = check::unsurrounded(&rows, &d, &g);
+        assert_eq!(out.len(), 1, "{out:?}");
+        assert!(out[0].1, "the gate misses its neighbour above: {out:?}");
+    }
+}
+
+#[test]
+fn rows_of_unequal_width_in_both_orders() {
+    // a wider dummy row next to a narrower live row passes, below or above it
+    let live = row_of(4000, 3, false);
+    let wide = row_of(0, 7, true);
+    let (rows, d, g) = rows_of(&[wide.clone(), live.clone(), wide.clone()]);
+    assert!(check::unsurrounded(&rows, &d, &g).is_empty());
+    // a wider live row next to a narrower dummy row fails, whichever side
+    // the narrow row is on
+    let live_wide = row_of(0, 7, false);
+    let narrow = row_of(4000, 3, true);
+    for (rs, above) in [(vec![narrow.clone(), live_wide.clone(), wide.clone()], false), (vec![wide.clone(), live_wide.clone(), narrow.clone()], true)] {
+        let (rows, d, g) = rows_of(&rs);
+        let out = check::unsurrounded(&rows, &d, &g);
+        assert_eq!(out.len(), 4, "two gates at each end lack a neighbour: {out:?}");
+        assert!(out.iter().all(|o| o.1 == above), "{out:?}");
+    }
+    // a dummy-only row between two sections needs no neighbours of its own
+    let (rows, d, g) = rows_of(&[wide.clone(), live.clone(), row_of(4000, 3, true), row_of(0, 12, true)]);
+    assert!(check::unsurrounded(&rows, &d, &g).is_empty());
+}
+
+#[test]
+fn the_first_and_last_rows_are_left_to_the_all_dummy_rule() {
+    // a live first row has no row below it: the all-dummy rule reports it,
+    // not this one
+    let (rows, d, g) = rows_of(&[row_of(0, 4, false), row_of(0, 4, true)]);
+    assert!(check::unsurrounded(&rows, &d, &g).is_empty());
+    let (rows, d, g) = rows_of(&[]);
+    assert!(check::unsurrounded(&rows, &d, &g).is_empty());
 }

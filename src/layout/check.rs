@@ -22,6 +22,13 @@
 //! - A *row* of an array is the set of its gates with the same vertical extent.
 //!   The first and last gate of every row must be dummies, and every gate of
 //!   the array's top and bottom rows.
+//! - A *live row* holds at least one gate that is not a dummy. The dummies
+//!   must surround the array: every gate of a live row (its end dummies too)
+//!   needs a gate, live or dummy, in the next row above and in the next row
+//!   below (rows ordered by their lower edge), overlapping it in x. So a
+//!   dummy row with a hole, or one unit narrower than the live row next to
+//!   it, fails; rows of another unit kind, narrower or wider, may sit above a
+//!   kind's own dummy row, since only live rows need neighbours.
 
 use super::geom::{self, Layer, Rect};
 use super::units::flatten;
@@ -179,6 +186,35 @@ fn um(nm: i32) -> f64 {
     nm as f64 / 1000.0
 }
 
+/// Gates of live rows without a gate in the next row above or below that
+/// overlaps them in x: (gate, true when the one above is missing). `rows`
+/// maps each row's vertical extent to its gates; rows are taken in the order
+/// of their lower edge. The first and last rows are left to the rule that
+/// they hold only dummies.
+pub fn unsurrounded(
+    rows: &BTreeMap<(i32, i32), Vec<usize>>,
+    dummy: &BTreeSet<usize>,
+    gates: &[Rect],
+) -> Vec<(usize, bool)> {
+    let order: Vec<&Vec<usize>> = rows.values().collect();
+    let covered = |g: usize, row: &Vec<usize>| row.iter().any(|&h| gates[h].x0 < gates[g].x1 && gates[g].x0 < gates[h].x1);
+    let mut out = Vec::new();
+    for i in 1..order.len().saturating_sub(1) {
+        if order[i].iter().all(|g| dummy.contains(g)) {
+            continue;
+        }
+        for &g in order[i] {
+            if !covered(g, order[i + 1]) {
+                out.push((g, true));
+            }
+            if !covered(g, order[i - 1]) {
+                out.push((g, false));
+            }
+        }
+    }
+    out
+}
+
 /// All problems found in one flattened cell; empty when it is clean.
 pub fn check_shapes(cell: &str, shapes: &[(Layer, Rect)]) -> Result<(usize, Vec<String>)> {
     let of = |l: Layer| -> Vec<Rect> { shapes.iter().filter(|(k, _)| *k == l).map(|(_, r)| *r).collect() };
@@ -333,6 +369,15 @@ pub fn check_shapes(cell: &str, shapes: &[(Layer, Rect)]) -> Result<(usize, Vec<
             row.sort_by_key(|&g| gates[g].0.x0);
         }
         let keys: Vec<(i32, i32)> = rows.keys().copied().collect();
+        let dummy: BTreeSet<usize> = inside.iter().copied().filter(|&g| is_dummy(&mut dsu, g)).collect();
+        problems.extend(unsurrounded(&rows, &dummy, &gate_rects).into_iter().map(|(g, above)| {
+            format!(
+                "{cell}: {name}: the dummies do not surround the array: the gate at ({:.2}, {:.2}) um of a live row has no gate {} it",
+                um(gate_rects[g].x0),
+                um(gate_rects[g].y0),
+                if above { "above" } else { "below" }
+            )
+        }));
         for (k, row) in &rows {
             let edge_row = Some(k) == keys.first() || Some(k) == keys.last();
             let ends = [row[0], *row.last().expect("row")];

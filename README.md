@@ -42,7 +42,7 @@ signoff/iref100n.toml.
 | netlist | `ditsize netlist specs/iref100n.toml` | spec (its `[sizing]`) | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
 | units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
 | tile | `ditsize tile specs/iref100n.toml` | spec, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
-| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies |
+| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
