@@ -1,11 +1,10 @@
 Design review: cases from the second review of the plan
 =======================================================
 
-Cases of issue 4 ("Cases from a second review of the plan") that held for the
-plan, in the project's words, with what the project does about each. Each
-case stays a row of signoff/pending until a run shows it met. The first
-review's findings R1-R12 and the test or run behind each are in
-docs/review.md.
+The cases of "Cases from a second review of the plan" that held for the plan,
+in the project's words, with what the project does about each. Each case
+stays a row of signoff/pending until a run shows it met. The first review's
+findings R1-R12 and the test or run behind each are in docs/review.md.
 
 Case 1: the output polarity of iref100n and the input of delay_bias
 --------------------------------------------------------------------

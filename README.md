@@ -50,7 +50,7 @@ without regenerated views fails.
 
 ## Not built yet
 
-The the sizing stages (tables, solve, centre, budget), the
+The sizing stages (tables, solve, centre, budget), the
 whole-block assembly (start-up, routing between the arrays, pins), the
 symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
 

@@ -4,11 +4,12 @@ One row for each finding R1–R12 of the plan's design review, and for the later
 this repository, beside it as shared/design-review.md). Each row names the
 test or run that shows the fix holds, or the stage, not built yet, that is
 to carry it (its row stays in signoff/pending). The cases of the second
-review (issue 4) are in doc/design_review.rst.
+review ("Cases from a second review of the plan") are in
+doc/design_review.rst.
 
 | id | finding (short) | shown by | status |
 |---|---|---|---|
-| R1 | no TC null with identical thresholds | specs/iref100n.toml draws MN7 from unit `n7` (L = 2 µm), MN5/MN6 from `nr` (L = 7.2 µm); `circuit::check` refuses MN7 at the unit length of a triode composite: test `mn7_at_the_unit_length_of_mn5_is_refused` (tests/spec.rs, case tests/cases/mn7_same_length_as_mn5.toml). The TC null itself: the solver (ditsize:solver) and the tc bench (iref100n:spec:tc) are not built | rule held; null not shown |
+| R1 | no TC null with identical thresholds | specs/iref100n.toml draws MN7 from unit `n7` (L = 2 µm), MN5/MN6 from `nr` (L = 12.79 µm); `circuit::check` refuses MN7 at the unit length of a triode composite: test `mn7_at_the_unit_length_of_mn5_is_refused` (tests/spec.rs, case tests/cases/mn7_same_length_as_mn5.toml). The TC null itself: the solver (ditsize:solver) and the tc bench (iref100n:spec:tc) are not built | rule held; null not shown |
 | R2 | PTAT voltage mis-stated (bulk at VSS) | not built: the bulk-referenced UICM (ditsize:uicm). Measured for the first sizing: V_DS5 = 73.8 mV at tt, 27 °C (docs/iref100n-first-sizing.md, ngspice op) | open |
 | R3 | composite and unknowns ill-posed | the spec fixes S4/S3 (`ptat_ratio`) and `spec::parse` refuses a sizing whose S4/S3 differs: tests `ptat_ratio_disagrees_with_the_sizing`, `ptat_ratio_just_past_and_within_the_tolerance`; each composite is one device of m × s units. The two-unknown solver is not built (ditsize:solver) | partly |
 | R4 | one A_VT per flavour is wrong | not built: mismatch tables per drawn unit and inversion level (ditsize:tables, ditsize:budget) | open |
@@ -20,5 +21,5 @@ review (issue 4) are in doc/design_review.rst.
 | R10 | TC check blind to a swapped sense | not built: the prediction check with signed ends (ditsize:predict) | open |
 | R11 | delay stage swamped by wiring | not built (delay_stage:*) | open |
 | R12 | tables break the time budget | the tables are not built (ditsize:tables). The Makefile keeps stages apart: Magic's units depend only on build/iref100n/units.txt and magic/units.tcl, never on the binary, so a fault that patches the tiler rebuilds only the tile (`touch src/layout/tiler.rs; make -n tile` lists no Magic run, run of this issue); each [[fault]] names `make tile` as its build | shown for the units |
-| D3 | t95 taken on the start-up overshoot | the project's startup_settle row (locked) reads benches/startup.sp's tsettle_us, the last time outside ±5 % of Iref(1 ms); the bench also prints ipeak_ratio. Before the change it read 210..264 µs with peaks of 22..172× (issue 6). After it (docs/iref100n-startup.md: branch B doubled, pu 5 × 10 µm, cascodes on a 2 × 4 µm unit, MS3 two 0.5 × 8 µm in series, MS2 eight 2/1 units): `signoff run signoff/iref100n.toml`, item startup_settle/schematic passes, 57.3..97.3 µs over five corners × −40/27/85 °C, peak at most 1.53×; a 1 ms ramp still starts the core (project row startup_slow). Pending until the block is laid out whole and extracted | shown on the schematic |
+| D3 | t95 taken on the start-up overshoot | the project's startup_settle row (locked) reads benches/startup.sp's tsettle_us, the last time outside ±5 % of Iref(1 ms); the bench also prints ipeak_ratio. Before the change it read 210..264 µs with peaks of 22..172×. After the start-up settling change (docs/iref100n-startup.md: branch B doubled, pu 5 × 10 µm, cascodes on a 2 × 4 µm unit, MS3 two 0.5 × 8 µm in series, MS2 eight 2/1 units): `signoff run signoff/iref100n.toml`, item startup_settle/schematic passes, 57.3..97.3 µs over five corners × −40/27/85 °C, peak at most 1.53×; a 1 ms ramp still starts the core (project row startup_slow). Pending until the block is laid out whole and extracted | shown on the schematic |
 | D5 | a hole in a dummy row passes the layout check | fixed GDS cases tests/cases/dummy_row_hole_top.gds and _bottom.gds (iref100n_ptat with one unit out of its top or bottom dummy row; written by the ignored test write_dummy_row_hole_cases): before the change `ditsize check-layout` passed both; src/layout/check.rs now asks that every gate of a live row have a gate above and below it (the dummies surround the array), test a_hole_in_the_top_or_bottom_dummy_row_fails. Also: every unit of every dummy row of the three arrays removed in turn fails (a_hole_in_any_dummy_row_fails); a dummy row as wide as the live row passes and one unit narrower fails, at either end, above or below (tests on check::unsurrounded). The tiler can leave no such hole (its dummy rows are as wide as its widest row); the fault tests/faults/dummy_row_hole.patch makes them one unit short and `signoff run signoff/iref100n.toml`, check faults, shows it caught | shown |
