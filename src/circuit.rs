@@ -9,8 +9,9 @@
 //! low-voltage self-cascode stack (both gates at VP), the NMOS cascodes take
 //! their gate from VG; no branch is spent on cascode bias.
 
-use crate::spec::{Flavour, Spec};
-use anyhow::{bail, Result};
+use crate::spec::{self, Flavour, Spec};
+use anyhow::Result;
+use std::path::Path;
 
 /// Terminals: drain, gate, source, bulk.
 #[derive(Debug, Clone, PartialEq)]
@@ -154,14 +155,65 @@ pub fn units_of(spec: &Spec, name: &str) -> Vec<UnitInst> {
     out
 }
 
-/// Checks that each device's unit has the device's flavour and that each
-/// array holds one flavour.
+impl Spec {
+    /// I_B/I_A, the PMOS mirror ratio of branch B to branch A.
+    pub fn mirror_ratio(&self) -> f64 {
+        self.aspect("MPB") / self.aspect("MPA")
+    }
+
+    /// The PTAT pair's current-density ratio K = (S4/I_B)/(S3/I_A) (Monga and Halonen, section II: V_X5 = n U_T ln K in weak inversion).
+    pub fn density_ratio(&self) -> f64 {
+        self.aspect("MN4") / self.aspect("MN3") / self.mirror_ratio()
+    }
+}
+
+/// Checks a parsed spec against the topology, refusing at the key and line
+/// of the spec file (`Spec::err_at`): every device sized and no other; the
+/// PMOS mirror tops ratioed like the bottoms; the sizing's current-density
+/// ratio equal to `ptat_ratio`; each device's unit of the device's flavour;
+/// MN7 at another unit length than MN5/MN6 (design-review R1).
 pub fn check(spec: &Spec) -> Result<()> {
+    // the topology's devices must all be sized, and nothing else
+    for dev in device_names() {
+        if !spec.sizing.contains_key(dev) {
+            return Err(spec.err_at(&format!("sizing.{dev}"), "missing: every device of the block needs a size"));
+        }
+    }
+    for k in spec.sizing.keys() {
+        if !device_names().any(|d| d == k.as_str()) {
+            return Err(spec.err_at(&format!("sizing.{k}"), "no such device in the block"));
+        }
+    }
+    // the self-cascode tops must mirror branch B in the ratio of the bottoms,
+    // else the branch-current ratio is not one number
+    let (bot, top) = (spec.mirror_ratio(), spec.aspect("MPBC") / spec.aspect("MPAC"));
+    if (top / bot - 1.0).abs() > 1e-9 {
+        return Err(spec.err_at(
+            "sizing.MPBC",
+            format!("S_MPBC/S_MPAC = {top:.4} differs from S_MPB/S_MPA = {bot:.4}; the PMOS mirror ratio must be one number"),
+        ));
+    }
+    // the current-density ratio of the sizing must be the ratio the spec asks for
+    let (ratio, want) = (spec.density_ratio(), spec.ptat_ratio);
+    if (ratio / want - 1.0).abs() > 1e-9 {
+        return Err(spec.err_at(
+            "ptat_ratio",
+            format!(
+                "the sizing gives (S4/S3) / (S_MPB/S_MPA) = {ratio:.4}, not {want} \
+                 (S4/S3 = {:.4}, mirror ratio {bot:.4})",
+                spec.aspect("MN4") / spec.aspect("MN3")
+            ),
+        ));
+    }
+    // each device's unit has the device's flavour
     for d in DEVICES {
         let u = &spec.units[&spec.sizing[d.name].unit];
         let want = if d.b == "VDD" { Flavour::Pfet } else { Flavour::Nfet };
         if u.flavour != want {
-            bail!("sizing.{}: unit `{}` is a {:?}, the device is a {:?}", d.name, u.name, u.flavour, want);
+            return Err(spec.err_at(
+                &format!("sizing.{}", d.name),
+                format!("unit `{}` is a {:?}, the device is a {:?}", u.name, u.flavour, want),
+            ));
         }
     }
     // design-review R1: with MN7 drawn from the same unit length as MN5/MN6
@@ -169,12 +221,30 @@ pub fn check(spec: &Spec) -> Result<()> {
     let l_of = |dev: &str| spec.units[&spec.sizing[dev].unit].l_um;
     for tri in ["MN5a", "MN5b", "MN6a", "MN6b"] {
         if (l_of("MN7") - l_of(tri)).abs() < 1e-9 {
-            bail!(
-                "sizing.MN7: its unit length {} um equals {tri}'s; MN7 must be drawn at another unit length \
-                 than MN5/MN6 (design-review R1: no TC null without a threshold offset)",
-                l_of("MN7")
-            );
+            return Err(spec.err_at(
+                "sizing.MN7",
+                format!(
+                    "its unit length {} um equals {tri}'s; MN7 must be drawn at another unit length \
+                     than MN5/MN6 (design-review R1: no TC null without a threshold offset)",
+                    l_of("MN7")
+                ),
+            ));
         }
     }
     Ok(())
+}
+
+/// Parses a spec file's text and checks it against the topology.
+pub fn parse_checked(file: &str, src: &str) -> Result<Spec> {
+    let s = spec::parse(file, src)?;
+    check(&s)?;
+    Ok(s)
+}
+
+/// Reads a spec file, parses it and checks it against the topology: the
+/// loader of every stage.
+pub fn load_checked(path: &Path) -> Result<Spec> {
+    let s = spec::load(path)?;
+    check(&s)?;
+    Ok(s)
 }

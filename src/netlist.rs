@@ -11,8 +11,10 @@ use std::fmt::Write;
 /// ends 0.29 um beyond each gate edge).
 pub const SD_EXT_UM: f64 = 0.29;
 
+/// The dialect a netlist is written in (not to be confused with a unit's
+/// `spec::Flavour`, nfet or pfet).
 #[derive(Clone, Copy, PartialEq)]
-pub enum Flavor {
+pub enum Dialect {
     /// for LVS: W, L and nf only
     Lvs,
     /// for ngspice: with the diffusion areas and perimeters of the drawn unit
@@ -25,7 +27,7 @@ fn fmt_um(x: f64) -> String {
     s.to_string()
 }
 
-fn unit_line(spec: &Spec, u: &circuit::UnitInst, flavor: Flavor) -> String {
+fn unit_line(spec: &Spec, u: &circuit::UnitInst, dialect: Dialect) -> String {
     let unit = &spec.units[&u.unit];
     let mut line = format!(
         "X{} {} {} {} {} {} W={} L={} nf=1",
@@ -38,7 +40,7 @@ fn unit_line(spec: &Spec, u: &circuit::UnitInst, flavor: Flavor) -> String {
         fmt_um(unit.w_um),
         fmt_um(unit.l_um)
     );
-    if flavor == Flavor::Ngspice {
+    if dialect == Dialect::Ngspice {
         let a = unit.w_um * SD_EXT_UM;
         let p = 2.0 * (unit.w_um + SD_EXT_UM);
         let _ = write!(line, " ad={} as={} pd={} ps={}", fmt_um(a), fmt_um(a), fmt_um(p), fmt_um(p));
@@ -47,7 +49,7 @@ fn unit_line(spec: &Spec, u: &circuit::UnitInst, flavor: Flavor) -> String {
 }
 
 /// The whole netlist text: one subcircuit per array cell, then the block.
-pub fn render(spec: &Spec, flavor: Flavor, header: &str) -> String {
+pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "{header}");
     let _ = writeln!(out, "* {}: {} nA reference, VDD {} V; units:", spec.name, spec.iref_na, spec.vdd_v);
@@ -60,7 +62,7 @@ pub fn render(spec: &Spec, flavor: Flavor, header: &str) -> String {
             let sz = &spec.sizing[*d];
             let _ = writeln!(out, "* {d}: {} x {} units of {} in series", sz.m, sz.s, sz.unit);
             for u in circuit::units_of(spec, d) {
-                let _ = writeln!(out, "{}", unit_line(spec, &u, flavor));
+                let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
             }
         }
         let _ = writeln!(out, ".ends {}", a.cell);
@@ -74,7 +76,7 @@ pub fn render(spec: &Spec, flavor: Flavor, header: &str) -> String {
         let sz = &spec.sizing[*d];
         let _ = writeln!(out, "* {d}: {} x {} units of {} in series", sz.m, sz.s, sz.unit);
         for u in circuit::units_of(spec, d) {
-            let _ = writeln!(out, "{}", unit_line(spec, &u, flavor));
+            let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
         }
     }
     let _ = writeln!(out, ".ends {}", spec.name);

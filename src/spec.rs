@@ -1,9 +1,12 @@
 //! The spec file: what the designer asks for, and the first sizing in units.
 //!
-//! A garbled file, an unknown key, a missing key or a non-positive size is
-//! refused with the key and its line; the caller writes nothing then.
+//! This module reads the file format only: a garbled file, an unknown key, a
+//! missing key or a non-positive size is refused with the key and its line;
+//! the caller writes nothing then. The spec keeps each key's line, so that
+//! the checks of the topology against the sizing (`circuit::check`) refuse in
+//! the same form (`Spec::err_at`); the parser knows no device names.
 
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -37,7 +40,7 @@ struct RawTemp {
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawUnit {
-    flavour: Flavour,
+    flavour: Spanned<Flavour>,
     w_um: Spanned<f64>,
     l_um: Spanned<f64>,
 }
@@ -61,7 +64,8 @@ struct RawSpec {
     vdd_v: Spanned<f64>,
     iref_na: Spanned<f64>,
     temp_c: RawTemp,
-    /// S4/S3, the PTAT pair's ratio (Monga and Halonen, section II-B, eq. (9))
+    /// the PTAT pair's current-density ratio (S4/S3)/(S_MPB/S_MPA) (Monga and
+    /// Halonen, section II-B, eq. (9)); `circuit::check` holds the sizing to it
     ptat_ratio: Spanned<f64>,
     unit: BTreeMap<String, RawUnit>,
     sizing: Spanned<BTreeMap<String, Spanned<RawSize>>>,
@@ -94,54 +98,113 @@ pub struct Spec {
     pub ptat_ratio: f64,
     pub units: BTreeMap<String, Unit>,
     pub sizing: BTreeMap<String, Size>,
+    /// the file the spec was read from, as named in messages
+    pub file: String,
+    /// the line of each key path: `ptat_ratio`, `temp_c.max`, `unit.nr.l_um`,
+    /// `unit.nr.flavour`, `sizing`, `sizing.MN4`, `sizing.MN4.m`, ...
+    lines: BTreeMap<String, usize>,
 }
 
 fn line_of(src: &str, offset: usize) -> usize {
     src[..offset.min(src.len())].matches('\n').count() + 1
 }
 
+/// The line of `key`, or of its nearest enclosing table (`sizing.MN7` missing
+/// from the file is placed at `[sizing]`, where the TOML reader too points
+/// for a key missing from a table).
+fn line_at(lines: &BTreeMap<String, usize>, key: &str) -> Option<usize> {
+    let mut k = key;
+    loop {
+        if let Some(&l) = lines.get(k) {
+            return Some(l);
+        }
+        k = &k[..k.rfind('.')?];
+    }
+}
+
+/// The one form of a refusal at a key: `FILE:LINE: key `KEY`: message`.
+fn err_at(file: &str, lines: &BTreeMap<String, usize>, key: &str, msg: &str) -> anyhow::Error {
+    match line_at(lines, key) {
+        Some(l) => anyhow!("{file}:{l}: key `{key}`: {msg}"),
+        None => anyhow!("{file}: key `{key}`: {msg}"),
+    }
+}
+
 struct Ctx<'a> {
     file: &'a str,
-    src: &'a str,
+    lines: BTreeMap<String, usize>,
 }
 
 impl Ctx<'_> {
-    fn err<T>(&self, span: std::ops::Range<usize>, key: &str, what: &str) -> Result<T> {
-        bail!("{}:{}: key `{}`: {}", self.file, line_of(self.src, span.start), key, what)
+    fn err<T>(&self, key: &str, what: &str) -> Result<T> {
+        Err(err_at(self.file, &self.lines, key, what))
     }
     fn positive(&self, v: &Spanned<f64>, key: &str) -> Result<f64> {
         let x = *v.get_ref();
         if !(x > 0.0) || !x.is_finite() {
-            return self.err(v.span(), key, "must be a positive number");
+            return self.err(key, "must be a positive number");
         }
         Ok(x)
     }
     fn count(&self, v: &Spanned<i64>, key: &str) -> Result<u32> {
         let x = *v.get_ref();
         if x < 1 || x > 10_000 {
-            return self.err(v.span(), key, "must be a whole number from 1 to 10000");
+            return self.err(key, "must be a whole number from 1 to 10000");
         }
         Ok(x as u32)
     }
 }
 
-/// Parses and checks a spec file's text; `file` names it in messages.
+/// The line of every key the file holds.
+fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
+    let mut lines = BTreeMap::new();
+    let mut put = |key: String, span: std::ops::Range<usize>| {
+        lines.insert(key, line_of(src, span.start));
+    };
+    put("name".into(), raw.name.span());
+    put("kit".into(), raw.kit.span());
+    put("vdd_v".into(), raw.vdd_v.span());
+    put("iref_na".into(), raw.iref_na.span());
+    put("ptat_ratio".into(), raw.ptat_ratio.span());
+    put("temp_c.min".into(), raw.temp_c.min.span());
+    put("temp_c.max".into(), raw.temp_c.max.span());
+    for (k, u) in &raw.unit {
+        put(format!("unit.{k}.flavour"), u.flavour.span());
+        put(format!("unit.{k}.w_um"), u.w_um.span());
+        put(format!("unit.{k}.l_um"), u.l_um.span());
+    }
+    put("sizing".into(), raw.sizing.span());
+    for (k, sz) in raw.sizing.get_ref() {
+        put(format!("sizing.{k}"), sz.span());
+        let r = sz.get_ref();
+        put(format!("sizing.{k}.unit"), r.unit.span());
+        put(format!("sizing.{k}.m"), r.m.span());
+        if let Some(s) = &r.s {
+            put(format!("sizing.{k}.s"), s.span());
+        }
+    }
+    lines
+}
+
+/// Parses a spec file's text and checks its format: known keys only,
+/// positive numbers and counts, the kit, the temperature range, units that
+/// exist. What the topology asks of the sizing is `circuit::check`'s.
+/// `file` names the file in messages.
 pub fn parse(file: &str, src: &str) -> Result<Spec> {
     let raw: RawSpec = match toml::from_str(src) {
         Ok(r) => r,
         Err(e) => bail!("{file}: {e}"),
     };
-    let c = Ctx { file, src };
+    let c = Ctx { file, lines: key_lines(src, &raw) };
     if raw.kit.get_ref() != "sky130" {
         return c.err(
-            raw.kit.span(),
             "kit",
             &format!("kit `{}` is not on this machine's list (only sky130)", raw.kit.get_ref()),
         );
     }
     let name = raw.name.get_ref().clone();
     if name.is_empty() || !name.chars().all(|ch| ch.is_ascii_alphanumeric() || ch == '_') {
-        return c.err(raw.name.span(), "name", "must be a non-empty identifier");
+        return c.err("name", "must be a non-empty identifier");
     }
     let vdd_v = c.positive(&raw.vdd_v, "vdd_v")?;
     let iref_na = c.positive(&raw.iref_na, "iref_na")?;
@@ -149,11 +212,11 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
     let (tmin, tmax) = (*raw.temp_c.min.get_ref(), *raw.temp_c.max.get_ref());
     for (v, key) in [(&raw.temp_c.min, "temp_c.min"), (&raw.temp_c.max, "temp_c.max")] {
         if !v.get_ref().is_finite() {
-            return c.err(v.span(), key, "must be a finite temperature");
+            return c.err(key, "must be a finite temperature");
         }
     }
     if !(tmin < tmax) {
-        return c.err(raw.temp_c.max.span(), "temp_c.max", "must be above temp_c.min");
+        return c.err("temp_c.max", "must be above temp_c.min");
     }
     let mut units = BTreeMap::new();
     for (k, u) in &raw.unit {
@@ -161,14 +224,14 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         let l = c.positive(&u.l_um, &format!("unit.{k}.l_um"))?;
         // kit limits of the 1.8 V core devices (sky130_fd_pr model bins)
         if w < 0.42 {
-            return c.err(u.w_um.span(), &format!("unit.{k}.w_um"), "below the kit's 0.42 um");
+            return c.err(&format!("unit.{k}.w_um"), "below the kit's 0.42 um");
         }
         if l < 0.15 {
-            return c.err(u.l_um.span(), &format!("unit.{k}.l_um"), "below the kit's 0.15 um");
+            return c.err(&format!("unit.{k}.l_um"), "below the kit's 0.15 um");
         }
         units.insert(
             k.clone(),
-            Unit { name: k.clone(), flavour: u.flavour, w_um: w, l_um: l },
+            Unit { name: k.clone(), flavour: *u.flavour.get_ref(), w_um: w, l_um: l },
         );
     }
     let mut sizing = BTreeMap::new();
@@ -176,7 +239,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         let r = sz.get_ref();
         let unit = r.unit.get_ref();
         if !units.contains_key(unit) {
-            return c.err(r.unit.span(), &format!("sizing.{k}.unit"), &format!("no unit `{unit}` in [unit]"));
+            return c.err(&format!("sizing.{k}.unit"), &format!("no unit `{unit}` in [unit]"));
         }
         let m = c.count(&r.m, &format!("sizing.{k}.m"))?;
         let s = match &r.s {
@@ -185,19 +248,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         };
         sizing.insert(k.clone(), Size { unit: unit.clone(), m, s });
     }
-    // the topology's devices must all be sized, and nothing else
-    let at_sizing = raw.sizing.span();
-    for dev in crate::circuit::device_names() {
-        if !sizing.contains_key(dev) {
-            return c.err(at_sizing.clone(), &format!("sizing.{dev}"), "missing: every device of the block needs a size");
-        }
-    }
-    for (k, sz) in raw.sizing.get_ref() {
-        if !crate::circuit::device_names().any(|d| d == k.as_str()) {
-            return c.err(sz.span(), &format!("sizing.{k}"), "no such device in the block");
-        }
-    }
-    let spec = Spec {
+    Ok(Spec {
         name,
         vdd_v,
         iref_na,
@@ -206,33 +257,9 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         ptat_ratio,
         units,
         sizing,
-    };
-    // the self-cascode tops must mirror branch B in the ratio of the bottoms,
-    // else the branch-current ratio is not one number
-    let (bot, top) = (spec.mirror_ratio(), spec.aspect("MPBC") / spec.aspect("MPAC"));
-    if (top / bot - 1.0).abs() > 1e-9 {
-        let span = raw.sizing.get_ref()["MPBC"].span();
-        return c.err(
-            span,
-            "sizing.MPBC",
-            &format!("S_MPBC/S_MPAC = {top:.4} differs from S_MPB/S_MPA = {bot:.4}; the PMOS mirror ratio must be one number"),
-        );
-    }
-    // the current-density ratio of the sizing must be the ratio the spec asks for
-    let ratio = spec.density_ratio();
-    if (ratio / ptat_ratio - 1.0).abs() > 1e-9 {
-        let span = raw.ptat_ratio.span();
-        return c.err(
-            span,
-            "ptat_ratio",
-            &format!(
-                "the sizing gives (S4/S3) / (S_MPB/S_MPA) = {ratio:.4}, not {ptat_ratio} \
-                 (S4/S3 = {:.4}, mirror ratio {bot:.4})",
-                spec.aspect("MN4") / spec.aspect("MN3")
-            ),
-        );
-    }
-    Ok(spec)
+        file: file.to_string(),
+        lines: c.lines,
+    })
 }
 
 impl Spec {
@@ -243,18 +270,22 @@ impl Spec {
         sz.m as f64 * u.w_um / (sz.s as f64 * u.l_um)
     }
 
-    /// I_B/I_A, the PMOS mirror ratio of branch B to branch A.
-    pub fn mirror_ratio(&self) -> f64 {
-        self.aspect("MPB") / self.aspect("MPA")
+    /// The line of a key path in the spec file, or of its nearest enclosing
+    /// table; None for a key of no table the file holds.
+    pub fn line_of(&self, key: &str) -> Option<usize> {
+        line_at(&self.lines, key)
     }
 
-    /// The PTAT pair's current-density ratio K = (S4/I_B)/(S3/I_A) (Monga and Halonen, section II: V_X5 = n U_T ln K in weak inversion).
-    pub fn density_ratio(&self) -> f64 {
-        self.aspect("MN4") / self.aspect("MN3") / self.mirror_ratio()
+    /// A refusal at a key of the spec file, in the parser's own form
+    /// `FILE:LINE: key `KEY`: msg`; for checks made after parsing (the
+    /// topology's, `circuit::check`).
+    pub fn err_at(&self, key: &str, msg: impl std::fmt::Display) -> anyhow::Error {
+        err_at(&self.file, &self.lines, key, &msg.to_string())
     }
 }
 
-/// Reads and parses a spec file.
+/// Reads and parses a spec file (its format only; `circuit::load_checked`
+/// also checks it against the topology).
 pub fn load(path: &Path) -> Result<Spec> {
     let src = std::fs::read_to_string(path)
         .map_err(|e| anyhow::anyhow!("{}: cannot read the spec file: {e}", path.display()))?;

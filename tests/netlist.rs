@@ -4,7 +4,7 @@
 //! stages chained from source to drain.
 
 use ditsize::circuit::{self, ARRAYS, DEVICES, PORTS, TOP_DEVICES};
-use ditsize::netlist::{self, Flavor};
+use ditsize::netlist::{self, Dialect};
 use ditsize::spec::{self, Spec};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
@@ -152,7 +152,7 @@ fn close(a: f64, b: f64) -> bool {
 
 /// Checks one netlist against the topology and the spec; returns every
 /// problem found.
-fn check_devices(spec: &Spec, text: &str, flavor: Flavor) -> Vec<String> {
+fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
     let nl = match parse(text) {
         Ok(n) => n,
         Err(e) => return vec![e],
@@ -230,13 +230,13 @@ fn check_devices(spec: &Spec, text: &str, flavor: Flavor) -> Vec<String> {
                 bad.push(format!("{name}: nf is not 1"));
             }
             let diff_keys = ["ad", "as", "pd", "ps"];
-            match flavor {
-                Flavor::Lvs => {
+            match dialect {
+                Dialect::Lvs => {
                     if diff_keys.iter().any(|k| inst.params.contains_key(*k)) {
                         bad.push(format!("{name}: the LVS netlist carries diffusion geometry"));
                     }
                 }
-                Flavor::Ngspice => {
+                Dialect::Ngspice => {
                     // source/drain diffusion W x SD_EXT_UM, perimeter 2 (W + SD_EXT_UM)
                     let a = unit.w_um * netlist::SD_EXT_UM;
                     let p = 2.0 * (unit.w_um + netlist::SD_EXT_UM);
@@ -327,7 +327,7 @@ fn check_devices(spec: &Spec, text: &str, flavor: Flavor) -> Vec<String> {
 }
 
 fn both(spec: &Spec) -> (String, String) {
-    (netlist::render(spec, Flavor::Lvs, "* h"), netlist::render(spec, Flavor::Ngspice, "* h"))
+    (netlist::render(spec, Dialect::Lvs, "* h"), netlist::render(spec, Dialect::Ngspice, "* h"))
 }
 
 #[test]
@@ -349,14 +349,14 @@ fn lvs_and_ngspice_describe_the_same_circuit() {
 #[test]
 fn lvs_netlist_holds_every_device_as_its_units() {
     let s = real_spec();
-    let bad = check_devices(&s, &both(&s).0, Flavor::Lvs);
+    let bad = check_devices(&s, &both(&s).0, Dialect::Lvs);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
 #[test]
 fn ngspice_netlist_holds_every_device_as_its_units() {
     let s = real_spec();
-    let bad = check_devices(&s, &both(&s).1, Flavor::Ngspice);
+    let bad = check_devices(&s, &both(&s).1, Dialect::Ngspice);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
 }
 
@@ -418,7 +418,7 @@ fn series_parallel_device_shares_its_stage_nodes() {
     sz.s = 3;
     let (lvs, sim) = both(&s);
     same_circuit(&lvs, &sim).expect("same circuit");
-    let bad = check_devices(&s, &lvs, Flavor::Lvs);
+    let bad = check_devices(&s, &lvs, Dialect::Lvs);
     assert!(bad.is_empty(), "{}", bad.join("\n"));
     let p = parse(&lvs).unwrap();
     let sc = &p["iref100n_sc"];
@@ -472,7 +472,7 @@ fn a_changed_width_is_caught() {
     assert!(d[0].contains("XMN4_1_1") && d[0].contains("W"), "{d:?}");
     // either order of the two netlists
     assert!(same_circuit(&bad, &lvs).is_err());
-    assert!(!check_devices(&s, &bad, Flavor::Ngspice).is_empty());
+    assert!(!check_devices(&s, &bad, Dialect::Ngspice).is_empty());
 }
 
 #[test]
@@ -500,7 +500,7 @@ fn a_swapped_net_is_caught() {
     assert_eq!(d.len(), 1, "{d:?}");
     assert!(d[0].contains("XMN4_1_1") && d[0].contains("nets"), "{d:?}");
     assert!(same_circuit(&bad, &lvs).is_err());
-    assert!(!check_devices(&s, &bad, Flavor::Ngspice).is_empty());
+    assert!(!check_devices(&s, &bad, Dialect::Ngspice).is_empty());
 }
 
 #[test]
@@ -511,7 +511,7 @@ fn a_missing_unit_or_subckt_is_caught() {
     assert!(no_unit != sim, "XMPB_1_1 was removed");
     let d = same_circuit(&lvs, &no_unit).expect_err("a missing unit must be caught");
     assert!(d.iter().any(|x| x.contains("XMPB_1_1")), "{d:?}");
-    assert!(check_devices(&s, &no_unit, Flavor::Ngspice).iter().any(|x| x.contains("MPB")));
+    assert!(check_devices(&s, &no_unit, Dialect::Ngspice).iter().any(|x| x.contains("MPB")));
     // a whole subcircuit dropped
     let start = sim.find(".subckt iref100n_sc").unwrap();
     let end = sim[start..].find(".ends iref100n_sc").unwrap() + start + ".ends iref100n_sc".len();
@@ -530,7 +530,7 @@ fn a_garbled_netlist_is_refused() {
     assert!(same_circuit(&lvs, &open).is_err());
     assert!(same_circuit(&lvs, "").is_err());
     assert!(same_circuit("", &lvs).is_err());
-    assert!(!check_devices(&s, "", Flavor::Lvs).is_empty());
+    assert!(!check_devices(&s, "", Dialect::Lvs).is_empty());
 }
 
 #[test]

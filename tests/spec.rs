@@ -3,6 +3,7 @@
 //! were written, with one change) is refused with the key and the line of
 //! the change, or, for the at-limit cases, accepted.
 
+use ditsize::circuit;
 use ditsize::spec::{self, Flavour};
 use std::path::Path;
 
@@ -17,10 +18,11 @@ fn case_src(case: &str) -> (String, String) {
     (format!("tests/cases/{case}"), src)
 }
 
-/// Parses a case that must be refused and returns the error text.
+/// Parses and checks (format and topology) a case that must be refused and
+/// returns the error text.
 fn refused(case: &str) -> String {
     let (file, src) = case_src(case);
-    match spec::parse(&file, &src) {
+    match circuit::parse_checked(&file, &src) {
         Ok(s) => panic!("{case} was accepted: {s:?}"),
         Err(e) => format!("{e:#}"),
     }
@@ -46,7 +48,7 @@ fn refused_by_toml(case: &str, key: &str, line: usize) -> String {
 
 fn accepted(case: &str) -> spec::Spec {
     let (file, src) = case_src(case);
-    spec::parse(&file, &src).unwrap_or_else(|e| panic!("{case} was refused: {e:#}"))
+    circuit::parse_checked(&file, &src).unwrap_or_else(|e| panic!("{case} was refused: {e:#}"))
 }
 
 #[test]
@@ -291,10 +293,25 @@ fn unknown_flavour() {
 #[test]
 fn a_device_with_a_unit_of_the_other_flavour_fails_the_circuit_check() {
     // the spec alone is well formed (MPA on the nfet unit nm)...
-    let s = accepted("wrong_flavour_unit.toml");
+    let (file, src) = case_src("wrong_flavour_unit.toml");
+    let s = spec::parse(&file, &src).unwrap_or_else(|e| panic!("the case parses: {e:#}"));
     // ...but the topology refuses it
     let e = ditsize::circuit::check(&s).expect_err("MPA on an nfet unit must fail");
     assert!(format!("{e:#}").contains("sizing.MPA"), "{e:#}");
+    // ...at MPA's line of the file, in the parser's own form
+    refused_at("wrong_flavour_unit.toml", "sizing.MPA", 48);
+}
+
+// The parser reads the format only: a sizing that misses a device of the
+// topology, names one it lacks or breaks one of its ratios parses; the
+// topology's check refuses it.
+#[test]
+fn the_parser_knows_no_device_names() {
+    for case in ["missing_mn7.toml", "extra_device.toml", "ptat_ratio_off.toml", "mirror_top_off.toml"] {
+        let (file, src) = case_src(case);
+        let s = spec::parse(&file, &src).unwrap_or_else(|e| panic!("{case} parses: {e:#}"));
+        ditsize::circuit::check(&s).expect_err(case);
+    }
 }
 
 
@@ -307,6 +324,7 @@ fn mn7_at_the_unit_length_of_mn5_is_refused() {
     let spec = ditsize::spec::parse(path, &src).expect("the case parses");
     let err = ditsize::circuit::check(&spec).expect_err("R1 must refuse it").to_string();
     assert!(err.contains("sizing.MN7") && err.contains("R1"), "{err}");
+    refused_at("mn7_same_length_as_mn5.toml", "sizing.MN7", 59);
 }
 
 // A refused spec writes nothing: `ditsize netlist` on a garbled file leaves

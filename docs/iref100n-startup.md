@@ -104,7 +104,7 @@ and the nodes were made faster and the kick weaker:
    current densities); g_P doubles while C_P grows from three to four
    mirror-device sizes. The PTAT pair's current-density ratio stays 8
    (S4/S3 = 16 under a 2:1 mirror): specs/iref100n.toml's `ptat_ratio` is now
-   that density ratio, and `spec::parse` refuses a sizing whose
+   that density ratio, and `circuit::check` refuses a sizing whose
    (S4/S3)/(S_MPB/S_MPA) differs from it or whose self-cascode tops are not
    ratioed like the bottoms (tests `ptat_ratio_disagrees_with_the_sizing`,
    `mirror_tops_must_follow_the_bottoms`). Cost: one more 100 nA branch in

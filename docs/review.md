@@ -11,7 +11,7 @@ doc/design_review.rst.
 |---|---|---|---|
 | R1 | no TC null with identical thresholds | specs/iref100n.toml draws MN7 from unit `n7` (L = 2 µm), MN5/MN6 from `nr` (L = 12.79 µm); `circuit::check` refuses MN7 at the unit length of a triode composite: test `mn7_at_the_unit_length_of_mn5_is_refused` (tests/spec.rs, case tests/cases/mn7_same_length_as_mn5.toml). The TC null itself: the solver (ditsize:solver) and the tc bench (iref100n:spec:tc) are not built | rule held; null not shown |
 | R2 | PTAT voltage mis-stated (bulk at VSS) | not built: the bulk-referenced UICM (ditsize:uicm). Measured for the first sizing: V_DS5 = 73.8 mV at tt, 27 °C (docs/iref100n-first-sizing.md, ngspice op) | open |
-| R3 | composite and unknowns ill-posed | the spec fixes S4/S3 (`ptat_ratio`) and `spec::parse` refuses a sizing whose S4/S3 differs: tests `ptat_ratio_disagrees_with_the_sizing`, `ptat_ratio_just_past_and_within_the_tolerance`; each composite is one device of m × s units. The two-unknown solver is not built (ditsize:solver) | partly |
+| R3 | composite and unknowns ill-posed | the spec fixes the PTAT pair's current-density ratio (`ptat_ratio`, (S4/S3)/(S_MPB/S_MPA)) and `circuit::check` refuses a sizing that gives another: tests `ptat_ratio_disagrees_with_the_sizing`, `ptat_ratio_just_past_and_within_the_tolerance`; each composite is one device of m × s units. The two-unknown solver is not built (ditsize:solver) | partly |
 | R4 | one A_VT per flavour is wrong | not built: mismatch tables per drawn unit and inversion level (ditsize:tables, ditsize:budget) | open |
 | R5 | views compared with themselves | stages write build/views/iref100n/; views/iref100n/ holds committed copies; `[[rebuilt]]` in signoff/iref100n.toml compares the two: `signoff run signoff/iref100n.toml`, check rebuilt, 4 of 4 items passed (run of this issue). The datasheet and Verilog-A are later stages (`make characterise`, not built) | shown |
 | R6 | wildcard pending hides regressions | signoff/pending lists each failing item of iref100n by its narrowest key (`iref100n:spec:iref`, `iref100n:spec:mismatch/schematic`, ...), no `iref100n:*`; `signoff lock` passes on it; .ci/run prints it | shown |
