@@ -1,6 +1,8 @@
-# ditsize flow: spec -> netlists -> unit transistors (Magic) -> tiled arrays (GDS, LEF).
-#   make             every view of every spec in specs/ (build/views/, build/gds/)
-#   make test        the tool's tests
+# ditsize flow: spec -> netlists -> unit transistors (Magic) -> tiled arrays (GDS, LEF),
+# and the kit's gm/ID tables (ngspice) beside them.
+#   make             every view of every spec in specs/ (build/views/, build/gds/) and the tables
+#   make tables      the gm/ID tables of every drawn unit: build/tables/*.csv (prints its wall time)
+#   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
 #   make views       copy build/views/BLOCK/ into the committed views/BLOCK/
 # Each stage reads only what the stage before it wrote, so it reruns alone.
@@ -13,10 +15,10 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin netlist units tile check-layout views signoff test clean
+.PHONY: all bin netlist units tile tables table-runs check-layout views signoff test clean
 .DELETE_ON_ERROR:
 
-all: netlist tile
+all: netlist tile tables
 
 bin: $(BIN)
 $(BIN): $(SOURCES)
@@ -42,6 +44,32 @@ tile: $(TILED)
 $(TILED) &: build/units/.drawn $(SPEC) $(BIN)
 	$(BIN) tile $(SPEC)
 
+# tables: ten ngspice runs (nfet, pfet x five corners), each holding every drawn
+# unit of every spec; they depend on the unit list, their deck script and the
+# kit, never on the binary (design review R12): the specs are a prerequisite
+# and the netlist stage's unit lists only an order-only one, so a rebuilt
+# binary reruns no sweep. The extraction (`ditsize tables`) takes seconds.
+SPECS       := $(wildcard specs/*.toml)
+UNIT_LISTS  := $(patsubst specs/%.toml,build/%/units.txt,$(SPECS))
+TABLE_UNITS := build/tables/units.txt
+TABLE_RUNS  := $(foreach f,nfet pfet,$(foreach c,tt ss ff sf fs,build/tables/runs/$(f)_$(c)/.done))
+TABLE_CSV   := build/tables/params.csv build/tables/gmid_nfet.csv build/tables/gmid_pfet.csv
+
+$(TABLE_UNITS): $(SPECS) tables/units.sh | $(UNIT_LISTS)
+	tables/units.sh $@ $(UNIT_LISTS)
+
+build/tables/runs/%/.done: $(TABLE_UNITS) tables/deck.sh tables/run.sh tables/spiceinit
+	tables/run.sh $* $(TABLE_UNITS)
+
+table-runs: $(TABLE_RUNS)
+
+$(TABLE_CSV) &: $(TABLE_RUNS) $(BIN)
+	$(BIN) tables
+
+tables:
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(TABLE_CSV) && \
+	echo "make tables: wall time $$(( $$(date +%s) - start )) s"
+
 check-layout: $(TILED)
 	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds)
 
@@ -52,8 +80,9 @@ views: netlist tile
 signoff: netlist tile
 	signoff run signoff/$(BLOCK).toml
 
-test:
+test: $(BIN)
 	cargo test --release --locked
+	$(BIN) example
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * slow start-up bench of iref100n: VDD ramps 0 -> VDD in 1 ms from t = 0, IOUT held at 0.9 V
-* (issue 6: the start-up must still fire on a slow ramp; the project row startup_slow in
+* (docs/iref100n-startup.md: the start-up must still fire on a slow ramp; the project row startup_slow in
 * signoff/iref100n.toml reads iend_na). Figures as in benches/startup.sp, taken at 3 ms:
 *   iend_na   Iref at 3 ms
 *   t95_us    the first time Iref reaches 95 % of Iref(3 ms), from the start of the ramp

@@ -2,7 +2,10 @@
 //! SKY130 from a short spec file. One module a stage of the flow.
 
 pub mod circuit;
+pub mod example;
 pub mod files;
 pub mod layout;
 pub mod netlist;
 pub mod spec;
+pub mod tables;
+pub mod uicm;

@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use ditsize::circuit::{self, ARRAYS};
 use ditsize::files::{step, write_atomic};
 use ditsize::layout::{check, gds, lef, tiler, units};
-use ditsize::{netlist, spec};
+use ditsize::{example, netlist, spec};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -37,6 +37,14 @@ enum Cmd {
         #[arg(required = true)]
         gds: Vec<PathBuf>,
     },
+    /// Extract I_SQ, n, V_T0 and gm/ID against i_f from the table sweeps: build/tables/*.csv
+    Tables {
+        /// folder of the sweeps' raw output (one subfolder a flavour and corner)
+        #[arg(long, default_value = "build/tables/runs")]
+        runs: PathBuf,
+    },
+    /// Rerun the worked example of Bolzan et al., section III-B; exit 1 unless every residual holds
+    Example,
 }
 
 fn load(spec_path: &Path) -> Result<spec::Spec> {
@@ -96,6 +104,8 @@ fn main() {
     let r = match &cli.cmd {
         Cmd::Netlist { spec } => run_netlist(&cli.build, spec),
         Cmd::Tile { spec } => run_tile(&cli.build, spec),
+        Cmd::Tables { runs } => ditsize::tables::run(runs, &cli.build.join("tables")),
+        Cmd::Example => example::run(&example::PAPER_INPUTS).map(|t| print!("{t}")),
         Cmd::CheckLayout { gds } => (|| {
             let mut bad = Vec::new();
             for g in gds {

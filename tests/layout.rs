@@ -740,7 +740,7 @@ fn track_levels_at_and_just_past_the_pitch_in_either_order() {
     }
 }
 
-// ---- issue 7: a hole in a dummy row (the dummies must surround the array) ----
+// ---- a hole in a dummy row (design review D5: the dummies must surround the array) ----
 
 /// Placed units of the row at y, left to right.
 fn row_at(cell: &CellLayout, y: i32) -> Vec<usize> {
@@ -759,10 +759,10 @@ fn dummy_rows(cell: &CellLayout) -> Vec<i32> {
 
 const HOLE_CASES: [(&str, bool); 2] = [("dummy_row_hole_top.gds", true), ("dummy_row_hole_bottom.gds", false)];
 
-/// iref100n_ptat tiled from the synthetic units of tests/cases/layout_issue7.toml,
+/// iref100n_ptat tiled from the synthetic units of tests/cases/layout_hole_cases.toml,
 /// with the middle unit of its top (or bottom) dummy row taken out.
 fn hole_case_cell(top: bool) -> CellLayout {
-    let cell = tile_spec(&case_spec("layout_issue7.toml"), 1);
+    let cell = tile_spec(&case_spec("layout_hole_cases.toml"), 1);
     let ys = dummy_rows(&cell);
     let y = if top { *ys.last().unwrap() } else { ys[0] };
     let row = row_at(&cell, y);
@@ -772,7 +772,7 @@ fn hole_case_cell(top: bool) -> CellLayout {
     c
 }
 
-/// Writes the fixed GDS cases of issue 7 into tests/cases/ (run once, by hand:
+/// Writes the fixed GDS cases of the dummy-row check into tests/cases/ (run once, by hand:
 /// `cargo test --release --test layout -- --ignored write_dummy_row_hole_cases`);
 /// the GDS library name says which test wrote it.
 #[test]

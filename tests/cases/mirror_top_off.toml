@@ -1,4 +1,4 @@
-# test case: the spec of issue 6 with MPBC at m = 2 under MPB at m = 4: the mirror tops do not follow the bottoms
+# test case: the spec of the start-up settling change (docs/iref100n-startup.md) with MPBC at m = 2 under MPB at m = 4: the mirror tops do not follow the bottoms
 # iref100n: the 100 nA resistorless self-cascode beta-multiplier reference
 # ("A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit",
 # Monga and Halonen, section II, Fig. 1) on sky130 at 1.8 V.

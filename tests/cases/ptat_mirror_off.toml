@@ -1,4 +1,4 @@
-# test case: the spec of issue 6 with MN4 at m = 4 (its size for a 1:1 mirror) under a 2:1 PMOS mirror, so K = 4, not 8
+# test case: the spec of the start-up settling change (docs/iref100n-startup.md) with MN4 at m = 4 (its size for a 1:1 mirror) under a 2:1 PMOS mirror, so K = 4, not 8
 # iref100n: the 100 nA resistorless self-cascode beta-multiplier reference
 # ("A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit",
 # Monga and Halonen, section II, Fig. 1) on sky130 at 1.8 V.

@@ -1,4 +1,4 @@
-# test case: specs/iref100n.toml as of issue 7 (the sizing of issue 6) with units nu and nc
+# test case: specs/iref100n.toml as of the dummy-row check (the sizing of the start-up settling change) with units nu and nc
 # shrunk to 1 x 2 and 0.5 x 1 um, so that iref100n_ptat's fixed GDS cases dummy_row_hole_*.gds
 # stay small; kept apart so that the cases do not move with the real spec
 # iref100n: the 100 nA resistorless self-cascode beta-multiplier reference

@@ -14,8 +14,8 @@ section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
 On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
 ngspice, Magic, Netgen, KLayout, Rust and `signoff` on the PATH):
 
-    make            # the main job: spec -> netlists -> unit transistors -> tiled arrays (GDS, LEF)
-    make test       # the tests of the tool (cargo test)
+    make            # the main job: spec -> netlists -> unit transistors -> tiled arrays (GDS, LEF), and the gm/ID tables
+    make test       # the tests of the tool (cargo test) and the worked example (ditsize example)
 
 then `make signoff` runs `signoff run signoff/iref100n.toml`, and `bash .ci/run`
 does all of it as CI does (installs, builds from source, tests, signs off,
@@ -42,6 +42,8 @@ signoff/iref100n.toml.
 | netlist | `ditsize netlist specs/iref100n.toml` | spec (its `[sizing]`) | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
 | units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
 | tile | `ditsize tile specs/iref100n.toml` | spec, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
+| tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner), then `ditsize tables` | the unit lists, tables/deck.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f); docs/tables.md |
+| example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
@@ -50,18 +52,19 @@ without regenerated views fails.
 
 ## Not built yet
 
-The sizing stages (tables, solve, centre, budget), the
+The sizing stages (solve, centre, budget; the mismatch tables), the
 whole-block assembly (start-up, routing between the arrays, pins), the
 symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
 
 ## Files
 
     specs/iref100n.toml        the spec file (first sizing in units)
-    src/                       the tool: spec, circuit (topology), netlist, layout/{units,tiler,gds,lef,check,geom}
+    src/                       the tool: spec, circuit (topology), netlist, tables, uicm (F(i), self-cascode), example, layout/{units,tiler,gds,lef,check,geom}
+    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
-    docs/                      first sizing, start-up, review table, block status
+    docs/                      first sizing, start-up, tables, worked example, review table, block status
     tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI

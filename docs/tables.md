@@ -1,0 +1,162 @@
+# The gm/ID tables
+
+`make tables` measures the kit's 1.8 V devices at every drawn unit of every
+spec in specs/, at the five process corners and eleven temperatures, and
+extracts the unified-model parameters that the solver will size with.
+
+## How they are made
+
+- **Unit list**: tables/units.sh takes the union of the netlist stage's unit
+  lists (build/NAME/units.txt) into build/tables/units.txt, rewriting it only
+  when its content changes.
+- **Sweeps**: tables/run.sh runs one ngspice deck (written by tables/deck.sh)
+  for each flavour and corner: ten runs, one thread each, in parallel up to
+  `make -j`. A deck includes the kit's combined library
+  (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`) and
+  holds every unit of its flavour twice: at V_DS = 0.9 V (saturated) and at
+  V_DS = φt/2 (reset at each temperature). The bulk is on the source's
+  rail; V_GS runs 0..1.8 V in 2 mV steps (901 points). The deck loops the
+  temperatures −40..85 °C in 12.5 °C steps inside `.control`. A pfet is
+  driven with negative voltages. The run's .spiceinit is tables/spiceinit,
+  the settings signoff uses for its benches (without ng_nomodcheck the ss
+  pfet's Pclm < 0 is fatal).
+- **Checks**: a run whose log shows an error, or whose temperature file lacks
+  any of its 901 points, fails and names the run. Each run works in a
+  scratch folder and is moved into place only when whole.
+- **Extraction** (`ditsize tables`, src/tables.rs) writes three files:
+  build/tables/params.csv (a row per unit, corner and temperature: n,
+  V_T0, I_SQ, and the saturated-sweep cross-check n_sat, V_T0,sat,
+  I_SQ,sat) and gmid_nfet.csv and gmid_pfet.csv (gm/ID against
+  i_f = I_D/I_S, at 10 points a decade from 10⁻³ to 10³). It fails on a
+  missing run, a short or garbled table, or a sweep without a plateau or a
+  crossing.
+- **Make dependencies** (design review R12): the runs depend on
+  build/tables/units.txt, tables/deck.sh, tables/run.sh and
+  tables/spiceinit, never on the binary. The specs are a prerequisite of the
+  unit list; the netlist stage's lists are only an order-only one. From
+  built tables, `touch src/uicm.rs && make -n tables` lists `cargo build`,
+  `ditsize netlist` and `ditsize tables`, and no tables/run.sh.
+- **Wall time**: `rm -rf build/tables && taskset -c 2,3 make -j2 tables`
+  printed "make tables: wall time 53 s" (ten runs on two cores, 9 units).
+
+## The method
+
+This is the gm/ID method that "Design and testing of a CMOS Self-Biased
+Current Source" (Bolzan et al.) cites in section III-B for I_SQ. Its model
+is the UICM of section II: I_D = I_S(i_f − i_r), V_P − V_S,D = φt·F(i_f,r),
+V_P = (V_G − V_T0)/n.
+
+1. gm/ID = d ln I_D / dV_GS, by central differences on the 2 mV grid.
+2. In weak inversion gm/ID = 1/(nφt) at any V_DS. Leakage lowers gm/ID at the
+   bottom of the sweep and inversion lowers it at the top, so the plateau is
+   the sweep's largest gm/ID: n = 1/(φt·max gm/ID).
+3. At V_DS = φt/2, i_f = 3 is where V_G = V_T0, since F(3) = 0. There i_r
+   solves F(i_r) = −1/2, so i_r = 2.1196 and
+   gm/ID = (2/(nφt))·(√(1+i_f) − √(1+i_r))/(i_f − i_r) = 0.5310/(nφt).
+   V_T0 is where gm/ID falls to 0.5310 of its plateau, and I_S = I_D/0.8804
+   there. These constants follow from F (tables::crossing_at, test
+   `the_crossings_follow_from_f`).
+4. I_SQ = I_S·L/W.
+5. The cross-check on the saturated sweep takes i_r = 0: the crossing is at
+   2/3 of the plateau and I_S = I_D/3 there.
+
+The test `the_method_recovers_the_model_it_assumes` draws sweeps from the
+UICM with known n, V_T0 and I_S, plus a 10 fA leakage floor. The extraction
+returns n within 0.3 %, V_T0 within 0.4 mV and I_S within 0.6 %.
+
+## Hand check: nu (nfet, 8 × 16 µm), tt, 27 °C
+
+The sweep is tests/cases/handcheck_nu_tt_27.dat, written by
+`tables/handcheck.sh` with the same deck at 27 °C alone. It is worked below
+from a few of its points, at V_DS = φt/2 (column i(vl_nu)) and
+φt = 25.865 mV.
+
+**n**, from the weak-inversion slope:
+
+| V_GS (V) | I_D (A) |
+|---|---|
+| 0.15 | 3.0009e-12 |
+| 0.20 | 1.1616e-11 |
+
+ln(1.1616e-11 / 3.0009e-12) / 0.05 V = 1.3535 / 0.05 = 27.07 /V, so
+n = 1/(0.025865 × 27.07) = **1.428**. The slopes from 0.10 to 0.15 V and
+from 0.20 to 0.25 V give 26.92 and 26.97 /V: 0.15..0.20 V is the plateau.
+
+**V_T0 and I_S**, where gm/ID = 0.5310 × 27.07 = 14.374 /V. gm/ID at each
+point is taken from its neighbours 10 mV away:
+
+| V_GS (V) | I_D (A) | gm/ID (1/V) |
+|---|---|---|
+| 0.56 | 6.1545e-08 | 15.563 |
+| 0.57 | 7.1616e-08 | 14.748 |
+| 0.58 | 8.2659e-08 | 13.938 |
+| 0.59 | 9.4641e-08 | 13.145 |
+
+The crossing lies between 0.57 and 0.58 V, at t = (14.748 − 14.374) /
+(14.748 − 13.938) = 0.462. So V_T0 = 0.570 + 0.462 × 0.010 = **0.5746 V**.
+There I_D = 7.1616e-8 × (8.2659/7.1616)^0.462 = 7.652e-8 A, so
+I_S = 7.652e-8 / 0.8804 = 8.69e-8 A and I_SQ = I_S·L/W = 8.69e-8 × 2 =
+**173.8 nA**.
+
+| | hand | `ditsize` on the same sweep | table, tt, interpolated to 27 °C from 22.5 and 35 °C |
+|---|---|---|---|
+| n | 1.428 | 1.4278 | 1.4278 |
+| V_T0 | 0.5746 V | 0.5745 V | 0.5745 V |
+| I_SQ | 173.8 nA | 173.7 nA | 173.7 nA |
+
+The tool's figures come from the test `the_extraction_holds_the_hand_values`
+(`cargo test --release --test tables the_extraction -- --nocapture`). That
+test holds the extraction within 1 % (n), 2 mV (V_T0) and 2 % (I_SQ) of the
+hand values. The table's figures are from build/tables/params.csv of the
+`make tables` run above; the rows at 22.5 and 35 °C are n 1.42785 and
+1.42777, V_T0 0.57673 and 0.57060 V, I_SQ 171.62 and 177.39 nA.
+
+**The sign of dV_T0/dT** is worked the same way on the table runs' own
+sweeps (build/tables/runs/nfet_tt/T_-40.dat and T_85.dat, nu, V_DS = φt/2):
+
+| | −40 °C | 85 °C |
+|---|---|---|
+| plateau gm/ID (50 mV secant) | 34.80 /V (0.27..0.32 V), n = 1.430 | 22.69 /V (0.04..0.09 V), n = 1.428 |
+| crossing at 0.5310 of the plateau | between 0.60 (19.49 /V) and 0.61 V (18.28 /V) | between 0.54 (12.43 /V) and 0.55 V (11.85 /V) |
+| V_T0 (hand) | 0.6084 V | 0.5466 V |
+| V_T0 (params.csv) | 0.60824 V | 0.54648 V |
+
+So dV_T0/dT = (0.5466 − 0.6084)/125 = **−0.49 mV/°C**: the threshold falls
+as the temperature rises, as it should.
+
+**How far the UICM goes with these parameters.** With n = 1.428,
+V_T0 = 0.5746 V and I_S = 86.9 nA, the model gives the linear-region
+current of the same sweep within 2 % from 0.55 to 0.80 V (1.21× at 0.45 V).
+It gives the saturated current (V_DS = 0.9 V) 12..32 % low over
+0.45..0.80 V. The saturated sweep's own cross-check reads n_sat = 1.450,
+V_T0,sat = 0.596 V and I_SQ,sat = 293 nA, 1.69 times the linear method's
+I_SQ. The gap shows that the kit's device departs from a UICM with one n:
+n falls as V_G rises, and the saturated current rises with V_DS. The
+primary columns are the linear method's.
+
+## What the tables show that the solver must know
+
+- **pfet at V_DS = 0.9 V.** The drain junction leaks about 0.9 pA. That is
+  comparable to the weak-inversion channel current of the pu, pc and ps
+  units, so the saturated sweep's plateau is depressed: at −15 °C the pu
+  reads 28.0 /V saturated against 32.9 /V at φt/2. The kit's pfet also has a
+  shoulder in gm/ID in moderate inversion (about 18..19 /V from 0.9 to
+  1.05 V of V_SG at tt). The 2/3 crossing falls on that shoulder, so the
+  pfet's saturated cross-check jumps with temperature (pu at tt: V_T0,sat
+  1.114 V at −15 °C, 0.928 V at −2.5 °C). The primary columns are smooth in
+  temperature for V_T0 (pu at tt: 1.093 V at −40 °C down to 0.866 V at 85 °C).
+  The pu's I_SQ still dips (13.3 nA at −40 °C, 9.1 nA at 10 °C, 16.4 nA at
+  85 °C), since the 0.531 crossing also lies near the shoulder. The pfet
+  figures therefore carry more doubt than the nfet's. In iref100n the pfets
+  are only the mirror.
+- **nfet** (tt, params.csv): n runs from 1.36 (ns, 2 × 1 µm) to 1.50 (nk,
+  0.5 × 8 µm) and moves by less than 0.5 % over temperature. V_T0 falls by
+  0.36 (ns) to 0.49 (nu) mV/°C. I_SQ rises with temperature (nu: 135 nA at
+  −40 °C, 197 nA at 85 °C).
+- **pfet** (tt): the pfet figures are less sure. The ps unit's n spans
+  1.34..1.75 over temperature, and the pfets' V_T0 falls by 1.1..1.8 mV/°C,
+  three times the nfet's. The shoulder above bends both. They are tabulated
+  as measured; no pfet figure enters the solver's Iref loop except through
+  the mirror.
+- Not built: the mismatch decks, σ(ΔV_GS) against inversion level for each
+  drawn unit (architecture section 4; the budget stage).
