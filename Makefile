@@ -1,6 +1,6 @@
-# ditsize flow: spec -> netlists -> unit transistors (Magic) -> tiled arrays (GDS, LEF),
-# and the kit's gm/ID tables (ngspice) beside them.
-#   make             every view of every spec in specs/ (build/views/, build/gds/) and the tables
+# ditsize flow: spec -> gm/ID tables (ngspice) -> solve -> centre -> netlists ->
+# unit transistors (Magic) -> tiled arrays (GDS, LEF).
+#   make             every view of every spec in specs/ (build/views/, build/gds/), tables included
 #   make tables      the gm/ID tables of every drawn unit: build/tables/*.csv (prints its wall time)
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
@@ -15,48 +15,27 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin netlist units tile tables table-runs check-layout views signoff test clean
+.PHONY: all bin solve netlist units tile tables table-runs check-layout predict views signoff test clean
 .DELETE_ON_ERROR:
 
-all: netlist tile tables
+all: netlist tile
 
 bin: $(BIN)
 $(BIN): $(SOURCES)
 	cargo build --release --locked
 	@touch $@
 
-# netlist: the schematic/LVS netlist, the ngspice netlist and the unit list
-NETLISTS := build/views/$(BLOCK)/$(BLOCK).spice build/$(BLOCK)/$(BLOCK).ngspice.spice build/$(BLOCK)/units.txt
-netlist: $(NETLISTS)
-$(NETLISTS) &: $(SPEC) $(BIN)
-	$(BIN) netlist $(SPEC)
-
-# units: one GDS a unit transistor, drawn by the kit's device generator
-units: build/units/.drawn
-build/units/.drawn: build/$(BLOCK)/units.txt magic/units.tcl
-	rm -rf build/units
-	DITSIZE_BLOCK=$(BLOCK) $(MAGIC) magic/units.tcl </dev/null
-	@touch $@
-
-# tile: the arrays, GDS and LEF
-TILED := $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/views/$(BLOCK)/%.lef)
-tile: $(TILED)
-$(TILED) &: build/units/.drawn $(SPEC) $(BIN)
-	$(BIN) tile $(SPEC)
-
 # tables: ten ngspice runs (nfet, pfet x five corners), each holding every drawn
-# unit of every spec; they depend on the unit list, their deck script and the
-# kit, never on the binary (design review R12): the specs are a prerequisite
-# and the netlist stage's unit lists only an order-only one, so a rebuilt
-# binary reruns no sweep. The extraction (`ditsize tables`) takes seconds.
+# unit and measured string of every spec (tables/units.sh reads the specs);
+# they depend on that list, their deck script and the kit, never on the
+# binary (design review R12). The extraction (`ditsize tables`) takes seconds.
 SPECS       := $(wildcard specs/*.toml)
-UNIT_LISTS  := $(patsubst specs/%.toml,build/%/units.txt,$(SPECS))
 TABLE_UNITS := build/tables/units.txt
 TABLE_RUNS  := $(foreach f,nfet pfet,$(foreach c,tt ss ff sf fs,build/tables/runs/$(f)_$(c)/.done))
 TABLE_CSV   := build/tables/params.csv build/tables/gmid_nfet.csv build/tables/gmid_pfet.csv
 
-$(TABLE_UNITS): $(SPECS) tables/units.sh | $(UNIT_LISTS)
-	tables/units.sh $@ $(UNIT_LISTS)
+$(TABLE_UNITS): $(SPECS) tables/units.sh
+	tables/units.sh $@ $(SPECS)
 
 build/tables/runs/%/.done: $(TABLE_UNITS) tables/deck.sh tables/run.sh tables/spiceinit
 	tables/run.sh $* $(TABLE_UNITS)
@@ -70,17 +49,53 @@ tables:
 	@start=$$(date +%s); $(MAKE) --no-print-directory $(TABLE_CSV) && \
 	echo "make tables: wall time $$(( $$(date +%s) - start )) s"
 
+# solve and centre: the solver's sizing from the tables, then one ngspice op
+# (build/BLOCK/sizing.toml, which the netlister and the tiler read, and the
+# sizing report build/views/BLOCK/BLOCK-sizing.md)
+SOLVED := build/$(BLOCK)/solve.toml
+SIZING := build/$(BLOCK)/sizing.toml
+REPORT := build/views/$(BLOCK)/$(BLOCK)-sizing.md
+solve: $(SIZING)
+$(SOLVED): $(SPEC) $(TABLE_CSV) $(BIN)
+	$(BIN) solve $(SPEC)
+$(SIZING) $(REPORT) &: $(SOLVED)
+	$(BIN) centre $(SPEC)
+
+# netlist: the schematic/LVS netlist, the ngspice netlist and the unit list
+NETLISTS := build/views/$(BLOCK)/$(BLOCK).spice build/$(BLOCK)/$(BLOCK).ngspice.spice build/$(BLOCK)/units.txt
+netlist: $(NETLISTS)
+$(NETLISTS) &: $(SPEC) $(SIZING) $(BIN)
+	$(BIN) netlist $(SPEC) --sizing $(SIZING)
+
+# units: one GDS a unit transistor, drawn by the kit's device generator
+units: build/units/.drawn
+build/units/.drawn: build/$(BLOCK)/units.txt magic/units.tcl
+	rm -rf build/units
+	DITSIZE_BLOCK=$(BLOCK) $(MAGIC) magic/units.tcl </dev/null
+	@touch $@
+
+# tile: the arrays, GDS and LEF
+TILED := $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/views/$(BLOCK)/%.lef)
+tile: $(TILED)
+$(TILED) &: build/units/.drawn $(SPEC) $(SIZING) $(BIN)
+	$(BIN) tile $(SPEC) --sizing $(SIZING)
+
 check-layout: $(TILED)
 	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds)
 
-views: netlist tile
+views: netlist tile $(REPORT)
 	mkdir -p views/$(BLOCK)
 	cp build/views/$(BLOCK)/* views/$(BLOCK)/
+	cp $(REPORT) docs/$(BLOCK)-sizing.md
+
+# the solver's model against an ngspice sweep of the netlist (own check)
+predict: $(SIZING) $(TABLE_CSV) $(BIN)
+	$(BIN) predict $(SPEC) --sizing $(SIZING)
 
 signoff: netlist tile
 	signoff run signoff/$(BLOCK).toml
 
-test: $(BIN)
+test: $(BIN) $(TABLE_CSV)
 	cargo test --release --locked
 	$(BIN) example
 

@@ -95,3 +95,8 @@ pub fn unit_list(spec: &Spec, header: &str) -> String {
     }
     out
 }
+
+/// The tables' name of `s` units of `unit` in series (tables/units.sh names them so).
+pub fn stack_name(unit: &str, s: u32) -> String {
+    format!("{unit}_s{s}")
+}

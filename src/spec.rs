@@ -67,6 +67,9 @@ struct RawSpec {
     /// the PTAT pair's current-density ratio (S4/S3)/(S_MPB/S_MPA) (Monga and
     /// Halonen, section II-B, eq. (9)); `circuit::check` holds the sizing to it
     ptat_ratio: Spanned<f64>,
+    /// the temperature about which the solver levels Iref (`ditsize solve`)
+    #[serde(default)]
+    null_temp_c: Option<Spanned<f64>>,
     unit: BTreeMap<String, RawUnit>,
     sizing: Spanned<BTreeMap<String, Spanned<RawSize>>>,
 }
@@ -96,6 +99,8 @@ pub struct Spec {
     pub temp_min_c: f64,
     pub temp_max_c: f64,
     pub ptat_ratio: f64,
+    /// the solver's null temperature (°C), within temp_c
+    pub null_temp_c: Option<f64>,
     pub units: BTreeMap<String, Unit>,
     pub sizing: BTreeMap<String, Size>,
     /// the file the spec was read from, as named in messages
@@ -168,6 +173,9 @@ fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
     put("ptat_ratio".into(), raw.ptat_ratio.span());
     put("temp_c.min".into(), raw.temp_c.min.span());
     put("temp_c.max".into(), raw.temp_c.max.span());
+    if let Some(t) = &raw.null_temp_c {
+        put("null_temp_c".into(), t.span());
+    }
     for (k, u) in &raw.unit {
         put(format!("unit.{k}.flavour"), u.flavour.span());
         put(format!("unit.{k}.w_um"), u.w_um.span());
@@ -218,6 +226,16 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
     if !(tmin < tmax) {
         return c.err("temp_c.max", "must be above temp_c.min");
     }
+    let null_temp_c = match &raw.null_temp_c {
+        Some(t) => {
+            let t = *t.get_ref();
+            if !(t >= tmin && t <= tmax) {
+                return c.err("null_temp_c", &format!("must lie within temp_c, {tmin}..{tmax} C"));
+            }
+            Some(t)
+        }
+        None => None,
+    };
     let mut units = BTreeMap::new();
     for (k, u) in &raw.unit {
         let w = c.positive(&u.w_um, &format!("unit.{k}.w_um"))?;
@@ -255,6 +273,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         temp_min_c: tmin,
         temp_max_c: tmax,
         ptat_ratio,
+        null_temp_c,
         units,
         sizing,
         file: file.to_string(),
@@ -290,4 +309,72 @@ pub fn load(path: &Path) -> Result<Spec> {
     let src = std::fs::read_to_string(path)
         .map_err(|e| anyhow::anyhow!("{}: cannot read the spec file: {e}", path.display()))?;
     parse(&path.display().to_string(), &src)
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawUnitOverride {
+    w_um: Option<f64>,
+    l_um: Option<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawSizingFile {
+    #[serde(default)]
+    unit: BTreeMap<String, RawUnitOverride>,
+    #[serde(default)]
+    sizing: BTreeMap<String, RawSizeOverride>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawSizeOverride {
+    unit: String,
+    m: i64,
+    s: i64,
+}
+
+/// Applies a sizing file (`ditsize solve` and `ditsize centre` write them:
+/// `[unit.NAME]` with w_um or l_um, `[sizing]` with whole devices) over the
+/// spec. Each unit and device must exist in the spec; sizes must be positive.
+pub fn apply_sizing(spec: &mut Spec, file: &str, src: &str) -> Result<()> {
+    let raw: RawSizingFile = toml::from_str(src).map_err(|e| anyhow::anyhow!("{file}: {e}"))?;
+    for (name, o) in raw.unit {
+        let u = spec.units.get_mut(&name).ok_or_else(|| anyhow::anyhow!("{file}: unit `{name}` is not in the spec"))?;
+        for (v, slot) in [(o.w_um, &mut u.w_um), (o.l_um, &mut u.l_um)] {
+            if let Some(v) = v {
+                if !(v > 0.0) || !v.is_finite() {
+                    bail!("{file}: unit `{name}`: a size must be a positive number, got {v}");
+                }
+                *slot = v;
+            }
+        }
+    }
+    for (dev, o) in raw.sizing {
+        if !spec.sizing.contains_key(&dev) {
+            bail!("{file}: device `{dev}` is not in the spec's sizing");
+        }
+        if !spec.units.contains_key(&o.unit) {
+            bail!("{file}: device `{dev}`: no unit `{}`", o.unit);
+        }
+        if !(1..=10_000).contains(&o.m) || !(1..=10_000).contains(&o.s) {
+            bail!("{file}: device `{dev}`: m and s must be whole numbers from 1 to 10000");
+        }
+        spec.sizing.insert(dev, Size { unit: o.unit, m: o.m as u32, s: o.s as u32 });
+    }
+    Ok(())
+}
+
+/// The sizing file text of the given units' lengths and devices (first line: `header`).
+pub fn sizing_text(header: &str, lengths: &[(&str, f64)], devices: &[(&str, &Size)]) -> String {
+    let mut out = format!("{header}\n");
+    for (u, l) in lengths {
+        out += &format!("[unit.{u}]\nl_um = {l}\n");
+    }
+    out += "\n[sizing]\n";
+    for (d, z) in devices {
+        out += &format!("{d} = {{ unit = \"{}\", m = {}, s = {} }}\n", z.unit, z.m, z.s);
+    }
+    out
 }

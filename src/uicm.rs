@@ -56,7 +56,8 @@ pub fn f_inv(v: f64) -> Result<f64> {
         // keep q positive from the right
         q = if next > 0.0 { next } else { q / 2.0 };
         if (step / q).abs() < 1e-14 {
-            let i = (q + 1.0) * (q + 1.0) - 1.0;
+            // (q + 1)^2 - 1 written as q (q + 2): no cancellation when q is small
+            let i = q * (q + 2.0);
             return level(i, "F⁻¹(v)");
         }
     }

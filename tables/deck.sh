@@ -1,10 +1,16 @@
 #!/bin/sh
 # tables/deck.sh FLAVOUR CORNER UNITS [TEMPS]: writes on stdout the ngspice deck of one
 # table sweep: every unit of FLAVOUR (nfet or pfet) listed in UNITS (lines
-# "name flavour w_um l_um", as build/tables/units.txt holds them) at process
-# CORNER of the kit's combined library, each unit twice: at a saturated
-# V_DS (0.9 V) and at V_DS = phit/2, bulk on the source's rail (0 V), V_GS
-# swept 0..1.8 V in 2 mV steps at 11 temperatures -40..85 C (12.5 C apart),
+# "name flavour w_um l_um", as build/tables/units.txt holds them, or
+# "name flavour w_um l_um s kind" for s units in series measured as one
+# device: kind `tri` at every V_DS with its source at the bulk, kind `body`
+# saturated with its source at the bulk and raised) at process
+# CORNER of the kit's combined library, each unit at a saturated V_DS
+# (0.9 V, column i(vs_U)), at V_DS = phit/2 (i(vl_U)) and at the triode
+# V_DS of 25, 50, 100, 200 and 400 mV (i(vt1_U)..i(vt5_U)), bulk on the
+# source's rail (0 V), and with the source raised to 0.1, 0.2 and 0.4 V above
+# the bulk at a saturated V_DS of 0.9 V (i(vb1_U)..i(vb3_U): the body effect).
+# The gate voltage, from the bulk, is swept 0..1.8 V in 2 mV steps at 11 temperatures -40..85 C (12.5 C apart),
 # looped inside .control (TEMPS, a quoted list, replaces them: the hand check
 # of docs/tables.md runs at 27 C alone). A pfet is driven with negative
 # voltages (source and bulk at 0 V). One file a temperature, T_<temp>.dat,
@@ -31,12 +37,47 @@ echo ".options reltol=1e-5 abstol=1e-16"
 echo "Vg g 0 0"
 echo "Vds ds 0 $(awk -v s=$sign 'BEGIN{print s*0.9}')"
 echo "Vdl dl 0 $(awk -v s=$sign 'BEGIN{print s*0.0129}')"
-awk -v f="$flavour" '$1 !~ /^#/ && $2 == f {
+k=1
+for v in 0.025 0.05 0.1 0.2 0.4; do
+    echo "Vdt$k dt$k 0 $(awk -v s=$sign -v v=$v 'BEGIN{print s*v}')"
+    k=$((k + 1))
+done
+echo "Vsb1 sb1 0 $(awk -v s=$sign 'BEGIN{print s*0.1}')"
+echo "Vsb2 sb2 0 $(awk -v s=$sign 'BEGIN{print s*0.2}')"
+echo "Vdb1 db1 0 $(awk -v s=$sign 'BEGIN{print s*1.0}')"
+echo "Vdb2 db2 0 $(awk -v s=$sign 'BEGIN{print s*1.1}')"
+echo "Vsb3 sb3 0 $(awk -v s=$sign 'BEGIN{print s*0.4}')"
+echo "Vdb3 db3 0 $(awk -v s=$sign 'BEGIN{print s*1.3}')"
+# a series string: a subcircuit of s units, drain d, gate g, source s, bulk b
+awk -v f="$flavour" '$1 !~ /^#/ && $2 == f && NF == 6 {
     m = "sky130_fd_pr__" f "_01v8"
-    printf "Vs_%s ds s_%s 0\nXs_%s s_%s g 0 0 %s W=%s L=%s nf=1\n", $1, $1, $1, $1, m, $3, $4
-    printf "Vl_%s dl l_%s 0\nXl_%s l_%s g 0 0 %s W=%s L=%s nf=1\n", $1, $1, $1, $1, m, $3, $4
+    printf ".subckt STK_%s d g s b\n", $1
+    for (k = 1; k <= $5; k++) {
+        lo = (k == 1) ? "s" : "n" (k - 1)
+        hi = (k == $5) ? "d" : "n" k
+        printf "X%d %s g %s b %s W=%s L=%s nf=1\n", k, hi, lo, m, $3, $4
+    }
+    printf ".ends STK_%s\n", $1
 }' "$units"
-vecs=$(awk -v f="$flavour" '$1 !~ /^#/ && $2 == f { printf " i(vs_%s) i(vl_%s)", $1, $1 }' "$units")
+awk -v f="$flavour" '$1 !~ /^#/ && $2 == f {
+    m = (NF == 6) ? "STK_" $1 : "sky130_fd_pr__" f "_01v8"
+    wl = (NF == 6) ? "" : sprintf(" W=%s L=%s nf=1", $3, $4)
+    tri = (NF != 6 || $6 == "tri"); body = (NF != 6 || $6 == "body")
+    printf "Vs_%s ds s_%s 0\nXs_%s s_%s g 0 0 %s%s\n", $1, $1, $1, $1, m, wl
+    if (tri) {
+        printf "Vl_%s dl l_%s 0\nXl_%s l_%s g 0 0 %s%s\n", $1, $1, $1, $1, m, wl
+        for (k = 1; k <= 5; k++)
+            printf "Vt%d_%s dt%d t%d_%s 0\nXt%d_%s t%d_%s g 0 0 %s%s\n", k, $1, k, k, $1, k, $1, k, $1, m, wl
+    }
+    if (body)
+        for (k = 1; k <= 3; k++)
+            printf "Vb%d_%s db%d b%d_%s 0\nXb%d_%s b%d_%s g sb%d 0 %s%s\n", k, $1, k, k, $1, k, $1, k, $1, k, m, wl
+}' "$units"
+vecs=$(awk -v f="$flavour" '$1 !~ /^#/ && $2 == f {
+    printf " i(vs_%s)", $1
+    if (NF != 6 || $6 == "tri") { printf " i(vl_%s)", $1; for (k = 1; k <= 5; k++) printf " i(vt%d_%s)", k, $1 }
+    if (NF != 6 || $6 == "body") for (k = 1; k <= 3; k++) printf " i(vb%d_%s)", k, $1
+}' "$units")
 cat <<EOT
 .control
 set num_threads=1

@@ -347,3 +347,31 @@ fn a_refused_spec_writes_nothing() {
     assert!(left.is_empty(), "files written for a refused spec: {left:?}");
     std::fs::remove_dir_all(&build).unwrap();
 }
+
+#[test]
+fn a_sizing_file_applies_over_the_spec_and_refuses_what_the_spec_lacks() {
+    let mut s = accepted_real();
+    let good = "# a sizing\n[unit.nr]\nl_um = 12.93\n\n[sizing]\nMN7 = { unit = \"n7\", m = 3, s = 11 }\n";
+    ditsize::spec::apply_sizing(&mut s, "sizing.toml", good).unwrap();
+    assert_eq!(s.units["nr"].l_um, 12.93);
+    assert_eq!((s.sizing["MN7"].m, s.sizing["MN7"].s), (3, 11));
+    ditsize::circuit::check(&s).expect("still a sized block");
+    for (bad, what) in [
+        ("[unit.nx]\nl_um = 1.0\n", "unit `nx`"),
+        ("[sizing]\nMN9 = { unit = \"n7\", m = 1, s = 1 }\n", "device `MN9`"),
+        ("[sizing]\nMN7 = { unit = \"zz\", m = 1, s = 1 }\n", "no unit `zz`"),
+        ("[sizing]\nMN7 = { unit = \"n7\", m = 0, s = 1 }\n", "whole numbers"),
+        ("[unit.nr]\nl_um = -1.0\n", "positive"),
+        ("[unit.nr]\nl_um = nan\n", "positive"),
+        ("[unit.nr]\nwidth = 1.0\n", "width"),
+        ("[sizing\n", "sizing.toml"),
+    ] {
+        let mut s = accepted_real();
+        let e = ditsize::spec::apply_sizing(&mut s, "sizing.toml", bad).unwrap_err();
+        assert!(format!("{e:#}").contains(what), "{bad:?}: {e:#}");
+    }
+}
+
+fn accepted_real() -> ditsize::spec::Spec {
+    ditsize::circuit::load_checked(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/iref100n.toml")).unwrap()
+}

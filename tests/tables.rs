@@ -18,7 +18,7 @@ const HAND_ISQ_NA: f64 = 173.8;
 #[test]
 fn the_extraction_holds_the_hand_values() {
     let s = tables::parse_sweep(&case("handcheck_nu_tt_27.dat"), "handcheck").unwrap();
-    let units = vec![UnitRow { name: "nu".into(), flavour: "nfet".into(), w_um: 8.0, l_um: 16.0 }];
+    let units = vec![UnitRow { name: "nu".into(), flavour: "nfet".into(), w_um: 8.0, l_um: 16.0, series: 1, kind: None }];
     let (rows, curves) = tables::extract(&s, &units, "nfet", "tt", 27.0, "handcheck").unwrap();
     assert_eq!(rows.len(), 1);
     let r = &rows[0];
@@ -131,12 +131,12 @@ fn a_garbled_or_short_table_fails() {
     assert!(tables::parse_sweep(" v-sweep i(vs_nu)\n 0 nan\n", "t").is_err());
     assert!(tables::parse_sweep(" v-sweep i(vs_nu)\n 0 1e-1x\n", "t").is_err());
     // a table of 3 points is not a sweep of 901
-    let units = vec![UnitRow { name: "nu".into(), flavour: "nfet".into(), w_um: 8.0, l_um: 16.0 }];
+    let units = vec![UnitRow { name: "nu".into(), flavour: "nfet".into(), w_um: 8.0, l_um: 16.0, series: 1, kind: None }];
     let e = tables::extract(&s, &units, "nfet", "tt", 27.0, "run nfet_tt, 27 C").unwrap_err();
     assert!(format!("{e:#}").contains("run nfet_tt") && format!("{e:#}").contains("901"), "{e:#}");
     // a unit without its columns
     let hand: Sweep = tables::parse_sweep(&case("handcheck_nu_tt_27.dat"), "h").unwrap();
-    let other = vec![UnitRow { name: "nx".into(), flavour: "nfet".into(), w_um: 1.0, l_um: 1.0 }];
+    let other = vec![UnitRow { name: "nx".into(), flavour: "nfet".into(), w_um: 1.0, l_um: 1.0, series: 1, kind: None }];
     assert!(tables::extract(&hand, &other, "nfet", "tt", 27.0, "h").is_err());
 }
 
@@ -144,7 +144,7 @@ fn a_garbled_or_short_table_fails() {
 fn unit_lists_are_read_strictly() {
     let u = tables::parse_units("# head\nnu nfet 8 16\npu pfet 5 10\n", "u").unwrap();
     assert_eq!(u.len(), 2);
-    assert_eq!(u[1], UnitRow { name: "pu".into(), flavour: "pfet".into(), w_um: 5.0, l_um: 10.0 });
+    assert_eq!(u[1], UnitRow { name: "pu".into(), flavour: "pfet".into(), w_um: 5.0, l_um: 10.0, series: 1, kind: None });
     for bad in ["nu nfet 8\n", "nu xfet 8 16\n", "nu nfet 0 16\n", "nu nfet 8 -1\n", "nu nfet 8 16 2\n", "# only a comment\n"] {
         assert!(tables::parse_units(bad, "u").is_err(), "{bad:?}");
     }

@@ -1,0 +1,114 @@
+//! The prediction check (src/predict.rs) and the solver's pure parts.
+
+use ditsize::predict::{self, Curve};
+use ditsize::solver;
+use ditsize::tables::TEMPS;
+
+/// A curve with Iref(27) = 100 nA, ends e40 and e85, a straight line through 27 °C.
+fn curve(scale: f64, e40: f64, e85: f64) -> Curve {
+    let at = TEMPS
+        .iter()
+        .map(|&t| {
+            let e = if t < 27.0 { e40 * (27.0 - t) / 67.0 } else { e85 * (t - 27.0) / 58.0 };
+            scale * 100e-9 * (1.0 + e)
+        })
+        .collect();
+    Curve { i27: scale * 100e-9, at }
+}
+
+#[test]
+fn a_prediction_that_holds_passes() {
+    let sim = curve(1.0, 0.02, 0.03);
+    assert!(predict::compare(&curve(1.2, 0.03, 0.02), &sim).unwrap().is_empty());
+}
+
+#[test]
+fn iref_just_past_25_percent_fails_above_and_below() {
+    let sim = curve(1.0, 0.02, 0.03);
+    assert!(predict::compare(&curve(1.249, 0.02, 0.03), &sim).unwrap().is_empty());
+    assert!(predict::compare(&curve(0.751, 0.02, 0.03), &sim).unwrap().is_empty());
+    for k in [1.2501, 0.7499] {
+        let m = predict::compare(&curve(k, 0.02, 0.03), &sim).unwrap();
+        assert_eq!(m.len(), 1, "{m:?}");
+        assert!(m[0].starts_with("Iref(27 C)"), "{m:?}");
+    }
+}
+
+#[test]
+fn tc_and_ends_just_past_2x_fail_above_and_below() {
+    // a monotone simulated curve: -2 % at -40 C, +2 % at 85 C
+    let sim = curve(1.0, -0.02, 0.02);
+    assert!(predict::compare(&curve(1.0, -0.0399, 0.0399), &sim).unwrap().is_empty());
+    assert!(predict::compare(&curve(1.0, -0.01002, 0.01002), &sim).unwrap().is_empty());
+    // just past 2x above, and just past 2x below: the TC and both ends miss
+    let above = predict::compare(&curve(1.0, -0.0402, 0.0402), &sim).unwrap();
+    assert_eq!(above.len(), 3, "{above:?}");
+    assert!(above[0].starts_with("box TC"), "{above:?}");
+    let below = predict::compare(&curve(1.0, -0.00998, 0.00998), &sim).unwrap();
+    assert_eq!(below.len(), 3, "{below:?}");
+    // one end alone past 2x, in either order of the two ends
+    let sim = curve(1.0, 0.02, 0.02);
+    let m = predict::compare(&curve(1.0, 0.041, 0.02), &sim).unwrap();
+    assert!(m.iter().any(|x| x.starts_with("Iref(-40)")) && !m.iter().any(|x| x.starts_with("Iref(85)")), "{m:?}");
+    let m = predict::compare(&curve(1.0, 0.02, 0.041), &sim).unwrap();
+    assert!(m.iter().any(|x| x.starts_with("Iref(85)")) && !m.iter().any(|x| x.starts_with("Iref(-40)")), "{m:?}");
+}
+
+#[test]
+fn an_end_of_the_other_sign_fails() {
+    let sim = curve(1.0, 0.02, 0.03);
+    let m = predict::compare(&curve(1.0, -0.02, 0.03), &sim).unwrap();
+    assert!(m.iter().any(|x| x.contains("of the other sign")), "{m:?}");
+}
+
+#[test]
+fn a_nan_or_short_curve_cannot_be_compared() {
+    let sim = curve(1.0, 0.02, 0.03);
+    let mut bad = curve(1.0, 0.02, 0.03);
+    bad.at[3] = f64::NAN;
+    assert!(predict::compare(&bad, &sim).is_err());
+    assert!(predict::compare(&sim, &bad).is_err());
+    let short = Curve { i27: 1e-7, at: vec![1e-7; 5] };
+    assert!(predict::compare(&short, &sim).is_err());
+}
+
+#[test]
+fn the_sweep_log_is_read_strictly() {
+    let mut log = String::from("i27 = 9.976e-08\n");
+    for t in TEMPS {
+        log += &format!("iT {t} = 1.0e-07\n");
+    }
+    let c = predict::parse_log(&log).unwrap();
+    assert_eq!(c.at.len(), 11);
+    // a missing temperature, a missing Iref(27 C), an unparsed value, a dead core
+    assert!(predict::parse_log(&log.replace("iT 85 = 1.0e-07\n", "")).is_err());
+    assert!(predict::parse_log(&log.replace("i27 = 9.976e-08\n", "")).is_err());
+    assert!(predict::parse_log(&log.replace("iT 10 = 1.0e-07", "iT 10 = x")).is_err());
+    assert!(predict::parse_log(&log.replace("i27 = 9.976e-08", "i27 = 2e-12")).is_err());
+    assert!(predict::parse_log("").is_err());
+}
+
+#[test]
+fn box_tc_by_hand() {
+    // (110 - 90) / (100 * 125) = 1600 ppm/C
+    let mut at = vec![100e-9; 11];
+    at[0] = 90e-9;
+    at[10] = 110e-9;
+    assert!((solver::box_tc(&at).unwrap() - 1600.0).abs() < 1e-6);
+    assert!(solver::box_tc(&[1e-7, f64::NAN]).is_err());
+    assert!(solver::box_tc(&[]).is_err());
+}
+
+#[test]
+fn quantise_and_snap() {
+    // S7 = 1/7 of a 1 x 2 um unit: 2 strings of 7
+    assert_eq!(solver::quantise(1.0 / 7.0, 1.0, 2.0, 8, 1..=12).unwrap(), (2, 7));
+    // S = 1/17 of 1 x 2 um units: 1 string of 9 gives 1/18 (ln error 0.057), 1 of 8 gives 1/16 (0.061)
+    assert_eq!(solver::quantise(1.0 / 17.0, 1.0, 2.0, 8, 1..=12).unwrap(), (1, 9));
+    // and the series counts it may use bound it: with 1..=8 only, 1/16
+    assert_eq!(solver::quantise(1.0 / 17.0, 1.0, 2.0, 8, 1..=8).unwrap(), (1, 8));
+    assert!(solver::quantise(0.0, 1.0, 2.0, 8, 1..=12).is_err());
+    assert!(solver::quantise(f64::NAN, 1.0, 2.0, 8, 1..=12).is_err());
+    assert_eq!(solver::snap_5nm(12.7913), 12.79);
+    assert_eq!(solver::snap_5nm(12.7926), 12.795);
+}

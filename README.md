@@ -14,7 +14,7 @@ section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
 On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
 ngspice, Magic, Netgen, KLayout, Rust and `signoff` on the PATH):
 
-    make            # the main job: spec -> netlists -> unit transistors -> tiled arrays (GDS, LEF), and the gm/ID tables
+    make            # the main job: spec -> gm/ID tables -> solve -> centre -> netlists -> unit transistors -> tiled arrays (GDS, LEF)
     make test       # the tests of the tool (cargo test) and the worked example (ditsize example)
 
 then `make signoff` runs `signoff run signoff/iref100n.toml`, and `bash .ci/run`
@@ -39,10 +39,13 @@ signoff/iref100n.toml.
 
 | stage | command | reads | writes |
 |---|---|---|---|
-| netlist | `ditsize netlist specs/iref100n.toml` | spec (its `[sizing]`) | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
+| netlist | `ditsize netlist specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec (its `[sizing]`) with the solver's sizing over it | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
 | units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
-| tile | `ditsize tile specs/iref100n.toml` | spec, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
+| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
 | tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner), then `ditsize tables` | the unit lists, tables/deck.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f); docs/tables.md |
+| solve | `ditsize solve specs/iref100n.toml` | spec, tables | build/iref100n/solve.toml (the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
+| centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md |
+| predict | `make predict` | sizing, tables | the model's Iref(T) against an ngspice sweep (Iref 25 %, box TC and signed ends 2x), at the sizing and with S7 x 1.3 |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
 
@@ -52,19 +55,19 @@ without regenerated views fails.
 
 ## Not built yet
 
-The sizing stages (solve, centre, budget; the mismatch tables), the
+The budget stage (and the mismatch tables), the
 whole-block assembly (start-up, routing between the arrays, pins), the
 symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
 
 ## Files
 
     specs/iref100n.toml        the spec file (first sizing in units)
-    src/                       the tool: spec, circuit (topology), netlist, tables, uicm (F(i), self-cascode), example, layout/{units,tiler,gds,lef,check,geom}
+    src/                       the tool: spec, circuit (topology), netlist, tables, uicm (F(i), self-cascode), model (the tables read through the UICM), solver, predict, example, layout/{units,tiler,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
-    docs/                      first sizing, start-up, tables, worked example, review table, block status
+    docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), review table, block status
     tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI

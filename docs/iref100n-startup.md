@@ -8,6 +8,8 @@ section "Findings since the plan") showed that startup_time was met on an
 overshoot. This page gives the cause with numbers, the change, and the
 figures after it.
 
+The figures below are those of the start-up change itself (nr at 12.79 µm). The solver has since drawn nr at 12.77 µm (docs/iref100n-solver.md); the current start-up figures are in docs/iref100n.md, and they differ from these by less than 1 µs and 0.01 in ipeak_ratio.
+
 Runs named below:
 
 - **signoff**: `signoff run signoff/iref100n.toml` on this change

@@ -6,16 +6,22 @@ extracts the unified-model parameters that the solver will size with.
 
 ## How they are made
 
-- **Unit list**: tables/units.sh takes the union of the netlist stage's unit
-  lists (build/NAME/units.txt) into build/tables/units.txt, rewriting it only
-  when its content changes.
+- **Unit list**: tables/units.sh reads the specs themselves (not the netlist
+  stage, whose sizing the solver takes from these tables) into
+  build/tables/units.txt, rewriting it only when its content changes. It
+  lists every drawn unit, and the series strings the solver's model reads
+  whole: MN3's (nu × 2), MN5's (nr × 6) and MN6's (nr × 10), kind `tri`, and
+  MN7's n7 unit in strings of 4..8, kind `body` (docs/iref100n-solver.md).
 - **Sweeps**: tables/run.sh runs one ngspice deck (written by tables/deck.sh)
   for each flavour and corner: ten runs, one thread each, in parallel up to
   `make -j`. A deck includes the kit's combined library
   (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`) and
-  holds every unit of its flavour twice: at V_DS = 0.9 V (saturated) and at
-  V_DS = φt/2 (reset at each temperature). The bulk is on the source's
-  rail; V_GS runs 0..1.8 V in 2 mV steps (901 points). The deck loops the
+  holds every unit of its flavour at V_DS = 0.9 V (saturated), at
+  V_DS = φt/2 (reset at each temperature) and at 25, 50, 100, 200 and
+  400 mV, with the bulk on the source's rail, and saturated with the source
+  raised 0.1, 0.2 and 0.4 V above the bulk (the body effect). A `tri` string
+  takes the first seven of these; a `body` string takes the saturated sweep
+  and the raised sources. V_GS runs 0..1.8 V in 2 mV steps (901 points). The deck loops the
   temperatures −40..85 °C in 12.5 °C steps inside `.control`. A pfet is
   driven with negative voltages. The run's .spiceinit is tables/spiceinit,
   the settings signoff uses for its benches (without ng_nomodcheck the ss
@@ -24,7 +30,7 @@ extracts the unified-model parameters that the solver will size with.
   any of its 901 points, fails and names the run. Each run works in a
   scratch folder and is moved into place only when whole.
 - **Extraction** (`ditsize tables`, src/tables.rs) writes three files:
-  build/tables/params.csv (a row per unit, corner and temperature: n,
+  build/tables/params.csv (a row per unit or `tri` string, corner and temperature: n,
   V_T0, I_SQ, and the saturated-sweep cross-check n_sat, V_T0,sat,
   I_SQ,sat) and gmid_nfet.csv and gmid_pfet.csv (gm/ID against
   i_f = I_D/I_S, at 10 points a decade from 10⁻³ to 10³). It fails on a
@@ -36,8 +42,11 @@ extracts the unified-model parameters that the solver will size with.
   unit list; the netlist stage's lists are only an order-only one. From
   built tables, `touch src/uicm.rs && make -n tables` lists `cargo build`,
   `ditsize netlist` and `ditsize tables`, and no tables/run.sh.
-- **Wall time**: `rm -rf build/tables && taskset -c 2,3 make -j2 tables`
-  printed "make tables: wall time 53 s" (ten runs on two cores, 9 units).
+- **Wall time**: with the 9 units alone,
+  `rm -rf build/tables && taskset -c 2,3 make -j2 tables` printed "make
+  tables: wall time 53 s" (ten runs on two cores). With the strings and the
+  extra sweeps the solver needs, the same command printed WALLTIME; the
+  2 min aim is not met.
 
 ## The method
 
