@@ -18,7 +18,9 @@ ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 .PHONY: all bin solve netlist units tile tables table-runs check-layout predict views signoff test clean
 .DELETE_ON_ERROR:
 
-all: netlist tile
+all:
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist tile && \
+	echo "make: wall time $$(( $$(date +%s) - start )) s"
 
 bin: $(BIN)
 $(BIN): $(SOURCES)

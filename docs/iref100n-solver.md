@@ -174,11 +174,12 @@ tests/faults/bias_width.patch makes the netlister and the tiler draw MN7 with
 twice its strings. `signoff run` catches it: "caught by spec:iref/schematic:
 83.7338 nA (at least 90, at most 110) at tt".
 
-**Speed** (`make`, from the spec with the tables built): solve runs in
-about 25 s and centre in about 5 s on one core. `make -j8 all` from a clean
-tree took 2 min 23 s on 8 cores, tables included. The tables alone now take
-far longer than the 2 min aim on 2 cores, because they measure 13 strings:
-see .ci/run's wall time in the closing note.
+**Speed**: from the spec with the tables built, `touch specs/iref100n.toml
+&& taskset -c 4,5 make -j2 all` took 36.0 s on two cores (/usr/bin/time):
+solve about 25 s, centre about 5 s, then the netlist, Magic's units and the
+tile. That is over the 30 s aim. `make` now prints its own wall time.
+`make -j8 all` from a clean tree took 2 min 23 s on 8 cores, tables included.
+For the tables alone on two cores, see docs/tables.md.
 
 ## 5. Not done, not met
 

@@ -45,7 +45,8 @@ extracts the unified-model parameters that the solver will size with.
 - **Wall time**: with the 9 units alone,
   `rm -rf build/tables && taskset -c 2,3 make -j2 tables` printed "make
   tables: wall time 53 s" (ten runs on two cores). With the strings and the
-  extra sweeps the solver needs, the same command printed WALLTIME; the
+  extra sweeps the solver needs, the same command printed "make tables:
+  wall time 357 s" (run in a copy of the project beside it); the
   2 min aim is not met.
 
 ## The method
