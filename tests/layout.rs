@@ -772,7 +772,7 @@ fn hole_case_cell(top: bool) -> CellLayout {
     c
 }
 
-/// Writes the fixed GDS cases of the dummy-row check into tests/cases/ (run once, by hand:
+/// Writes the fixed GDS cases of the dummy-row check into tests/cases/ (an ignored test, run on purpose:
 /// `cargo test --release --test layout -- --ignored write_dummy_row_hole_cases`);
 /// the GDS library name says which test wrote it.
 #[test]

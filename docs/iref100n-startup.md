@@ -182,7 +182,7 @@ ramp, Iref read at 3 ms; signoff): the start-up fires at every corner at
 t95 = 0.76..1.04 ms from the start of the ramp (the current follows the
 supply up), no overshoot (peak 95.0..110.1 nA).
 
-**ipeak_ratio, checked by hand** at one point: tt, −40 °C (signoff, run.log of
+**ipeak_ratio against a hand calculation** at one point: tt, −40 °C (signoff, run.log of
 startup/tt_temp_-40): ipeak_na = 149.159 and Iref(1 ms) = 102.3966 nA give
 149.159 / 102.3966 = 1.4567, as printed (1.45668).
 
