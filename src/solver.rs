@@ -17,6 +17,8 @@
 //! non-finite value, on reaching MAX_ITER, and on a singular step.
 
 use crate::model::{Tables, UnitAt};
+use crate::spec::Spec;
+use std::path::Path;
 use crate::tables::TEMPS;
 use anyhow::{bail, Context, Result};
 
@@ -336,4 +338,67 @@ pub fn nearest_drawings(s_target: f64, w: f64, l: f64, max_count: u32, series: s
 /// A length on the kit's 5 nm grid.
 pub fn snap_5nm(l_um: f64) -> f64 {
     (l_um * 200.0).round() / 200.0
+}
+
+/// The units of the loop's devices, as the spec draws them.
+pub fn loop_units(s: &Spec) -> Units {
+    Units {
+        pair: s.sizing["MN3"].unit.clone(),
+        triode: s.sizing["MN5a"].unit.clone(),
+        bias: s.sizing["MN7"].unit.clone(),
+        cascode: s.sizing["MN1"].unit.clone(),
+    }
+}
+
+/// The tables under `dir` with every sweep the loop reads at every corner:
+/// MN4's and the cascodes' units, and the strings of MN3, MN5, MN6 and MN7.
+pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
+    let mut tab = Tables::load(dir)?;
+    let z = &s.sizing;
+    let mut names = vec![units.pair.clone(), units.cascode.clone()];
+    names.push(string_name(&units.pair, z["MN3"].s));
+    names.push(string_name(&units.triode, z["MN5a"].s + z["MN5b"].s));
+    names.push(string_name(&units.triode, z["MN6a"].s + z["MN6b"].s));
+    for k in BIAS_SERIES {
+        names.push(string_name(&units.bias, k));
+    }
+    for c in crate::tables::CORNERS {
+        for u in &names {
+            tab.load_curves(u, c)?;
+        }
+    }
+    Ok(tab)
+}
+
+/// The loop's sizes as the spec draws them, the triode and MN7 strengths
+/// against the tabled units.
+pub fn sizes_of(s: &Spec, tab: &Tables) -> Result<Sizes> {
+    let z = &s.sizing;
+    for d in ["MN1", "MN2", "MN4"] {
+        if z[d].s != 1 {
+            bail!("the solver takes {d} as single units in parallel (s = 1), not s = {}", z[d].s);
+        }
+    }
+    if z["MN5b"].m != z["MN5a"].m || z["MN6b"].m != z["MN6a"].m {
+        bail!("the halves of each triode composite must have as many strings");
+    }
+    let tabled = |u: &str| -> Result<(f64, f64)> { tab.units.get(u).copied().with_context(|| format!("unit {u} is not in the tables (make tables)")) };
+    let tri = &z["MN5a"].unit;
+    let bias = &z["MN7"].unit;
+    Ok(Sizes {
+        k: s.mirror_ratio(),
+        m1: z["MN1"].m,
+        m2: z["MN2"].m,
+        m3: z["MN3"].m,
+        n3: z["MN3"].s,
+        m4: z["MN4"].m,
+        m5: z["MN5a"].m,
+        n5: z["MN5a"].s + z["MN5b"].s,
+        m6: z["MN6a"].m,
+        n6: z["MN6a"].s + z["MN6b"].s,
+        scale: tabled(tri)?.1 / s.units[tri].l_um,
+        m7: z["MN7"].m,
+        n7: z["MN7"].s,
+        w7: s.units[bias].w_um / tabled(bias)?.0,
+    })
 }

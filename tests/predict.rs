@@ -112,3 +112,14 @@ fn quantise_and_snap() {
     assert_eq!(solver::snap_5nm(12.7913), 12.79);
     assert_eq!(solver::snap_5nm(12.7926), 12.795);
 }
+
+#[test]
+fn the_centring_op_log_is_read_strictly() {
+    assert_eq!(predict::parse_op("iref = 9.99e-08\nx5 = 0.0727\n").unwrap(), (9.99e-08, 0.0727));
+    // a missing figure, an unparsed one, a dead core
+    assert!(predict::parse_op("iref = 9.99e-08\n").is_err());
+    assert!(predict::parse_op("x5 = 0.0727\n").is_err());
+    assert!(predict::parse_op("iref = abc\nx5 = 0.07\n").is_err());
+    assert!(predict::parse_op("iref = 1e-12\nx5 = 0.07\n").is_err());
+    assert!(predict::parse_op("").is_err());
+}

@@ -12,30 +12,9 @@ fn root() -> &'static Path {
 
 fn setup() -> (Tables, Units, Sizes) {
     let s = circuit::load_checked(&root().join("specs/iref100n.toml")).unwrap();
-    let mut tab = Tables::load(&root().join("build/tables")).expect("build/tables (make tables)");
-    let units = Units { pair: "nu".into(), triode: "nr".into(), bias: "n7".into(), cascode: "nc".into() };
-    for c in ditsize::tables::CORNERS {
-        for u in ["nu", "nc", "nu_s2", "nr_s6", "nr_s10", "n7_s7"] {
-            tab.load_curves(u, c).unwrap();
-        }
-    }
-    let z = &s.sizing;
-    let sz = Sizes {
-        k: s.mirror_ratio(),
-        m1: z["MN1"].m,
-        m2: z["MN2"].m,
-        m3: z["MN3"].m,
-        n3: z["MN3"].s,
-        m4: z["MN4"].m,
-        m5: z["MN5a"].m,
-        n5: z["MN5a"].s + z["MN5b"].s,
-        m6: z["MN6a"].m,
-        n6: z["MN6a"].s + z["MN6b"].s,
-        scale: tab.units["nr"].1 / s.units["nr"].l_um,
-        m7: z["MN7"].m,
-        n7: z["MN7"].s,
-        w7: s.units["n7"].w_um / tab.units["n7"].0,
-    };
+    let units = solver::loop_units(&s);
+    let tab = solver::load_tables(&root().join("build/tables"), &s, &units).expect("build/tables (make tables)");
+    let sz = solver::sizes_of(&s, &tab).unwrap();
     (tab, units, sz)
 }
 
