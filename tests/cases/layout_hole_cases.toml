@@ -1,6 +1,7 @@
 # test case: specs/iref100n.toml as of the dummy-row check (the sizing of the start-up settling change) with units nu and nc
-# shrunk to 1 x 2 and 0.5 x 1 um, so that iref100n_ptat's fixed GDS cases dummy_row_hole_*.gds
-# stay small; kept apart so that the cases do not move with the real spec
+# shrunk to 1 x 2 and 0.5 x 1 um; tests/layout.rs tiles iref100n_ptat from it, takes one unit out of
+# its top or bottom dummy row and writes the GDS at test time; kept apart so that the cases do not
+# move with the real spec
 # iref100n: the 100 nA resistorless self-cascode beta-multiplier reference
 # ("A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit",
 # Monga and Halonen, section II, Fig. 1) on sky130 at 1.8 V.
