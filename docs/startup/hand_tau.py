@@ -3,11 +3,12 @@
 
   python3 docs/startup/hand_tau.py deck views/iref100n/iref100n.spice > benches/opdump.sp
   signoff sim signoff/iref100n.toml opdump --schematic --corner tt
-  python3 docs/startup/hand_tau.py tau build/signoff/iref100n/spec/opdump/tt/run.log
+  python3 docs/startup/hand_tau.py tau build/signoff/iref100n.sim.opdump/spec/opdump/tt/run.log
 
 `deck` writes an op deck that prints id, gm, gds, gmbs and cgg of every unit,
 and Iref, Idd and the start-up pull-up's static current (ims1_na);
-`tau` reads its log and works the loop by hand (docs/iref100n-startup.md, section 3):
+`tau` reads its log and works out the loop from those figures by the formulas below
+(docs/iref100n-startup.md, section 2):
   - C of a node: the sum of cgg of the units whose gate is on it (VP, VN, VG);
   - g of a node: the small-signal current of its diode stack (series units, one
     gate) for 1 V on gate and drain, the stack reduced stage by stage from
