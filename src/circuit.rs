@@ -62,8 +62,7 @@ pub const DEVICES: &[Device] = &[
     dev("MS3", "VP", "X", "VSS", "VSS"),
 ];
 
-/// Names of all devices, in netlist order; the spec's [sizing] must list
-/// exactly these.
+/// Names of all devices, in netlist order; a complete drawing lists exactly these.
 pub fn device_names() -> impl Iterator<Item = &'static str> {
     DEVICES.iter().map(|d| d.name)
 }
@@ -167,11 +166,78 @@ impl Spec {
     }
 }
 
-/// Checks a parsed spec against the topology, refusing at the key and line
-/// of the spec file (`Spec::err_at`): every device sized and no other; the
-/// PMOS mirror tops ratioed like the bottoms; the sizing's current-density
-/// ratio equal to `ptat_ratio`; each device's unit of the device's flavour;
-/// MN7 at another unit length than MN5/MN6 (design-review R1).
+/// The devices the solver draws (`ditsize solve`, `ditsize centre`): the PTAT
+/// pair, the output mirror and the bias device. A spec with a `[solver]`
+/// table leaves them to it.
+pub const SOLVER_DEVICES: [&str; 4] = ["MN3", "MN4", "MNO", "MN7"];
+
+/// Checks a spec that the solver completes: every device the solver does not
+/// draw is drawn by `[fixed]` (and none that it does), each on a unit of its
+/// flavour, the PMOS mirror tops ratioed like the bottoms, and MN7's unit at
+/// another length than the triode composites' (design-review R1).
+pub fn check_spec(spec: &Spec) -> Result<()> {
+    let sv = spec.solver.as_ref().ok_or_else(|| spec.err_at("solver", "missing: the spec names what the solver draws in [solver]"))?;
+    for dev in device_names() {
+        let solved = SOLVER_DEVICES.contains(&dev);
+        match (spec.sizing.contains_key(dev), solved) {
+            (true, true) => return Err(spec.err_at_device(dev, "drawn by the solver (build/NAME/sizing.toml); the spec may not draw it")),
+            (false, false) => return Err(spec.err_at(&format!("fixed.{dev}"), "missing: every device the solver does not draw needs a size in [fixed]")),
+            _ => {}
+        }
+    }
+    for k in spec.sizing.keys() {
+        if !device_names().any(|d| d == k.as_str()) {
+            return Err(spec.err_at_device(k, "no such device in the block"));
+        }
+    }
+    mirror_and_flavours(spec)?;
+    for (u, key) in [(&sv.pair, "solver.pair"), (&sv.bias, "solver.bias")] {
+        if spec.units[u].flavour != Flavour::Nfet {
+            return Err(spec.err_at(key, format!("unit `{u}` is a {:?}, the device is an Nfet", spec.units[u].flavour)));
+        }
+    }
+    let l7 = spec.units[&sv.bias].l_um;
+    for tri in ["MN5a", "MN5b", "MN6a", "MN6b"] {
+        if (l7 - spec.units[&spec.sizing[tri].unit].l_um).abs() < 1e-9 {
+            return Err(spec.err_at(
+                "solver.bias",
+                format!("its unit length {l7} um equals {tri}'s; MN7 must be drawn at another unit length than MN5/MN6 (design-review R1: no TC null without a threshold offset)"),
+            ));
+        }
+    }
+    Ok(())
+}
+
+/// The PMOS mirror tops ratioed like the bottoms, and each drawn device's unit of its flavour.
+fn mirror_and_flavours(spec: &Spec) -> Result<()> {
+    // the self-cascode tops must mirror branch B in the ratio of the bottoms,
+    // else the branch-current ratio is not one number
+    let (bot, top) = (spec.mirror_ratio(), spec.aspect("MPBC") / spec.aspect("MPAC"));
+    if (top / bot - 1.0).abs() > 1e-9 {
+        return Err(spec.err_at_device(
+            "MPBC",
+            format!("S_MPBC/S_MPAC = {top:.4} differs from S_MPB/S_MPA = {bot:.4}; the PMOS mirror ratio must be one number"),
+        ));
+    }
+    // each device's unit has the device's flavour
+    for d in DEVICES {
+        let Some(z) = spec.sizing.get(d.name) else { continue };
+        let u = &spec.units[&z.unit];
+        let want = if d.b == "VDD" { Flavour::Pfet } else { Flavour::Nfet };
+        if u.flavour != want {
+            return Err(spec.err_at_device(d.name, format!("unit `{}` is a {:?}, the device is a {:?}", u.name, u.flavour, want)));
+        }
+    }
+    Ok(())
+}
+
+/// Checks a complete drawing (a spec with a sizing over it, or a file that
+/// draws every device in `[sizing]`) against the topology, refusing at the
+/// key and line of the file that drew the device (`Spec::err_at_device`):
+/// every device sized and no other; the PMOS mirror tops ratioed like the
+/// bottoms; the current-density ratio equal to `ptat_ratio`; each device's
+/// unit of the device's flavour; MN7 at another unit length than MN5/MN6
+/// (design-review R1).
 pub fn check(spec: &Spec) -> Result<()> {
     // the topology's devices must all be sized, and nothing else
     for dev in device_names() {
@@ -181,18 +247,11 @@ pub fn check(spec: &Spec) -> Result<()> {
     }
     for k in spec.sizing.keys() {
         if !device_names().any(|d| d == k.as_str()) {
-            return Err(spec.err_at(&format!("sizing.{k}"), "no such device in the block"));
+            return Err(spec.err_at_device(k, "no such device in the block"));
         }
     }
-    // the self-cascode tops must mirror branch B in the ratio of the bottoms,
-    // else the branch-current ratio is not one number
-    let (bot, top) = (spec.mirror_ratio(), spec.aspect("MPBC") / spec.aspect("MPAC"));
-    if (top / bot - 1.0).abs() > 1e-9 {
-        return Err(spec.err_at(
-            "sizing.MPBC",
-            format!("S_MPBC/S_MPAC = {top:.4} differs from S_MPB/S_MPA = {bot:.4}; the PMOS mirror ratio must be one number"),
-        ));
-    }
+    mirror_and_flavours(spec)?;
+    let bot = spec.mirror_ratio();
     // the current-density ratio of the sizing must be the ratio the spec asks for
     let (ratio, want) = (spec.density_ratio(), spec.ptat_ratio);
     if (ratio / want - 1.0).abs() > 1e-9 {
@@ -205,24 +264,13 @@ pub fn check(spec: &Spec) -> Result<()> {
             ),
         ));
     }
-    // each device's unit has the device's flavour
-    for d in DEVICES {
-        let u = &spec.units[&spec.sizing[d.name].unit];
-        let want = if d.b == "VDD" { Flavour::Pfet } else { Flavour::Nfet };
-        if u.flavour != want {
-            return Err(spec.err_at(
-                &format!("sizing.{}", d.name),
-                format!("unit `{}` is a {:?}, the device is a {:?}", u.name, u.flavour, want),
-            ));
-        }
-    }
     // design-review R1: with MN7 drawn from the same unit length as MN5/MN6
     // the loop has no threshold offset and Iref ∝ I_SQ(T) cannot be nulled
     let l_of = |dev: &str| spec.units[&spec.sizing[dev].unit].l_um;
     for tri in ["MN5a", "MN5b", "MN6a", "MN6b"] {
         if (l_of("MN7") - l_of(tri)).abs() < 1e-9 {
-            return Err(spec.err_at(
-                "sizing.MN7",
+            return Err(spec.err_at_device(
+                "MN7",
                 format!(
                     "its unit length {} um equals {tri}'s; MN7 must be drawn at another unit length \
                      than MN5/MN6 (design-review R1: no TC null without a threshold offset)",
@@ -234,10 +282,20 @@ pub fn check(spec: &Spec) -> Result<()> {
     Ok(())
 }
 
+/// A spec with `[solver]` is checked as a spec the solver completes
+/// (`check_spec`), any other as a complete drawing (`check`).
+pub fn check_file(spec: &Spec) -> Result<()> {
+    if spec.solver.is_some() {
+        check_spec(spec)
+    } else {
+        check(spec)
+    }
+}
+
 /// Parses a spec file's text and checks it against the topology.
 pub fn parse_checked(file: &str, src: &str) -> Result<Spec> {
     let s = spec::parse(file, src)?;
-    check(&s)?;
+    check_file(&s)?;
     Ok(s)
 }
 
@@ -245,6 +303,6 @@ pub fn parse_checked(file: &str, src: &str) -> Result<Spec> {
 /// loader of every stage.
 pub fn load_checked(path: &Path) -> Result<Spec> {
     let s = spec::load(path)?;
-    check(&s)?;
+    check_file(&s)?;
     Ok(s)
 }

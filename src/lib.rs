@@ -8,6 +8,7 @@ pub mod layout;
 pub mod model;
 pub mod netlist;
 pub mod predict;
+pub mod regions;
 pub mod solver;
 pub mod spec;
 pub mod tables;

@@ -118,12 +118,17 @@ impl Tables {
         if self.curves.contains_key(&key) {
             return Ok(());
         }
-        let run = self.dir.join("runs").join(format!("nfet_{corner}"));
-        let ut = std::fs::read_to_string(run.join("units.txt")).map_err(|_| missing(&self.dir, &format!("runs/nfet_{corner}")))?;
-        let row = parse_units(&ut, "units.txt")?
-            .into_iter()
-            .find(|u| u.name == unit)
-            .with_context(|| format!("unit {unit} is not in the table run nfet_{corner} (make tables)"))?;
+        // the run of the unit's flavour (a pfet's sweeps are magnitudes: |V_GS|, |I|)
+        let mut found = None;
+        for fl in crate::tables::FLAVOURS {
+            let run = self.dir.join("runs").join(format!("{fl}_{corner}"));
+            let ut = std::fs::read_to_string(run.join("units.txt")).map_err(|_| missing(&self.dir, &format!("runs/{fl}_{corner}")))?;
+            if let Some(r) = parse_units(&ut, "units.txt")?.into_iter().find(|u| u.name == unit && u.flavour == fl) {
+                found = Some((run, r));
+                break;
+            }
+        }
+        let (run, row) = found.with_context(|| format!("unit {unit} is not in the table runs nfet_{corner} or pfet_{corner} (make tables)"))?;
         let (tri, body) = match row.kind.as_deref() {
             None => (true, true),
             Some("tri") => (true, false),
@@ -132,7 +137,7 @@ impl Tables {
         let mut c = Curves { row: row.clone(), sat: Vec::new(), lin: Vec::new(), tri: Vec::new(), body: Vec::new() };
         for t in TEMPS {
             let f = run.join(format!("T_{t}.dat"));
-            let text = std::fs::read_to_string(&f).map_err(|_| missing(&self.dir, &format!("runs/nfet_{corner}/T_{t}.dat")))?;
+            let text = std::fs::read_to_string(&f).map_err(|_| missing(&self.dir, &f.strip_prefix(&self.dir).unwrap_or(&f).display().to_string()))?;
             let s: Sweep = parse_sweep(&text, &f.display().to_string())?;
             let get = |col: String| -> Result<Vec<f64>> {
                 let v = s.col(&col).with_context(|| f.display().to_string())?;

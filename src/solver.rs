@@ -29,6 +29,14 @@ pub const MAX_ITER: usize = 40;
 /// near zero current (docs/iref100n-solver.md), which the line bench's sweep
 /// lands on; with strings of 7 it found none (the line row checks whatever is drawn).
 pub const BIAS_SERIES: std::ops::RangeInclusive<u32> = 4..=8;
+/// Series counts of MN3's string that the tables measure (tables/units.sh
+/// writes the pair unit's string of 2): MN3 is drawn as m strings of 1 or 2.
+pub const PAIR_SERIES: std::ops::RangeInclusive<u32> = 1..=2;
+/// Most parallel strings of MN3 and of MN7 the solver draws.
+pub const MAX_STRINGS: u32 = 8;
+/// Where the solve starts MN7: one string of 4 of its unit (a fixed start,
+/// not a sizing: Newton moves S7 from it).
+pub const BIAS_START: (u32, u32) = (1, 4);
 /// Trial currents of the operating-point search (A).
 pub const I_MIN: f64 = 1e-9;
 pub const I_MAX: f64 = 5e-6;
@@ -63,6 +71,10 @@ pub struct Units {
     pub triode: String,
     pub bias: String,
     pub cascode: String,
+    /// the PMOS mirror's units (MPB's and MPBC's) and the start-up pull-up's (MS1's)
+    pub mirror: String,
+    pub mirror_top: String,
+    pub pullup: String,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -73,6 +85,9 @@ pub struct Op {
     pub vn: f64,
     pub x5: f64,
     pub x6: f64,
+    /// MN1's source (MN3's drain) and MN2's source (MN4's drain)
+    pub na: f64,
+    pub nb: f64,
 }
 
 /// The loop's devices at one corner and temperature: MN4 and the cascodes
@@ -161,7 +176,7 @@ pub fn loop_return(a: &At, sz: &Sizes, i: f64) -> Result<Option<Op>> {
         None => return Ok(None),
     };
     let ia = sz.m3 as f64 * a.pair3.current(vn, 0.0, na, 1.0)?;
-    Ok(Some(Op { i: ia, vg, vn, x5, x6 }))
+    Ok(Some(Op { i: ia, vg, vn, x5, x6, na, nb }))
 }
 
 /// The loop's operating point at a corner and temperature: the one upward crossing of I_A = I.
@@ -245,6 +260,27 @@ fn residuals(tab: &Tables, units: &Units, base: &Sizes, x: [f64; 2], target: f64
     Ok(r)
 }
 
+/// Least |∂(end difference)/∂ln S7| and |det J| the solver steps on.
+pub const SINGULAR_SLOPE: f64 = 1e-6;
+pub const SINGULAR_DET: f64 = 1e-9;
+
+/// The Newton step J⁻¹·r of the two conditions (Cramer's rule); fails on a
+/// singular step: the end difference hardly moving with S7, or det J near 0.
+pub fn newton_step(r: [f64; 2], j: [[f64; 2]; 2]) -> Result<[f64; 2]> {
+    let det = j[0][0] * j[1][1] - j[0][1] * j[1][0];
+    if !(j[1][1].abs() >= SINGULAR_SLOPE) {
+        bail!("a singular step: the end difference hardly moves with S7 (d/dlnS7 = {:.2e})", j[1][1]);
+    }
+    if !(det.abs() >= SINGULAR_DET) {
+        bail!("a singular step: det J = {det:.2e}");
+    }
+    let dx = [(r[0] * j[1][1] - r[1] * j[0][1]) / det, (j[0][0] * r[1] - j[1][0] * r[0]) / det];
+    if !dx.iter().all(|v| v.is_finite()) {
+        bail!("the Newton step is not finite: {dx:?}");
+    }
+    Ok(dx)
+}
+
 /// Solves the triode strength (MN5 and MN6 together) and MN7's width strength from `base`.
 pub fn solve(tab: &Tables, units: &Units, base: &Sizes, target: f64, t_null: f64, max_iter: usize) -> Result<(Sizes, usize)> {
     let mut x = [base.scale.ln(), base.w7.ln()];
@@ -262,11 +298,7 @@ pub fn solve(tab: &Tables, units: &Units, base: &Sizes, target: f64, t_null: f64
             j[0][col] = (rp[0] - r[0]) / h;
             j[1][col] = (rp[1] - r[1]) / h;
         }
-        let det = j[0][0] * j[1][1] - j[0][1] * j[1][0];
-        if !(det.abs() > 1e-9) || j[1][1].abs() < 1e-6 {
-            bail!("a singular step at scale = {:.5}, w7 = {:.5}: the end difference hardly moves with S7 (d/dlnS7 = {:.2e})", x[0].exp(), x[1].exp(), j[1][1]);
-        }
-        let dx = [(r[0] * j[1][1] - r[1] * j[0][1]) / det, (j[0][0] * r[1] - j[1][0] * r[0]) / det];
+        let dx = newton_step(r, j).with_context(|| format!("at scale = {:.5}, w7 = {:.5}", x[0].exp(), x[1].exp()))?;
         // damped: at most a factor e^0.5 a step
         let scale = (0.5 / dx[0].abs().max(dx[1].abs())).min(1.0);
         x = [x[0] - scale * dx[0], x[1] - scale * dx[1]];
@@ -340,23 +372,34 @@ pub fn snap_5nm(l_um: f64) -> f64 {
     (l_um * 200.0).round() / 200.0
 }
 
-/// The units of the loop's devices, as the spec draws them.
-pub fn loop_units(s: &Spec) -> Units {
-    Units {
-        pair: s.sizing["MN3"].unit.clone(),
-        triode: s.sizing["MN5a"].unit.clone(),
-        bias: s.sizing["MN7"].unit.clone(),
-        cascode: s.sizing["MN1"].unit.clone(),
-    }
+/// The units of the loop's devices: the pair's and MN7's from the spec's
+/// `[solver]`, the triode composites' and the cascodes' from its drawing.
+pub fn loop_units(s: &Spec) -> Result<Units> {
+    let sv = s.solver.as_ref().ok_or_else(|| s.err_at("solver", "the solver needs the spec's [solver] table"))?;
+    let unit_of = |d: &str| -> Result<String> {
+        Ok(s.sizing.get(d).ok_or_else(|| s.err_at(&format!("fixed.{d}"), "missing"))?.unit.clone())
+    };
+    Ok(Units {
+        pair: sv.pair.clone(),
+        triode: unit_of("MN5a")?,
+        bias: sv.bias.clone(),
+        cascode: unit_of("MN1")?,
+        mirror: unit_of("MPB")?,
+        mirror_top: unit_of("MPBC")?,
+        pullup: unit_of("MS1")?,
+    })
 }
 
 /// The tables under `dir` with every sweep the loop reads at every corner:
-/// MN4's and the cascodes' units, and the strings of MN3, MN5, MN6 and MN7.
+/// MN4's and the cascodes' units, the pair's strings (PAIR_SERIES), MN5's
+/// and MN6's strings and MN7's (BIAS_SERIES).
 pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
     let mut tab = Tables::load(dir)?;
     let z = &s.sizing;
-    let mut names = vec![units.pair.clone(), units.cascode.clone()];
-    names.push(string_name(&units.pair, z["MN3"].s));
+    let mut names = vec![units.pair.clone(), units.cascode.clone(), units.mirror.clone(), units.mirror_top.clone(), units.pullup.clone()];
+    for k in PAIR_SERIES.filter(|&k| k > 1) {
+        names.push(string_name(&units.pair, k));
+    }
     names.push(string_name(&units.triode, z["MN5a"].s + z["MN5b"].s));
     names.push(string_name(&units.triode, z["MN6a"].s + z["MN6b"].s));
     for k in BIAS_SERIES {
@@ -370,7 +413,41 @@ pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
     Ok(tab)
 }
 
-/// The loop's sizes as the spec draws them, the triode and MN7 strengths
+/// MN3 as m strings of n pair units, the drawing of S3 = I/(I_SQ·i_f) nearest
+/// in ln (i_f = I/(I_SQ·S), "Design and testing of a CMOS Self-Biased Current
+/// Source", section II), and MN4 as whole units at the density ratio K:
+/// S4 = K·k·S3, which must come out in whole units of the pair.
+pub fn draw_pair(isq: f64, w: f64, l: f64, iref: f64, i_f: f64, ratio: f64, k: f64) -> Result<((u32, u32), u32)> {
+    if ![isq, w, l, iref, i_f, ratio, k].iter().all(|x| x.is_finite() && *x > 0.0) {
+        bail!("the pair's drawing needs positive finite numbers: I_SQ {isq}, W {w}, L {l}, I {iref}, i_f {i_f}, K {ratio}, k {k}");
+    }
+    let s3 = iref / (isq * i_f);
+    let (m3, n3) = quantise(s3, w, l, MAX_STRINGS, PAIR_SERIES)?;
+    let m4 = ratio * k * m3 as f64 / n3 as f64;
+    if (m4 - m4.round()).abs() > 1e-9 || m4.round() < 1.0 {
+        bail!("MN4 = K x k x S3 = {ratio} x {k} x {m3}/{n3} units is not a whole number of units ({m4:.4})");
+    }
+    Ok(((m3, n3), m4.round() as u32))
+}
+
+/// The spec with the solver's pair, output mirror and MN7's start drawn
+/// (MN3 from `[solver] ptat_if` at tt, 27 °C; MNO as MN3; MN7 at BIAS_START).
+pub fn with_start(s: &Spec, tab: &Tables, units: &Units) -> Result<Spec> {
+    let sv = s.solver.as_ref().ok_or_else(|| s.err_at("solver", "the solver needs the spec's [solver] table"))?;
+    let p = tab.params(&units.pair, "tt", 27.0)?;
+    let (w, l) = (s.units[&units.pair].w_um, s.units[&units.pair].l_um);
+    let ((m3, n3), m4) = draw_pair(p.isq, w, l, s.iref_na * 1e-9, sv.ptat_if, s.ptat_ratio, s.mirror_ratio())?;
+    let mut d = s.clone();
+    let size = |unit: &str, m, s| crate::spec::Size { unit: unit.to_string(), m, s };
+    d.sizing.insert("MN3".into(), size(&units.pair, m3, n3));
+    d.sizing.insert("MNO".into(), size(&units.pair, m3, n3));
+    d.sizing.insert("MN4".into(), size(&units.pair, m4, 1));
+    d.sizing.insert("MN7".into(), size(&units.bias, BIAS_START.0, BIAS_START.1));
+    crate::circuit::check(&d)?;
+    Ok(d)
+}
+
+/// The loop's sizes of a complete drawing, the triode and MN7 strengths
 /// against the tabled units.
 pub fn sizes_of(s: &Spec, tab: &Tables) -> Result<Sizes> {
     let z = &s.sizing;
@@ -401,4 +478,158 @@ pub fn sizes_of(s: &Spec, tab: &Tables) -> Result<Sizes> {
         n7: z["MN7"].s,
         w7: s.units[bias].w_um / tabled(bias)?.0,
     })
+}
+
+/// The drawing of the devices the loop does not size but whose margins and
+/// current the solver predicts: MPB (m strings of s), MPBC (m), MS1 (m strings of s).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Aux {
+    pub mpb: (u32, u32),
+    pub mpbc: u32,
+    pub ms1: (u32, u32),
+    /// MNOC's parallel units (of MN1's unit, s = 1)
+    pub mnoc: u32,
+}
+
+pub fn aux_of(s: &Spec) -> Result<Aux> {
+    let z = &s.sizing;
+    if z["MNOC"].unit != z["MN1"].unit || z["MNOC"].s != 1 {
+        bail!("the solver reads MNOC as parallel units of MN1's unit (s = 1), not {:?}", z["MNOC"]);
+    }
+    Ok(Aux { mpb: (z["MPB"].m, z["MPB"].s), mpbc: z["MPBC"].m, ms1: (z["MS1"].m, z["MS1"].s), mnoc: z["MNOC"].m })
+}
+
+/// The PMOS diode of branch B (MPB's string under MPBC, both gates at VP)
+/// carrying `i`: its V_SG and the drop across MPB's string (V from VDD, the
+/// pfet's own frame: the tables sweep it in |V_GS|).
+pub fn pmos_diode(pu: &UnitAt, pc: &UnitAt, aux: &Aux, i: f64) -> Result<Option<(f64, f64)>> {
+    let at = |vsg: f64| -> Result<Option<(f64, f64)>> {
+        let vpb = match pu.stack_vd(vsg, 0.0, aux.mpb.1, i / aux.mpb.0 as f64, 1.0)? {
+            Some(v) if v < vsg => v,
+            _ => return Ok(None),
+        };
+        Ok(Some((aux.mpbc as f64 * pc.current(vsg, vpb, vsg, 1.0)?, vpb)))
+    };
+    let (mut lo, mut hi) = (0.05, 1.75);
+    match at(hi)? {
+        Some((c, _)) if c >= i => {}
+        _ => return Ok(None),
+    }
+    for _ in 0..40 {
+        let m = 0.5 * (lo + hi);
+        match at(m)? {
+            Some((c, _)) if c >= i => hi = m,
+            _ => lo = m,
+        }
+    }
+    Ok(at(hi)?.map(|(_, vpb)| (hi, vpb)))
+}
+
+/// IOUT's voltage in the benches (benches/op.sp, tc.sp: held at 0.9 V).
+pub const IOUT_NODE: f64 = 0.9;
+
+/// One device's predicted region margin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Margin {
+    pub dev: &'static str,
+    pub region: crate::regions::Region,
+    pub vds: f64,
+    pub i_f: f64,
+    pub margin: f64,
+}
+
+/// The region margins of the loop's devices and of the PMOS cascode tops at a
+/// corner, temperature and supply (V_DSsat of the unified model, src/regions.rs):
+/// MN1..MN4 and MN7 saturated, MN5 and MN6 (whole composites) in triode, the
+/// self-cascode tops MPAC, MPBC, MPCC saturated. Not here: the output pair
+/// (its drain is the bench's), the PMOS string under each top (a self-cascode's
+/// bottom runs near triode by design) and the start-up devices.
+pub fn margins(tab: &Tables, units: &Units, sz: &Sizes, aux: &Aux, c: &str, t: f64, vdd: f64) -> Result<Vec<Margin>> {
+    use crate::regions::{margin, Region};
+    let op = operating_point(tab, units, c, t, sz)?;
+    let i = op.i;
+    let a = at(tab, units, sz, c, t)?;
+    let (pu, pc) = (tab.unit_at(&units.mirror, c, t)?, tab.unit_at(&units.mirror_top, c, t)?);
+    let (vsg, vpb) = pmos_diode(&pu, &pc, aux, sz.k * i)?.with_context(|| format!("the PMOS diode carries no {:.3e} A at {c}, {t} C", sz.k * i))?;
+    let vp = vdd - vsg;
+    let phit = a.pair.phit;
+    // the output pair as drawn like branch A's (MNOC as MN1, MNO as MN3), its drain at the benches' node
+    let no = a.casc.source_for(op.vg, IOUT_NODE, i / aux.mnoc as f64, 1.0)?.with_context(|| format!("MNOC carries no {i:e} A at {c}, {t} C"))?;
+    // i_f = I/(I_SQ·S) ("Design and testing of a CMOS Self-Biased Current Source", section II)
+    let i_f = |u: &UnitAt, i_dev: f64, strings: u32, series: u32, strength: f64| i_dev / (u.p.isq * strength * strings as f64 * u.w / (series as f64 * u.l));
+    // the strings' UnitAt carry their whole length; a unit's carries one.
+    // In triode i_f is the forward level at the gate, F⁻¹((V_G − V_T0)/(n·φt)) (the same paper, eq. (1))
+    let fwd = |u: &UnitAt| crate::uicm::f_inv((op.vg - u.p.vt0) / u.p.n / u.phit);
+    let (if5, if6) = (fwd(&a.tri5)?, fwd(&a.tri6)?);
+    let rows: Vec<(&'static str, Region, f64, f64)> = vec![
+        ("MN1", Region::Saturation, op.vn - op.na, i_f(&a.casc, i, sz.m1, 1, 1.0)),
+        ("MN2", Region::Saturation, vp - op.nb, i_f(&a.casc, sz.k * i, sz.m2, 1, 1.0)),
+        ("MN3", Region::Saturation, op.na, i_f(&a.pair3, i, sz.m3, 1, 1.0)),
+        ("MN4", Region::Saturation, op.nb - op.x5, i_f(&a.pair, sz.k * i, sz.m4, 1, 1.0)),
+        ("MN5", Region::Triode, op.x5, if5),
+        ("MN6", Region::Triode, op.x6, if6),
+        ("MN7", Region::Saturation, op.vg - op.x6, i_f(&a.bias7, i, sz.m7, 1, sz.w7)),
+        ("MNOC", Region::Saturation, IOUT_NODE - no, i_f(&a.casc, i, aux.mnoc, 1, 1.0)),
+        ("MNO", Region::Saturation, no, i_f(&a.pair3, i, sz.m3, 1, 1.0)),
+        ("MPAC", Region::Saturation, vdd - op.vn - vpb, i_f(&pc, sz.k * i, aux.mpbc, 1, 1.0)),
+        ("MPBC", Region::Saturation, vsg - vpb, i_f(&pc, sz.k * i, aux.mpbc, 1, 1.0)),
+        ("MPCC", Region::Saturation, vdd - op.vg - vpb, i_f(&pc, sz.k * i, aux.mpbc, 1, 1.0)),
+    ];
+    rows.into_iter()
+        .map(|(dev, region, vds, f)| {
+            let m = margin(region, vds.max(0.0), f, phit).with_context(|| format!("{dev} at {c}, {t} C, {vdd} V"))?;
+            Ok(Margin { dev, region, vds, i_f: f, margin: if vds < 0.0 { vds } else { m } })
+        })
+        .collect()
+}
+
+/// Fails naming every device whose margin is not positive (out of its region), or not finite.
+pub fn check_regions(ms: &[(Margin, String)]) -> Result<()> {
+    let bad: Vec<String> = ms
+        .iter()
+        .filter(|(m, _)| !(m.margin > 0.0))
+        .map(|(m, at)| format!("{} ({:?}, margin {:.1} mV at {at})", m.dev, m.region, m.margin * 1e3))
+        .collect();
+    if !bad.is_empty() {
+        bail!("a device out of its region in the model: {}", bad.join("; "));
+    }
+    Ok(())
+}
+
+/// The supply current: branches A, B (k times) and C at Iref, and MS1's
+/// string with V_SG = V_SD = VDD, read as one device of its string's length
+/// (the string's own body effect is not in it).
+pub fn idd(tab: &Tables, units: &Units, sz: &Sizes, aux: &Aux, c: &str, t: f64, vdd: f64) -> Result<(f64, f64)> {
+    let i = operating_point(tab, units, c, t, sz)?.i;
+    let ps = tab.unit_at(&units.pullup, c, t)?;
+    let i_ms1 = aux.ms1.0 as f64 * ps.ln_sat(vdd).exp() / aux.ms1.1 as f64;
+    Ok((crate::regions::idd(&[i, sz.k * i, i, i_ms1])?, i_ms1))
+}
+
+/// Monga and Halonen's square-law figures at a corner and temperature, from
+/// the tables' parameters of the drawn units: eq. (13) as printed and the
+/// root of eqs. (1)-(4) with (9) (src/regions.rs). MN5 carries k·Iref here,
+/// so it enters as S5/k; K is the density ratio; V_TH is the unit's V_T0.
+pub fn square_law(tab: &Tables, units: &Units, sz: &Sizes, ratio: f64, c: &str, t: f64) -> Result<(f64, Result<f64>)> {
+    let tri = tab.params(&units.triode, c, t)?;
+    let bias = tab.params(&units.bias, c, t)?;
+    let (wt, lt) = tab.units[&units.triode];
+    let (wb, lb) = tab.units[&units.bias];
+    let phit = crate::uicm::phi_t(t);
+    let kn = crate::regions::kn_from_isq(tri.isq, tri.n, phit);
+    let kn7 = crate::regions::kn_from_isq(bias.isq, bias.n, phit);
+    let p = crate::regions::Eq13Inputs {
+        kn,
+        s4_over_s3: ratio,
+        s5: sz.scale * sz.m5 as f64 * wt / (sz.n5 as f64 * lt) / sz.k,
+        s6: sz.scale * sz.m6 as f64 * wt / (sz.n6 as f64 * lt),
+        // MN7 through the triode unit's K_n: eq. (13) has one K_n
+        s7: sz.w7 * sz.m7 as f64 * wb / (sz.n7 as f64 * lb) * kn7 / kn,
+        eta: tab.params(&units.pair, c, t)?.n,
+        phit,
+        vth5: tri.vt0,
+        vth6: tri.vt0,
+        vth7: bias.vt0,
+    };
+    Ok((crate::regions::eq13_iref(&p)?, crate::regions::loop_iref(&p)))
 }

@@ -1,4 +1,13 @@
-//! The spec file: what the designer asks for, and the first sizing in units.
+//! The spec file: what the designer asks for, the units, and the devices
+//! whose size the loop does not set.
+//!
+//! A spec draws devices in `[fixed]` (m strings of s units; the devices the
+//! loop does not size: mirrors, cascodes, start-up, and the triode
+//! composites' arrangement, whose scale the solver sets through their unit's
+//! length) and names in `[solver]` what the solver draws and from what. The
+//! solver writes the rest into a sizing file (`apply_sizing`). A file may
+//! instead draw every device in `[sizing]`: a complete drawing, the form of
+//! the test cases and of a sizing fixed by hand.
 //!
 //! This module reads the file format only: a garbled file, an unknown key, a
 //! missing key or a non-positive size is refused with the key and its line;
@@ -71,7 +80,32 @@ struct RawSpec {
     #[serde(default)]
     null_temp_c: Option<Spanned<f64>>,
     unit: BTreeMap<String, RawUnit>,
-    sizing: Spanned<BTreeMap<String, Spanned<RawSize>>>,
+    /// devices the loop does not size
+    #[serde(default)]
+    fixed: Option<Spanned<BTreeMap<String, Spanned<RawSize>>>>,
+    /// a complete drawing (test cases, a hand sizing)
+    #[serde(default)]
+    sizing: Option<Spanned<BTreeMap<String, Spanned<RawSize>>>>,
+    #[serde(default)]
+    solver: Option<RawSolver>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawSolver {
+    pair: Spanned<String>,
+    bias: Spanned<String>,
+    ptat_if: Spanned<f64>,
+}
+
+/// What the solver draws and the choice it cannot make: the PTAT pair's unit
+/// (MN3, MN4 and the output mirror MNO), MN7's unit, and MN3's inversion
+/// level at tt, 27 °C and the target current.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SolverChoice {
+    pub pair: String,
+    pub bias: String,
+    pub ptat_if: f64,
 }
 
 /// A unit transistor: drawn once by Magic, tiled by ditsize.
@@ -102,9 +136,17 @@ pub struct Spec {
     /// the solver's null temperature (°C), within temp_c
     pub null_temp_c: Option<f64>,
     pub units: BTreeMap<String, Unit>,
+    /// every device drawn so far: the spec's `[fixed]` (or `[sizing]`) rows,
+    /// then a sizing file's
     pub sizing: BTreeMap<String, Size>,
+    /// the table of the spec that drew each device: `fixed` or `sizing`;
+    /// a device a sizing file drew is not here
+    pub table_of: BTreeMap<String, String>,
+    pub solver: Option<SolverChoice>,
     /// the file the spec was read from, as named in messages
     pub file: String,
+    /// the sizing file applied over the spec, as named in messages
+    pub sizing_file: Option<String>,
     /// the line of each key path: `ptat_ratio`, `temp_c.max`, `unit.nr.l_um`,
     /// `unit.nr.flavour`, `sizing`, `sizing.MN4`, `sizing.MN4.m`, ...
     lines: BTreeMap<String, usize>,
@@ -181,15 +223,23 @@ fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
         put(format!("unit.{k}.w_um"), u.w_um.span());
         put(format!("unit.{k}.l_um"), u.l_um.span());
     }
-    put("sizing".into(), raw.sizing.span());
-    for (k, sz) in raw.sizing.get_ref() {
-        put(format!("sizing.{k}"), sz.span());
-        let r = sz.get_ref();
-        put(format!("sizing.{k}.unit"), r.unit.span());
-        put(format!("sizing.{k}.m"), r.m.span());
-        if let Some(s) = &r.s {
-            put(format!("sizing.{k}.s"), s.span());
+    for (name, table) in [("fixed", &raw.fixed), ("sizing", &raw.sizing)] {
+        let Some(table) = table else { continue };
+        put(name.into(), table.span());
+        for (k, sz) in table.get_ref() {
+            put(format!("{name}.{k}"), sz.span());
+            let r = sz.get_ref();
+            put(format!("{name}.{k}.unit"), r.unit.span());
+            put(format!("{name}.{k}.m"), r.m.span());
+            if let Some(s) = &r.s {
+                put(format!("{name}.{k}.s"), s.span());
+            }
         }
+    }
+    if let Some(sv) = &raw.solver {
+        put("solver.pair".into(), sv.pair.span());
+        put("solver.bias".into(), sv.bias.span());
+        put("solver.ptat_if".into(), sv.ptat_if.span());
     }
     lines
 }
@@ -253,19 +303,45 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         );
     }
     let mut sizing = BTreeMap::new();
-    for (k, sz) in raw.sizing.get_ref() {
-        let r = sz.get_ref();
-        let unit = r.unit.get_ref();
-        if !units.contains_key(unit) {
-            return c.err(&format!("sizing.{k}.unit"), &format!("no unit `{unit}` in [unit]"));
-        }
-        let m = c.count(&r.m, &format!("sizing.{k}.m"))?;
-        let s = match &r.s {
-            Some(s) => c.count(s, &format!("sizing.{k}.s"))?,
-            None => 1,
-        };
-        sizing.insert(k.clone(), Size { unit: unit.clone(), m, s });
+    let mut table_of = BTreeMap::new();
+    if raw.fixed.is_none() && raw.sizing.is_none() {
+        bail!("{file}: no [fixed] table (the devices the loop does not size) and no [sizing] table");
     }
+    for (name, table) in [("fixed", &raw.fixed), ("sizing", &raw.sizing)] {
+        let Some(table) = table else { continue };
+        for (k, sz) in table.get_ref() {
+            let r = sz.get_ref();
+            let unit = r.unit.get_ref();
+            if !units.contains_key(unit) {
+                return c.err(&format!("{name}.{k}.unit"), &format!("no unit `{unit}` in [unit]"));
+            }
+            let m = c.count(&r.m, &format!("{name}.{k}.m"))?;
+            let s = match &r.s {
+                Some(s) => c.count(s, &format!("{name}.{k}.s"))?,
+                None => 1,
+            };
+            if table_of.contains_key(k) {
+                return c.err(&format!("{name}.{k}"), "drawn in both [fixed] and [sizing]");
+            }
+            sizing.insert(k.clone(), Size { unit: unit.clone(), m, s });
+            table_of.insert(k.clone(), name.to_string());
+        }
+    }
+    let solver = match &raw.solver {
+        Some(sv) => {
+            for (u, key) in [(&sv.pair, "solver.pair"), (&sv.bias, "solver.bias")] {
+                if !units.contains_key(u.get_ref()) {
+                    return c.err(key, &format!("no unit `{}` in [unit]", u.get_ref()));
+                }
+            }
+            Some(SolverChoice {
+                pair: sv.pair.get_ref().clone(),
+                bias: sv.bias.get_ref().clone(),
+                ptat_if: c.positive(&sv.ptat_if, "solver.ptat_if")?,
+            })
+        }
+        None => None,
+    };
     Ok(Spec {
         name,
         vdd_v,
@@ -276,7 +352,10 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         null_temp_c,
         units,
         sizing,
+        table_of,
+        solver,
         file: file.to_string(),
+        sizing_file: None,
         lines: c.lines,
     })
 }
@@ -300,6 +379,21 @@ impl Spec {
     /// topology's, `circuit::check`).
     pub fn err_at(&self, key: &str, msg: impl std::fmt::Display) -> anyhow::Error {
         err_at(&self.file, &self.lines, key, &msg.to_string())
+    }
+
+    /// The key of a device's drawing: `fixed.DEV` or `sizing.DEV` of the spec
+    /// file, or `sizing.DEV` of the sizing file.
+    pub fn device_key(&self, dev: &str) -> String {
+        format!("{}.{dev}", self.table_of.get(dev).map(String::as_str).unwrap_or("sizing"))
+    }
+
+    /// A refusal at a device's drawing, naming the file that drew it (with
+    /// its line when the spec drew it).
+    pub fn err_at_device(&self, dev: &str, msg: impl std::fmt::Display) -> anyhow::Error {
+        match (self.table_of.contains_key(dev), &self.sizing_file) {
+            (false, Some(f)) if self.sizing.contains_key(dev) => anyhow!("{f}: key `sizing.{dev}`: {msg}"),
+            _ => self.err_at(&self.device_key(dev), msg),
+        }
     }
 }
 
@@ -337,8 +431,11 @@ struct RawSizeOverride {
 
 /// Applies a sizing file (`ditsize solve` and `ditsize centre` write them:
 /// `[unit.NAME]` with w_um or l_um, `[sizing]` with whole devices) over the
-/// spec. Each unit and device must exist in the spec; sizes must be positive.
+/// spec. Each unit must exist in the spec; a device the spec's `[fixed]`
+/// draws is refused (the spec fixes it); sizes must be positive. Which
+/// devices the block has is `circuit::check`'s.
 pub fn apply_sizing(spec: &mut Spec, file: &str, src: &str) -> Result<()> {
+    spec.sizing_file = Some(file.to_string());
     let raw: RawSizingFile = toml::from_str(src).map_err(|e| anyhow::anyhow!("{file}: {e}"))?;
     for (name, o) in raw.unit {
         let u = spec.units.get_mut(&name).ok_or_else(|| anyhow::anyhow!("{file}: unit `{name}` is not in the spec"))?;
@@ -352,8 +449,8 @@ pub fn apply_sizing(spec: &mut Spec, file: &str, src: &str) -> Result<()> {
         }
     }
     for (dev, o) in raw.sizing {
-        if !spec.sizing.contains_key(&dev) {
-            bail!("{file}: device `{dev}` is not in the spec's sizing");
+        if spec.table_of.get(&dev).map(String::as_str) == Some("fixed") {
+            bail!("{file}: device `{dev}` is fixed by the spec's [fixed] table; the sizing may not redraw it");
         }
         if !spec.units.contains_key(&o.unit) {
             bail!("{file}: device `{dev}`: no unit `{}`", o.unit);
@@ -361,6 +458,7 @@ pub fn apply_sizing(spec: &mut Spec, file: &str, src: &str) -> Result<()> {
         if !(1..=10_000).contains(&o.m) || !(1..=10_000).contains(&o.s) {
             bail!("{file}: device `{dev}`: m and s must be whole numbers from 1 to 10000");
         }
+        spec.table_of.remove(&dev);
         spec.sizing.insert(dev, Size { unit: o.unit, m: o.m as u32, s: o.s as u32 });
     }
     Ok(())

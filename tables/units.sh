@@ -3,9 +3,11 @@
 # tables measure, read from the spec files alone (not from the netlist stage,
 # whose sizing the solver takes from the tables): one line a unit
 # ("name flavour w_um l_um", every [unit.NAME] of every spec) and one a string
-# measured whole ("name flavour w_um l_um s kind"): MN3's, MN5's (MN5a + MN5b)
-# and MN6's (MN6a + MN6b) units in series, kind `tri`, and MN7's unit in
-# strings of 4..8, kind `body` (src/solver.rs, BIAS_SERIES). OUT is
+# measured whole ("name flavour w_um l_um s kind"): the [solver] pair unit's
+# string of 2 (src/solver.rs, PAIR_SERIES), MN5's (MN5a + MN5b) and MN6's
+# (MN6a + MN6b) units in series from [fixed] or [sizing], kind `tri`, and the
+# [solver] bias unit in strings of 4..8, kind `body` (BIAS_SERIES). A spec
+# that draws MN3 or MN7 in [sizing] (no [solver]) gets its own strings. OUT is
 # rewritten only when its content changes, so that an unchanged list does not
 # rerun the table sweeps.
 set -eu
@@ -24,7 +26,11 @@ tmp=$out.tmp
                 key = $1; val = $0; sub(/^[^=]*= */, "", val); sub(/ *#.*$/, "", val); gsub(/"/, "", val)
                 prop[u, key] = val; units[u] = 1
             }
-            table == "sizing" && /^MN[0-9A-Za-z]+ *= *\{/ {
+            table == "solver" && /^(pair|bias) *=/ {
+                v = $0; sub(/^[^=]*= */, "", v); sub(/ *#.*$/, "", v); gsub(/"/, "", v)
+                choice[$1] = v
+            }
+            (table == "sizing" || table == "fixed") && /^MN[0-9A-Za-z]+ *= *\{/ {
                 dev = $1
                 line = $0
                 un = line; sub(/.*unit *= *"/, "", un); sub(/".*/, "", un)
@@ -35,7 +41,9 @@ tmp=$out.tmp
             END {
                 for (u in units) printf "%s %s %g %g\n", u, prop[u, "flavour"], prop[u, "w_um"], prop[u, "l_um"]
                 n = 0
-                if ("MN3" in unit_of) str(unit_of["MN3"], ser["MN3"], "tri")
+                if ("pair" in choice) str(choice["pair"], 2, "tri")
+                if ("bias" in choice) for (k = 4; k <= 8; k++) str(choice["bias"], k, "body")
+                if ("MN3" in unit_of && ser["MN3"] > 1) str(unit_of["MN3"], ser["MN3"], "tri")
                 if ("MN5a" in unit_of) str(unit_of["MN5a"], ser["MN5a"] + ser["MN5b"], "tri")
                 if ("MN6a" in unit_of) str(unit_of["MN6a"], ser["MN6a"] + ser["MN6b"], "tri")
                 if ("MN7" in unit_of) for (k = 4; k <= 8; k++) str(unit_of["MN7"], k, "body")

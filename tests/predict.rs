@@ -123,3 +123,51 @@ fn the_centring_op_log_is_read_strictly() {
     assert!(predict::parse_op("iref = 1e-12\nx5 = 0.07\n").is_err());
     assert!(predict::parse_op("").is_err());
 }
+
+#[test]
+fn a_node_voltage_just_past_its_tolerance_fails_above_and_below() {
+    use ditsize::predict::hold_vds;
+    let sim = [("MN1", 0.300), ("MN5", 0.030)];
+    // 20 % of 300 mV is 60 mV; 30 mV takes the 10 mV floor
+    assert!(hold_vds(&[("MN1", 0.3599), ("MN5", 0.0399)], &sim).unwrap().is_empty());
+    assert!(hold_vds(&[("MN1", 0.2401), ("MN5", 0.0201)], &sim).unwrap().is_empty());
+    for model in [[("MN1", 0.3601), ("MN5", 0.030)], [("MN1", 0.2399), ("MN5", 0.030)]] {
+        let m = hold_vds(&model, &sim).unwrap();
+        assert!(m.len() == 1 && m[0].starts_with("MN1"), "{m:?}");
+    }
+    for model in [[("MN1", 0.300), ("MN5", 0.0401)], [("MN1", 0.300), ("MN5", 0.0199)]] {
+        let m = hold_vds(&model, &sim).unwrap();
+        assert!(m.len() == 1 && m[0].starts_with("MN5"), "{m:?}");
+    }
+    // a swapped sense within the floor still misses
+    let m = hold_vds(&[("MN5", -0.002)], &[("MN5", 0.002)]).unwrap();
+    assert_eq!(m.len(), 1);
+    // unequal lists, other devices, a NaN: no comparison
+    assert!(hold_vds(&[("MN1", 0.3)], &sim).is_err());
+    assert!(hold_vds(&[("MN2", 0.3), ("MN5", 0.03)], &sim).is_err());
+    assert!(hold_vds(&[("MN1", f64::NAN), ("MN5", 0.03)], &sim).is_err());
+    assert!(hold_vds(&[], &[]).is_err());
+}
+
+#[test]
+fn the_node_op_log_must_hold_every_node() {
+    use ditsize::predict::{parse_nodes, vds_of_nodes, OP_NODES};
+    let mut log = String::from("iref = 1.0e-07\n");
+    for (k, (n, _)) in OP_NODES.iter().enumerate() {
+        log += &format!("{n} = {}\n", 0.1 * (k + 1) as f64);
+    }
+    let (i, v) = parse_nodes(&log).unwrap();
+    assert_eq!(i, 1e-7);
+    assert_eq!(v.len(), OP_NODES.len());
+    // MN1's V_DS is vn - na: nodes 2 and 6 of the list (0.2 - 0.6)
+    let d = vds_of_nodes(&v).unwrap();
+    assert_eq!(d[0].0, "MN1");
+    assert!((d[0].1 - (0.2 - 0.6)).abs() < 1e-12);
+    // a node left out, a garbled value, a NaN, a dead core
+    let dropped: String = log.lines().filter(|l| !l.starts_with("pb =")).map(|l| format!("{l}\n")).collect();
+    assert!(format!("{:#}", parse_nodes(&dropped).unwrap_err()).contains("pb"));
+    assert!(parse_nodes(&log.replace("vg = 0.1", "vg = 0.1x")).is_err());
+    assert!(parse_nodes(&log.replace("vg = 0.1", "vg = nan")).is_err());
+    assert!(parse_nodes(&log.replace("iref = 1.0e-07", "iref = 1.0e-12")).is_err());
+    assert!(vds_of_nodes(&v[1..]).is_err());
+}

@@ -53,8 +53,8 @@ fn accepted(case: &str) -> spec::Spec {
 
 #[test]
 fn real_spec_parses() {
-    // the real spec's sizing is being worked on: only what must hold for any
-    // sizing is asserted here; exact values are asserted on the case files
+    // the real spec's choices are being worked on: only what must hold for
+    // any spec is asserted here; exact values are asserted on the case files
     let s = spec::parse("specs/iref100n.toml", &real_src()).expect("the real spec parses");
     assert_eq!(s.name, "iref100n");
     assert!(s.vdd_v > 0.0 && s.iref_na > 0.0);
@@ -62,22 +62,25 @@ fn real_spec_parses() {
     for u in s.units.values() {
         assert!(u.w_um >= 0.42 && u.l_um >= 0.15, "unit {} within the kit's limits", u.name);
     }
-    // every device of the topology is sized, and nothing else
+    // the spec draws every device but the solver's, and nothing else, all in [fixed]
     let mut names: Vec<&str> = s.sizing.keys().map(|k| k.as_str()).collect();
-    let mut want: Vec<&str> = ditsize::circuit::device_names().collect();
+    let mut want: Vec<&str> = circuit::device_names().filter(|d| !circuit::SOLVER_DEVICES.contains(d)).collect();
     names.sort();
     want.sort();
     assert_eq!(names, want);
+    assert!(s.table_of.values().all(|t| t == "fixed"));
     for (d, sz) in &s.sizing {
         assert!(s.units.contains_key(&sz.unit), "{d}: unit {}", sz.unit);
         assert!(sz.m >= 1 && sz.s >= 1, "{d}");
     }
-    // the current-density ratio from the sizing is the ratio asked for
-    assert!((s.density_ratio() / s.ptat_ratio - 1.0).abs() < 1e-9);
-    // branch B carries twice branch A's current (docs/iref100n-startup.md), so S4/S3 = 2 K
+    let sv = s.solver.as_ref().expect("[solver]");
+    assert!(sv.ptat_if > 0.0 && s.units.contains_key(&sv.pair) && s.units.contains_key(&sv.bias));
+    // branch B carries twice branch A's current (docs/iref100n-startup.md)
     assert_eq!(s.mirror_ratio(), 2.0);
-    assert!((s.aspect("MN4") / s.aspect("MN3") - 2.0 * s.ptat_ratio).abs() < 1e-9);
-    ditsize::circuit::check(&s).expect("each device has a unit of its flavour");
+    circuit::check_spec(&s).expect("a spec the solver completes");
+    // as a complete drawing it lacks the solver's devices
+    let e = circuit::check(&s).unwrap_err();
+    assert!(format!("{e:#}").contains("missing"), "{e:#}");
 }
 
 #[test]
@@ -348,17 +351,30 @@ fn a_refused_spec_writes_nothing() {
     std::fs::remove_dir_all(&build).unwrap();
 }
 
+const SOLVED: &str = "MN3 = { unit = \"nu\", m = 1, s = 2 }\nMN4 = { unit = \"nu\", m = 8, s = 1 }\nMNO = { unit = \"nu\", m = 1, s = 2 }\n";
+
 #[test]
-fn a_sizing_file_applies_over_the_spec_and_refuses_what_the_spec_lacks() {
+fn a_sizing_file_applies_over_the_spec_and_refuses_what_the_spec_fixes() {
     let mut s = accepted_real();
-    let good = "# a sizing\n[unit.nr]\nl_um = 12.93\n\n[sizing]\nMN7 = { unit = \"n7\", m = 3, s = 11 }\n";
-    ditsize::spec::apply_sizing(&mut s, "sizing.toml", good).unwrap();
+    let good = format!("# a sizing\n[unit.nr]\nl_um = 12.93\n\n[sizing]\nMN7 = {{ unit = \"n7\", m = 3, s = 11 }}\n{SOLVED}");
+    ditsize::spec::apply_sizing(&mut s, "sizing.toml", &good).unwrap();
     assert_eq!(s.units["nr"].l_um, 12.93);
     assert_eq!((s.sizing["MN7"].m, s.sizing["MN7"].s), (3, 11));
-    ditsize::circuit::check(&s).expect("still a sized block");
+    ditsize::circuit::check(&s).expect("a complete drawing");
+    // a device the sizing does not draw is missing from the drawing
+    let mut s = accepted_real();
+    ditsize::spec::apply_sizing(&mut s, "sizing.toml", &format!("[sizing]\n{SOLVED}")).unwrap();
+    let e = ditsize::circuit::check(&s).unwrap_err();
+    assert!(format!("{e:#}").contains("sizing.MN7") && format!("{e:#}").contains("missing"), "{e:#}");
+    // a device the block lacks is refused by the topology, naming the sizing file
+    let mut s = accepted_real();
+    let extra = format!("[sizing]\nMN7 = {{ unit = \"n7\", m = 1, s = 4 }}\nMN9 = {{ unit = \"n7\", m = 1, s = 1 }}\n{SOLVED}");
+    ditsize::spec::apply_sizing(&mut s, "sizing.toml", &extra).unwrap();
+    let e = ditsize::circuit::check(&s).unwrap_err();
+    assert!(format!("{e:#}").starts_with("sizing.toml: key `sizing.MN9`"), "{e:#}");
     for (bad, what) in [
         ("[unit.nx]\nl_um = 1.0\n", "unit `nx`"),
-        ("[sizing]\nMN9 = { unit = \"n7\", m = 1, s = 1 }\n", "device `MN9`"),
+        ("[sizing]\nMPA = { unit = \"pu\", m = 3, s = 4 }\n", "fixed by the spec"),
         ("[sizing]\nMN7 = { unit = \"zz\", m = 1, s = 1 }\n", "no unit `zz`"),
         ("[sizing]\nMN7 = { unit = \"n7\", m = 0, s = 1 }\n", "whole numbers"),
         ("[unit.nr]\nl_um = -1.0\n", "positive"),
@@ -374,4 +390,42 @@ fn a_sizing_file_applies_over_the_spec_and_refuses_what_the_spec_lacks() {
 
 fn accepted_real() -> ditsize::spec::Spec {
     ditsize::circuit::load_checked(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("specs/iref100n.toml")).unwrap()
+}
+
+// The spec that the solver completes: [fixed] may not draw the solver's
+// devices and must draw every other one; [solver] names units that exist
+// and a positive inversion level; MN7's unit is at another length than the
+// triode units (design-review R1).
+#[test]
+fn a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little() {
+    let msg = refused_at("fixed_draws_mn7.toml", "fixed.MN7", 78);
+    assert!(msg.contains("drawn by the solver"), "{msg}");
+    let msg = refused_at("fixed_missing_ms3.toml", "fixed.MS3", 61);
+    assert!(msg.contains("missing"), "{msg}");
+    // without [solver] the file is a drawing, and the solver's devices are missing from it
+    let msg = refused("solver_missing.toml");
+    assert!(msg.contains("key `sizing.MN3`") && msg.contains("missing"), "{msg}");
+    refused_at("solver_if_zero.toml", "solver.ptat_if", 59);
+    let msg = refused_at("solver_pair_unknown.toml", "solver.pair", 57);
+    assert!(msg.contains("`nx`"), "{msg}");
+    let msg = refused_at("solver_bias_at_triode_length.toml", "solver.bias", 58);
+    assert!(msg.contains("R1"), "{msg}");
+    refused_at("fixed_and_sizing.toml", "sizing.MS3", 80);
+}
+
+#[test]
+fn the_netlister_refuses_the_spec_without_a_sizing() {
+    let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+    let build = std::env::temp_dir().join(format!("ditsize-nosizing-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&build);
+    let out = std::process::Command::new(env!("CARGO_BIN_EXE_ditsize"))
+        .current_dir(root)
+        .args(["--build", build.to_str().unwrap(), "netlist", "specs/iref100n.toml"])
+        .output()
+        .expect("ditsize runs");
+    let stderr = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success(), "{stderr}");
+    assert!(stderr.contains("--sizing") && stderr.contains("MN7"), "{stderr}");
+    assert!(!build.exists() || std::fs::read_dir(&build).unwrap().next().is_none(), "files written without a sizing");
+    let _ = std::fs::remove_dir_all(&build);
 }

@@ -19,26 +19,44 @@ Runs named below:
 - **scratch**: the committed benches, run by ngspice in a scratch folder
   on a netlist that differs in one named size.
 
-## 1. What the spec still fixes
+## 1. What the spec fixes, and what the solver draws
 
-The loop cannot decide everything, so the spec fixes these:
+The loop cannot decide everything. specs/iref100n.toml fixes these:
 
-- the units (W and L), and how each device is drawn from them (its
-  `[sizing]` row, m strings of s units);
-- the PMOS mirror ratio (branch B at twice branch A);
+- the units (W and L). nr's length (12.0 µm) is the length the tables
+  measure the triode unit at. The solver redraws it.
+- `[fixed]`: the devices whose size the loop does not set, as m strings of
+  s units:
+  - the PMOS mirror (branch B at twice branch A);
+  - the NMOS cascodes;
+  - the start-up devices;
+  - the triode composites' arrangement (MN5 4 × (4 + 2), MN6 2 × (5 + 5) nr
+    units). This fixes the MN6:MN5 ratio; the solver sets the scale through
+    nr's length.
 - `ptat_ratio` = 8;
+- `[solver] ptat_if` = 2.3, MN3's inversion level at tt, 27 °C and 100 nA;
+- the units the solver draws from (`pair`, `bias`);
 - the null temperature, `null_temp_c`.
 
-The solver decides the two free sizes and overrides them in sizing.toml:
+The spec holds no MN3, MN4, MNO or MN7, and no hand-tuned length.
+`circuit::check_spec` refuses a spec whose `[fixed]` draws one of them
+(tests/spec.rs, `a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little`).
+The netlister and the tiler refuse the spec without a sizing
+(`the_netlister_refuses_the_spec_without_a_sizing`).
 
-- the triode unit's length (nr, shared by MN5 and MN6), which sets their
-  strength;
-- MN7's drawing.
+The solver writes sizing.toml:
 
-So the spec's `[sizing]` table has not gone. Its MN7 row and nr's length are
-where the solver starts, and the netlist never uses them. The auxiliary
-devices (mirror, cascodes, output mirror, start-up) stay the spec's
-arrangement.
+- **MN3**: the drawing of S3 = Iref/(I_SQ·i_f) nearest in ln, from the
+  tables' I_SQ of nu at tt, 27 °C (173.70 nA a square). S3 = 0.2503 is drawn
+  as one string of 2 units (0.25, i_f = 2.303). MN3 may be m strings of 1 or 2
+  units (`PAIR_SERIES`: the tables measure nu's string of 2).
+- **MN4** = K·k·S3 in whole units (8). The solve fails when K·k·S3 does not
+  come out in whole units (`the_pair_is_drawn_from_its_inversion_level`).
+- **MNO**, the output mirror, is drawn as MN3.
+- **MN7**: the solve starts from one string of 4 n7 units, and Newton
+  finds S7.
+- **the triode unit's length** (nr, shared by MN5 and MN6), which sets
+  their strength.
 
 ## 2. The model (src/model.rs, src/solver.rs)
 
@@ -103,19 +121,25 @@ that should choose it (design review D4) is a later issue.
 
 | step | MN7 | nr unit L | Iref, model | Iref, ngspice op (tt, 27 °C) |
 |---|---|---|---|---|
-| the spec's starting point (hand sizing C7) | 2 × 7 | 12.79 µm | 100.14 nA (`ditsize predict specs/iref100n.toml`) | 99.76 nA |
-| solve (continuous) | S7 = 0.1336 | strength 0.987 | 100 nA (target) | — |
-| solve, drawn (least predicted worst TC among the 3 nearest drawings) | 2 × 7 | 12.80 µm | 100.01 nA | 99.64 nA |
-| centre (ratio 0.9963, 2 iterations) | 2 × 7 | **12.77 µm** | 100.38 nA | 100.01 nA (signoff's iref row) |
+| the solver's start (tables at nr L = 12.0 µm) | 1 × 4 | 12.0 µm | 115.0 nA at 22.5 °C (solve.md) | — |
+| solve (continuous) | S7 = 0.1363 | strength 0.932 | 100 nA (target) | — |
+| solve, drawn (least predicted worst TC among the 3 nearest drawings) | 2 × 7 | 12.795 µm | 100.01 nA | 99.70 nA |
+| centre (ratio 0.9969, 2 iterations) | 2 × 7 | **12.77 µm** | 100.32 nA | 100.01 nA (signoff's iref row) |
+
+The solver finds the hand sizing C7 (MN7 2 × 7, nr 12.79 µm, the spec's
+drawing until this change) to within 0.02 µm of length. It now starts from
+tables measured at another length (12.0 µm) and from another MN7 (1 × 4).
+The generated netlist and LEF views are byte-identical to the sizing of the
+commit before (`make views`; `git diff views/` shows only the sizing report).
 
 The drawings solve weighed (solve, build/iref100n/solve.md), with the
 model's worst-corner box TC after re-solving the length:
 
 | MN7 | predicted worst box TC |
 |---|---|
-| 1 × 4 | 284 ppm/°C |
-| 2 × 7 | 257 ppm/°C (drawn) |
-| 2 × 6 | 260 ppm/°C |
+| 2 × 7 | 256 ppm/°C (drawn) |
+| 1 × 4 | 283 ppm/°C |
+| 2 × 6 | 262 ppm/°C |
 
 A first choice by nearest S7 alone drew 1 × 4. Signoff measured tc at
 234.6..292.1 ppm/°C for it (ff 292) and σ/μ = 0.0232, against 249..277 and
@@ -126,17 +150,63 @@ line bench's sweep landed on it at 9 of 15 corner-temperatures (a 2 ms
 transient from it, scratch, sf, 1.62 V, rises to 99.6 nA). So strings are
 limited to 4..8 units.
 
-**V_DS5** (design review R2; centre): 72.73 mV in the model, 72.77 mV in the
+**V_DS5** (design review R2; centre): 72.73 mV in the model, 72.78 mV in the
 ngspice op at tt, 27 °C (−0.1 %).
+
+**Region margins, Idd and the square law** (centre, docs/iref100n-sizing.md).
+
+*Region margins.* The model predicts each device's region margin at 1.62 V,
+−40 and 85 °C and every corner. V_DSsat = φt(√(1 + i_f) + 3), src/regions.rs.
+- The least margins are 63.5 mV (MN4, saturated, sf, −40 °C), 67.7 mV (MN6's
+  composite in triode) and 71.8 mV (MN2).
+- The covered devices are MN1..MN7, the output pair MNOC and MNO (IOUT at
+  0.9 V as in the benches) and the PMOS self-cascode tops. The PMOS strings
+  under the tops and the start-up switches are not covered.
+- `ditsize centre` fails on a device out of its region and writes no sizing
+  then (`solver::check_regions`; test `a_device_just_out_of_its_region_fails`).
+
+*The node voltages, against a second simulation.* `ditsize centre` runs a
+second ngspice op of the centred netlist (tt, 27 °C, 1.8 V) and prints every
+device's V_DS beside the model's:
+- every NMOS V_DS lands within 0.6 mV (MN6: 159.0 against 158.4 mV);
+- the PMOS tops' V_SD lands within 28 mV (MPBC: 930.4 against 902.2 mV; the
+  model's drop across the PMOS string is 28 mV short);
+- the gate is 20 % or 10 mV, and a miss fails the stage
+  (`predict::hold_vds`; test
+  `a_node_voltage_just_past_its_tolerance_fails_above_and_below`).
+
+*Idd.* Idd = (2 + k)·Iref + I(MS1), with MS1's string read as one device of
+its length at V_SG = V_SD = VDD.
+- The model gives 411.0 (ss) .. 476.5 (ff) nA at 85 °C, 1.8 V, against
+  signoff's idd row on the schematic, 412..476 nA.
+- MS1 alone: 33.0 nA at tt, 85 °C in the model, against 32.5 nA in ngspice
+  (opdump, docs/iref100n-startup.md).
+- At tt, 27 °C: 435.1 nA in the model, 433.3 nA in the op. The centre stage
+  fails past 10 %.
+
+*The square law.* Eq. (13) of "A Compact Untrimmed 48ppm/°C All MOS Current
+Reference Circuit" (section II-B), as printed, gives 12 478 nA at tt, 27 °C
+with the tables' V_T0, n and I_SQ. The root of its eqs. (1)–(4) with (9)
+gives 139.0 nA. The model gives 100.32 nA.
+- Eq. (13) is not the root of the equations it says it combines. Its eq. (5)
+  drops the root term of the quadratic in V_G, and eq. (13)'s PTAT term does
+  not scale with the sizes as the other two do. src/regions.rs sets this out,
+  and tests/regions.rs checks both forms at one point written out by hand.
+- The square law's premises do not hold here: MN3 and MN4 are not in weak
+  inversion (i_f 0.4..3) and MN7 is not in strong inversion (i_f near 4).
+- Neither square-law figure sizes anything.
 
 **Predicted against simulated** (predict; `ditsize predict` sweeps the
 generated netlist at tt, 1.8 V):
 
 | sizing | Iref(27 °C) model / ngspice | box TC model / ngspice | Iref(−40)/Iref(27) − 1 | Iref(85)/Iref(27) − 1 | verdict |
 |---|---|---|---|---|---|
-| final (2 × 7, 12.77 µm) | 100.38 / 100.01 nA | 231 / 249 ppm/°C | +2.65 % / +2.66 % | +2.26 % / +2.85 % | holds |
-| the hand sizing C7 (2 × 7, 12.79 µm; `ditsize predict specs/iref100n.toml`) | 100.14 / 99.76 nA | 230 / 250 ppm/°C | +2.64 % / +2.64 % | +2.26 % / +2.86 % | holds |
-| detuned, S7 × 1.3 (n7 unit 1.3 µm wide) | 93.59 / 91.91 nA | 262 / 402 ppm/°C | +1.69 % / +0.78 % | +2.79 % / +4.11 % | the −40 °C end misses (2.17×) |
+| final (2 × 7, 12.77 µm) | 100.32 / 100.01 nA | 229 / 249 ppm/°C | +2.63 % / +2.66 % | +2.27 % / +2.85 % | holds |
+| detuned, S7 × 1.3 (n7 unit 1.3 µm wide) | 93.53 / 91.91 nA | 265 / 402 ppm/°C | +1.66 % / +0.78 % | +2.80 % / +4.11 % | the −40 °C end misses (2.13×) |
+
+(Before the tables moved to nr L = 12.0 µm: final 100.38 nA, 231 ppm/°C;
+detuned cold end 2.17×; the hand sizing C7 held with 100.14 / 99.76 nA,
+230 / 250 ppm/°C.)
 
 The detuned miss comes from the unit's width: the tables measure the n7 unit
 at W = 1 µm, and the model scales its current by 1.3. The kit's 1.3 µm device
@@ -183,15 +253,14 @@ For the tables alone on two cores, see docs/tables.md.
 
 ## 5. Not done, not met
 
-- The spec's `[sizing]` table has not gone. The solver overrides MN7 and the
-  triode unit's length; every other device keeps the spec's drawing. The
-  spec's MN7 and nr length remain the solver's starting point.
-- MN3 and MN4 are not sized from an inversion level (`ptat_ratio` and the
-  spec's drawing fix them). The spec names no PTAT-pair inversion level.
-- Not predicted: Idd, and each device's region margin at −40 and 85 °C and
-  1.62 V (the PMOS mirror is not in the model). Monga's eq. (13), the
-  square-law cross-check, is not printed.
+- Region margins are not predicted for the PMOS strings under the
+  self-cascode tops, nor for the start-up switches.
+- Idd's MS1 term ignores the string's own body effect. Against the opdump
+  figure it is within 2 % at tt, 85 °C.
 - The null temperature is the spec's (10 °C), chosen from the model's bowl
-  shape; the curvature study is a later issue.
-- The detuned prediction's cold end misses by 2.17× (above).
-- The tables' wall time on two cores is over the 2 min aim.
+  shape. The curvature study is a later issue.
+- The detuned prediction's cold end misses by 2.13× (above). It stays listed.
+- `make` from a touched spec took 36 s at -j4 on this machine. That is over
+  the 30 s aim. The solve takes about 35 s of it.
+- The tables took 157 s at -j6 on this machine's 8 cores, after the change of
+  nr's length. Their time on two cores was not measured again.

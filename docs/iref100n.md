@@ -37,7 +37,7 @@ startup_slow.sp; build/signoff/iref100n/spec/values.csv):
 | startup_settled | drift 0.8..1 ms | ≤ 1 % | at most 0.0001 % |
 | startup_slow (project row) | Iref at 3 ms on a 1 ms ramp, 1.62 and 1.98 V, −40 and 85 °C | ≥ 50 nA | 95.2..110.3 nA |
 
-The sizing is the solver's (docs/iref100n-solver.md): MN7 and the triode unit's length come from `ditsize solve` and `ditsize centre`; it lands within 0.02 µm of the hand sizing of the start-up change and matches it on every row. The start-up rows, their cause and the change that met startup_settle (branch
+The sizing is the solver's (docs/iref100n-solver.md): MN3, MN4, the output mirror MNO, MN7 and the triode unit's length come from `ditsize solve` and `ditsize centre`; the spec holds no sizing of them; it lands within 0.02 µm of the hand sizing of the start-up change and matches it on every row. The start-up rows, their cause and the change that met startup_settle (branch
 B doubled, smaller PMOS mirror units, small cascode units, a weak kick) are in
 docs/iref100n-startup.md, with the per-corner table of tsettle and
 ipeak_ratio, the loop's time constant (37.4 µs at tt, 27 °C, from
