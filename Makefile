@@ -5,6 +5,7 @@
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
 #   make views       copy build/views/BLOCK/ into the committed views/BLOCK/
+#   make study       the TC study: docs/tc-study.md (not run by CI)
 # Each stage reads only what the stage before it wrote, so it reruns alone.
 
 PDK_ROOT ?= /opt/pdk
@@ -15,7 +16,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile tables table-runs check-layout predict views signoff test clean
+.PHONY: all bin solve netlist units tile tables table-runs check-layout predict study views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
@@ -93,6 +94,13 @@ views: netlist tile $(REPORT)
 # the solver's model against an ngspice sweep of the netlist (own check)
 predict: $(SIZING) $(TABLE_CSV) $(BIN)
 	$(BIN) predict $(SPEC) --sizing $(SIZING)
+
+# the TC study (docs/tc-study.md): the factors of Iref(T) at the sizing and the
+# search over the spec's choices; minutes on two cores, so CI does not run it
+STUDY_JOBS ?= 2
+study: $(SIZING) $(TABLE_CSV) $(BIN)
+	$(BIN) study $(SPEC) --sizing $(SIZING) --jobs $(STUDY_JOBS)
+	cp build/$(BLOCK)/tc-study.md docs/tc-study.md
 
 signoff: netlist tile
 	signoff run signoff/$(BLOCK).toml

@@ -11,5 +11,6 @@ pub mod predict;
 pub mod regions;
 pub mod solver;
 pub mod spec;
+pub mod study;
 pub mod tables;
 pub mod uicm;

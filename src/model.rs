@@ -59,6 +59,23 @@ pub struct Tables {
     curves: BTreeMap<(String, String), Curves>,
     /// unit -> (w_um, l_um) as tabled; a series string's length is its units' summed
     pub units: BTreeMap<String, (f64, f64)>,
+    /// the TC study's experiment: one UICM parameter made linear in T (see `Freeze`)
+    pub freeze: Freeze,
+}
+
+/// The TC study's experiment (docs/tc-study.md): every unit's parameter is
+/// replaced, after κ is taken from the measured sweeps, by its straight line
+/// between −40 and 85 °C, so that its curvature in T leaves the model while
+/// its slope stays. The current scales by the UICM's ratio of the two.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Freeze {
+    None,
+    /// I_SQ (the mobility, with n and φt²)
+    Isq,
+    /// the slope factor n
+    N,
+    /// the threshold V_T0
+    Vt0,
 }
 
 fn missing(dir: &Path, what: &str) -> anyhow::Error {
@@ -109,7 +126,7 @@ impl Tables {
             }
             by.insert(key, v.into_iter().map(|x| x.1).collect());
         }
-        Ok(Tables { dir: dir.to_path_buf(), params: by, curves: BTreeMap::new(), units })
+        Ok(Tables { dir: dir.to_path_buf(), params: by, curves: BTreeMap::new(), units, freeze: Freeze::None })
     }
 
     /// Loads the sweeps of `unit` (nfet) at `corner`.
@@ -207,6 +224,21 @@ impl Tables {
             }
             kap.push(row);
         }
+        let p = match self.freeze {
+            Freeze::None => p,
+            f => {
+                let name = if c.row.kind.as_deref() == Some("body") { unit.rsplit_once("_s").map(|x| x.0).unwrap_or(unit) } else { unit };
+                let (lo, hi) = (self.params(name, corner, TEMPS[0])?, self.params(name, corner, TEMPS[TEMPS.len() - 1])?);
+                let x = (t - TEMPS[0]) / (TEMPS[TEMPS.len() - 1] - TEMPS[0]);
+                let line = |a: f64, b: f64| a + x * (b - a);
+                match f {
+                    Freeze::Isq => Params { isq: line(lo.isq, hi.isq), ..p },
+                    Freeze::N => Params { n: line(lo.n, hi.n), ..p },
+                    Freeze::Vt0 => Params { vt0: line(lo.vt0, hi.vt0), ..p },
+                    Freeze::None => p,
+                }
+            }
+        };
         Ok(UnitAt { w: wu, l: lu, p, phit, sat, body, vds, kap })
     }
 }

@@ -102,9 +102,13 @@ pub struct At {
     pub casc: UnitAt,
 }
 
-/// The tables' name of a string of `s` units.
+/// The tables' name of a string of `s` units (the unit itself for one).
 pub fn string_name(unit: &str, s: u32) -> String {
-    crate::netlist::stack_name(unit, s)
+    if s == 1 {
+        unit.to_string()
+    } else {
+        crate::netlist::stack_name(unit, s)
+    }
 }
 
 pub fn at(tab: &Tables, u: &Units, sz: &Sizes, c: &str, t: f64) -> Result<At> {
@@ -632,4 +636,58 @@ pub fn square_law(tab: &Tables, units: &Units, sz: &Sizes, ratio: f64, c: &str, 
         vth7: bias.vt0,
     };
     Ok((crate::regions::eq13_iref(&p)?, crate::regions::loop_iref(&p)))
+}
+
+/// One whole-unit drawing of MN7 with the triode strength re-solved for the
+/// target and taken on the triode unit's length (5 nm grid).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Drawn {
+    pub m7: u32,
+    pub n7: u32,
+    pub s7: f64,
+    pub l_nr: f64,
+    /// the predicted worst box TC over the corners weighed (ppm/°C)
+    pub worst: f64,
+    pub sizes: Sizes,
+}
+
+/// The `k` drawings of MN7 nearest the solved S7 (`sol.w7` against the tabled
+/// unit of `w7_um` × `l7_um`), each re-solved for `target` and weighed by its
+/// predicted worst box TC over `corners`.
+pub fn drawings(tab: &Tables, units: &Units, sol: &Sizes, w7_um: f64, l7_um: f64, target: f64, corners: &[&str], k: usize) -> Result<Vec<Drawn>> {
+    let w_tab = tab.units.get(&units.bias).with_context(|| format!("unit {} is not in the tables", units.bias))?.0;
+    let tabled_l = tab.units.get(&units.triode).with_context(|| format!("unit {} is not in the tables", units.triode))?.1;
+    let s7_of = |z: &Sizes| z.w7 * w_tab * z.m7 as f64 / (z.n7 as f64 * l7_um);
+    let mut out = Vec::new();
+    for (m7, n7) in nearest_drawings(s7_of(sol), w7_um, l7_um, MAX_STRINGS, BIAS_SERIES, k)? {
+        let drawn = Sizes { m7, n7, w7: w7_um / w_tab, ..*sol };
+        let (f, _) = solve_scale(tab, units, &drawn, target, MAX_ITER)?;
+        let l_nr = snap_5nm(tabled_l / f.scale);
+        if l_nr > crate::spec::L_MAX_UM {
+            // the kit has no model of so long a unit: this drawing cannot be built
+            continue;
+        }
+        let f = Sizes { scale: tabled_l / l_nr, ..f };
+        let mut worst = 0.0f64;
+        for c in corners {
+            worst = worst.max(box_tc(&iref_curve(tab, units, c, &f)?)?);
+        }
+        out.push(Drawn { m7, n7, s7: s7_of(&drawn), l_nr, worst, sizes: f });
+    }
+    Ok(out)
+}
+
+/// The drawing of least predicted worst box TC; on a tie (within 1e-9) the one of more units.
+pub fn pick(d: &[Drawn]) -> Result<Drawn> {
+    let mut best: Option<Drawn> = None;
+    for x in d {
+        let better = match &best {
+            None => true,
+            Some(b) => x.worst < b.worst - 1e-9 || ((x.worst - b.worst).abs() <= 1e-9 && x.m7 * x.n7 > b.m7 * b.n7),
+        };
+        if better {
+            best = Some(*x);
+        }
+    }
+    best.with_context(|| format!("no drawing to pick from (a drawing whose triode unit would be longer than the kit's {} um is left out)", crate::spec::L_MAX_UM))
 }

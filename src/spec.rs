@@ -21,6 +21,11 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use toml::Spanned;
 
+/// The longest unit the kit models: sky130's combined nfet_01v8 and
+/// pfet_01v8 models are binned up to L = 20.2 um (libs.tech/combined,
+/// nshort_model.1 and pshort_model.1); a longer device finds no model.
+pub const L_MAX_UM: f64 = 20.0;
+
 /// Transistor flavour of a unit; only the kit's 1.8 V core devices are used.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -88,6 +93,16 @@ struct RawSpec {
     sizing: Option<Spanned<BTreeMap<String, Spanned<RawSize>>>>,
     #[serde(default)]
     solver: Option<RawSolver>,
+    /// the TC study's extra choices (docs/tc-study.md)
+    #[serde(default)]
+    study: Option<RawStudy>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawStudy {
+    /// the units the study may draw MN7 from (tables/units.sh tables their strings)
+    bias: Spanned<Vec<String>>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -143,6 +158,8 @@ pub struct Spec {
     /// a device a sizing file drew is not here
     pub table_of: BTreeMap<String, String>,
     pub solver: Option<SolverChoice>,
+    /// the units the TC study may draw MN7 from (`[study] bias`), empty without one
+    pub study_bias: Vec<String>,
     /// the file the spec was read from, as named in messages
     pub file: String,
     /// the sizing file applied over the spec, as named in messages
@@ -236,6 +253,9 @@ fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
             }
         }
     }
+    if let Some(st) = &raw.study {
+        put("study.bias".into(), st.bias.span());
+    }
     if let Some(sv) = &raw.solver {
         put("solver.pair".into(), sv.pair.span());
         put("solver.bias".into(), sv.bias.span());
@@ -297,6 +317,9 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         if l < 0.15 {
             return c.err(&format!("unit.{k}.l_um"), "below the kit's 0.15 um");
         }
+        if l > L_MAX_UM {
+            return c.err(&format!("unit.{k}.l_um"), &format!("above the kit's {L_MAX_UM} um (the combined models' longest bin ends at 20.2 um)"));
+        }
         units.insert(
             k.clone(),
             Unit { name: k.clone(), flavour: *u.flavour.get_ref(), w_um: w, l_um: l },
@@ -342,6 +365,17 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         }
         None => None,
     };
+    let study_bias = match &raw.study {
+        Some(st) => {
+            for u in st.bias.get_ref() {
+                if !units.contains_key(u) {
+                    return c.err("study.bias", &format!("no unit `{u}` in [unit]"));
+                }
+            }
+            st.bias.get_ref().clone()
+        }
+        None => Vec::new(),
+    };
     Ok(Spec {
         name,
         vdd_v,
@@ -354,6 +388,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         sizing,
         table_of,
         solver,
+        study_bias,
         file: file.to_string(),
         sizing_file: None,
         lines: c.lines,
@@ -439,6 +474,11 @@ pub fn apply_sizing(spec: &mut Spec, file: &str, src: &str) -> Result<()> {
     let raw: RawSizingFile = toml::from_str(src).map_err(|e| anyhow::anyhow!("{file}: {e}"))?;
     for (name, o) in raw.unit {
         let u = spec.units.get_mut(&name).ok_or_else(|| anyhow::anyhow!("{file}: unit `{name}` is not in the spec"))?;
+        if let Some(l) = o.l_um {
+            if l > L_MAX_UM {
+                bail!("{file}: unit `{name}`: l_um = {l} is above the kit's {L_MAX_UM} um");
+            }
+        }
         for (v, slot) in [(o.w_um, &mut u.w_um), (o.l_um, &mut u.l_um)] {
             if let Some(v) = v {
                 if !(v > 0.0) || !v.is_finite() {

@@ -6,7 +6,8 @@
 # measured whole ("name flavour w_um l_um s kind"): the [solver] pair unit's
 # string of 2 (src/solver.rs, PAIR_SERIES), MN5's (MN5a + MN5b) and MN6's
 # (MN6a + MN6b) units in series from [fixed] or [sizing], kind `tri`, and the
-# [solver] bias unit in strings of 4..8, kind `body` (BIAS_SERIES). A spec
+# [solver] bias unit and each [study] bias unit in strings of 4..8, kind
+# `body` (BIAS_SERIES; the TC study, docs/tc-study.md). A spec
 # that draws MN3 or MN7 in [sizing] (no [solver]) gets its own strings. OUT is
 # rewritten only when its content changes, so that an unchanged list does not
 # rerun the table sweeps.
@@ -26,6 +27,11 @@ tmp=$out.tmp
                 key = $1; val = $0; sub(/^[^=]*= */, "", val); sub(/ *#.*$/, "", val); gsub(/"/, "", val)
                 prop[u, key] = val; units[u] = 1
             }
+            table == "study" && /^bias *=/ {
+                v = $0; sub(/^[^=]*= *\[/, "", v); sub(/\].*$/, "", v); gsub(/[" ]/, "", v)
+                nb = split(v, studied, ",")
+                for (q = 1; q <= nb; q++) if (studied[q] != "") study_bias[studied[q]] = 1
+            }
             table == "solver" && /^(pair|bias) *=/ {
                 v = $0; sub(/^[^=]*= */, "", v); sub(/ *#.*$/, "", v); gsub(/"/, "", v)
                 choice[$1] = v
@@ -42,7 +48,8 @@ tmp=$out.tmp
                 for (u in units) printf "%s %s %g %g\n", u, prop[u, "flavour"], prop[u, "w_um"], prop[u, "l_um"]
                 n = 0
                 if ("pair" in choice) str(choice["pair"], 2, "tri")
-                if ("bias" in choice) for (k = 4; k <= 8; k++) str(choice["bias"], k, "body")
+                if ("bias" in choice) { for (k = 4; k <= 8; k++) str(choice["bias"], k, "body"); study_bias[choice["bias"]] = 0 }
+                for (b in study_bias) if (study_bias[b] == 1) for (k = 4; k <= 8; k++) str(b, k, "body")
                 if ("MN3" in unit_of && ser["MN3"] > 1) str(unit_of["MN3"], ser["MN3"], "tri")
                 if ("MN5a" in unit_of) str(unit_of["MN5a"], ser["MN5a"] + ser["MN5b"], "tri")
                 if ("MN6a" in unit_of) str(unit_of["MN6a"], ser["MN6a"] + ser["MN6b"], "tri")

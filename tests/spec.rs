@@ -429,3 +429,17 @@ fn the_netlister_refuses_the_spec_without_a_sizing() {
     assert!(!build.exists() || std::fs::read_dir(&build).unwrap().next().is_none(), "files written without a sizing");
     let _ = std::fs::remove_dir_all(&build);
 }
+
+// The kit's combined models are binned up to L = 20.2 um: a unit above 20 um
+// is refused, at 20 um (the spec's ps) accepted; a sizing file may not take
+// a unit past it either.
+#[test]
+fn length_just_above_and_at_the_kit_maximum() {
+    let msg = refused_at("l_above_kit.toml", "unit.ps.l_um", 54);
+    assert!(msg.contains("20"), "{msg}");
+    assert_eq!(accepted_real().units["ps"].l_um, 20.0);
+    let mut s = accepted_real();
+    let e = ditsize::spec::apply_sizing(&mut s, "sizing.toml", "[unit.nr]\nl_um = 20.05\n").unwrap_err();
+    assert!(format!("{e:#}").contains("above the kit"), "{e:#}");
+    ditsize::spec::apply_sizing(&mut s, "sizing.toml", "[unit.nr]\nl_um = 20.0\n").unwrap();
+}

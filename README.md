@@ -46,6 +46,7 @@ signoff/iref100n.toml.
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level and density ratio; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
 | centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md (each device's drawing, V_DS5 against the op, region margins at 1.62 V, -40 and 85 C, Idd at 85 C, eq. (13) beside the model); exit 1 on a device out of its region |
 | predict | `make predict` | sizing, tables | the model's Iref(T) against an ngspice sweep (Iref 25 %, box TC and signed ends 2x), at the sizing and with S7 x 1.3 |
+| study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search of 108 candidates of the spec's choices with the held-out corner fs (docs/attempts/tc_stretch.md); not run by CI |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
 

@@ -264,3 +264,26 @@ For the tables alone on two cores, see docs/tables.md.
   the 30 s aim. The solve takes about 35 s of it.
 - The tables took 157 s at -j6 on this machine's 8 cores, after the change of
   nr's length. Their time on two cores was not measured again.
+
+## 6. The TC study
+
+`make study` (`ditsize study`, src/study.rs) writes docs/tc-study.md. It does
+two things:
+
+- It splits Iref(T) into its factors, with freeze experiments, and compares
+  the model's bowl with ngspice's on the same sizing.
+- It searches 108 candidates of the spec's choices, with fs held out.
+
+The verdict, the three attempts and what bounds the bowl are in
+docs/attempts/tc_stretch.md. The spec keeps its choice: the best candidate
+that ngspice sweeps whole is the spec's own, 278 ppm/°C at worst.
+
+Two changes came out of the study:
+
+- The kit's combined models are binned only up to L = 20.2 µm. A unit above
+  20 µm is now refused, and the solver drops any drawing whose triode unit
+  would be longer.
+- The study trusts the model only where the triode strength stays within
+  0.8..1.25 of the tabled unit's.
+
+CI does not run the study. It takes 4 minutes on 6 cores.

@@ -1,0 +1,175 @@
+# tc_stretch: three attempts, and what bounds the bowl
+
+**The row.** tc_stretch asks for a box TC of at most 100 ppm/°C at every
+corner, on the schematic. It is a stretch row: it gates nothing, and signoff
+prints it with its figure. The paper's 48 ppm/°C at tt is the moonshot.
+
+**Best figure reached: 278 ppm/°C** (sf), on the sizing the spec already
+had:
+
+| corner | tt | ss | ff | sf | fs (held out) |
+|---|---|---|---|---|---|
+| box TC (ppm/°C) | 250 | 268 | 260 | 278 | 250 |
+
+These come from `make study`'s ngspice sweeps (docs/tc-study.md, section 2).
+signoff's tc row reads 249..277 ppm/°C on the same sizing.
+
+**Runs named below:**
+
+- **study**: `make study`, which is `ditsize study specs/iref100n.toml
+  --sizing build/iref100n/sizing.toml --jobs 6`, run on cores 2..7 of this
+  machine. Its report is docs/tc-study.md. It sweeps with
+  src/predict.rs's deck: one op a temperature, with a nodeset, at 1.8 V.
+- **probe**: a scratch ngspice deck in /tmp/probe, not committed. It runs
+  `dc temp -40 85 12.5` at 1.8 V, as benches/tc.sp does, on a netlist
+  written by the study and edited as each attempt says.
+
+## What sets the bowl (study, section 1)
+
+Iref is written as I_SQ,7(T)·S7·i_f7(T). The curvatures c of the factors'
+logarithms add (1e-6/°C², least-squares parabola about 22.5 °C):
+
+| corner | ln Iref | ln I_SQ,7 | = ln n7 | + ln φt² | + ln μCox | ln i_f7 |
+|---|---|---|---|---|---|---|
+| tt | +6.47 | −17.08 | +0.20 | −11.70 | −5.58 | +23.56 |
+| ff (the model's worst corner; ngspice's worst is sf) | +6.85 | −17.26 | +0.19 | −11.70 | −5.74 | +24.10 |
+
+Against ngspice on the same sizing, c of ln Iref is 7.25 at tt and 7.55 at
+ff; the model gives 6.47 and 6.85.
+
+**Freeze experiments** (study, section 1). Each parameter is made straight
+in T in every unit, keeping its slope. c of ln Iref at tt becomes:
+- 6.47 with nothing frozen;
+- 14.32 with I_SQ frozen;
+- 6.24 with n frozen;
+- 6.97 with V_T0 frozen.
+
+The threshold offset V_T0,7 − V_T0,5 falls from 14.1 to 6.1 mV over the
+range. Its second differences are at most 0.03 mV, so it is straight.
+
+**Verdict.** No single parameter's own curvature makes the bowl:
+- V_T0 and n are nearly straight in T, and freezing them moves c by less
+  than 8 %.
+- I_SQ's curvature (φt² and the mobility) cancels more than half of the
+  bowl. Without it the bowl would double.
+
+The bowl is the convexity of i_f7(T). The loop maps the offset
+ΔV_T0/(n·φt) and ln K onto MN7's inversion level. With MN7 and the pair in
+moderate inversion (i_f7 ≈ 4, i_f3 ≈ 2.3) that mapping is close to
+exponential in 1/T, and it is convex. It is the factor whose second
+derivative sets the bowl: +23.6 against −17.1.
+
+Lowering the bowl needs the loop's mapping itself to be less convex. The
+paper's square-law regime does that, with MN7 in strong inversion and the
+PTAT pair deep in weak inversion, so that V_DS5 = n·φt·ln K holds. The search
+(attempt 2) points there too.
+
+## Attempt 1: the search over the spec's choices (study, section 2)
+
+**What changed.** Nothing was fixed by hand. 108 candidates, over:
+- MN3 at i_f 2.3, 0.58 and 0.29;
+- K = 4, 6 and 8;
+- MN6:MN5 at 1:4 and 2:4 strings;
+- null temperature at 10 and 22.5 °C;
+- three MN7 units: n7 1/2 µm, n7m 0.42/8 µm and n7l 0.42/16 µm.
+
+The nfet_01v8 lengths come from the units the tables measure. The
+combined models bin nfet_01v8 in L from 0.15 to 20.2 µm; the study's bias
+units sit at 2, 8 and 16 µm.
+
+**Ranking.** Each candidate is ranked by the model's worst box TC over tt,
+ss, ff and sf. fs is held out.
+
+**Reached:**
+- 28 candidates have no solution.
+- The drawable candidates whose triode length stays near the tabled one
+  rank first:
+  - the best is K = 4, MN6:MN5 1:4, null 10 °C (176 ppm/°C predicted);
+  - next is the same at 22.5 °C (259);
+  - then the spec's own choice (269).
+- ngspice on the best of these:
+
+| candidate | result |
+|---|---|
+| K = 4, MN6:MN5 1:4, null 10 °C | lands on the loop's zero-current state at −40 and −2.5 °C |
+| the same at 22.5 °C | 365 / 326 / 405 / 344 (tt/ss/ff/sf) |
+| the spec's choice | 250 / 268 / 260 / 278 |
+
+So the spec keeps its choice. Predicted against simulated:
+- for the spec's choice the model reads 242 / 212 / 269 / 225 ppm/°C against
+  ngspice's 250 / 268 / 260 / 278, within 21 %;
+- for the K = 4 candidate at 22.5 °C it reads 220 / 186 / 259 / 195, up to
+  1.75× short.
+
+**After the choice,** fs read 250 ppm/°C in ngspice and 246 predicted.
+
+## Attempt 2: the pair deep in weak inversion, MN7 long and narrow
+
+**What changed.** This is the model's best overall (study, section 2, 93
+ppm/°C predicted worst over tt/ss/ff/sf, 49 at tt):
+- MN3 as 4 nu units (i_f 0.29), so MN4 has 48 units;
+- K = 6;
+- MN6:MN5 1:4;
+- MN7 as one string of 8 n7l units (0.42/16 µm).
+
+The solver asked for a triode strength of 0.335, a unit length of 35.9 µm.
+That is past the kit's 20.2 µm bin: ngspice finds no model. This is why
+units are now refused above 20 µm (`spec::L_MAX_UM`). The solver drops any
+drawing that needs such a length.
+
+**Probe.** Each 34.6 µm triode unit was replaced by two 17.3 µm units in
+series, the same W/L. Result: 391 / 355 / 421 / 462 ppm/°C (tt/ss/ff/sf).
+Iref rises by 5 % over the range where the model predicted it level. The
+probe also printed fs (329 ppm/°C). For this probe netlist fs is therefore
+not held out; nothing was chosen from it.
+
+**Why.** The model reads a triode strength far from 1 as the tabled
+unit's current scaled by 1/L. The kit's threshold moves with length, and
+that move is the very offset the loop lives on. The study now marks
+strengths outside 0.8..1.25 as untrusted and ranks them last
+(`study::TRUSTED`).
+
+## Attempt 3: a lower density ratio, K = 4, with MN6 at one string
+
+**What changed.** This is the trusted leader of attempt 1: K = 4, MN6:MN5
+1:4, null 10 °C, MN7 drawn from n7. In the model its V_DS5 is smaller
+(n·φt·ln 4), and the loop's curvature fell to 176 ppm/°C worst.
+
+**Probe.** ngspice finds a second operating point near zero current:
+- the per-temperature op of attempt 1 lands there at −40 and −2.5 °C;
+- a `dc temp` sweep jumps between the two states at tt, ss, ff and sf;
+- Iref reads 98, 1.5, −1.4, ... nA along the tt sweep.
+
+A loop whose gain at the live point is this close to the zero state is not
+usable. The start-up would have to hold it, and the line and tc benches
+read whichever state their sweep follows.
+
+## What bounds the bowl in this topology on this kit
+
+- The bowl is the loop's convex map from the threshold offset over φt to
+  MN7's inversion level. I_SQ's concave temperature dependence cancels
+  about 70 % of it, not all.
+- Flattening it asks for the paper's regime: MN7 in strong inversion (S7
+  about 0.003) over a pair in deep weak inversion.
+  - In this kit the offset between MN7 and MN5 then has to come from a long,
+    narrow MN7 unit (0.42/16 µm), and the triode composites grow to about
+    36 µm of unit length.
+  - The tables do not measure that length, and the kit's last bin ends at
+    20.2 µm.
+  - It also multiplies the pair's area by 6 (MN4: 48 units of 8/16 µm).
+    That weighs on VN's capacitance, and so on startup_settle, which is at
+    96.9 µs against its 100 µs limit.
+- A lower density ratio (K = 4) flattens the model's bowl, but brings the
+  loop's zero-current state close to its operating point.
+
+**Not done** (the next step toward the row):
+- tables at the triode lengths those candidates draw: a triode unit near
+  18 µm with doubled strings, MN5 4 × 12 and MN6 1 × 20. The model would
+  then be trusted there, and the deep-weak-inversion family could be ranked
+  on measured devices;
+- the pair drawn from a shorter, wider unit to keep its area. Mismatch
+  (σ/μ = 0.022 against 0.025) and start-up settling would have to be held
+  on the schematic for it.
+
+tc_stretch stays unmet at 278 ppm/°C (sf). The paper's 48 ppm/°C at tt is not
+reached: 250 ppm/°C at tt.
