@@ -274,7 +274,7 @@ two things:
   the model's bowl with ngspice's on the same sizing.
 - It searches 108 candidates of the spec's choices, with fs held out.
 
-The verdict, the three attempts and what bounds the bowl are in
+The verdict, the four attempts and what bounds the bowl are in
 docs/attempts/tc_stretch.md. The spec keeps its choice: the best candidate
 that ngspice sweeps whole is the spec's own, 278 ppm/°C at worst.
 

@@ -22,5 +22,5 @@ doc/design_review.rst.
 | R11 | delay stage swamped by wiring | not built (delay_stage:*) | open |
 | R12 | tables break the time budget | ten table runs (a flavour and corner each, every unit in one deck, the eleven temperatures looped in `.control`) take 53 s on two cores (`rm -rf build/tables && taskset -c 2,3 make -j2 tables`); the runs depend on the unit list and their scripts, never on the binary: `touch src/uicm.rs && make -n tables` lists no tables/run.sh (docs/tables.md), and no [[fault]] rebuilds them. The Makefile keeps stages apart: Magic's units depend only on build/iref100n/units.txt and magic/units.tcl, never on the binary, so a fault that patches the tiler rebuilds only the tile (`touch src/layout/tiler.rs; make -n tile` lists no Magic run); each layout [[fault]] names `make tile` as its build, the model fault `make bin` | shown |
 | D3 | t95 taken on the start-up overshoot | the project's startup_settle row (locked) reads benches/startup.sp's tsettle_us, the last time outside ±5 % of Iref(1 ms); the bench also prints ipeak_ratio. Before the change it read 210..264 µs with peaks of 22..172×. After the start-up settling change (docs/iref100n-startup.md: branch B doubled, pu 5 × 10 µm, cascodes on a 2 × 4 µm unit, MS3 two 0.5 × 8 µm in series, MS2 eight 2/1 units): `signoff run signoff/iref100n.toml`, item startup_settle/schematic passes, 57.3..97.3 µs over five corners × −40/27/85 °C, peak at most 1.53×; a 1 ms ramp still starts the core (project row startup_slow). Pending until the block is laid out whole and extracted | shown on the schematic |
-| D4 | a curvature floor near 240 ppm/°C | `make study` (src/study.rs, docs/tc-study.md): the factors of Iref = I_SQ,7·S7·i_f7 at tt and ff; the curvature of ln i_f7 (+23.6e-6/°C²) sets the bowl, I_SQ,7's (−17.1e-6) cancels 72 % of it; freezing V_T0 or n moves it by under 8 %. A search of 108 candidates (pair inversion level, K, MN6:MN5, null temperature, MN7's unit) ranked on tt/ss/ff/sf with fs held out; the best that ngspice sweeps whole is the spec's own choice (278 ppm/°C worst; fs 250 after the choice). Three attempts and the bound: docs/attempts/tc_stretch.md; tests tests/study.rs | analysed; tc_stretch unmet |
+| D4 | a curvature floor near 240 ppm/°C | `make study` (src/study.rs, docs/tc-study.md): the factors of Iref = I_SQ,7·S7·i_f7 at tt and ff; the curvature of ln i_f7 (+23.6e-6/°C²) sets the bowl, I_SQ,7's (−17.1e-6) cancels 72 % of it; freezing V_T0 or n moves it by under 8 %. A search of 108 candidates (pair inversion level, K, MN6:MN5, null temperature, MN7's unit) ranked on tt/ss/ff/sf with fs held out; the best that ngspice sweeps whole is the spec's own choice (278 ppm/°C worst; fs 250 after the choice). Four attempts and the bound: docs/attempts/tc_stretch.md; tests tests/study.rs | analysed; tc_stretch unmet |
 | D5 | a hole in a dummy row passes the layout check | fixed cases: iref100n_ptat tiled from tests/cases/layout_hole_cases.toml with one unit out of its top or bottom dummy row, written as GDS at test time (the GDS files of the first commit of this change, which held the same cases, were removed: the project commits no GDS); before the change `ditsize check-layout` passed both; src/layout/check.rs now asks that every gate of a live row have a gate above and below it (the dummies surround the array), test a_hole_in_the_top_or_bottom_dummy_row_fails. Also: every unit of every dummy row of the three arrays removed in turn fails (a_hole_in_any_dummy_row_fails); a dummy row as wide as the live row passes and one unit narrower fails, at either end, above or below (tests on check::unsurrounded). The tiler can leave no such hole (its dummy rows are as wide as its widest row); the fault tests/faults/dummy_row_hole.patch makes them one unit short and `signoff run signoff/iref100n.toml`, check faults, shows it caught | shown |

@@ -1,4 +1,4 @@
-# tc_stretch: three attempts, and what bounds the bowl
+# tc_stretch: four attempts, and what bounds the bowl
 
 **The row.** tc_stretch asks for a box TC of at most 100 ppm/°C at every
 corner, on the schematic. It is a stretch row: it gates nothing, and signoff
@@ -144,6 +144,39 @@ A loop whose gain at the live point is this close to the zero state is not
 usable. The start-up would have to hold it, and the line and tc benches
 read whichever state their sweep follows.
 
+## Attempt 4: attempt 2's family, tabled at the lengths it draws
+
+**What changed.** A scratch copy of the project in /tmp/att4, not committed.
+Its spec is the committed one with these changes:
+- the triode unit at L = 18 µm;
+- MN5 4 × (8 + 4) and MN6 1 × (10 + 10) units, twice attempt 2's series
+  counts at about half the length;
+- `ptat_if` = 0.29 (MN3 4 × 1, MN4 48 units);
+- K = 6;
+- MN7 from n7l.
+
+`make tables` there tabled nr_s12 and nr_s20 at 18 µm: 705 s on 6 cores,
+shared with a CI run. `ditsize solve` then found a triode strength of 1.01,
+trusted, and S7 = 0.00296, drawn as 1 × 8 n7l units with the triode unit at
+17.31 µm.
+
+**Reached:**
+- The model predicts 121 / 76 / 162 / 185 / 69 ppm/°C (tt/ss/ff/sf/fs,
+  solve.md there).
+- ngspice reads 392 ppm/°C at tt: Iref rises 5 % from −40 to 85 °C where
+  the model is level.
+- `ditsize centre` refused the sizing. The model puts MN1 (−134 mV, sf,
+  85 °C), MN2 (−200 mV, ss, −40 °C), MNOC and MPCC out of saturation at
+  1.62 V: MN7 in strong inversion lifts VG, and the cascodes lose their
+  headroom.
+
+**Why the model misses here.** MN7 is now a string of eight long, narrow
+units in strong inversion. Its upper units' sources sit well above the
+tables' body-effect sweeps (V_S up to 0.4 V), and the model extrapolates
+linearly beyond them. That reading was not checked against an op. This
+family needs body sweeps to higher V_S, and cascodes biased apart from VG,
+before it can be judged.
+
 ## What bounds the bowl in this topology on this kit
 
 - The bowl is the loop's convex map from the threshold offset over φt to
@@ -163,13 +196,14 @@ read whichever state their sweep follows.
   loop's zero-current state close to its operating point.
 
 **Not done** (the next step toward the row):
-- tables at the triode lengths those candidates draw: a triode unit near
-  18 µm with doubled strings, MN5 4 × 12 and MN6 1 × 20. The model would
-  then be trusted there, and the deep-weak-inversion family could be ranked
-  on measured devices;
+- body-effect sweeps to V_S well above 0.4 V for the long bias strings.
+  Attempt 4 tabled the triode lengths; these sweeps are what it lacks.
+- an op of attempt 4's netlist held against the model's nodes;
+- cascodes biased apart from VG, for a strong-inversion MN7;
 - the pair drawn from a shorter, wider unit to keep its area. Mismatch
   (σ/μ = 0.022 against 0.025) and start-up settling would have to be held
   on the schematic for it.
 
-tc_stretch stays unmet at 278 ppm/°C (sf). The paper's 48 ppm/°C at tt is not
+tc_stretch stays unmet at 278 ppm/°C (sf). Four attempts are recorded (three
+asked for). The paper's 48 ppm/°C at tt is not
 reached: 250 ppm/°C at tt.
