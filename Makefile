@@ -5,6 +5,7 @@
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
 #   make views       copy build/views/BLOCK/ into the committed views/BLOCK/
+#   make budget      the mismatch budget against a 300-sample Monte Carlo: docs/BLOCK-mismatch.md
 #   make study       the TC study: docs/tc-study.md (not run by CI)
 # Each stage reads only what the stage before it wrote, so it reruns alone.
 
@@ -16,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile tables table-runs check-layout predict study views signoff test clean
+.PHONY: all bin solve netlist units tile tables table-runs check-layout predict budget study views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
@@ -94,6 +95,17 @@ views: netlist tile $(REPORT)
 # the solver's model against an ngspice sweep of the netlist (own check)
 predict: $(SIZING) $(TABLE_CSV) $(BIN)
 	$(BIN) predict $(SPEC) --sizing $(SIZING)
+
+# the mismatch budget (docs/BLOCK-mismatch.md): the mismatch tables, the
+# model's sensitivities, held against signoff's 300-sample Monte Carlo on the
+# schematic (fixed seed) and two ngspice ops with a 1 mV gate source
+MC_LOG := build/$(BLOCK)/mc300.txt
+$(MC_LOG): $(NETLISTS) signoff/$(BLOCK).toml
+	signoff sim signoff/$(BLOCK).toml op --schematic --samples 300 --seed 1 --corner tt -j 2 --out build/$(BLOCK)/mc300 > $@.tmp
+	mv $@.tmp $@
+budget: $(SIZING) $(TABLE_CSV) $(MC_LOG) $(BIN)
+	$(BIN) budget $(SPEC) --sizing $(SIZING) --mc $(MC_LOG)
+	cp build/$(BLOCK)/mismatch.md docs/$(BLOCK)-mismatch.md
 
 # the TC study (docs/tc-study.md): the factors of Iref(T) at the sizing and the
 # search over the spec's choices; minutes on two cores, so CI does not run it

@@ -1,6 +1,7 @@
 //! ditsize: sizes and builds a resistorless nanoampere current reference on
 //! SKY130 from a short spec file. One module a stage of the flow.
 
+pub mod budget;
 pub mod circuit;
 pub mod example;
 pub mod files;

@@ -329,3 +329,42 @@ pub fn hold_vds(model: &[(&str, f64)], sim: &[(&str, f64)]) -> Result<Vec<String
     }
     Ok(miss)
 }
+
+/// The netlist with a source of `volts` in series with the gate of every
+/// unit of the named devices (one source a subcircuit, between the gate net
+/// and a new node `NET_os`; the gate raised by `volts` for an nfet, lowered
+/// in |V_GS| for a pfet as the source's sign says). Fails when no unit of
+/// the devices is found, or when they do not share one gate net.
+pub fn with_gate_offset(netlist: &str, devices: &[&str], volts: f64) -> Result<String> {
+    let mut out = Vec::new();
+    let mut gate: Option<String> = None;
+    let mut pending_source = false;
+    let mut found = 0;
+    for l in netlist.lines() {
+        let f: Vec<&str> = l.split_whitespace().collect();
+        let hit = f.first().is_some_and(|n| devices.iter().any(|d| n.starts_with(&format!("X{d}_"))));
+        if hit && f.len() >= 6 {
+            let g = f[2].to_string();
+            match &gate {
+                Some(x) if *x != g => bail!("the devices {devices:?} do not share one gate net ({x} and {g})"),
+                _ => gate = Some(g.clone()),
+            }
+            let mut nf: Vec<String> = f.iter().map(|s| s.to_string()).collect();
+            nf[2] = format!("{g}_os");
+            out.push(nf.join(" "));
+            pending_source = true;
+            found += 1;
+            continue;
+        }
+        if l.starts_with(".ends") && pending_source {
+            let g = gate.as_ref().expect("a gate");
+            out.push(format!("Vos_{g} {g}_os {g} {volts:e}"));
+            pending_source = false;
+        }
+        out.push(l.to_string());
+    }
+    if found == 0 {
+        bail!("no unit of {devices:?} in the netlist");
+    }
+    Ok(out.join("\n") + "\n")
+}

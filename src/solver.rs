@@ -122,18 +122,40 @@ pub fn at(tab: &Tables, u: &Units, sz: &Sizes, c: &str, t: f64) -> Result<At> {
     })
 }
 
+/// Gate offsets of the loop's devices (V, added to the gate each device
+/// sees) and the PMOS mirror's branch ratios' relative errors (B and C
+/// against A, in ln): the mismatch budget's perturbations (src/budget.rs).
+#[derive(Debug, Clone, Copy, PartialEq, Default)]
+pub struct Offsets {
+    pub mn1: f64,
+    pub mn2: f64,
+    pub mn3: f64,
+    pub mn4: f64,
+    pub mn5: f64,
+    pub mn6: f64,
+    pub mn7: f64,
+    pub kb: f64,
+    pub kc: f64,
+}
+
 /// MN2's drain, the PMOS mirror's gate node, taken as fixed (V), well above its saturation.
 pub const VP_NODE: f64 = 0.68;
 
 /// Branch A's current for a trial current `i` in branches A and C (k·i in B), and the node voltages.
 pub fn loop_return(a: &At, sz: &Sizes, i: f64) -> Result<Option<Op>> {
+    loop_return_off(a, sz, i, &Offsets::default())
+}
+
+/// `loop_return` with the devices' gate offsets and the mirror's ratio errors.
+pub fn loop_return_off(a: &At, sz: &Sizes, i: f64, o: &Offsets) -> Result<Option<Op>> {
+    let (kb, ic) = (sz.k * o.kb.exp(), i * o.kc.exp());
     // branch C: V_G where MN7's string, from MN6's drain, needs V_G at its drain
     let r = |vg: f64| -> Result<Option<(f64, f64)>> {
-        let x6 = match a.tri6.vds_for(vg, 0.0, i / sz.m6 as f64, sz.scale)? {
+        let x6 = match a.tri6.vds_for(vg + o.mn6, 0.0, ic / sz.m6 as f64, sz.scale)? {
             Some(x) => x,
             None => return Ok(None),
         };
-        Ok(a.bias7.vds_for(vg, x6, i / sz.m7 as f64, sz.w7)?.map(|d| (vg - x6 - d, x6)))
+        Ok(a.bias7.vds_for(vg + o.mn7, x6, ic / sz.m7 as f64, sz.w7)?.map(|d| (vg - x6 - d, x6)))
     };
     let (mut lo, mut hi) = (0.05, 1.75);
     match r(hi)? {
@@ -153,21 +175,21 @@ pub fn loop_return(a: &At, sz: &Sizes, i: f64) -> Result<Option<Op>> {
         None => return Ok(None),
     };
     // branch B: V_X5 from MN5, MN2's source, V_N from MN4
-    let x5 = match a.tri5.vds_for(vg, 0.0, sz.k * i / sz.m5 as f64, sz.scale)? {
+    let x5 = match a.tri5.vds_for(vg + o.mn5, 0.0, kb * i / sz.m5 as f64, sz.scale)? {
         Some(x) => x,
         None => return Ok(None),
     };
-    let nb = match a.casc.source_for(vg, VP_NODE, sz.k * i / sz.m2 as f64, 1.0)? {
+    let nb = match a.casc.source_for(vg + o.mn2, VP_NODE, kb * i / sz.m2 as f64, 1.0)? {
         Some(v) if v > x5 => v,
         _ => return Ok(None),
     };
     let (mut lo, mut hi) = (x5, 1.75);
-    if !(sz.m4 as f64 * a.pair.current(hi, x5, nb, 1.0)? >= sz.k * i) {
+    if !(sz.m4 as f64 * a.pair.current(hi + o.mn4, x5, nb, 1.0)? >= kb * i) {
         return Ok(None);
     }
     for _ in 0..40 {
         let m = 0.5 * (lo + hi);
-        if sz.m4 as f64 * a.pair.current(m, x5, nb, 1.0)? < sz.k * i {
+        if sz.m4 as f64 * a.pair.current(m + o.mn4, x5, nb, 1.0)? < kb * i {
             lo = m;
         } else {
             hi = m;
@@ -175,21 +197,26 @@ pub fn loop_return(a: &At, sz: &Sizes, i: f64) -> Result<Option<Op>> {
     }
     let vn = 0.5 * (lo + hi);
     // branch A: MN1's source, then MN3's string from 0 to it
-    let na = match a.casc.source_for(vg, vn, i / sz.m1 as f64, 1.0)? {
+    let na = match a.casc.source_for(vg + o.mn1, vn, i / sz.m1 as f64, 1.0)? {
         Some(v) => v,
         None => return Ok(None),
     };
-    let ia = sz.m3 as f64 * a.pair3.current(vn, 0.0, na, 1.0)?;
+    let ia = sz.m3 as f64 * a.pair3.current(vn + o.mn3, 0.0, na, 1.0)?;
     Ok(Some(Op { i: ia, vg, vn, x5, x6, na, nb }))
 }
 
 /// The loop's operating point at a corner and temperature: the one upward crossing of I_A = I.
 pub fn operating_point(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Sizes) -> Result<Op> {
+    operating_point_off(tab, units, c, t, sz, &Offsets::default())
+}
+
+/// `operating_point` with the devices' gate offsets and the mirror's ratio errors.
+pub fn operating_point_off(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Sizes, o: &Offsets) -> Result<Op> {
     if ![sz.k, sz.scale, sz.w7].iter().all(|x| x.is_finite() && *x > 0.0) {
         bail!("the sizes are not positive finite numbers: {sz:?}");
     }
     let a = at(tab, units, sz, c, t)?;
-    let g = |i: f64| -> Result<Option<f64>> { Ok(loop_return(&a, sz, i)?.map(|op| (op.i / i).ln())) };
+    let g = |i: f64| -> Result<Option<f64>> { Ok(loop_return_off(&a, sz, i, o)?.map(|op| (op.i / i).ln())) };
     let xs: Vec<f64> = (0..=SCAN).map(|k| I_MIN.ln() + (I_MAX / I_MIN).ln() * k as f64 / SCAN as f64).collect();
     let mut vals = Vec::with_capacity(xs.len());
     for x in &xs {
@@ -229,7 +256,7 @@ pub fn operating_point(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Sizes)
         }
     }
     let i = (0.5 * (lo + hi)).exp();
-    let op = loop_return(&a, sz, i)?.with_context(|| format!("the loop has no value at its root {i:e} A"))?;
+    let op = loop_return_off(&a, sz, i, o)?.with_context(|| format!("the loop has no value at its root {i:e} A"))?;
     if !op.i.is_finite() {
         bail!("the operating point is not finite");
     }

@@ -1,0 +1,318 @@
+//! The mismatch budget (docs/iref100n-mismatch.md): one row per source of
+//! Iref's mismatch, in the style of Table I of "Variability-aware design of
+//! 55 nA current reference with 1.4% standard deviation and 290 nW power
+//! consumption" (Cucchi, Di Pascoli, Iannaccone), section III.
+//!
+//! Each device's gate-referred offset σ(V_GS) is the mismatch table's
+//! σ(ΔV_GS) of a pair of its units at its inversion level, over √2 (one
+//! device of the pair) and over √N for a device of N units (Pelgrom's area
+//! law, "Matching properties of MOS transistors", eq. (9)). Its share of
+//! σ(Iref)/Iref is |∂ln Iref/∂V_GS|·σ(V_GS), the sensitivity by a central
+//! difference of the table model (src/solver.rs, `Offsets`). The sources add
+//! as a root sum of squares: the devices' offsets are independent.
+
+use anyhow::{bail, Context, Result};
+use std::collections::BTreeMap;
+
+/// One row of build/tables/mismatch.csv: σ(ΔV_GS) of a pair of `unit` at `i_f`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct MismatchRow {
+    pub unit: String,
+    pub i_f: f64,
+    pub pairs: u32,
+    /// σ(ΔV_GS) of a pair (V)
+    pub sigma: f64,
+}
+
+/// Fewest pairs a row of the mismatch table may rest on.
+pub const MIN_PAIRS: u32 = 200;
+
+/// Reads the mismatch table (a CSV with a header naming at least unit, i_f,
+/// pairs and sigma_mv); fails naming `what` on a missing column, an unparsed
+/// or non-finite value, a row of fewer than MIN_PAIRS pairs, or no rows.
+pub fn parse_table(text: &str, what: &str) -> Result<Vec<MismatchRow>> {
+    let mut lines = text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#'));
+    let head: Vec<&str> = lines.next().with_context(|| format!("{what}: empty"))?.split(',').map(str::trim).collect();
+    let col = |name: &str| head.iter().position(|h| *h == name).with_context(|| format!("{what}: no column `{name}` in the header {head:?}"));
+    let (cu, ci, cp, cs) = (col("unit")?, col("i_f")?, col("pairs")?, col("sigma_mv")?);
+    let mut out = Vec::new();
+    for (k, l) in lines.enumerate() {
+        let f: Vec<&str> = l.split(',').map(str::trim).collect();
+        let get = |c: usize| f.get(c).copied().with_context(|| format!("{what}: row {}: too few fields: {l}", k + 2));
+        let num = |c: usize| -> Result<f64> {
+            let v: f64 = get(c)?.parse().with_context(|| format!("{what}: row {}: unparsed number: {l}", k + 2))?;
+            if !v.is_finite() {
+                bail!("{what}: row {}: a value is not finite: {l}", k + 2);
+            }
+            Ok(v)
+        };
+        let pairs = num(cp)?;
+        if pairs < MIN_PAIRS as f64 || pairs.fract() != 0.0 {
+            bail!("{what}: row {}: {pairs} pairs, fewer than {MIN_PAIRS} or not whole: {l}", k + 2);
+        }
+        let (i_f, s) = (num(ci)?, num(cs)?);
+        if !(i_f > 0.0) || !(s > 0.0) {
+            bail!("{what}: row {}: i_f and sigma must be positive: {l}", k + 2);
+        }
+        out.push(MismatchRow { unit: get(cu)?.to_string(), i_f, pairs: pairs as u32, sigma: s * 1e-3 });
+    }
+    if out.is_empty() {
+        bail!("{what}: no rows");
+    }
+    Ok(out)
+}
+
+/// σ(ΔV_GS) of a pair of `unit` at inversion level `i_f`: linear in ln i_f
+/// between the table's levels; beyond its first or last level, that level's
+/// value (the second field says so). Fails when the unit has no rows.
+pub fn sigma_at(table: &[MismatchRow], unit: &str, i_f: f64) -> Result<(f64, bool)> {
+    if !(i_f > 0.0) || !i_f.is_finite() {
+        bail!("an inversion level must be positive, got {i_f}");
+    }
+    let mut rows: Vec<&MismatchRow> = table.iter().filter(|r| r.unit == unit).collect();
+    if rows.is_empty() {
+        bail!("the mismatch table has no rows of unit {unit} (make tables)");
+    }
+    rows.sort_by(|a, b| a.i_f.total_cmp(&b.i_f));
+    let (first, last) = (rows[0], rows[rows.len() - 1]);
+    if i_f <= first.i_f {
+        return Ok((first.sigma, i_f < first.i_f));
+    }
+    if i_f >= last.i_f {
+        return Ok((last.sigma, i_f > last.i_f));
+    }
+    for w in rows.windows(2) {
+        if i_f <= w[1].i_f {
+            let x = (i_f / w[0].i_f).ln() / (w[1].i_f / w[0].i_f).ln();
+            return Ok((w[0].sigma + x * (w[1].sigma - w[0].sigma), false));
+        }
+    }
+    unreachable!("i_f lies within the table's levels")
+}
+
+/// One device of the budget.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: &'static str,
+    pub unit: String,
+    /// units drawn (m × s)
+    pub units: u32,
+    /// gate area (µm²)
+    pub area_um2: f64,
+    pub i_f: f64,
+    /// σ(V_GS) of this one device (V)
+    pub sigma_vgs: f64,
+    /// ∂ln Iref/∂V_GS (1/V)
+    pub sens: f64,
+    /// σ(V_GS) read at the table's last or first level
+    pub clamped: bool,
+}
+
+impl Device {
+    /// The device's share of σ(Iref)/Iref.
+    pub fn contribution(&self) -> f64 {
+        self.sens.abs() * self.sigma_vgs
+    }
+}
+
+/// One source: devices grouped by what they are in the circuit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub name: &'static str,
+    pub devices: Vec<Device>,
+}
+
+impl Source {
+    pub fn contribution(&self) -> f64 {
+        self.devices.iter().map(|d| d.contribution().powi(2)).sum::<f64>().sqrt()
+    }
+    pub fn area_um2(&self) -> f64 {
+        self.devices.iter().map(|d| d.area_um2).sum()
+    }
+}
+
+/// The total σ(Iref)/Iref, the root sum of squares of the sources; fails on
+/// none or on a non-finite contribution.
+pub fn total(sources: &[Source]) -> Result<f64> {
+    if sources.is_empty() {
+        bail!("a budget needs at least one source");
+    }
+    let mut s = 0.0;
+    for src in sources {
+        let c = src.contribution();
+        if !c.is_finite() {
+            bail!("source {}: a contribution is not finite", src.name);
+        }
+        s += c * c;
+    }
+    Ok(s.sqrt())
+}
+
+/// The source of the largest contribution (the first of equal ones).
+pub fn largest(sources: &[Source]) -> Result<&Source> {
+    let mut best: Option<&Source> = None;
+    for s in sources {
+        if !s.contribution().is_finite() {
+            bail!("source {}: a contribution is not finite", s.name);
+        }
+        if best.map_or(true, |b| s.contribution() > b.contribution()) {
+            best = Some(s);
+        }
+    }
+    best.context("a budget needs at least one source")
+}
+
+/// Most the budget's σ/μ may stand from the Monte Carlo's, either way.
+pub const MC_FACTOR: f64 = 1.5;
+
+/// Holds the budget's σ/μ to the Monte Carlo's: within MC_FACTOR either way.
+pub fn hold_against_mc(budget: f64, mc: f64) -> Result<()> {
+    if !(budget > 0.0 && budget.is_finite() && mc > 0.0 && mc.is_finite()) {
+        bail!("the budget ({budget}) and the Monte Carlo ({mc}) must be positive finite σ/μ");
+    }
+    let r = budget / mc;
+    if r > MC_FACTOR || r < 1.0 / MC_FACTOR {
+        bail!("the budget's sigma/mean {budget:.4} is {r:.2}x the Monte Carlo's {mc:.4}, outside {MC_FACTOR}x either way");
+    }
+    Ok(())
+}
+
+/// Reads signoff's mismatch row from a `signoff sim ... op --schematic
+/// --samples N` log: (σ/μ, samples). Fails when the row is missing or garbled.
+pub fn parse_mc(log: &str, what: &str) -> Result<(f64, u32)> {
+    for l in log.lines() {
+        if let Some(rest) = l.strip_prefix("row mismatch, ") {
+            let v = rest.split(": ").nth(1).and_then(|x| x.split_whitespace().next()).with_context(|| format!("{what}: an unparsed mismatch row: {l}"))?;
+            let v: f64 = v.parse().with_context(|| format!("{what}: an unparsed sigma/mean: {l}"))?;
+            let n = rest
+                .split("sigma/mean of ")
+                .nth(1)
+                .and_then(|x| x.split_whitespace().next())
+                .and_then(|x| x.parse::<u32>().ok())
+                .with_context(|| format!("{what}: the mismatch row names no sample count: {l}"))?;
+            if !(v > 0.0) || !v.is_finite() {
+                bail!("{what}: sigma/mean {v} is not a positive number");
+            }
+            return Ok((v, n));
+        }
+    }
+    bail!("{what}: no `row mismatch` line (did the Monte Carlo run?)")
+}
+
+/// Sensitivities by source name, for the cross-check's ordering: the two
+/// largest |∂ln Iref/∂V_GS| of the devices, largest first.
+pub fn two_largest_sens(sources: &[Source]) -> Result<[(&'static str, f64); 2]> {
+    let mut all: BTreeMap<&'static str, f64> = BTreeMap::new();
+    for s in sources {
+        for d in &s.devices {
+            if !d.sens.is_finite() {
+                bail!("{}: the sensitivity is not finite", d.name);
+            }
+            all.insert(d.name, d.sens);
+        }
+    }
+    let mut v: Vec<(&'static str, f64)> = all.into_iter().collect();
+    if v.len() < 2 {
+        bail!("fewer than two devices in the budget");
+    }
+    v.sort_by(|a, b| b.1.abs().total_cmp(&a.1.abs()));
+    Ok([v[0], v[1]])
+}
+
+/// gm/ID of the UICM in saturation, 2/(n·φt·(1 + √(1 + i_f))) ("Design and
+/// testing of a CMOS Self-Biased Current Source", section II).
+pub fn gm_over_id(n: f64, phit: f64, i_f: f64) -> f64 {
+    2.0 / (n * phit * (1.0 + (1.0 + i_f).sqrt()))
+}
+
+/// The offset step of the sensitivities' central differences (V; ln for the mirror ratios).
+pub const STEP: f64 = 1e-3;
+
+/// ∂ln Iref/∂(one offset) at tt, 27 °C by a central difference of ±STEP.
+fn sens_of(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate::solver::Sizes, set: impl Fn(&mut crate::solver::Offsets, f64)) -> Result<f64> {
+    use crate::solver::{operating_point_off, Offsets};
+    let mut p = Offsets::default();
+    set(&mut p, STEP);
+    let mut m = Offsets::default();
+    set(&mut m, -STEP);
+    let ip = operating_point_off(tab, units, "tt", 27.0, sz, &p)?.i;
+    let im = operating_point_off(tab, units, "tt", 27.0, sz, &m)?.i;
+    let s = (ip / im).ln() / (2.0 * STEP);
+    if !s.is_finite() {
+        bail!("a sensitivity is not finite");
+    }
+    Ok(s)
+}
+
+/// The budget's sources of a drawn spec at tt, 27 °C, 1.8 V: each device's
+/// inversion level and sensitivity from the table model, its σ(V_GS) from the
+/// mismatch table. The start-up devices are left out: MS3 is off and MS1
+/// and MS2 feed only the node X in operation, so they do not bear on Iref.
+pub fn sources(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate::solver::Sizes, s: &crate::spec::Spec, table: &[MismatchRow]) -> Result<Vec<Source>> {
+    use crate::solver::{aux_of, margins};
+    let aux = aux_of(s)?;
+    let ms = margins(tab, units, sz, &aux, "tt", 27.0, s.vdd_v)?;
+    let if_of = |d: &str| -> Result<f64> { Ok(ms.iter().find(|m| m.dev == d).with_context(|| format!("no margin row of {d}"))?.i_f) };
+    let i = crate::solver::operating_point(tab, units, "tt", 27.0, sz)?.i;
+    let phit = crate::uicm::phi_t(27.0);
+    let dev = |name: &'static str, i_f: f64, sens: f64| -> Result<Device> {
+        let z = s.sizing.get(name).with_context(|| format!("no drawing of {name}"))?;
+        let u = &s.units[&z.unit];
+        let mut n = z.m * z.s;
+        let mut area = n as f64 * u.w_um * u.l_um;
+        if let Some(b) = name.strip_suffix('a').and_then(|b| s.sizing.get(&format!("{b}b"))) {
+            // a self-cascode composite: its lower half counts too
+            n += b.m * b.s;
+            area += (b.m * b.s) as f64 * u.w_um * u.l_um;
+        }
+        let (sp, clamped) = sigma_at(table, &z.unit, i_f)?;
+        Ok(Device { name, unit: z.unit.clone(), units: n, area_um2: area, i_f, sigma_vgs: sp / (2.0 * n as f64).sqrt(), sens, clamped })
+    };
+    use crate::solver::Offsets;
+    let s1 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn1 = v)?;
+    let s2 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn2 = v)?;
+    let s3 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn3 = v)?;
+    let s4 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn4 = v)?;
+    let s5 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn5 = v)?;
+    let s6 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn6 = v)?;
+    let s7 = sens_of(tab, units, sz, |o: &mut Offsets, v| o.mn7 = v)?;
+    let skb = sens_of(tab, units, sz, |o: &mut Offsets, v| o.kb = v)?;
+    let skc = sens_of(tab, units, sz, |o: &mut Offsets, v| o.kc = v)?;
+    // the output mirror copies MN3: Iout = I_A·exp(gm/ID·(δ_MNO − δ_MN3))
+    let pn = tab.params(&units.pair, "tt", 27.0)?;
+    let (i_f3, i_fo) = (if_of("MN3")?, if_of("MNO")?);
+    let g3 = gm_over_id(pn.n, phit, i_f3);
+    let go = gm_over_id(pn.n, phit, i_fo);
+    // the PMOS mirror: a gate offset of MPB (MPC) moves branch B's (C's) ratio by gm/ID·δ; MPA's moves both the other way
+    let pp = tab.params(&units.mirror, "tt", 27.0)?;
+    let (wu, lu) = (s.units[&units.mirror].w_um, s.units[&units.mirror].l_um);
+    let if_p = |d: &str, cur: f64| -> f64 {
+        let z = &s.sizing[d];
+        cur / (pp.isq * z.m as f64 * wu / (z.s as f64 * lu))
+    };
+    let (ifa, ifb, ifc) = (if_p("MPA", i), if_p("MPB", sz.k * i), if_p("MPC", i));
+    let (ga, gb, gc) = (gm_over_id(pp.n, phit, ifa), gm_over_id(pp.n, phit, ifb), gm_over_id(pp.n, phit, ifc));
+    Ok(vec![
+        Source { name: "PMOS mirror", devices: vec![dev("MPA", ifa, -(skb + skc) * ga)?, dev("MPB", ifb, skb * gb)?, dev("MPC", ifc, skc * gc)?] },
+        Source { name: "NMOS cascodes", devices: vec![dev("MN1", if_of("MN1")?, s1)?, dev("MN2", if_of("MN2")?, s2)?] },
+        Source { name: "PTAT pair", devices: vec![dev("MN3", i_f3, s3 - g3)?, dev("MN4", if_of("MN4")?, s4)?] },
+        Source { name: "self-cascode pair MN5/MN6", devices: vec![dev("MN5a", if_of("MN5")?, s5)?, dev("MN6a", if_of("MN6")?, s6)?] },
+        Source { name: "bias device MN7", devices: vec![dev("MN7", if_of("MN7")?, s7)?] },
+        Source { name: "output mirror", devices: vec![dev("MNO", i_fo, go)?] },
+    ])
+}
+
+/// Most a model sensitivity may stand from ngspice's (20 %).
+pub const SENS_TOL: f64 = 0.2;
+
+/// Holds a model sensitivity to ngspice's: the same sign and within SENS_TOL.
+pub fn hold_sens(dev: &str, model: f64, sim: f64) -> Result<()> {
+    if !(model.is_finite() && sim.is_finite()) || sim == 0.0 {
+        bail!("{dev}: the sensitivities must be finite and ngspice's non-zero (model {model}, ngspice {sim})");
+    }
+    let r = model / sim;
+    if !(r > 1.0 - SENS_TOL && r < 1.0 + SENS_TOL) {
+        bail!("{dev}: d ln Iref / d V_GS is {model:.3} /V in the model and {sim:.3} /V in ngspice ({r:.3}x), outside {SENS_TOL}");
+    }
+    Ok(())
+}
