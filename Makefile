@@ -1,7 +1,7 @@
 # ditsize flow: spec -> gm/ID tables (ngspice) -> solve -> centre -> netlists ->
 # unit transistors (Magic) -> tiled arrays (GDS, LEF).
 #   make             every view of every spec in specs/ (build/views/, build/gds/), tables included
-#   make tables      the gm/ID tables of every drawn unit: build/tables/*.csv (prints its wall time)
+#   make tables      the gm/ID and mismatch tables of every drawn unit: build/tables/*.csv (prints its wall time)
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
 #   make views       copy build/views/BLOCK/ into the committed views/BLOCK/
@@ -16,7 +16,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile tables table-runs check-layout predict study views signoff test clean
+.PHONY: all bin solve netlist units tile tables table-runs mismatch-runs check-layout predict study views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
@@ -35,7 +35,7 @@ $(BIN): $(SOURCES)
 SPECS       := $(wildcard specs/*.toml)
 TABLE_UNITS := build/tables/units.txt
 TABLE_RUNS  := $(foreach f,nfet pfet,$(foreach c,tt ss ff sf fs,build/tables/runs/$(f)_$(c)/.done))
-TABLE_CSV   := build/tables/params.csv build/tables/gmid_nfet.csv build/tables/gmid_pfet.csv
+TABLE_CSV   := build/tables/params.csv build/tables/gmid_nfet.csv build/tables/gmid_pfet.csv build/tables/mismatch.csv
 
 $(TABLE_UNITS): $(SPECS) tables/units.sh
 	tables/units.sh $@ $(SPECS)
@@ -45,7 +45,21 @@ build/tables/runs/%/.done: $(TABLE_UNITS) tables/deck.sh tables/run.sh tables/sp
 
 table-runs: $(TABLE_RUNS)
 
-$(TABLE_CSV) &: $(TABLE_RUNS) $(BIN)
+# mismatch: two ngspice runs (nfet, pfet) at tt_mm, 27 C, 200 pairs of every
+# drawn unit (tables/mismatch.sh); they depend on the unit list, their deck
+# script and runner, the run settings and the kit's model files, not on the
+# gm/ID tables: the extraction places the inversion levels (src/mismatch.rs).
+KIT_LIB        := $(PDK_ROOT)/sky130A/libs.tech/combined
+MISMATCH_KIT   := $(KIT_LIB)/sky130.lib.spice $(KIT_LIB)/continuous/models_fet.spice \
+                  $(KIT_LIB)/continuous/models_global.spice $(KIT_LIB)/continuous/parameters_fet_tt.spice
+MISMATCH_RUNS  := build/tables/mismatch/nfet/.done build/tables/mismatch/pfet/.done
+
+build/tables/mismatch/%/.done: $(TABLE_UNITS) tables/mismatch.sh tables/mismatch_run.sh tables/spiceinit $(MISMATCH_KIT)
+	tables/mismatch_run.sh $* $(TABLE_UNITS)
+
+mismatch-runs: $(MISMATCH_RUNS)
+
+$(TABLE_CSV) &: $(TABLE_RUNS) $(MISMATCH_RUNS) $(BIN)
 	$(BIN) tables
 
 tables:

@@ -5,6 +5,7 @@ pub mod circuit;
 pub mod example;
 pub mod files;
 pub mod layout;
+pub mod mismatch;
 pub mod model;
 pub mod netlist;
 pub mod predict;

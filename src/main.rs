@@ -43,11 +43,15 @@ enum Cmd {
         #[arg(required = true)]
         gds: Vec<PathBuf>,
     },
-    /// Extract I_SQ, n, V_T0 and gm/ID against i_f from the table sweeps: build/tables/*.csv
+    /// Extract I_SQ, n, V_T0 and gm/ID against i_f from the table sweeps, and sigma(dVGS) against
+    /// i_f from the mismatch runs: build/tables/*.csv
     Tables {
         /// folder of the sweeps' raw output (one subfolder a flavour and corner)
         #[arg(long, default_value = "build/tables/runs")]
         runs: PathBuf,
+        /// folder of the mismatch runs' raw output (one subfolder a flavour)
+        #[arg(long, default_value = "build/tables/mismatch")]
+        mismatch: PathBuf,
     },
     /// Rerun the worked example of Bolzan et al., section III-B; exit 1 unless every residual holds
     Example,
@@ -566,7 +570,7 @@ fn main() {
     let r = match &cli.cmd {
         Cmd::Netlist { spec, sizing } => run_netlist(&cli.build, spec, sizing.as_deref()),
         Cmd::Tile { spec, sizing } => run_tile(&cli.build, spec, sizing.as_deref()),
-        Cmd::Tables { runs } => ditsize::tables::run(runs, &cli.build.join("tables")),
+        Cmd::Tables { runs, mismatch } => ditsize::tables::run(runs, mismatch, &cli.build.join("tables")),
         Cmd::Example => example::run(&example::PAPER_INPUTS).map(|t| print!("{t}")),
         Cmd::Solve { spec } => run_solve(&cli.build, spec),
         Cmd::Predict { spec, sizing } => run_predict(&cli.build, spec, sizing.as_deref()),

@@ -12,8 +12,11 @@
 //! - the same at the saturated V_DS (i_r = 0: gm/ID = 2/3 of the plateau,
 //!   I_D = 3 I_S), as a cross-check;
 //! - I_SQ = I_S·L/W, and gm/ID against i_f = I_D/I_S on the saturated sweep.
-//! It writes build/tables/params.csv, gmid_nfet.csv and gmid_pfet.csv, each
-//! whole or not at all. A missing run, a short or garbled table, a sweep
+//!
+//! It writes build/tables/params.csv, gmid_nfet.csv and gmid_pfet.csv, and
+//! the mismatch table mismatch.csv (src/mismatch.rs, from the runs in
+//! build/tables/mismatch/), each whole or not at all, and none of them when
+//! any input fails. A missing run, a short or garbled table, a sweep
 //! without its plateau or crossing fails, naming the run.
 
 use crate::files::{step, write_atomic};
@@ -258,8 +261,10 @@ pub fn params_csv(rows: &[Row], generator: &str) -> String {
     s
 }
 
-/// Reads every run under `runs`, extracts, and writes the tables into `out`.
-pub fn run(runs: &Path, out: &Path) -> Result<()> {
+/// Reads every run under `runs` and the mismatch runs under `mismatch`,
+/// extracts, and writes the tables into `out` (params.csv, gmid_*.csv,
+/// mismatch.csv: src/mismatch.rs); a failing input writes none of them.
+pub fn run(runs: &Path, mismatch: &Path, out: &Path) -> Result<()> {
     let generator = "ditsize tables";
     let mut rows = Vec::new();
     let mut curves: Vec<(String, Vec<String>)> = FLAVOURS.iter().map(|f| (f.to_string(), Vec::new())).collect();
@@ -286,6 +291,9 @@ pub fn run(runs: &Path, out: &Path) -> Result<()> {
             }
         }
     }
+    let isq = crate::mismatch::isq_tt_27(&rows)?;
+    let levels = crate::mismatch::extract(mismatch, &isq)?;
+    let worst = crate::mismatch::largest_sigma(&levels)?;
     write_atomic(&out.join("params.csv"), params_csv(&rows, generator).as_bytes())?;
     for (flavour, c) in &curves {
         let text = format!(
@@ -295,6 +303,15 @@ pub fn run(runs: &Path, out: &Path) -> Result<()> {
         );
         write_atomic(&out.join(format!("gmid_{flavour}.csv")), text.as_bytes())?;
     }
+    write_atomic(&out.join("mismatch.csv"), crate::mismatch::csv(&levels, generator).as_bytes())?;
     step(&format!("tables: {} unit-corner-temperature rows -> {}", rows.len(), out.join("params.csv").display()));
+    step(&format!(
+        "tables: {} unit-level mismatch rows -> {}; largest sigma(dVGS) {:.3} mV ({} at i_f = {})",
+        levels.len(),
+        out.join("mismatch.csv").display(),
+        worst.sigma_mv,
+        worst.unit,
+        worst.i_f
+    ));
     Ok(())
 }

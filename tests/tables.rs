@@ -154,7 +154,7 @@ fn unit_lists_are_read_strictly() {
 fn a_missing_run_fails_naming_it() {
     let dir = std::env::temp_dir().join(format!("ditsize-tables-{}", std::process::id()));
     std::fs::create_dir_all(&dir).unwrap();
-    let e = tables::run(&dir.join("runs"), &dir).unwrap_err();
+    let e = tables::run(&dir.join("runs"), &dir.join("mismatch"), &dir).unwrap_err();
     assert!(format!("{e:#}").contains("run nfet_tt"), "{e:#}");
     assert!(!dir.join("params.csv").exists(), "nothing half-written");
     std::fs::remove_dir_all(&dir).ok();

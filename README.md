@@ -42,7 +42,7 @@ signoff/iref100n.toml.
 | netlist | `ditsize netlist specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec (its `[fixed]` devices) with the solver's sizing over it (MN3, MN4, MNO, MN7, the triode unit's length); without `--sizing` it refuses | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
 | units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
 | tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
-| tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner), then `ditsize tables` | the unit lists, tables/deck.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f); docs/tables.md |
+| tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner) and tables/mismatch_run.sh (one mismatch run a flavour, tt_mm, 200 pairs a unit), then `ditsize tables` | the unit lists, tables/deck.sh, tables/mismatch.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f), mismatch.csv (σ(ΔV_GS) a unit at i_f = 0.1..30); docs/tables.md |
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level and density ratio; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
 | centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md (each device's drawing, V_DS5 against the op, region margins at 1.62 V, -40 and 85 C, Idd at 85 C, eq. (13) beside the model); exit 1 on a device out of its region |
 | predict | `make predict` | sizing, tables | the model's Iref(T) against an ngspice sweep (Iref 25 %, box TC and signed ends 2x), at the sizing and with S7 x 1.3 |
@@ -56,15 +56,15 @@ without regenerated views fails.
 
 ## Not built yet
 
-The budget stage (and the mismatch tables), the
+The budget stage, the
 whole-block assembly (start-up, routing between the arrays, pins), the
 symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
 
 ## Files
 
     specs/iref100n.toml        the spec file (first sizing in units)
-    src/                       the tool: spec, circuit (topology), netlist, tables, uicm (F(i), self-cascode), model (the tables read through the UICM), solver, predict, example, layout/{units,tiler,gds,lef,check,geom}
-    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, predict, example, layout/{units,tiler,gds,lef,check,geom}
+    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending

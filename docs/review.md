@@ -12,7 +12,7 @@ doc/design_review.rst.
 | R1 | no TC null with identical thresholds | specs/iref100n.toml names `n7` (L = 2 µm) as the unit the solver draws MN7 from, and `nr` (tabled at L = 12.0 µm) for MN5/MN6. `circuit::check_spec` refuses the spec with the bias unit at a triode unit's length (test `a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little`, case tests/cases/solver_bias_at_triode_length.toml). `circuit::check` refuses a drawing with MN7 at such a length (test `mn7_at_the_unit_length_of_mn5_is_refused`, case tests/cases/mn7_same_length_as_mn5.toml). The TC null itself: `ditsize solve` levels Iref about 10 °C with MN7 at n7 (L = 2 µm) against nr (12.77 µm after centring) and finds S7 = 0.134 in the table model; signoff reads 249..277 ppm/°C on the solver's sizing (docs/iref100n-solver.md) | rule held; null shown |
 | R2 | PTAT voltage mis-stated (bulk at VSS) | not built: the bulk-referenced UICM (ditsize:uicm). Measured for the first sizing: V_DS5 = 73.8 mV at tt, 27 °C (docs/iref100n-first-sizing.md, ngspice op) | open |
 | R3 | composite and unknowns ill-posed | the spec fixes the PTAT pair's current-density ratio (`ptat_ratio`, (S4/S3)/(S_MPB/S_MPA)) and `circuit::check` refuses a sizing that gives another: tests `ptat_ratio_disagrees_with_the_sizing`, `ptat_ratio_just_past_and_within_the_tolerance`; each composite is one device of m × s units. The spec fixes MN3's inversion level (`[solver] ptat_if`), and the solver draws MN3, MN4 = K·k·S3 and MNO from it (test `the_pair_is_drawn_from_its_inversion_level`). The solver solves exactly two unknowns, the triode unit's strength (nr's length, MN5 and MN6 together) and S7, for Iref(27 °C, tt) and a level Iref about the null temperature; each composite is measured whole by the tables and enters as one device (src/model.rs, src/solver.rs; test `the_solve_fails_one_iteration_short_of_its_count`) | shown |
-| R4 | one A_VT per flavour is wrong | the gm/ID tables are taken at each drawn unit (not one device a flavour): tables/deck.sh puts every unit of every spec's unit list in each of the ten runs, and build/tables/params.csv gives n, V_T0 and I_SQ a unit, corner and temperature (`make tables`; docs/tables.md, hand check at nu, tt, 27 °C within 0.1 %; tests/tables.rs). The mismatch part, σ(ΔV_GS) against inversion level for each drawn unit, waits for the budget stage (ditsize:budget) | tables shown; mismatch open |
+| R4 | one A_VT per flavour is wrong | the gm/ID tables are taken at each drawn unit (not one device a flavour): tables/deck.sh puts every unit of every spec's unit list in each of the ten runs, and build/tables/params.csv gives n, V_T0 and I_SQ a unit, corner and temperature (`make tables`; docs/tables.md, hand check at nu, tt, 27 °C within 0.1 %; tests/tables.rs). The mismatch part: build/tables/mismatch.csv gives σ(ΔV_GS) of 200 pairs a drawn unit at i_f = 0.1..30, tt_mm, 27 °C (tables/mismatch.sh, src/mismatch.rs; docs/tables.md "Mismatch tables", nu within 1.1 % of the kit's coefficient by hand; tests/mismatch.rs). The budget that spends it is not built (ditsize:budget) | tables shown; mismatch tables shown; budget open |
 | R5 | views compared with themselves | stages write build/views/iref100n/; views/iref100n/ holds committed copies; `[[rebuilt]]` in signoff/iref100n.toml compares the two: `signoff run signoff/iref100n.toml`, check rebuilt, 4 of 4 items passed. The datasheet and Verilog-A are later stages (`make characterise`, not built) | shown |
 | R6 | wildcard pending hides regressions | signoff/pending lists each failing item of iref100n by its narrowest key (`iref100n:spec:iref`, `iref100n:spec:mismatch/schematic`, ...), no `iref100n:*`; `signoff lock` passes on it; .ci/run prints it | shown |
 | R7 | start-up can pass trivially | benches/startup.sp takes iend at 1 ms and drift between 0.8 and 1 ms, and prints a dead core's current instead of voiding the run. A scratch run of the bench on the schematic with MS3's drain cut (tt, 27 °C; run.sp of `signoff sim signoff/iref100n.toml startup --schematic`, cells.spice edited in a scratch folder) printed iend = 1.9 pA, t95 = 0.03 µs, drift = 0.04 %: only startup_alive catches it, as R7 says. The start-up fault itself (ditsize:fault:startup_open) needs the whole-block layout and is not planted | bench shown; fault open |

@@ -2,7 +2,9 @@
 
 `make tables` measures the kit's 1.8 V devices at every drawn unit of every
 spec in specs/, at the five process corners and eleven temperatures, and
-extracts the unified-model parameters that the solver will size with.
+extracts the unified-model parameters that the solver will size with. It
+also measures each unit's mismatch against inversion level (section
+"Mismatch tables").
 
 ## How they are made
 
@@ -168,5 +170,137 @@ primary columns are the linear method's.
   three times the nfet's. The shoulder above bends both. They are tabulated
   as measured; no pfet figure enters the solver's Iref loop except through
   the mirror.
-- Not built: the mismatch decks, σ(ΔV_GS) against inversion level for each
-  drawn unit (architecture section 4; the budget stage).
+- The mismatch of each drawn unit against inversion level is in the next
+  section; the budget stage that spends it is not built.
+
+## Mismatch tables
+
+`make tables` also writes build/tables/mismatch.csv: for every drawn unit
+(the unit list's lines without a series column; the strings are skipped) and
+each inversion level i_f = 0.1, 0.3, 1, 3, 10, 30, the mean and standard
+deviation of ΔV_GS = V_G1 − V_G2 over 200 pairs, at tt and 27 °C.
+
+### How they are made
+
+- **Deck** (tables/mismatch.sh FLAVOUR UNITS, one deck a flavour): the
+  kit's combined library at section `tt_mm`, which is `tt` with
+  `MC_MM_SWITCH=1` (sky130.lib.spice). Each instance of
+  sky130_fd_pr__nfet_01v8 or pfet_01v8 then draws its own AGAUSS(0,1,1) in
+  its threshold shift (delvto), scaled by sw_mm_vth0_*/sqrt(l·w·mult)
+  (continuous/models_fet.spice, continuous/models_global.spice). 200 pairs
+  a unit; each device is diode-connected (gate = drain), source and bulk on
+  the rail (nfet at 0 V, pfet at VDD = 1.8 V), and forced by an ideal
+  current (a B source) of (W/L)·10^x nA, the same for both devices of a
+  pair. One `dc` sweep takes x from −1 to 5 in steps of 0.1 (0.1 nA to
+  100 µA a square, 61 currents). The same 200 pairs are measured at every
+  current. This is a characterisation bench, not a block.
+- **Seed**: `.options seed=20261224` (nfet deck) and `20261225` (pfet
+  deck). With ngspice 45, `set rndseed` in .spiceinit did not fix the draws
+  (two runs of a three-device deck with it differed) and `.options seed` did
+  (two runs identical). With one seed for both decks the k-th unit of each
+  flavour drew the same numbers (n7 and pc gave means and σ in the same
+  ratio), hence a seed a flavour. Two complete runs of both decks gave
+  byte-identical files (`cmp` of every M_<unit>.dat).
+- **Runner** (tables/mismatch_run.sh FLAVOUR UNITS): ngspice with
+  tables/spiceinit (one thread) in build/tables/mismatch/FLAVOUR.tmp, moved
+  to build/tables/mismatch/FLAVOUR/ only when the log holds no error and
+  every unit's M_<unit>.dat has 61 rows of 401 columns.
+- **Make**: `make mismatch-runs`; the runs depend on build/tables/units.txt,
+  tables/mismatch.sh, tables/mismatch_run.sh, tables/spiceinit and the
+  kit's sky130.lib.spice, continuous/models_fet.spice,
+  continuous/models_global.spice and continuous/parameters_fet_tt.spice, not
+  on the gm/ID tables or the binary. build/tables/mismatch.csv is one of
+  the outputs of `ditsize tables`, so `make tables` (and `make test`) wait
+  for the runs.
+- **Inversion levels** (src/mismatch.rs, called by `ditsize tables`): the
+  runs sweep the current; the extraction places the levels. The currents
+  are not computed in the deck, so the runs do not wait for params.csv and
+  run beside the gm/ID runs. I_SQ of each unit at tt, 27 °C is read from
+  the gm/ID extraction, linear in T between its 22.5 and 35 °C rows (as the
+  hand check above). Then i_f = 10^x / I_SQ[nA], so x = log10(i_f·I_SQ), and
+  each pair's ΔV_GS is interpolated linearly in x between the two sweep
+  points about it. The row holds the mean and the sample standard
+  deviation (n − 1). A missing or unfinished run, a missing or garbled
+  file, a pair with one device, fewer than 200 pairs, a level outside the
+  sweep or a non-finite value fails, naming the file, and no table is
+  written.
+- **Wall time**: `rm -rf build/tables/mismatch && taskset -c 2,3 make -j2
+  mismatch-runs` (timed with /usr/bin/time) took 46.1 s, and 47.6 s on a
+  second run. The nfet deck (8 units, 3200 devices) takes most of it, and
+  nearly all of that before the sweep: the same deck cut to one current took
+  84 s on one core against 88 s for the whole sweep, and held 2.6 GB
+  (/usr/bin/time -v). The pfet deck, alone on one core, took 20 s and
+1.0 GB (timed before its seed was changed to 20261225; the deck is
+otherwise the same).
+
+### The table
+
+From build/tables/mismatch.csv of `rm -rf build/tables && make -j4 tables`
+(all twelve runs and the extraction; it printed "make tables: wall time
+604 s" on a machine shared with other jobs), byte-identical to the file the
+timed runs above gave. σ(ΔV_GS) in mV at each
+i_f; mean ΔV_GS at i_f = 30; the last three columns are the kit's own
+coefficient for the unit's W and L, worked as in the hand check below
+(nfet: with the three geometry factors; pfet: none), and the ratio of the
+table's σ at i_f = 30 to it.
+
+| unit | flavour | W × L (µm) | I_SQ (nA) | 0.1 | 0.3 | 1 | 3 | 10 | 30 | mean (mV) | geometry factor | kit √2·σ(V_T) (mV) | ratio |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| n7 | nfet | 1 × 2 | 129.3 | 4.426 | 4.426 | 4.430 | 4.435 | 4.443 | 4.459 | +0.163 | 1.272 | 4.270 | 1.044 |
+| n7l | nfet | 0.42 × 16 | 155.7 | 2.852 | 2.853 | 2.854 | 2.854 | 2.854 | 2.857 | −0.182 | 1.553 | 2.844 | 1.005 |
+| n7m | nfet | 0.42 × 8 | 144.7 | 4.358 | 4.359 | 4.362 | 4.365 | 4.370 | 4.383 | +0.228 | 1.573 | 4.072 | 1.077 |
+| nc | nfet | 2 × 4 | 167.5 | 1.842 | 1.842 | 1.844 | 1.847 | 1.852 | 1.864 | −0.047 | 1.103 | 1.850 | 1.007 |
+| nk | nfet | 0.5 × 8 | 142.1 | 3.259 | 3.260 | 3.262 | 3.265 | 3.270 | 3.284 | −0.000 | 1.474 | 3.498 | 0.939 |
+| nr | nfet | 1 × 12 | 155.5 | 1.616 | 1.617 | 1.618 | 1.620 | 1.624 | 1.634 | +0.125 | 1.211 | 1.659 | 0.985 |
+| ns | nfet | 2 × 1 | 120.4 | 4.076 | 4.076 | 4.077 | 4.080 | 4.083 | 4.090 | −0.157 | 1.179 | 3.958 | 1.033 |
+| nu | nfet | 8 × 16 | 173.7 | 0.406 | 0.406 | 0.406 | 0.407 | 0.408 | 0.411 | +0.010 | 0.991 | 0.416 | 0.989 |
+| pc | pfet | 8 × 1 | 8.5 | 2.851 | 2.852 | 2.853 | 2.854 | 2.856 | 2.860 | −0.242 | 1.000 | 2.928 | 0.977 |
+| ps | pfet | 0.42 × 20 | 23.4 | 2.963 | 2.964 | 2.967 | 2.969 | 2.968 | 2.959 | −0.166 | 1.000 | 2.857 | 1.036 |
+| pu | pfet | 5 × 10 | 9.8 | 1.178 | 1.179 | 1.180 | 1.180 | 1.181 | 1.184 | −0.018 | 1.000 | 1.171 | 1.011 |
+
+What it shows:
+
+- **σ(ΔV_GS) hardly moves with inversion level** (at most 1 % from
+  i_f = 0.1 to 30). The kit's mismatch for these two devices is a threshold
+  term alone: the oxide-thickness term is commented out in
+  models_fet.spice and there is no current-factor term. So these tables
+  carry no β mismatch, which on silicon raises σ(ΔV_GS) in strong
+  inversion; a budget built on them inherits that.
+- **Every unit lies within 8 % of the kit's coefficient** (ratios 0.94 to
+  1.08). With 200 pairs the standard error of a σ is 1/√(2·199) = 5.0 %.
+- **The nfet's geometry factors multiply the mismatch term too**: delvto =
+  swx_vth·(0.008·8/l + 0.992)·(0.035·7/w + 0.965)·(0.001·56/(w·l) + 0.999),
+  and swx_vth holds the AGAUSS term. At W = 0.42 µm this is about 1.55, so
+  the narrow units (n7m, n7l, nk) carry about 1.5 times the σ that
+  A/√(WL) alone gives. The pfet's factors multiply only the corner shift.
+- The means lie within 1.2 standard errors (σ/√200) of zero.
+
+### Hand check: σ(ΔV_T) of nu from the kit's coefficient
+
+The threshold term of sky130_fd_pr__nfet_01v8 (continuous/models_fet.spice):
+
+    swx_vth = sw_vth0_sky130_fd_pr__nfet_01v8
+            + sw_mm_vth0_sky130_fd_pr__nfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)
+            + sw_vth0_sky130_fd_pr__nfet_01v8_mc
+    delvto  = swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)
+
+with sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-3 (models_global.spice,
+"Nmos VT"), mismatch_factor = 1 and MC_MM_SWITCH = 1 in `tt_mm`, l and w in
+µm (`.option scale=1.0u`), mult = 1. AGAUSS(0,1.0,1) has σ = 1.
+
+For nu, W = 8 µm, L = 16 µm:
+
+- √(W·L) = √128 = 11.314; 3.356 mV / 11.314 = 0.29663 mV.
+- Geometry factors: 0.008·8/16 + 0.992 = 0.996; 0.035·7/8 + 0.965 =
+  0.995625; 0.001·56/128 + 0.999 = 0.9994375; product 0.99108.
+- σ(V_T) = 0.29663 × 0.99108 = 0.29399 mV; a pair: σ(ΔV_T) = √2 × 0.29399
+  = **0.4158 mV**.
+
+| | hand | table (i_f = 30, 200 pairs) |
+|---|---|---|
+| nu σ(ΔV_GS) | 0.4158 mV | 0.4112 mV (−1.1 %) |
+
+The table's figure is from the same build/tables/mismatch.csv. The test
+`the_table_holds_the_hand_value` (tests/mismatch.rs) reads that file and
+holds nu's σ at i_f = 30 within 20 % of 0.4158 mV; it fails, naming
+`make tables`, when the file is missing.
