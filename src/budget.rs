@@ -28,13 +28,13 @@ pub struct MismatchRow {
 pub const MIN_PAIRS: u32 = 200;
 
 /// Reads the mismatch table (a CSV with a header naming at least unit, i_f,
-/// pairs and sigma_mv); fails naming `what` on a missing column, an unparsed
+/// pairs and sigma_dvgs_mv; src/mismatch.rs writes it); fails naming `what` on a missing column, an unparsed
 /// or non-finite value, a row of fewer than MIN_PAIRS pairs, or no rows.
 pub fn parse_table(text: &str, what: &str) -> Result<Vec<MismatchRow>> {
     let mut lines = text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#'));
     let head: Vec<&str> = lines.next().with_context(|| format!("{what}: empty"))?.split(',').map(str::trim).collect();
     let col = |name: &str| head.iter().position(|h| *h == name).with_context(|| format!("{what}: no column `{name}` in the header {head:?}"));
-    let (cu, ci, cp, cs) = (col("unit")?, col("i_f")?, col("pairs")?, col("sigma_mv")?);
+    let (cu, ci, cp, cs) = (col("unit")?, col("i_f")?, col("pairs")?, col("sigma_dvgs_mv")?);
     let mut out = Vec::new();
     for (k, l) in lines.enumerate() {
         let f: Vec<&str> = l.split(',').map(str::trim).collect();

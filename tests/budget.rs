@@ -3,7 +3,7 @@
 
 use ditsize::budget::{self, Device, MismatchRow, Source};
 
-const TABLE: &str = "unit,flavour,i_f,pairs,mean_mv,sigma_mv\nnu,nfet,0.1,200,0.01,1.0\nnu,nfet,1,200,0.02,2.0\nnu,nfet,10,200,0.03,4.0\n";
+const TABLE: &str = "unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,0.1,200,0.01,1.0\nnu,nfet,1,200,0.02,2.0\nnu,nfet,10,200,0.03,4.0\n";
 
 #[test]
 fn the_table_reads_and_interpolates_in_ln_i_f() {
@@ -25,12 +25,12 @@ fn the_table_reads_and_interpolates_in_ln_i_f() {
 fn a_missing_or_garbled_table_fails_naming_the_file() {
     for (bad, what) in [
         ("", "empty"),
-        ("unit,i_f,pairs\nnu,1,200\n", "sigma_mv"),
-        ("unit,flavour,i_f,pairs,mean_mv,sigma_mv\nnu,nfet,1,199,0,2\n", "fewer than 200"),
-        ("unit,flavour,i_f,pairs,mean_mv,sigma_mv\nnu,nfet,1,200,0,x\n", "unparsed"),
-        ("unit,flavour,i_f,pairs,mean_mv,sigma_mv\nnu,nfet,1,200,0,NaN\n", "not finite"),
-        ("unit,flavour,i_f,pairs,mean_mv,sigma_mv\nnu,nfet,1,200\n", "too few"),
-        ("unit,flavour,i_f,pairs,mean_mv,sigma_mv\n", "no rows"),
+        ("unit,i_f,pairs\nnu,1,200\n", "sigma_dvgs_mv"),
+        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,199,0,2\n", "fewer than 200"),
+        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200,0,x\n", "unparsed"),
+        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200,0,NaN\n", "not finite"),
+        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200\n", "too few"),
+        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\n", "no rows"),
     ] {
         let e = budget::parse_table(bad, "build/tables/mismatch.csv").unwrap_err();
         let m = format!("{e:#}");
