@@ -283,17 +283,44 @@ pub fn sources(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &cr
     let (i_f3, i_fo) = (if_of("MN3")?, if_of("MNO")?);
     let g3 = gm_over_id(pn.n, phit, i_f3);
     let go = gm_over_id(pn.n, phit, i_fo);
-    // the PMOS mirror: a gate offset of MPB (MPC) moves branch B's (C's) ratio by gm/ID·δ; MPA's moves both the other way
-    let pp = tab.params(&units.mirror, "tt", 27.0)?;
-    let (wu, lu) = (s.units[&units.mirror].w_um, s.units[&units.mirror].l_um);
-    let if_p = |d: &str, cur: f64| -> f64 {
-        let z = &s.sizing[d];
-        cur / (pp.isq * z.m as f64 * wu / (z.s as f64 * lu))
+    // the PMOS mirror: each self-cascode stack solved whole from the tables
+    // (solver::pmos_composite); an offset on a stack's bottom (top) units moves
+    // its current by g_b (g_t) per volt at the same VP. The diode MPB/MPBC
+    // sets VP for branch B's current, so an offset there moves branch B's
+    // ratio to A by +g; one on MPA/MPAC moves both ratios (B and C) by -g;
+    // one on MPC/MPCC moves C's ratio by +g.
+    let op = crate::solver::operating_point(tab, units, "tt", 27.0, sz)?;
+    let (pu, pc) = (tab.unit_at(&units.mirror, "tt", 27.0)?, tab.unit_at(&units.mirror_top, "tt", 27.0)?);
+    let (vsg, _) = crate::solver::pmos_diode(&pu, &pc, &aux, sz.k * i)?.context("the PMOS diode carries no current")?;
+    let g = |bot: &str, top: &str, vsd: f64| -> Result<(f64, f64)> {
+        let (b, t) = (&s.sizing[bot], &s.sizing[top]);
+        let at = |db: f64, dt: f64| crate::solver::pmos_composite(&pu, &pc, b.m, b.s, t.m, vsg + db, vsg + dt, vsd);
+        let gb = (at(STEP, 0.0)? / at(-STEP, 0.0)?).ln() / (2.0 * STEP);
+        let gt = (at(0.0, STEP)? / at(0.0, -STEP)?).ln() / (2.0 * STEP);
+        Ok((gb, gt))
     };
-    let (ifa, ifb, ifc) = (if_p("MPA", i), if_p("MPB", sz.k * i), if_p("MPC", i));
-    let (ga, gb, gc) = (gm_over_id(pp.n, phit, ifa), gm_over_id(pp.n, phit, ifb), gm_over_id(pp.n, phit, ifc));
+    let (gab, gat) = g("MPA", "MPAC", s.vdd_v - op.vn)?;
+    let (gbb, gbt) = g("MPB", "MPBC", vsg)?;
+    let (gcb, gct) = g("MPC", "MPCC", s.vdd_v - op.vg)?;
+    let pp = tab.params(&units.mirror, "tt", 27.0)?;
+    let pt = tab.params(&units.mirror_top, "tt", 27.0)?;
+    let if_of_p = |d: &str, cur: f64, p: &crate::model::Params| -> f64 {
+        let z = &s.sizing[d];
+        let u = &s.units[&z.unit];
+        cur / (p.isq * z.m as f64 * u.w_um / (z.s as f64 * u.l_um))
+    };
     Ok(vec![
-        Source { name: "PMOS mirror", devices: vec![dev("MPA", ifa, -(skb + skc) * ga)?, dev("MPB", ifb, skb * gb)?, dev("MPC", ifc, skc * gc)?] },
+        Source {
+            name: "PMOS mirror",
+            devices: vec![
+                dev("MPA", if_of_p("MPA", i, &pp), -(skb + skc) * gab)?,
+                dev("MPAC", if_of_p("MPAC", i, &pt), -(skb + skc) * gat)?,
+                dev("MPB", if_of_p("MPB", sz.k * i, &pp), skb * gbb)?,
+                dev("MPBC", if_of_p("MPBC", sz.k * i, &pt), skb * gbt)?,
+                dev("MPC", if_of_p("MPC", i, &pp), skc * gcb)?,
+                dev("MPCC", if_of_p("MPCC", i, &pt), skc * gct)?,
+            ],
+        },
         Source { name: "NMOS cascodes", devices: vec![dev("MN1", if_of("MN1")?, s1)?, dev("MN2", if_of("MN2")?, s2)?] },
         Source { name: "PTAT pair", devices: vec![dev("MN3", i_f3, s3 - g3)?, dev("MN4", if_of("MN4")?, s4)?] },
         Source { name: "self-cascode pair MN5/MN6", devices: vec![dev("MN5a", if_of("MN5")?, s5)?, dev("MN6a", if_of("MN6")?, s6)?] },

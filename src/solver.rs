@@ -718,3 +718,27 @@ pub fn pick(d: &[Drawn]) -> Result<Drawn> {
     }
     best.with_context(|| format!("no drawing to pick from (a drawing whose triode unit would be longer than the kit's {} um is left out)", crate::spec::L_MAX_UM))
 }
+
+/// The current of one PMOS self-cascode string pair (m_b strings of s_b
+/// units of `pu` under m_t units of `pc`), the bottom's gate at V_SG
+/// `vsg_b`, the top's at `vsg_t`, the drain `vsd` below VDD (all in the
+/// pfet's own frame): the node between them is solved so that both carry
+/// one current.
+pub fn pmos_composite(pu: &UnitAt, pc: &UnitAt, mb: u32, sb: u32, mt: u32, vsg_b: f64, vsg_t: f64, vsd: f64) -> Result<f64> {
+    let bottom = |v: f64| -> Result<f64> { Ok(mb as f64 * pu.stack_current(vsg_b, 0.0, v, sb, 1.0)?) };
+    let top = |v: f64| -> Result<f64> { Ok(mt as f64 * pc.current(vsg_t, v, vsd, 1.0)?) };
+    let (mut lo, mut hi) = (0.0, vsd.min(vsg_t));
+    for _ in 0..50 {
+        let m = 0.5 * (lo + hi);
+        if bottom(m)? < top(m)? {
+            lo = m;
+        } else {
+            hi = m;
+        }
+    }
+    let i = bottom(0.5 * (lo + hi))?;
+    if !(i > 0.0 && i.is_finite()) {
+        bail!("the PMOS composite carries no current at V_SG {vsg_b}/{vsg_t} V, V_SD {vsd} V");
+    }
+    Ok(i)
+}

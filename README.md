@@ -47,6 +47,7 @@ signoff/iref100n.toml.
 | centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md (each device's drawing, V_DS5 against the op, region margins at 1.62 V, -40 and 85 C, Idd at 85 C, eq. (13) beside the model); exit 1 on a device out of its region |
 | predict | `make predict` | sizing, tables | the model's Iref(T) against an ngspice sweep (Iref 25 %, box TC and signed ends 2x), at the sizing and with S7 x 1.3 |
 | study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search of 108 candidates of the spec's choices with the held-out corner fs (docs/attempts/tc_stretch.md); not run by CI |
+| budget | `make budget` (`ditsize budget specs/iref100n.toml --sizing build/iref100n/sizing.toml --mc build/iref100n/mc300.txt`) | sizing, tables (mismatch.csv), signoff's 300-sample Monte Carlo (seed 1) | docs/iref100n-mismatch.md: sigma(V_GS), sensitivity, contribution, share and area a device and source; exit 1 unless the total is within 1.5x of the Monte Carlo and the two largest sensitivities within 20 % of ngspice ops with a 1 mV gate source |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
 
@@ -56,14 +57,14 @@ without regenerated views fails.
 
 ## Not built yet
 
-The budget stage, the
+The
 whole-block assembly (start-up, routing between the arrays, pins), the
 symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
 
 ## Files
 
-    specs/iref100n.toml        the spec file (first sizing in units)
-    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, predict, example, layout/{units,tiler,gds,lef,check,geom}
+    specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch budget), study (the TC study), example, layout/{units,tiler,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off

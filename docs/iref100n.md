@@ -17,7 +17,7 @@ the datasheet (`ditsize characterise`, not built yet).
 | extraction | the three array cells extracted | same run, check pex |
 | LEF | the three array cells | same run, check lef |
 | corners | op, line, tc, startup and startup_slow benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
-| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.022 | same run, mismatch/schematic |
+| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.022; 300 samples (seed 1): 0.0233; the mismatch budget 0.0224, largest source the PMOS mirror (66 % of the variance), then the PTAT pair | same run, mismatch/schematic; `make budget` (docs/iref100n-mismatch.md) |
 
 Figures on the schematic with the solver's sizing, from the run `signoff run
 signoff/iref100n.toml` (benches/op.sp, line.sp, tc.sp, startup.sp,
