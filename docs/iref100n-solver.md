@@ -263,7 +263,9 @@ For the tables alone on two cores, see docs/tables.md.
 - `make` from a touched spec took 36 s at -j4 on this machine. That is over
   the 30 s aim. The solve takes about 35 s of it.
 - The tables took 157 s at -j6 on this machine's 8 cores, after the change of
-  nr's length. Their time on two cores was not measured again.
+  nr's length. With the TC study's bias units and the mismatch runs,
+  `taskset -c 2,3 make -j2 tables` in a clone of 868d0b7 took 791 s. That
+  is over the 2 min aim (docs/tables.md).
 
 ## 6. The TC study
 

@@ -49,7 +49,10 @@ also measures each unit's mismatch against inversion level (section
   tables: wall time 53 s" (ten runs on two cores). With the strings and the
   extra sweeps the solver needs, the same command printed "make tables:
   wall time 357 s" (run in a copy of the project beside it); the
-  2 min aim is not met.
+  2 min aim is not met. With the TC study's bias units (n7m, n7l and
+  their strings) and the mismatch runs, the same command in a clone of
+  868d0b7 (/tmp/tbl) printed "make tables: wall time 791 s". CI ran on
+  the other two cores at the time.
 
 ## The method
 
