@@ -11,80 +11,34 @@
 //! difference of the table model (src/solver.rs, `Offsets`). The sources add
 //! as a root sum of squares: the devices' offsets are independent.
 
+use crate::mismatch::Level;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 
-/// One row of build/tables/mismatch.csv: σ(ΔV_GS) of a pair of `unit` at `i_f`.
-#[derive(Debug, Clone, PartialEq)]
-pub struct MismatchRow {
-    pub unit: String,
-    pub i_f: f64,
-    pub pairs: u32,
-    /// σ(ΔV_GS) of a pair (V)
-    pub sigma: f64,
-}
-
-/// Fewest pairs a row of the mismatch table may rest on.
-pub const MIN_PAIRS: u32 = 200;
-
-/// Reads the mismatch table (a CSV with a header naming at least unit, i_f,
-/// pairs and sigma_dvgs_mv; src/mismatch.rs writes it); fails naming `what` on a missing column, an unparsed
-/// or non-finite value, a row of fewer than MIN_PAIRS pairs, or no rows.
-pub fn parse_table(text: &str, what: &str) -> Result<Vec<MismatchRow>> {
-    let mut lines = text.lines().filter(|l| !l.trim().is_empty() && !l.starts_with('#'));
-    let head: Vec<&str> = lines.next().with_context(|| format!("{what}: empty"))?.split(',').map(str::trim).collect();
-    let col = |name: &str| head.iter().position(|h| *h == name).with_context(|| format!("{what}: no column `{name}` in the header {head:?}"));
-    let (cu, ci, cp, cs) = (col("unit")?, col("i_f")?, col("pairs")?, col("sigma_dvgs_mv")?);
-    let mut out = Vec::new();
-    for (k, l) in lines.enumerate() {
-        let f: Vec<&str> = l.split(',').map(str::trim).collect();
-        let get = |c: usize| f.get(c).copied().with_context(|| format!("{what}: row {}: too few fields: {l}", k + 2));
-        let num = |c: usize| -> Result<f64> {
-            let v: f64 = get(c)?.parse().with_context(|| format!("{what}: row {}: unparsed number: {l}", k + 2))?;
-            if !v.is_finite() {
-                bail!("{what}: row {}: a value is not finite: {l}", k + 2);
-            }
-            Ok(v)
-        };
-        let pairs = num(cp)?;
-        if pairs < MIN_PAIRS as f64 || pairs.fract() != 0.0 {
-            bail!("{what}: row {}: {pairs} pairs, fewer than {MIN_PAIRS} or not whole: {l}", k + 2);
-        }
-        let (i_f, s) = (num(ci)?, num(cs)?);
-        if !(i_f > 0.0) || !(s > 0.0) {
-            bail!("{what}: row {}: i_f and sigma must be positive: {l}", k + 2);
-        }
-        out.push(MismatchRow { unit: get(cu)?.to_string(), i_f, pairs: pairs as u32, sigma: s * 1e-3 });
-    }
-    if out.is_empty() {
-        bail!("{what}: no rows");
-    }
-    Ok(out)
-}
-
-/// σ(ΔV_GS) of a pair of `unit` at inversion level `i_f`: linear in ln i_f
-/// between the table's levels; beyond its first or last level, that level's
-/// value (the second field says so). Fails when the unit has no rows.
-pub fn sigma_at(table: &[MismatchRow], unit: &str, i_f: f64) -> Result<(f64, bool)> {
+/// σ(ΔV_GS) of a pair of `unit` at inversion level `i_f` (V), from the
+/// mismatch table's rows (src/mismatch.rs reads and checks it): linear in
+/// ln i_f between the table's levels; beyond its first or last level, that
+/// level's value (the second field says so). Fails when the unit has no rows.
+pub fn sigma_at(table: &[Level], unit: &str, i_f: f64) -> Result<(f64, bool)> {
     if !(i_f > 0.0) || !i_f.is_finite() {
         bail!("an inversion level must be positive, got {i_f}");
     }
-    let mut rows: Vec<&MismatchRow> = table.iter().filter(|r| r.unit == unit).collect();
+    let mut rows: Vec<&Level> = table.iter().filter(|r| r.unit == unit).collect();
     if rows.is_empty() {
         bail!("the mismatch table has no rows of unit {unit} (make tables)");
     }
     rows.sort_by(|a, b| a.i_f.total_cmp(&b.i_f));
     let (first, last) = (rows[0], rows[rows.len() - 1]);
     if i_f <= first.i_f {
-        return Ok((first.sigma, i_f < first.i_f));
+        return Ok((first.sigma_mv * 1e-3, i_f < first.i_f));
     }
     if i_f >= last.i_f {
-        return Ok((last.sigma, i_f > last.i_f));
+        return Ok((last.sigma_mv * 1e-3, i_f > last.i_f));
     }
     for w in rows.windows(2) {
         if i_f <= w[1].i_f {
             let x = (i_f / w[0].i_f).ln() / (w[1].i_f / w[0].i_f).ln();
-            return Ok((w[0].sigma + x * (w[1].sigma - w[0].sigma), false));
+            return Ok(((w[0].sigma_mv + x * (w[1].sigma_mv - w[0].sigma_mv)) * 1e-3, false));
         }
     }
     unreachable!("i_f lies within the table's levels")
@@ -248,7 +202,7 @@ fn sens_of(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate:
 /// inversion level and sensitivity from the table model, its σ(V_GS) from the
 /// mismatch table. The start-up devices are left out: MS3 is off and MS1
 /// and MS2 feed only the node X in operation, so they do not bear on Iref.
-pub fn sources(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate::solver::Sizes, s: &crate::spec::Spec, table: &[MismatchRow]) -> Result<Vec<Source>> {
+pub fn sources(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate::solver::Sizes, s: &crate::spec::Spec, table: &[Level]) -> Result<Vec<Source>> {
     use crate::solver::{aux_of, margins};
     let aux = aux_of(s)?;
     let ms = margins(tab, units, sz, &aux, "tt", 27.0, s.vdd_v)?;

@@ -387,7 +387,7 @@ fn run_budget(build: &Path, spec_path: &Path, sizing: &Path, mc: &Path) -> Resul
     let sz = solver::sizes_of(&s, &tab)?;
     let tpath = build.join("tables").join("mismatch.csv");
     let ttext = std::fs::read_to_string(&tpath).with_context(|| format!("{}: no mismatch table (make tables)", tpath.display()))?;
-    let table = budget::parse_table(&ttext, &tpath.display().to_string())?;
+    let table = ditsize::mismatch::parse_csv(&ttext, &tpath.display().to_string())?;
     let sources = budget::sources(&tab, &units, &sz, &s, &table)?;
     let total = budget::total(&sources)?;
     let big = budget::largest(&sources)?;

@@ -283,7 +283,9 @@ pub fn csv(levels: &[Level], generator: &str) -> String {
     s
 }
 
-/// Reads mismatch.csv back (the tests and a later budget stage): every row whole and finite.
+/// Reads mismatch.csv back (the budget stage, src/budget.rs, and the tests):
+/// every row whole and finite, of at least PAIRS_MIN pairs, with a positive
+/// i_f and σ.
 pub fn parse_csv(text: &str, what: &str) -> Result<Vec<Level>> {
     let mut lines = text.lines().enumerate().filter(|(_, l)| !l.trim().is_empty() && !l.starts_with('#'));
     let (_, head) = lines.next().with_context(|| format!("{what}: empty"))?;
@@ -300,6 +302,12 @@ pub fn parse_csv(text: &str, what: &str) -> Result<Vec<Level>> {
             bail!("{what}:{}: {} fields, not 10: {line}", k + 1, f.len());
         }
         let pairs = f[7].parse::<usize>().ok().with_context(|| format!("{what}:{}: pairs is not a count: {line}", k + 1))?;
+        if pairs < PAIRS_MIN {
+            bail!("{what}:{}: {pairs} pairs, fewer than {PAIRS_MIN}: {line}", k + 1);
+        }
+        if !(num(5)? > 0.0) || !(num(9)? > 0.0) {
+            bail!("{what}:{}: i_f and sigma must be positive: {line}", k + 1);
+        }
         out.push(Level {
             flavour: f[0].to_string(),
             unit: f[1].to_string(),

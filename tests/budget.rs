@@ -1,15 +1,16 @@
 //! The mismatch budget's pure parts: the table reader, the interpolation,
 //! the sum, the largest source, the Monte Carlo reader and the two holds.
 
-use ditsize::budget::{self, Device, MismatchRow, Source};
+use ditsize::budget::{self, Device, Source};
 
-const TABLE: &str = "unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,0.1,200,0.01,1.0\nnu,nfet,1,200,0.02,2.0\nnu,nfet,10,200,0.03,4.0\n";
+const TABLE: &str = "flavour,unit,w_um,l_um,isq_na,i_f,id_na,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnfet,nu,8,16,173.7,0.1,8.685,200,0.01,1.0\nnfet,nu,8,16,173.7,1,86.85,200,0.02,2.0\nnfet,nu,8,16,173.7,10,868.5,200,0.03,4.0\n";
 
+// The table is read by mismatch::parse_csv (its garbled and short cases are
+// tests/mismatch.rs's); the budget interpolates it.
 #[test]
-fn the_table_reads_and_interpolates_in_ln_i_f() {
-    let t = budget::parse_table(TABLE, "t.csv").unwrap();
+fn the_table_interpolates_in_ln_i_f() {
+    let t = ditsize::mismatch::parse_csv(TABLE, "t.csv").unwrap();
     assert_eq!(t.len(), 3);
-    assert_eq!(t[1], MismatchRow { unit: "nu".into(), i_f: 1.0, pairs: 200, sigma: 2.0e-3 });
     // halfway in ln between 1 and 10 (i_f = sqrt(10)): 3 mV
     let (s, c) = budget::sigma_at(&t, "nu", 10f64.sqrt()).unwrap();
     assert!((s - 3.0e-3).abs() < 1e-12 && !c);
@@ -19,23 +20,6 @@ fn the_table_reads_and_interpolates_in_ln_i_f() {
     assert_eq!(budget::sigma_at(&t, "nu", 0.05).unwrap(), (1.0e-3, true));
     assert!(budget::sigma_at(&t, "nx", 1.0).is_err());
     assert!(budget::sigma_at(&t, "nu", f64::NAN).is_err());
-}
-
-#[test]
-fn a_missing_or_garbled_table_fails_naming_the_file() {
-    for (bad, what) in [
-        ("", "empty"),
-        ("unit,i_f,pairs\nnu,1,200\n", "sigma_dvgs_mv"),
-        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,199,0,2\n", "fewer than 200"),
-        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200,0,x\n", "unparsed"),
-        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200,0,NaN\n", "not finite"),
-        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\nnu,nfet,1,200\n", "too few"),
-        ("unit,flavour,i_f,pairs,mean_dvgs_mv,sigma_dvgs_mv\n", "no rows"),
-    ] {
-        let e = budget::parse_table(bad, "build/tables/mismatch.csv").unwrap_err();
-        let m = format!("{e:#}");
-        assert!(m.contains("build/tables/mismatch.csv") && m.contains(what), "{bad:?}: {m}");
-    }
 }
 
 fn dev(name: &'static str, sigma_mv: f64, sens: f64) -> Device {

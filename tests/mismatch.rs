@@ -272,6 +272,10 @@ fn a_garbled_table_is_refused() {
         format!("{head}nfet,nu,8,16,173.7,30,2605,200,0.01,nan\n"),
         format!("{head}nfet,nu,8,16,173.7,30,2605,200,0.01\n"),
         format!("{head}nfet,nu,8,16,173.7,30,2605,two,0.01,0.41\n"),
+        // one pair short of the table's count, a non-positive sigma or level
+        format!("{head}nfet,nu,8,16,173.7,30,2605,199,0.01,0.41\n"),
+        format!("{head}nfet,nu,8,16,173.7,30,2605,200,0.01,0\n"),
+        format!("{head}nfet,nu,8,16,173.7,-1,2605,200,0.01,0.41\n"),
         head.to_string(),
         String::new(),
     ] {
