@@ -114,17 +114,6 @@ fn quantise_and_snap() {
 }
 
 #[test]
-fn the_centring_op_log_is_read_strictly() {
-    assert_eq!(predict::parse_op("iref = 9.99e-08\nx5 = 0.0727\n").unwrap(), (9.99e-08, 0.0727));
-    // a missing figure, an unparsed one, a dead core
-    assert!(predict::parse_op("iref = 9.99e-08\n").is_err());
-    assert!(predict::parse_op("x5 = 0.0727\n").is_err());
-    assert!(predict::parse_op("iref = abc\nx5 = 0.07\n").is_err());
-    assert!(predict::parse_op("iref = 1e-12\nx5 = 0.07\n").is_err());
-    assert!(predict::parse_op("").is_err());
-}
-
-#[test]
 fn a_node_voltage_just_past_its_tolerance_fails_above_and_below() {
     use ditsize::predict::hold_vds;
     let sim = [("MN1", 0.300), ("MN5", 0.030)];
@@ -170,4 +159,8 @@ fn the_node_op_log_must_hold_every_node() {
     assert!(parse_nodes(&log.replace("vg = 0.1", "vg = nan")).is_err());
     assert!(parse_nodes(&log.replace("iref = 1.0e-07", "iref = 1.0e-12")).is_err());
     assert!(vds_of_nodes(&v[1..]).is_err());
+    // one node by name; a name not in the list, or too few values, fails
+    assert_eq!(ditsize::predict::node(&v, "vn").unwrap(), 0.2);
+    assert!(ditsize::predict::node(&v, "vz").is_err());
+    assert!(ditsize::predict::node(&v[..3], "x5").is_err());
 }
