@@ -351,9 +351,7 @@ fn run_centre(build: &Path, spec_path: &Path) -> Result<()> {
     let idd_sim = predict::node(&nodes, "idd")?;
     md += &format!("\nIref {:.2} nA (ngspice) against {:.2} nA (model); Idd {:.1} nA (ngspice) against {:.1} nA (model) at tt, 27 C.\n", i_fin * 1e9, fop.i * 1e9, idd_sim * 1e9, idd27 * 1e9);
     let misses = predict::hold_vds(&mod_vds, &sim_vds)?;
-    if (idd27 / idd_sim - 1.0).abs() > 0.1 {
-        anyhow::bail!("the model's Idd {:.1} nA misses the op's {:.1} nA by more than 10 %", idd27 * 1e9, idd_sim * 1e9);
-    }
+    predict::hold_idd(idd27, idd_sim)?;
     if !misses.is_empty() {
         anyhow::bail!("the model's node voltages miss the op's: {}", misses.join("; "));
     }
@@ -554,7 +552,7 @@ fn run_study(build: &Path, spec_path: &Path, sizing: &Path, jobs: usize) -> Resu
         }
     }
     let ranked = study::rank(ok);
-    md += &format!("\n## 2. The search\n\n{} candidates (study::candidates), each sized by the solver (continuous S7 and triode strength, Iref(27 C, tt) = {} nA and level about its null temperature) and predicted at the corners; the held-out corner {} enters neither the ranking nor this table. Ranked by the worst predicted box TC over {}, in three groups: drawable and trusted; drawable only; the rest. Drawable: a whole-unit drawing of the bias unit (m <= 8 strings of 4..8) meets the solved S7 within 15 %. Trusted: the triode strength within {:.2}..{:.2} of the tabled unit's (the model scales the tabled unit's current by it, while the kit's threshold moves with length). {} candidates found no solution (listed below the table).\n\n| rank | MN7 unit | MN3 | i_f3 | K | MN4 | MN6:MN5 strings | null (C) | S7 | drawable | triode strength | {} | worst (ppm/C) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+    md += &format!("\n## 2. The search\n\n{} candidates (study::candidates), each sized by the solver (continuous S7 and triode strength, Iref(27 C, tt) = {} nA and level about its null temperature) and predicted at the corners; the corner kept out of the choice, {}, enters neither the ranking nor this table. Ranked by the worst predicted box TC over {}, in three groups: drawable and trusted; drawable only; the rest. Drawable: a whole-unit drawing of the bias unit (m <= 8 strings of 4..8) meets the solved S7 within 15 %. Trusted: the triode strength within {:.2}..{:.2} of the tabled unit's (the model scales the tabled unit's current by it, while the kit's threshold moves with length). {} candidates found no solution (listed below the table).\n\n| rank | MN7 unit | MN3 | i_f3 | K | MN4 | MN6:MN5 strings | null (C) | S7 | drawable | triode strength | {} | worst (ppm/C) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
         cands.len(), s.iref_na, study::HELD_OUT, chosen.join(", "), study::TRUSTED.0, study::TRUSTED.1, failed.len(), chosen.join(" | "));
     for (k, o) in ranked.iter().enumerate() {
         let c = &o.cand;
@@ -603,13 +601,13 @@ fn run_study(build: &Path, spec_path: &Path, sizing: &Path, jobs: usize) -> Resu
             Err(e) => md += &format!("| {} | rejected: {} | | | | |\n", k + 1, format!("{e:#}").replace('|', "/")),
         }
     }
-    // after the choice: the held-out corner
+    // after the choice: the corner kept out of it
     let (w, k, d, dsz, cu) = best.context("no candidate was swept")?;
     let g = solver::operating_point(&tab, &cu, study::HELD_OUT, 27.0, &dsz)?;
     let net = dir.join(format!("rank{k}")).join("netlist.spice");
     let held = predict::simulate_at(&dir.join(format!("rank{k}")).join(study::HELD_OUT), &net, s.vdd_v, &g, study::HELD_OUT)?.tc()?;
     let held_model = solver::box_tc(&solver::iref_curve(&tab, &cu, study::HELD_OUT, &dsz)?)?;
-    md += &format!("\nChosen: rank {k} (least ngspice worst over the chosen corners, {w:.0} ppm/C): MN3 {} x {}, K = {}, MN6:MN5 {}:{}, null {} C, MN7 {} x {} of {}, triode unit L {} um.\n\nAfter the choice, the held-out corner {}: {held:.0} ppm/C in ngspice, {held_model:.0} ppm/C predicted.\n",
+    md += &format!("\nChosen: rank {k} (least ngspice worst over the chosen corners, {w:.0} ppm/C): MN3 {} x {}, K = {}, MN6:MN5 {}:{}, null {} C, MN7 {} x {} of {}, triode unit L {} um.\n\nAfter the choice, the corner kept out of it, {}: {held:.0} ppm/C in ngspice, {held_model:.0} ppm/C predicted.\n",
         d.sizing["MN3"].m, d.sizing["MN3"].s, d.ptat_ratio, d.sizing["MN6a"].m, d.sizing["MN5a"].m, d.null_temp_c.unwrap_or(f64::NAN), d.sizing["MN7"].m, d.sizing["MN7"].s, cu.bias, d.units[&units.triode].l_um, study::HELD_OUT);
     let out = build.join(&s.name).join("tc-study.md");
     write_atomic(&out, md.as_bytes())?;

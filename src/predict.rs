@@ -326,3 +326,17 @@ pub fn with_gate_offset(netlist: &str, devices: &[&str], volts: f64) -> Result<S
     }
     Ok(out.join("\n") + "\n")
 }
+
+/// Most the model's Idd may stand from the op's (10 %).
+pub const IDD_TOL: f64 = 0.1;
+
+/// Holds the model's Idd to the op's: both positive and finite, within IDD_TOL.
+pub fn hold_idd(model: f64, sim: f64) -> Result<()> {
+    if !(model > 0.0 && model.is_finite() && sim > 0.0 && sim.is_finite()) {
+        bail!("Idd must be positive and finite (model {model}, op {sim})");
+    }
+    if (model / sim - 1.0).abs() > IDD_TOL {
+        bail!("the model's Idd {:.1} nA misses the op's {:.1} nA by more than {:.0} %", model * 1e9, sim * 1e9, IDD_TOL * 100.0);
+    }
+    Ok(())
+}

@@ -36,6 +36,9 @@ fn the_total_is_the_root_sum_of_squares_and_the_largest_is_picked_in_either_orde
     assert_eq!(budget::largest(&[b.clone(), a.clone()]).unwrap().name, "b");
     let s = budget::two_largest_sens(&[a.clone(), Source { name: "c", devices: vec![dev("MN7", 1.0, 9.0), dev("MN1", 1.0, 0.1)] }]).unwrap();
     assert_eq!((s[0].0, s[1].0), ("MN7", "MN3"));
+    // the same devices in the other order give the same two
+    let s = budget::two_largest_sens(&[Source { name: "c", devices: vec![dev("MN1", 1.0, 0.1), dev("MN7", 1.0, 9.0)] }, a.clone()]).unwrap();
+    assert_eq!((s[0].0, s[1].0), ("MN7", "MN3"));
     assert!(budget::total(&[]).is_err());
     assert!(budget::largest(&[]).is_err());
     let nan = Source { name: "n", devices: vec![dev("MN5a", f64::NAN, 1.0)] };

@@ -164,3 +164,21 @@ fn the_node_op_log_must_hold_every_node() {
     assert!(ditsize::predict::node(&v, "vz").is_err());
     assert!(ditsize::predict::node(&v[..3], "x5").is_err());
 }
+
+#[test]
+fn the_model_idd_just_past_ten_percent_fails_above_and_below() {
+    use ditsize::predict::hold_idd;
+    hold_idd(439.9e-9, 400e-9).unwrap();
+    hold_idd(360.1e-9, 400e-9).unwrap();
+    assert!(hold_idd(440.1e-9, 400e-9).is_err());
+    assert!(hold_idd(359.9e-9, 400e-9).is_err());
+    assert!(hold_idd(f64::NAN, 400e-9).is_err());
+    assert!(hold_idd(400e-9, 0.0).is_err());
+}
+
+#[test]
+fn an_offset_on_devices_of_two_gate_nets_is_refused() {
+    let net = ".subckt a VSS VN VG\nXMN4_1_1 nb VN X5 VSS m W=8 L=16 nf=1\nXMN2_1_1 vp VG nb VSS m W=2 L=4 nf=1\n.ends a\n";
+    let e = ditsize::predict::with_gate_offset(net, &["MN4", "MN2"], 1e-3).unwrap_err();
+    assert!(format!("{e:#}").contains("one gate net"), "{e:#}");
+}

@@ -152,3 +152,18 @@ fn the_margins_and_the_supply_current_of_the_test_sizing() {
         assert!(idd > 380e-9 && idd < 500e-9 && ms1 > 20e-9 && ms1 < 45e-9, "{c}: {idd} {ms1}");
     }
 }
+
+#[test]
+fn the_drawing_of_least_predicted_tc_is_picked_in_either_order() {
+    let (_, _, sz) = setup();
+    let d = |m7: u32, n7: u32, worst: f64| solver::Drawn { m7, n7, s7: 0.1, l_nr: 12.8, worst, sizes: sz };
+    for v in [vec![d(2, 7, 256.0), d(1, 4, 283.0)], vec![d(1, 4, 283.0), d(2, 7, 256.0)]] {
+        assert_eq!(solver::pick(&v).unwrap().worst, 256.0);
+    }
+    // on a tie the drawing of more units, in either order
+    for v in [vec![d(1, 4, 256.0), d(2, 7, 256.0)], vec![d(2, 7, 256.0), d(1, 4, 256.0)]] {
+        assert_eq!((solver::pick(&v).unwrap().m7, solver::pick(&v).unwrap().n7), (2, 7));
+    }
+    // nothing to pick from fails
+    assert!(solver::pick(&[]).is_err());
+}
