@@ -7,7 +7,7 @@
 //! length) and names in `[solver]` what the solver draws and from what. The
 //! solver writes the rest into a sizing file (`apply_sizing`). A file may
 //! instead draw every device in `[sizing]`: a complete drawing, the form of
-//! the test cases and of a sizing fixed by hand.
+//! the test cases and of a complete sizing written outside the solver.
 //!
 //! This module reads the file format only: a garbled file, an unknown key, a
 //! missing key or a non-positive size is refused with the key and its line;

@@ -20,9 +20,11 @@ use crate::spec::{Size, Spec};
 use crate::tables::{CORNERS, TEMPS};
 use anyhow::{bail, Context, Result};
 
-/// The corner the search never looks at while choosing: neither the model's
-/// prediction nor ngspice's figure at it enters the ranking; it is reported
-/// after the choice.
+/// The corner the search keeps out of its choice: neither the model's
+/// prediction nor ngspice's figure at it enters the ranking or the choice
+/// among the swept candidates; it is swept after the choice. (For a
+/// candidate whose sizing signoff has already run, its figure there was
+/// known before: docs/attempts/tc_stretch.md says where.)
 pub const HELD_OUT: &str = "fs";
 /// Most candidates, in rank order, drawn and swept by ngspice to find the
 /// best three whose sweeps hold at every chosen corner (a candidate whose

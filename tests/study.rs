@@ -47,7 +47,7 @@ fn outcome(tc: [f64; 5], draw_err: f64) -> Outcome {
 
 #[test]
 fn the_ranking_takes_the_least_worst_of_the_chosen_corners() {
-    // CORNERS = tt, ss, ff, sf, fs; the held-out corner fs never counts
+    // CORNERS = tt, ss, ff, sf, fs; fs, the corner kept out of the choice, never counts
     assert_eq!(study::HELD_OUT, "fs");
     let a = outcome([100.0, 120.0, 90.0, 110.0, 500.0], 0.0);
     let b = outcome([100.0, 130.0, 90.0, 110.0, 10.0], 0.0);

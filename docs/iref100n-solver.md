@@ -191,7 +191,8 @@ gives 139.0 nA. The model gives 100.32 nA.
 - Eq. (13) is not the root of the equations it says it combines. Its eq. (5)
   drops the root term of the quadratic in V_G, and eq. (13)'s PTAT term does
   not scale with the sizes as the other two do. src/regions.rs sets this out,
-  and tests/regions.rs checks both forms at one point written out by hand.
+  and tests/regions.rs checks both forms at one point whose expected value
+  is worked out in the test's comment.
 - The square law's premises do not hold here: MN3 and MN4 are not in weak
   inversion (i_f 0.4..3) and MN7 is not in strong inversion (i_f near 4).
 - Neither square-law figure sizes anything.
@@ -274,7 +275,9 @@ two things:
 
 - It splits Iref(T) into its factors, with freeze experiments, and compares
   the model's bowl with ngspice's on the same sizing.
-- It searches 108 candidates of the spec's choices, with fs held out.
+- It searches 108 candidates of the spec's choices, with fs kept out of
+  the ranking and the choice. fs had been read for the spec's own sizing
+  before (docs/attempts/tc_stretch.md).
 
 The verdict, the four attempts and what bounds the bowl are in
 docs/attempts/tc_stretch.md. The spec keeps its choice: the best candidate

@@ -57,7 +57,7 @@ One UICM parameter of every unit made straight in T between -40 and 85 C (its sl
 
 ## 2. The search
 
-108 candidates (study::candidates), each sized by the solver (continuous S7 and triode strength, Iref(27 C, tt) = 100 nA and level about its null temperature) and predicted at the corners; the held-out corner fs enters neither the ranking nor this table. Ranked by the worst predicted box TC over tt, ss, ff, sf, in three groups: drawable and trusted; drawable only; the rest. Drawable: a whole-unit drawing of the bias unit (m <= 8 strings of 4..8) meets the solved S7 within 15 %. Trusted: the triode strength within 0.80..1.25 of the tabled unit's (the model scales the tabled unit's current by it, while the kit's threshold moves with length). 28 candidates found no solution (listed below the table).
+108 candidates (study::candidates), each sized by the solver (continuous S7 and triode strength, Iref(27 C, tt) = 100 nA and level about its null temperature) and predicted at the corners; the corner kept out of the choice, fs, enters neither the ranking nor this table. Ranked by the worst predicted box TC over tt, ss, ff, sf, in three groups: drawable and trusted; drawable only; the rest. Drawable: a whole-unit drawing of the bias unit (m <= 8 strings of 4..8) meets the solved S7 within 15 %. Trusted: the triode strength within 0.80..1.25 of the tabled unit's (the model scales the tabled unit's current by it, while the kit's threshold moves with length). 28 candidates found no solution (listed below the table).
 
 | rank | MN7 unit | MN3 | i_f3 | K | MN4 | MN6:MN5 strings | null (C) | S7 | drawable | triode strength | tt | ss | ff | sf | worst (ppm/C) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -182,4 +182,4 @@ One UICM parameter of every unit made straight in T between -40 and 85 C (its sl
 
 Chosen: rank 3 (least ngspice worst over the chosen corners, 278 ppm/C): MN3 1 x 2, K = 8, MN6:MN5 2:4, null 10 C, MN7 2 x 7 of n7, triode unit L 12.795 um.
 
-After the choice, the held-out corner fs: 250 ppm/C in ngspice, 246 ppm/C predicted.
+After the choice, the corner kept out of it, fs: 250 ppm/C in ngspice, 246 ppm/C predicted.

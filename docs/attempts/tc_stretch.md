@@ -7,12 +7,20 @@ prints it with its figure. The paper's 48 ppm/°C at tt is the moonshot.
 **Best figure reached: 278 ppm/°C** (sf), on the sizing the spec already
 had:
 
-| corner | tt | ss | ff | sf | fs (held out) |
+| corner | tt | ss | ff | sf | fs (kept out of the choice) |
 |---|---|---|---|---|---|
 | box TC (ppm/°C) | 250 | 268 | 260 | 278 | 250 |
 
 These come from `make study`'s ngspice sweeps (docs/tc-study.md, section 2).
 signoff's tc row reads 249..277 ppm/°C on the same sizing.
+
+**What "kept out" means here.** The search's ranking and its choice among the
+swept candidates read tt, ss, ff and sf only. fs was swept after the choice.
+The chosen candidate is the sizing the spec already had, though. signoff's
+tc row had read fs on it in earlier runs (251 ppm/°C, docs/iref100n-solver.md).
+So for the chosen sizing, fs is not a figure nobody had seen before the
+choice. For every other candidate, its ngspice fs figure was not produced
+before the choice, except the one probe of attempt 2.
 
 **Runs named below:**
 
@@ -66,7 +74,10 @@ PTAT pair deep in weak inversion, so that V_DS5 = n·φt·ln K holds. The search
 
 ## Attempt 1: the search over the spec's choices (study, section 2)
 
-**What changed.** Nothing was fixed by hand. 108 candidates, over:
+**What changed.** The candidate list in src/study.rs (study::candidates) was
+widened twice after seeing results. It held 72 candidates, then 144 (more K),
+then the present 108 (with three MN7 units). The figures here are those of
+the last list, over:
 - MN3 at i_f 2.3, 0.58 and 0.29;
 - K = 4, 6 and 8;
 - MN6:MN5 at 1:4 and 2:4 strings;
@@ -78,7 +89,7 @@ combined models bin nfet_01v8 in L from 0.15 to 20.2 µm; the study's bias
 units sit at 2, 8 and 16 µm.
 
 **Ranking.** Each candidate is ranked by the model's worst box TC over tt,
-ss, ff and sf. fs is held out.
+ss, ff and sf. fs is kept out of the ranking and the choice.
 
 **Reached:**
 - 28 candidates have no solution.
@@ -120,8 +131,8 @@ drawing that needs such a length.
 **Probe.** Each 34.6 µm triode unit was replaced by two 17.3 µm units in
 series, the same W/L. Result: 391 / 355 / 421 / 462 ppm/°C (tt/ss/ff/sf).
 Iref rises by 5 % over the range where the model predicted it level. The
-probe also printed fs (329 ppm/°C). For this probe netlist fs is therefore
-not held out; nothing was chosen from it.
+probe also printed fs (329 ppm/°C), so fs was seen for this netlist.
+Nothing was chosen from it.
 
 **Why.** The model reads a triode strength far from 1 as the tabled
 unit's current scaled by 1/L. The kit's threshold moves with length, and
