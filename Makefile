@@ -1,5 +1,5 @@
 # ditsize flow: spec -> gm/ID tables (ngspice) -> solve -> centre -> netlists ->
-# unit transistors (Magic) -> tiled arrays (GDS, LEF).
+# unit transistors (Magic) -> tiled arrays (GDS, LEF) -> the top cell.
 #   make             every view of every spec in specs/ (build/views/, build/gds/), tables included
 #   make tables      the gm/ID and mismatch tables of every drawn unit: build/tables/*.csv (prints its wall time)
 #   make test        the tool's tests and the worked example (`ditsize example`)
@@ -15,13 +15,13 @@ SPEC     ?= specs/$(BLOCK).toml
 BIN      := target/release/ditsize
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
-ARRAYS   := $(BLOCK)_pmir $(BLOCK)_ptat $(BLOCK)_sc
+ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile tables table-runs mismatch-runs check-layout predict budget study views signoff test clean
+.PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
-	@start=$$(date +%s); $(MAKE) --no-print-directory netlist tile && \
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist assemble && \
 	echo "make: wall time $$(( $$(date +%s) - start )) s"
 
 bin: $(BIN)
@@ -92,16 +92,22 @@ build/units/.drawn: build/$(BLOCK)/units.txt magic/units.tcl
 	DITSIZE_BLOCK=$(BLOCK) $(MAGIC) magic/units.tcl </dev/null
 	@touch $@
 
-# tile: the arrays, GDS and LEF
-TILED := $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/views/$(BLOCK)/%.lef)
+# tile: the arrays, GDS, LEF and placement grid
+TILED := $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/views/$(BLOCK)/%.lef) $(ARRAYS:%=build/views/$(BLOCK)/%.grid)
 tile: $(TILED)
 $(TILED) &: build/units/.drawn $(SPEC) $(SIZING) $(BIN)
 	$(BIN) tile $(SPEC) --sizing $(SIZING)
 
-check-layout: $(TILED)
-	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds)
+# assemble: the top cell from the arrays' GDS and LEF
+TOP := build/gds/$(BLOCK).gds build/views/$(BLOCK)/$(BLOCK).lef
+assemble: $(TOP)
+$(TOP) &: $(TILED) $(SPEC) $(BIN)
+	$(BIN) assemble $(SPEC)
 
-views: netlist tile $(REPORT)
+check-layout: $(TILED) $(TOP)
+	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
+
+views: netlist assemble $(REPORT)
 	mkdir -p views/$(BLOCK)
 	cp build/views/$(BLOCK)/* views/$(BLOCK)/
 	cp $(REPORT) docs/$(BLOCK)-sizing.md
@@ -128,7 +134,7 @@ study: $(SIZING) $(TABLE_CSV) $(BIN)
 	$(BIN) study $(SPEC) --sizing $(SIZING) --jobs $(STUDY_JOBS)
 	cp build/$(BLOCK)/tc-study.md docs/tc-study.md
 
-signoff: netlist tile
+signoff: netlist assemble
 	signoff run signoff/$(BLOCK).toml
 
 test: $(BIN) $(TABLE_CSV)

@@ -55,8 +55,8 @@ pub const DEVICES: &[Device] = &[
     dev("MN7", "VG", "VG", "x6", "VSS"),
     dev("MN6b", "x6", "VG", "m6", "VSS"),
     dev("MN6a", "m6", "VG", "VSS", "VSS"),
-    // start-up (top level): MS1 always on and weak, MS2 senses VN, MS3 pulls VP
-    // weakly (a limited kick: docs/iref100n-startup.md)
+    // start-up (iref100n_start): MS1 always on and weak, MS2 senses VN, MS3
+    // pulls VP weakly (a limited kick: docs/iref100n-startup.md)
     dev("MS1", "X", "VSS", "VDD", "VDD"),
     dev("MS2", "X", "VN", "VSS", "VSS"),
     dev("MS3", "VP", "X", "VSS", "VSS"),
@@ -67,46 +67,85 @@ pub fn device_names() -> impl Iterator<Item = &'static str> {
     DEVICES.iter().map(|d| d.name)
 }
 
-/// A matched group laid out as one cell.
+/// A matched group: units of one flavour in one guard ring, on one rail.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Array {
-    pub cell: &'static str,
+pub struct Group {
     pub flavour: Flavour,
     /// the rail its dummies and guard ring sit on
     pub rail: &'static str,
     pub ports: &'static [&'static str],
     pub devices: &'static [&'static str],
+    /// most units in a row before the tiler starts another row
+    pub max_cols: usize,
+}
+
+/// A cell of the block: one group, or groups stacked in one column (the
+/// start-up's PMOS pull-up and its NMOS sense and kick).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Array {
+    pub cell: &'static str,
+    pub ports: &'static [&'static str],
+    pub groups: &'static [Group],
+}
+
+impl Array {
+    pub fn devices(&self) -> impl Iterator<Item = &'static str> + '_ {
+        self.groups.iter().flat_map(|g| g.devices.iter().copied())
+    }
 }
 
 pub const ARRAYS: &[Array] = &[
     Array {
         cell: "iref100n_pmir",
-        flavour: Flavour::Pfet,
-        rail: "VDD",
         ports: &["VDD", "VP", "VN", "VG"],
-        devices: &["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC"],
+        groups: &[Group {
+            flavour: Flavour::Pfet,
+            rail: "VDD",
+            ports: &["VDD", "VP", "VN", "VG"],
+            devices: &["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC"],
+            max_cols: 8,
+        }],
     },
     Array {
         cell: "iref100n_ptat",
-        flavour: Flavour::Nfet,
-        rail: "VSS",
         ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
-        devices: &["MN1", "MN3", "MN2", "MN4", "MNOC", "MNO"],
+        groups: &[Group {
+            flavour: Flavour::Nfet,
+            rail: "VSS",
+            ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
+            devices: &["MN1", "MN3", "MN2", "MN4", "MNOC", "MNO"],
+            max_cols: 8,
+        }],
     },
     Array {
         cell: "iref100n_sc",
-        flavour: Flavour::Nfet,
-        rail: "VSS",
         ports: &["VSS", "VG", "X5"],
-        devices: &["MN5b", "MN5a", "MN7", "MN6b", "MN6a"],
+        groups: &[Group {
+            flavour: Flavour::Nfet,
+            rail: "VSS",
+            ports: &["VSS", "VG", "X5"],
+            devices: &["MN5b", "MN5a", "MN7", "MN6b", "MN6a"],
+            max_cols: 8,
+        }],
+    },
+    // MS1's gate is VSS inside a VDD ring, and X joins the two groups: both
+    // leave the cell as ports and the top cell's channel joins them
+    Array {
+        cell: "iref100n_start",
+        ports: &["VDD", "VSS", "X", "VN", "VP"],
+        groups: &[
+            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
+            Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "X", "VN", "VP"], devices: &["MS2", "MS3"], max_cols: 8 },
+        ],
     },
 ];
 
-/// The block's own ports.
+/// The block's own ports, and its supply nets among them.
 pub const PORTS: &[&str] = &["VDD", "VSS", "IOUT"];
+pub const RAILS: &[&str] = &["VDD", "VSS"];
 
-/// Devices drawn at the top level, outside the arrays (start-up).
-pub const TOP_DEVICES: &[&str] = &["MS1", "MS2", "MS3"];
+/// The top cell's column, from the top (the VDD side) down.
+pub const COLUMN: &[&str] = &["iref100n_pmir", "iref100n_start", "iref100n_ptat", "iref100n_sc"];
 
 pub fn device(name: &str) -> &'static Device {
     DEVICES.iter().find(|d| d.name == name).expect("device of the topology")

@@ -2,7 +2,7 @@
 //! ngspice netlist (build/NAME/NAME.ngspice.spice) and the unit list that
 //! Magic draws (build/NAME/units.txt), all from the spec's sizing.
 
-use crate::circuit::{self, ARRAYS, PORTS, TOP_DEVICES};
+use crate::circuit::{self, ARRAYS, PORTS};
 use crate::spec::Spec;
 use std::fmt::Write;
 
@@ -48,7 +48,8 @@ fn unit_line(spec: &Spec, u: &circuit::UnitInst, dialect: Dialect) -> String {
     line
 }
 
-/// The whole netlist text: one subcircuit per array cell, then the block.
+/// The whole netlist text: one subcircuit per array cell, then the block,
+/// which holds only the arrays.
 pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "{header}");
@@ -58,8 +59,8 @@ pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
     }
     for a in ARRAYS {
         let _ = writeln!(out, "\n.subckt {} {}", a.cell, a.ports.join(" "));
-        for d in a.devices {
-            let sz = &spec.sizing[*d];
+        for d in a.devices() {
+            let sz = &spec.sizing[d];
             let _ = writeln!(out, "* {d}: {} x {} units of {} in series", sz.m, sz.s, sz.unit);
             for u in circuit::units_of(spec, d) {
                 let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
@@ -71,13 +72,6 @@ pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
     for a in ARRAYS {
         let short = a.cell.trim_start_matches(&format!("{}_", spec.name));
         let _ = writeln!(out, "X{} {} {}", short, a.ports.join(" "), a.cell);
-    }
-    for d in TOP_DEVICES {
-        let sz = &spec.sizing[*d];
-        let _ = writeln!(out, "* {d}: {} x {} units of {} in series", sz.m, sz.s, sz.unit);
-        for u in circuit::units_of(spec, d) {
-            let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
-        }
     }
     let _ = writeln!(out, ".ends {}", spec.name);
     out

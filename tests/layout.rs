@@ -7,7 +7,7 @@ use ditsize::circuit::ARRAYS;
 use ditsize::layout::geom::{self, Layer, Rect};
 use ditsize::layout::tiler::{self, CellLayout};
 use ditsize::layout::units::{self, UnitGeom};
-use ditsize::layout::{check, gds};
+use ditsize::layout::{check, gds, placement, ring, route};
 use ditsize::spec::{self, Flavour, Spec};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -115,7 +115,14 @@ fn check(cell: &str, shapes: &[(Layer, Rect)]) -> (usize, Vec<String>) {
 fn assert_clean(cell: &str, shapes: &[(Layer, Rect)]) {
     let (n, p) = check(cell, shapes);
     assert!(p.is_empty(), "{cell}: {}", p.join("\n"));
-    assert_eq!(n, 1, "{cell}: one array");
+    assert_eq!(n, arrays_in(cell), "{cell}: one array a group of its devices");
+}
+
+/// Guard-ringed arrays a cell holds: one a group of the circuit's array of
+/// that name (the start-up cell has an n-well group and a p+ group), one for
+/// a cell written by a test.
+fn arrays_in(cell: &str) -> usize {
+    ARRAYS.iter().find(|a| a.cell == cell).map_or(1, |a| a.groups.len())
 }
 
 /// Problems of a doctored cell; at least one, each naming the cell.
@@ -149,7 +156,7 @@ const SIDES: [Side; 4] = [Side::Bottom, Side::Top, Side::Left, Side::Right];
 
 /// The ring side as drawn: a box of `layer` along that edge of the ring.
 fn is_side(r: &Rect, outer: &Rect, side: Side) -> bool {
-    let w = tiler::RING_W;
+    let w = ring::RING_W;
     match side {
         Side::Bottom => r.y0 == outer.y0 && r.h() == w && r.w() == outer.w(),
         Side::Top => r.y1 == outer.y1 && r.h() == w && r.w() == outer.w(),
@@ -395,7 +402,7 @@ fn ring_contact_spacing_at_and_just_past_its_limits() {
 #[test]
 fn one_missing_ring_contact_leaves_a_gap_at_the_limit() {
     // the tiler's pitch is half the largest gap: one lost contact still passes
-    assert_eq!(2 * tiler::CONTACT_PITCH, check::MAX_CONTACT_GAP);
+    assert_eq!(2 * ring::CONTACT_PITCH, check::MAX_CONTACT_GAP);
     let cell = tile(0);
     let shapes = flatten(&cell);
     let b = side_box(&shapes, geom::TAP, Side::Left);
@@ -540,7 +547,8 @@ fn check_file_passes_a_written_clean_cell() {
         std::fs::write(&p, gds::to_bytes(&cell).unwrap()).unwrap();
         let lines = check::check_file(&p).unwrap_or_else(|e| panic!("{}: {e:#}", cell.cell));
         assert_eq!(lines.len(), 1, "{lines:?}");
-        assert!(lines[0].starts_with(&format!("{}: 1 array(s)", cell.cell)), "{lines:?}");
+        let want = format!("{}: {} array(s)", cell.cell, arrays_in(&cell.cell));
+        assert!(lines[0].starts_with(&want), "{lines:?}");
     }
     std::fs::remove_dir_all(&dir).ok();
 }
@@ -623,7 +631,7 @@ fn centroid_offsets(cell: &CellLayout) -> Vec<(String, String, usize, f64, f64, 
         let cx = (*xs.iter().min().unwrap() as f64 + *xs.iter().max().unwrap() as f64) / 2.0;
         let cy = (*ys.iter().min().unwrap() as f64 + *ys.iter().max().unwrap() as f64) / 2.0;
         // unit pitches: along a row, and between live rows
-        let px = (cell.units[kind].bbox.w() + tiler::GAP_X) as f64;
+        let px = (cell.units[kind].bbox.w() + placement::GAP_X) as f64;
         let mut rows = ys.clone();
         rows.sort();
         rows.dedup();
@@ -714,8 +722,7 @@ fn every_device_unit_is_placed_once() {
             cell.placed.iter().filter_map(|p| p.inst.as_ref().map(|i| i.name.clone())).collect();
         names.sort();
         let mut want: Vec<String> = ARRAYS[k]
-            .devices
-            .iter()
+            .devices()
             .flat_map(|d| ditsize::circuit::units_of(&s, d).into_iter().map(|u| u.name))
             .collect();
         want.sort();
@@ -726,13 +733,13 @@ fn every_device_unit_is_placed_once() {
 
 #[test]
 fn track_levels_at_and_just_past_the_pitch_in_either_order() {
-    let tp = tiler::TP;
+    let tp = route::TP;
     let iv = |gap: i32| vec![("a".to_string(), 0, 1000), ("b".to_string(), 1000 + gap, 3000)];
     for (gap, levels) in [(tp, 1), (tp - 1, 2)] {
         let mut v = iv(gap);
-        assert_eq!(tiler::assign_levels(&v).1, levels, "gap {gap}");
+        assert_eq!(route::assign_levels(&v).1, levels, "gap {gap}");
         v.reverse();
-        let (lv, n) = tiler::assign_levels(&v);
+        let (lv, n) = route::assign_levels(&v);
         assert_eq!(n, levels, "gap {gap}, reversed input");
         assert_eq!(lv["a"] == lv["b"], levels == 1);
     }
@@ -878,4 +885,151 @@ fn the_first_and_last_rows_are_left_to_the_all_dummy_rule() {
     assert!(check::unsurrounded(&rows, &d, &g).is_empty());
     let (rows, d, g) = rows_of(&[]);
     assert!(check::unsurrounded(&rows, &d, &g).is_empty());
+}
+
+// ---- the top cell (architecture section 5, Whole block) ----
+
+use ditsize::circuit::{COLUMN, PORTS, RAILS};
+use ditsize::layout::assembly::{self, CellView, TopLayout};
+use ditsize::layout::lef;
+
+/// The column's cells tiled from the synthetic units, each as the assembly
+/// reads it back from its own written LEF.
+fn column_cells() -> Vec<(CellLayout, CellView)> {
+    COLUMN
+        .iter()
+        .map(|c| {
+            let k = ARRAYS.iter().position(|a| a.cell == *c).expect("every column cell is an array");
+            let cell = tile(k);
+            let view = lef::read_view(&lef::to_string(&cell).unwrap(), c).unwrap_or_else(|e| panic!("{c}: {e:#}"));
+            (cell, view)
+        })
+        .collect()
+}
+
+fn assemble(cells: &[(CellLayout, CellView)]) -> TopLayout {
+    let views: Vec<CellView> = cells.iter().map(|(_, v)| v.clone()).collect();
+    assembly::assemble("iref100n", &views, PORTS, RAILS).unwrap_or_else(|e| panic!("{e:#}"))
+}
+
+fn write_top(dir: &Path, cells: &[(CellLayout, CellView)]) -> PathBuf {
+    let top = assemble(cells);
+    let libs: Vec<_> = cells.iter().map(|(c, _)| gds::library(c)).collect();
+    let lib = gds::top_library(&top, &libs).unwrap_or_else(|e| panic!("{e:#}"));
+    let p = dir.join("iref100n.gds");
+    std::fs::write(&p, gds::bytes(&lib, "iref100n").unwrap()).unwrap();
+    p
+}
+
+#[test]
+fn the_lef_reads_back_the_tilers_pins() {
+    for (cell, view) in column_cells() {
+        assert_eq!((view.w, view.h), (cell.bbox.w(), cell.bbox.h()), "{}", cell.cell);
+        let key = |p: &ring::Pin| (p.net.clone(), p.layer, p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1);
+        let mut want: Vec<_> = cell.pins.iter().map(key).collect();
+        let mut got: Vec<_> = view.pins.iter().map(key).collect();
+        want.sort();
+        got.sort();
+        assert_eq!(got, want, "{}", cell.cell);
+        // LEF marks a pin, not a shape, as power: every shape of a net that
+        // has a power shape reads back as power (MS1's gate on VSS is met2)
+        for p in &view.pins {
+            let power = cell.pins.iter().any(|q| q.net == p.net && q.power);
+            assert_eq!(p.power, power, "{} {}", cell.cell, p.net);
+        }
+    }
+}
+
+/// The LEF with the last number of its first RECT left off.
+fn short_rect(text: &str) -> String {
+    let mut done = false;
+    text.lines()
+        .map(|l| {
+            if !done && l.trim_start().starts_with("RECT") {
+                done = true;
+                let t: Vec<&str> = l.split_whitespace().filter(|t| *t != ";").collect();
+                format!("{} ;", t[..t.len() - 1].join(" "))
+            } else {
+                l.to_string()
+            }
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+#[test]
+fn a_garbled_or_short_lef_fails_to_read() {
+    assert!(lef::read_view(&lef::to_string(&tile(0)).unwrap(), "iref100n_pmir").is_ok(), "the unchanged LEF reads");
+    let text = lef::to_string(&tile(0)).unwrap();
+    let c = "iref100n_pmir";
+    let cases: Vec<(&str, String)> = vec![
+        ("empty", String::new()),
+        ("another macro", text.replace("MACRO iref100n_pmir", "MACRO nokit_cell")),
+        ("no SIZE", text.lines().filter(|l| !l.trim_start().starts_with("SIZE")).collect::<Vec<_>>().join("\n")),
+        ("no END of the macro", text.replace("END iref100n_pmir", "")),
+        ("a RECT of three numbers", short_rect(&text)),
+        ("a RECT with a word for a number", text.replacen("RECT ", "RECT x ", 1)),
+        ("a length off the 1 nm grid", text.replacen("SIZE ", "SIZE 0.0005 BY 1 ;\n  # ", 1)),
+        ("an unread statement in a pin", text.replacen("DIRECTION", "SHAPE RING ;\n    DIRECTION", 1)),
+    ];
+    for (what, t) in cases {
+        assert!(lef::read_view(&t, c).is_err(), "{what}: read without error");
+    }
+}
+
+#[test]
+fn the_top_cell_passes_the_layout_check_with_every_array() {
+    let dir = temp_dir("top");
+    let p = write_top(&dir, &column_cells());
+    let lines = check::check_file(&p).unwrap_or_else(|e| panic!("{e:#}"));
+    let n: usize = COLUMN.iter().map(|c| arrays_in(c)).sum();
+    assert_eq!(lines, vec![format!("iref100n: {n} array(s), each in a closed guard ring with its dummies")]);
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+// the layout check on the top cell (design review W1): the top with one
+// array's ring taken out, written at test time, must fail
+#[test]
+fn the_top_cell_with_one_array_ring_removed_fails() {
+    let dir = temp_dir("top_open");
+    let mut cells = column_cells();
+    let k = COLUMN.iter().position(|c| *c == "iref100n_ptat").unwrap();
+    let before = cells[k].0.shapes.len();
+    cells[k].0.shapes.retain(|(l, _)| *l != geom::TAP);
+    assert!(cells[k].0.shapes.len() < before, "the ptat cell had a ring");
+    let p = write_top(&dir, &cells);
+    let e = check::check_file(&p).expect_err("a top with an array out of its ring must fail");
+    assert!(format!("{e:#}").contains("no closed guard ring"), "{e:#}");
+    std::fs::remove_dir_all(&dir).ok();
+}
+
+// every port of every placed cell reaches a via2 onto its trunk (design
+// review W2); with one via2 taken out, its port is named
+#[test]
+fn every_port_reaches_a_via2_and_one_left_off_is_named() {
+    let cells = column_cells();
+    let views: Vec<CellView> = cells.iter().map(|(_, v)| v.clone()).collect();
+    let top = assemble(&cells);
+    assert_eq!(assembly::unjoined_ports(&top, &views), Vec::<String>::new());
+    // the first via2 drawn is the first met2 port's of the top cell in the column
+    let first_port = views[0].pins.iter().find(|p| p.layer == geom::MET2).expect("a met2 port").net.clone();
+    let mut cut = top.clone();
+    let i = cut.shapes.iter().position(|(l, _)| *l == geom::VIA2).unwrap();
+    cut.shapes.remove(i);
+    assert_eq!(assembly::unjoined_ports(&cut, &views), vec![format!("{} {first_port}", COLUMN[0])]);
+}
+
+#[test]
+fn the_floorplan_holds_the_gap_between_the_cells() {
+    let top = assemble(&column_cells());
+    let boxes: Vec<(String, Rect)> = top
+        .instances
+        .iter()
+        .zip(column_cells())
+        .map(|(i, (c, _))| (i.cell.clone(), Rect::new(i.x, i.y, i.x + c.bbox.w(), i.y + c.bbox.h())))
+        .collect();
+    assembly::check_gaps(&boxes).unwrap_or_else(|e| panic!("{e:#}"));
+    for w in boxes.windows(2) {
+        assert_eq!(assembly::space(&w[0].1, &w[1].1), assembly::GAP, "{} and {}", w[0].0, w[1].0);
+    }
 }

@@ -3,7 +3,7 @@
 //! both hold every device of the topology as m x s units with its series
 //! stages chained from source to drain.
 
-use ditsize::circuit::{self, ARRAYS, DEVICES, PORTS, TOP_DEVICES};
+use ditsize::circuit::{self, ARRAYS, DEVICES, PORTS};
 use ditsize::netlist::{self, Dialect};
 use ditsize::spec::{self, Spec};
 use std::collections::{BTreeMap, BTreeSet};
@@ -158,16 +158,13 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
     // where each device must sit
     let mut home: BTreeMap<&str, &str> = BTreeMap::new();
     for a in ARRAYS {
-        for d in a.devices {
+        for d in a.devices() {
             home.insert(d, a.cell);
         }
     }
-    for d in TOP_DEVICES {
-        home.insert(d, spec.name.as_str());
-    }
     for d in DEVICES {
         if !home.contains_key(d.name) {
-            bad.push(format!("{} is in no array and not at the top level", d.name));
+            bad.push(format!("{} is in no array", d.name));
         }
     }
     // every net of each device's units, to find nets shared between devices
@@ -292,8 +289,7 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
             }
         }
     }
-    // nothing else in the array subcircuits; the top holds the arrays and
-    // the start-up devices
+    // nothing else in the array subcircuits; the top holds the arrays alone
     let top = nl.get(&spec.name);
     let n_top_arrays = top.map(|t| t.insts.values().filter(|i| ARRAYS.iter().any(|a| a.cell == i.model)).count());
     let total: usize = nl.values().map(|s| s.insts.len()).sum();
@@ -379,19 +375,19 @@ fn series_stages_chain_from_source_to_drain() {
             string_nets(&p, "iref100n_sc", "MN6a", 3, 1),
             [["mn6a_1", "VG", "VSS", "VSS"], ["mn6a_2", "VG", "mn6a_1", "VSS"], ["m6", "VG", "mn6a_2", "VSS"]]
         );
-        // the start-up pull-up at the top level: VDD -> ms1_1 -> X, gates at VSS
+        // the start-up pull-up in its own cell: VDD -> ms1_1 -> X, gates at VSS
         assert_eq!(
-            string_nets(&p, "iref100n", "MS1", 2, 1),
+            string_nets(&p, "iref100n_start", "MS1", 2, 1),
             [["ms1_1", "VSS", "VDD", "VDD"], ["X", "VSS", "ms1_1", "VDD"]]
         );
     }
     // the same chain, from the topology, for every series device of the real spec
     let s = real_spec();
     let p = parse(&both(&s).0).unwrap();
-    let homes = ARRAYS.iter().map(|a| (a.cell, a.devices)).chain([(s.name.as_str(), TOP_DEVICES)]);
-    for (cell, devices) in homes {
-        for d in devices {
-            let sz = &s.sizing[*d];
+    for a in ARRAYS {
+        let cell = a.cell;
+        for d in a.devices() {
+            let sz = &s.sizing[d];
             let dev = circuit::device(d);
             for j in 1..=sz.m {
                 let chain = string_nets(&p, cell, d, sz.s, j);

@@ -3,9 +3,10 @@
 //! Magic's cell names) and the cell's own structure. Dates are fixed, so
 //! the same spec gives byte-identical GDS on every run.
 
+use super::assembly::TopLayout;
 use super::geom::Rect;
 use super::tiler::CellLayout;
-use anyhow::Result;
+use anyhow::{bail, Result};
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 /// Name of a unit's structure in every cell that uses it.
@@ -71,7 +72,57 @@ pub fn library(cell: &CellLayout) -> GdsLibrary {
 }
 
 pub fn to_bytes(cell: &CellLayout) -> Result<Vec<u8>> {
+    bytes(&library(cell), &cell.cell)
+}
+
+pub fn bytes(lib: &GdsLibrary, name: &str) -> Result<Vec<u8>> {
     let mut buf = Vec::new();
-    library(cell).write(&mut buf).map_err(|e| anyhow::anyhow!("writing GDS of {}: {e:?}", cell.cell))?;
+    lib.write(&mut buf).map_err(|e| anyhow::anyhow!("writing GDS of {name}: {e:?}"))?;
     Ok(buf)
+}
+
+/// The top cell's library: every structure of the cells' own libraries
+/// once (a unit shared by two cells must be the same in both), then the top
+/// structure with its instances, wires, vias and labels.
+pub fn top_library(top: &TopLayout, cells: &[GdsLibrary]) -> Result<GdsLibrary> {
+    let mut lib = GdsLibrary::new(top.cell.clone());
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    for c in cells {
+        for st in &c.structs {
+            match lib.structs.iter().find(|s| s.name == st.name) {
+                Some(old) if old.elems == st.elems => {}
+                Some(_) => bail!("{}: two cells hold different structures named `{}`", top.cell, st.name),
+                None => lib.structs.push(st.clone()),
+            }
+        }
+    }
+    for i in &top.instances {
+        if !lib.structs.iter().any(|s| s.name == i.cell) {
+            bail!("{}: no structure `{}` in the cells' GDS", top.cell, i.cell);
+        }
+    }
+    let mut st = GdsStruct::new(top.cell.clone());
+    st.dates = fixed_dates();
+    for i in &top.instances {
+        st.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: i.cell.clone(),
+            xy: GdsPoint::new(i.x, i.y),
+            ..Default::default()
+        }));
+    }
+    for (l, r) in &top.shapes {
+        st.elems.push(boundary(*l, r));
+    }
+    for t in &top.labels {
+        st.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: t.text.clone(),
+            layer: t.layer.0,
+            texttype: t.layer.1,
+            xy: GdsPoint::new(t.x, t.y),
+            ..Default::default()
+        }));
+    }
+    lib.structs.push(st);
+    Ok(lib)
 }

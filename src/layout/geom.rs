@@ -13,6 +13,8 @@ pub const MCON: Layer = (67, 44);
 pub const MET1: Layer = (68, 20);
 pub const VIA1: Layer = (68, 44);
 pub const MET2: Layer = (69, 20);
+pub const VIA2: Layer = (69, 44);
+pub const MET3: Layer = (70, 20);
 pub const NSDM: Layer = (93, 44);
 pub const PSDM: Layer = (94, 20);
 pub const LI_LABEL: Layer = (67, 5);
@@ -20,6 +22,8 @@ pub const MET1_LABEL: Layer = (68, 5);
 pub const MET1_PIN: Layer = (68, 16);
 pub const MET2_LABEL: Layer = (69, 5);
 pub const MET2_PIN: Layer = (69, 16);
+pub const MET3_LABEL: Layer = (70, 5);
+pub const MET3_PIN: Layer = (70, 16);
 pub const BOUNDARY: Layer = (235, 4);
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
