@@ -17,7 +17,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study views signoff test clean
+.PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
@@ -133,6 +133,20 @@ STUDY_JOBS ?= 2
 study: $(SIZING) $(TABLE_CSV) $(BIN)
 	$(BIN) study $(SPEC) --sizing $(SIZING) --jobs $(STUDY_JOBS)
 	cp build/$(BLOCK)/tc-study.md docs/tc-study.md
+
+# the top cell's R/C extraction against its C extraction, one op at tt
+# (own check): signoff's benches run on the C extraction, and this stands in
+# for wire resistance (the tool row ditsize:rc:BLOCK in signoff/pending)
+RC_DIR := build/$(BLOCK)/rc
+rc-check: $(TOP) $(NETLISTS) $(BIN)
+	mkdir -p $(RC_DIR)
+	sed 's/^ports = "VDD VSS IOUT"$$/&\nparasitics = "rc"/' signoff/$(BLOCK).toml > $(RC_DIR)/$(BLOCK).toml
+	grep -q '^parasitics = "rc"$$' $(RC_DIR)/$(BLOCK).toml
+	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_c.spice
+	signoff extract $(RC_DIR)/$(BLOCK).toml $(BLOCK)
+	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_rc.spice
+	$(BIN) rc-check $(SPEC) --rc $(RC_DIR)/$(BLOCK)_rc.spice --c $(RC_DIR)/$(BLOCK)_c.spice
 
 signoff: netlist assemble
 	signoff run signoff/$(BLOCK).toml

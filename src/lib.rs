@@ -4,6 +4,7 @@
 pub mod budget;
 pub mod circuit;
 pub mod example;
+pub mod extraction;
 pub mod files;
 pub mod layout;
 pub mod mismatch;

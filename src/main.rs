@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use ditsize::circuit::{self, ARRAYS, COLUMN, PORTS, RAILS};
 use ditsize::files::{step, write_atomic};
 use ditsize::layout::{assembly, check, gds, lef, tiler, units};
-use ditsize::{budget, example, model, netlist, predict, solver, spec, study};
+use ditsize::{budget, example, extraction, model, netlist, predict, solver, spec, study};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -101,6 +101,18 @@ enum Cmd {
     Centre {
         #[arg(default_value = "specs/iref100n.toml")]
         spec: PathBuf,
+    },
+    /// One op at tt, 27 C on the top cell's R/C and C extractions (`signoff extract`); exit 1 unless
+    /// Iref and Idd agree within 1 %
+    RcCheck {
+        #[arg(default_value = "specs/iref100n.toml")]
+        spec: PathBuf,
+        /// the R/C-extracted netlist of the top cell
+        #[arg(long)]
+        rc: PathBuf,
+        /// the C-extracted netlist of the top cell
+        #[arg(long)]
+        c: PathBuf,
     },
 }
 
@@ -705,6 +717,26 @@ fn run_predict(build: &Path, spec_path: &Path, sizing: Option<&Path>) -> Result<
     Ok(())
 }
 
+fn run_rc_check(build: &Path, spec_path: &Path, rc: &Path, c: &Path) -> Result<()> {
+    let s = spec::load(spec_path)?;
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let dir = build.join(&s.name).join("rc-check");
+    std::fs::create_dir_all(&dir)?;
+    let netlist = |p: &Path| std::fs::canonicalize(p).with_context(|| format!("no netlist {} (signoff extract)", p.display()));
+    let run = |name: &str, p: &Path, seed: Option<&[f64]>| -> Result<extraction::Op> {
+        let log = predict::run_ngspice(&dir, name, &extraction::deck(&pdk, &netlist(p)?, &s.name, s.vdd_v, seed))?;
+        extraction::parse_op(&log).with_context(|| format!("log {}", dir.join(format!("{name}.log")).display()))
+    };
+    let op_c = run("c", c, None)?;
+    let op_rc = run("rc", rc, Some(&op_c.nets))?;
+    println!("rc-check: {} at tt, 27 C, {} V: Iref {:.3} nA (R/C) / {:.3} nA (C); Idd {:.2} nA / {:.2} nA", s.name, s.vdd_v, op_rc.iref * 1e9, op_c.iref * 1e9, op_rc.idd * 1e9, op_c.idd * 1e9);
+    let diffs = extraction::hold(&op_rc, &op_c)?;
+    for (n, d) in diffs {
+        println!("rc-check: {n} {:+.4} % (limit {} %)", d * 100.0, extraction::LIMIT * 100.0);
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
     let r = match &cli.cmd {
@@ -716,6 +748,7 @@ fn main() {
         Cmd::Solve { spec } => run_solve(&cli.build, spec),
         Cmd::Predict { spec, sizing } => run_predict(&cli.build, spec, sizing.as_deref()),
         Cmd::Centre { spec } => run_centre(&cli.build, spec),
+        Cmd::RcCheck { spec, rc, c } => run_rc_check(&cli.build, spec, rc, c),
         Cmd::Budget { spec, sizing, mc } => run_budget(&cli.build, spec, sizing, mc),
         Cmd::Study { spec, sizing, jobs } => run_study(&cli.build, spec, sizing, *jobs),
         Cmd::CheckLayout { gds } => (|| {

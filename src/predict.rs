@@ -129,7 +129,7 @@ const SPICEINIT: &[u8] = include_bytes!("../tables/spiceinit");
 
 /// Runs `deck` as `name` in `dir` (one ngspice run, one thread); its log, or an
 /// error on a failed run or an error in the log.
-fn run_ngspice(dir: &Path, name: &str, deck: &str) -> Result<String> {
+pub fn run_ngspice(dir: &Path, name: &str, deck: &str) -> Result<String> {
     write_atomic(&dir.join(format!("{name}.sp")), deck.as_bytes())?;
     write_atomic(&dir.join(".spiceinit"), SPICEINIT)?;
     let out = std::process::Command::new("ngspice")

@@ -14,7 +14,7 @@ section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
 On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
 ngspice, Magic, Netgen, KLayout, Rust and `signoff` on the PATH):
 
-    make            # the main job: spec -> gm/ID tables -> solve -> centre -> netlists -> unit transistors -> tiled arrays (GDS, LEF)
+    make            # the main job: spec -> gm/ID tables -> solve -> centre -> netlists -> unit transistors -> tiled arrays -> top cell (GDS, LEF)
     make test       # the tests of the tool (cargo test) and the worked example (ditsize example)
 
 then `make signoff` runs `signoff run signoff/iref100n.toml`, and `bash .ci/run`
@@ -31,6 +31,11 @@ the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which CI prints: those
 rows are not met.
 
+The top cell's benches run on its C extraction. Its R/C extraction stays
+open as a tool row (ditsize:rc:iref100n), because signoff reduces each rail
+to a dense resistor network on which one transient takes minutes, and
+`make rc-check`, which CI runs, holds one op of the two extractions together.
+
 The specification is signoff/iref100n.limits.toml, a copy of the locked one
 (`rsync -rl --exclude pending ../shared/lock/ .`), included unchanged by
 signoff/iref100n.toml.
@@ -41,7 +46,8 @@ signoff/iref100n.toml.
 |---|---|---|---|
 | netlist | `ditsize netlist specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec (its `[fixed]` devices) with the solver's sizing over it (MN3, MN4, MNO, MN7, the triode unit's length); without `--sizing` it refuses | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
 | units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
-| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | build/gds/iref100n_{pmir,ptat,sc}.gds, build/views/iref100n/*.lef |
+| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | the four array cells build/gds/iref100n_{pmir,start,ptat,sc}.gds (placement, array routing, rings and pins; src/layout/{placement,route,ring,tiler}.rs), their LEF and each array's placement as a text grid, build/views/iref100n/CELL.grid (one line a row, one letter a device, `.` a dummy) |
+| assemble | `ditsize assemble specs/iref100n.toml` | the arrays' GDS and LEF | the top cell build/gds/iref100n.gds (the arrays in one column, the met3 trunks in the channel on their right, pins VDD, VSS and IOUT on met3 at the bottom edge; src/layout/assembly.rs) and its LEF |
 | tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner) and tables/mismatch_run.sh (one mismatch run a flavour, tt_mm, 200 pairs a unit), then `ditsize tables` | the unit lists, tables/deck.sh, tables/mismatch.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f), mismatch.csv (σ(ΔV_GS) a unit at i_f = 0.1..30); docs/tables.md |
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level and density ratio; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
 | centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md (each device's drawing, V_DS5 against the op, region margins at 1.62 V, -40 and 85 C, Idd at 85 C, eq. (13) beside the model); exit 1 on a device out of its region |
@@ -49,7 +55,8 @@ signoff/iref100n.toml.
 | study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search of 108 candidates of the spec's choices, with fs kept out of the ranking and the choice (docs/attempts/tc_stretch.md says what that means for the chosen sizing); not run by CI |
 | budget | `make budget` (`ditsize budget specs/iref100n.toml --sizing build/iref100n/sizing.toml --mc build/iref100n/mc300.txt`) | sizing, tables (mismatch.csv), signoff's 300-sample Monte Carlo (seed 1) | docs/iref100n-mismatch.md: sigma(V_GS), sensitivity, contribution, share and area a device and source; exit 1 unless the total is within 1.5x of the Monte Carlo and the two largest sensitivities within 20 % of ngspice ops with a 1 mV gate source |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
-| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row) |
+| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
+| rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -57,19 +64,18 @@ without regenerated views fails.
 
 ## Not built yet
 
-The
-whole-block assembly (start-up, routing between the arrays, pins), the
-symbol, the Verilog-A model and the datasheet; signoff/pending lists each.
+The symbol, the Verilog-A model, the datasheet and the delay stage.
+signoff/pending lists each, with every row of the specification not yet met.
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
-    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch budget), study (the TC study), example, layout/{units,tiler,gds,lef,check,geom}
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch budget), study (the TC study), extraction (the R/C against the C extraction), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
-    docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), review table, block status
+    docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), block status (the review table is doc/design_review.rst)
     tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI
