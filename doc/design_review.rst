@@ -1,37 +1,282 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review of iref100n: findings and their fixes
+===================================================
 
-The cases of "Cases from a second review of the plan" that held for the plan,
-in the project's words, with what the project does about each. Each case
-stays a row of signoff/pending until a run shows it met. The first review's
-findings R1-R12 and the test or run behind each are in docs/review.md.
+The plan of iref100n went through a design review, which gave R1 to R12, and
+a second review, whose two cases ("Cases from a second review of the plan")
+are C1 and C2 here. Later reviews and probes gave D1 to D8
+("Findings since the plan"), D1 and D2 being the same two cases, and W1 to W4
+("Review of the whole-block plan"). Each finding has one row below, with its
+fix, or the reason there is none, and the test or run that covers it. A
+finding that no run has shown met yet keeps a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R1
+     - MN5, MN6 and MN7 drawn from one unit leave no TC null (about
+       +650 ppm/°C whatever the ratios).
+     - high
+     - MN7 is drawn from another unit length (``n7``, L = 2 µm) than the
+       triode composites (``nr``), and the tables are taken at every drawn
+       unit.
+     - Tests ``a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little``
+       and ``mn7_at_the_unit_length_of_mn5_is_refused``. On the solver's
+       sizing signoff reads 251..284 ppm/°C on the extracted top cell.
+   * - R2
+     - With the bulk at VSS, V_DS5 is not n·φt·ln(S4/S3), and Iref comes out
+       near 55 nA.
+     - high
+     - The UICM is in src/uicm.rs. The solver's table model (src/model.rs)
+       reads every unit with its bulk at VSS and takes a raised source at the
+       kit's measured body effect, so V_DS5 comes out of the loop solve.
+     - ``ditsize centre`` prints V_DS5 beside an ngspice op (72.73 mV against
+       72.78 mV at tt, 27 °C) but does not gate it. Only the square-law
+       estimates in src/regions.rs keep η·φt·ln K of eq. (9).
+   * - R3
+     - Both halves of MN5 are in triode, and seven unknowns meet two
+       conditions, so there is no unique cell.
+     - medium
+     - The spec fixes the PTAT density ratio (``ptat_ratio``) and MN3's
+       inversion level (``ptat_if``). The solver solves the triode unit's
+       length and S7, each composite entering as one device.
+     - Tests ``ptat_ratio_disagrees_with_the_sizing``,
+       ``ptat_ratio_just_past_and_within_the_tolerance``,
+       ``the_pair_is_drawn_from_its_inversion_level`` and
+       ``the_solve_fails_one_iteration_short_of_its_count``.
+   * - R4
+     - One A_VT a flavour misses the weak-inversion terms, and the budget
+       misses the Monte Carlo by 1.5×.
+     - medium
+     - gm/ID tables at every drawn unit, and σ(ΔV_GS) of 200 pairs a unit at
+       i_f = 0.1..30. The budget reads each device at its unit and level.
+     - ``make tables`` and ``make budget``, with the tests in tests/tables.rs,
+       tests/mismatch.rs and tests/budget.rs. σ came out flat in i_f, as this
+       kit's models carry a threshold term alone.
+   * - R5
+     - Stages wrote into views/, so ``[[rebuilt]]`` compared a file with
+       itself and stale views passed.
+     - high
+     - Stages write build/views/iref100n/, views/iref100n/ holds the
+       committed copies, and ``[[rebuilt]]`` compares the two.
+     - Check rebuilt of ``signoff run signoff/iref100n.toml`` (12 of 12
+       items, the CELL.grid placements included).
+       The Verilog-A model and the datasheet are not built
+       (``ditsize:veriloga``, ``ditsize:datasheet``).
+   * - R6
+     - ``iref100n:*`` on the pending list hides a row that is met once and
+       missed later.
+     - high
+     - signoff/pending names each failing item by its narrowest key, with no
+       wildcard over iref100n.
+     - ``signoff lock`` passes on signoff/pending, and .ci/run prints it.
+   * - R7
+     - With the start-up opened the core rests at a few pA, t95 reads near
+       zero and startup_time passes.
+     - high
+     - benches/startup.sp takes iend at 1 ms and drift between 0.8 and 1 ms,
+       and prints a dead core's current instead of voiding the run.
+     - The fault ``startup_open`` (tests/faults/startup_open.patch) leaves
+       MS3's drain off VP in the assembly. On the extracted top cell
+       startup_alive catches it at all 15 points (0.0009..0.0071 nA), in
+       ``signoff run signoff/iref100n.toml``, check faults.
+   * - R8
+     - With F's log sign flipped, Newton steps to i < 0, ln gives NaN, and
+       ``NaN > bound`` lets the gate pass.
+     - high
+     - Gates are written ``!(value <= bound)``. The UICM, solver, example,
+       spec parser, tables and layout check refuse a non-finite value or a
+       run past its count.
+     - Tests ``a_level_that_is_not_positive_and_finite_is_an_error``,
+       ``a_nan_or_infinite_residual_fails``,
+       ``a_solve_without_a_root_or_past_its_count_fails``,
+       ``a_garbled_or_short_table_fails``, ``nan_width``,
+       ``check_file_fails_a_garbled_file``, and the fault ``f_sign`` in
+       ``signoff run signoff/iref100n.toml``.
+   * - R9
+     - A σ/μ budget of 3.33 % fails the 30-sample row about half the time,
+       and a 15 % Iref model error passes prediction but fails ±10 %.
+     - high
+     - The budget is held to σ/μ ≤ 2.5 %, and ``ditsize centre`` re-solves
+       the triode length once from an ngspice op.
+     - Signoff's iref row reads 100.01 nA on the centred sizing. ``make
+       budget`` gives 2.24 % against 2.33 % from signoff's 300-sample Monte
+       Carlo.
+   * - R10
+     - Box TCs of opposite slope both read 250 ppm/°C, so "within 2×" passes
+       a swapped sense.
+     - medium
+     - ``make predict`` also compares the signed ends at −40 and 85 °C, at
+       the final sizing and at S7 × 1.3.
+     - Tests ``an_end_of_the_other_sign_fails`` and
+       ``tc_and_ends_just_past_2x_fail_above_and_below``. At S7 × 1.3 the
+       cold end misses (``ditsize:predict:detuned_cold_end``, pending).
+   * - R11
+     - Each fF on the delay stage's node adds about 11 ns at 100 nA, and 2 fF
+       of extracted route fails 45..55 ns.
+     - high
+     - Starve N:1 (N ≥ 8) from the bias, keep OUT on li1 and met1, and size
+       the load from ``signoff extract``.
+     - Open, as delay_stage is not built (``delay_stage:*`` in
+       signoff/pending).
+   * - R12
+     - One ngspice run per device, length, corner and temperature is about
+       240 runs, and a fault in the Rust would rebuild them.
+     - low
+     - Ten table decks, every unit in one netlist and the temperatures looped
+       in ``.control``. The runs depend on their scripts and the unit list
+       alone.
+     - ``make tables`` takes 53 s on two cores. ``touch src/uicm.rs && make
+       -n tables`` lists no table run, and every ``[[fault]]`` builds its
+       smallest target.
+   * - D1
+     - IOUT sinks 100 nA, and an NMOS-diode IBIAS would sink too, so the two
+       blocks fail together (case 1 below).
+     - high
+     - delay_bias takes a PMOS-diode IBIAS from which 100 nA is drawn, and
+       one gating run joins IOUT to IBIAS.
+     - Open until delay_stage is built (``delay_stage:*`` in
+       signoff/pending).
+   * - D2
+     - The line row runs at 27 °C only and the tc row at 1.8 V only, so a
+       cascode out of saturation at 1.62 V and −40 °C passes both (case 2
+       below).
+     - high
+     - Project row line_cold_hot runs the line bench at −40 and 85 °C at
+       every corner, with the same 3 %/V limit.
+     - Row line_cold_hot of ``signoff run signoff/iref100n.toml`` reads
+       0.14..0.30 %/V on the extracted top cell, met.
+   * - D3
+     - t95 is read on the start-up overshoot (about 30× at 15 µs), so a core
+       that settles in 250 µs passes startup_time.
+     - medium
+     - Project row startup_settle reads the last time outside ±5 % of
+       Iref(1 ms), at most 200 µs. The start-up settling change of
+       docs/iref100n-startup.md brought it down from 210..264 µs.
+     - Row startup_settle reads 30.9..116.7 µs on the extracted top cell
+       over five corners and three temperatures (57.2..96.9 µs on the
+       schematic), with startup_slow still met.
+   * - D4
+     - Hand tuning of the tilt never went below 245 ppm/°C, a 3 % bowl that
+       nulling the slope at 27 °C cannot remove.
+     - low
+     - The 100 ppm/°C stretch is out of reach in this topology on this kit.
+       A curvature study chose the spec's fixed choices for the least
+       predicted box TC, and the binding 300 ppm/°C is met.
+     - ``make study`` (docs/tc-study.md, tests/study.rs) and the four
+       attempts in docs/attempts/tc_stretch.md. The best reached is
+       278 ppm/°C, so tc_stretch stays unmet.
+   * - D5
+     - A unit taken out of a top or bottom dummy row passed the layout check
+       (0 of 15 such mutants caught).
+     - high
+     - src/layout/check.rs asks that every gate of a live row have a gate
+       above and below it.
+     - Tests ``a_hole_in_the_top_or_bottom_dummy_row_fails`` and
+       ``a_hole_in_any_dummy_row_fails``, and the fault ``dummy_row_hole``
+       in ``signoff run signoff/iref100n.toml``.
+   * - D6
+     - After VDD dips to 0 or 0.6 V for 100 µs, VN holds about 0.4 V, MS3
+       never fires and the core creeps back in up to 786 µs.
+     - high
+     - The start-up is to re-arm when VDD falls. This is the next piece of
+       work.
+     - Open. Binding rows startup_repower and startup_repower_alive are
+       listed in signoff/pending. Stretch row brownout_settle is printed as
+       not measured, since signoff refuses a pending row under which nothing
+       fails.
+   * - D7
+     - Over 60 mismatch samples at tt the box TC has a mean of 275 ppm/°C,
+       and 12 of the 60 exceed 300.
+     - high
+     - Binding row tc_samples holds each of 30 samples at tt to at most
+       300 ppm/°C. A TC budget per source is not built.
+     - Row tc_samples of ``signoff run signoff/iref100n.toml``. Missed on the
+       extracted top cell, 332.0 ppm/°C at sample 30 with 6 of 30 above 300,
+       and listed in signoff/pending.
+   * - D8
+     - A copy of the spec named iref150n fails in ngspice on an unknown
+       subcircuit, and vdd_v = 3.3 is accepted for 1.8 V devices.
+     - medium
+     - None yet. Every name is to come from the spec's name, with a second
+       spec through the flow as a test.
+     - Open. No test runs a second spec name, src/predict.rs still
+       instantiates ``iref100n``, src/circuit.rs names the cells
+       ``iref100n_*``, and the parser takes any positive vdd_v.
+   * - W1
+     - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
+       and the start cell's tap is 0.125 µm from MS1's n-well.
+     - high
+     - 1.27 µm (``assembly::GAP``) between every pair of neighbouring boxes,
+       the start cell's two groups included.
+     - Signoff's drc on iref100n and iref100n_start. Tests
+       ``gaps_just_under_the_bound_fail_and_at_it_pass`` (src/layout/assembly.rs)
+       and ``the_floorplan_holds_the_gap_between_the_cells`` (tests/layout.rs).
+   * - W2
+     - MS1's gates leave its VDD-ringed group as a met2 port named VSS that
+       nothing joins, so LVS fails and the start-up pull-up floats.
+     - high
+     - Every met2 port takes a via2 onto its net's trunk, VDD and VSS
+       included.
+     - Signoff's lvs on iref100n, and test
+       ``every_port_reaches_a_via2_and_one_left_off_is_named``.
+   * - W3
+     - The top LEF obstructs met1 to met3 only, so the lef check finds the
+       arrays' li1 uncovered, and lef.rs panics on a met3 pin.
+     - medium
+     - OBS holds li1 as one box and every met1 to met3 shape that is not a
+       pin. src/layout/lef.rs writes met3.
+     - Signoff's lef check on iref100n.
+   * - W4
+     - With 344 transistors against 142 live, each bench on the extracted
+       netlist runs about 2.4× longer, near 20 min a sign-off run.
+     - low
+     - The top cell's benches run on its C extraction. A separate check
+       (``make rc-check``, one op at tt on both extractions) holds its R/C
+       extraction.
+     - Measured: see the closing table in docs/iref100n.md (section "After
+       extraction"). The R/C sign-off stays open as a ``tool:`` row in
+       signoff/pending, as signoff's R/C reduction gives the rails
+       220 974 resistors among 3962 nodes (one op 204 s with KLU, seconds on
+       the C extraction).
+   * - C1
+     - Polarity of IOUT against the input of delay_bias (case 1 below).
+     - high
+     - As D1.
+     - As D1.
+   * - C2
+     - Low supply and cold together (case 2 below).
+     - high
+     - As D2.
+     - As D2.
+
+The reviews give no severity, so we assigned it. A finding is high where a
+block would fail in silicon or a check would pass a wrong design, medium
+where a check is weaker than it claims, and low where only cost or
+convenience is at stake.
 
 Case 1: the output polarity of iref100n and the input of delay_bias
 --------------------------------------------------------------------
 
-iref100n's IOUT is an NMOS cascode output that *sinks* 100 nA (its benches
-hold IOUT at 0.9 V). A delay_bias whose IBIAS is an NMOS diode that must be
-*fed* 100 nA cannot be driven by it: both pull the node to VSS, IBIAS falls to
-0 V and the starving devices turn off. The two blocks pass their own rows
-apart and fail together.
-
-Rule for delay_bias (not built yet): IBIAS is a PMOS-diode input from which
-the bias current is *drawn*; the delay bench sinks 100 nA from it with an
-ideal source, and one gating run joins iref100n's IOUT to delay_bias's IBIAS
-and measures the stage delay with that current. The case stands in the
-reason of the pending row ``delay_stage:*`` (the pending list may only
-narrow the locked rows), until delay_stage is built.
+iref100n's IOUT is an NMOS cascode output that sinks 100 nA, and its benches
+hold IOUT at 0.9 V. An NMOS-diode IBIAS that must be fed 100 nA cannot be
+driven by it, because both pull the node to VSS and the starving devices turn
+off. delay_bias therefore takes a PMOS-diode input from which the current is
+drawn. Its bench sinks 100 nA from IBIAS with an ideal source, and one gating
+run joins IOUT to IBIAS and measures the stage delay with that current. The
+case stays in the reason of ``delay_stage:*`` until delay_stage is built.
 
 Case 2: low supply and cold together
 ------------------------------------
 
-The specification's line row sweeps 1.62..1.98 V at 27 C only, and its tc
-row reaches -40 C at 1.8 V only, but the cascode headroom is smallest at
-1.62 V and -40 C, where the PMOS V_SG is largest (about 1.05 V at 100 nA,
-measured-facts). A branch that leaves saturation only there passes both rows.
-
-What the project does: the line bench (benches/line.sp) also runs at -40 and
-85 C at every corner, as the project's own gating row ``line_cold_hot`` in
-signoff/iref100n.toml with the same 3 %/V limit. It is measured on the
-schematic now (item ``line_cold_hot/schematic``) and will be on the
-extracted netlist once the block is laid out whole.
+The line row sweeps 1.62..1.98 V at 27 °C only, and the tc row reaches
+−40 °C at 1.8 V only. The cascode headroom is smallest at 1.62 V and −40 °C,
+where the PMOS V_SG is largest (about 1.05 V at 100 nA), so a branch that
+leaves saturation only there passes both rows. The project row
+line_cold_hot in signoff/iref100n.toml therefore runs the line bench at both
+temperature extremes at every corner. It is met on the extracted top cell.

@@ -10,51 +10,101 @@ the datasheet (`ditsize characterise`, not built yet).
 |---|---|---|
 | spec | specs/iref100n.toml: units, each device's drawing, the design choices (mirror ratio, PTAT ratio, null temperature) | docs/iref100n-first-sizing.md, docs/iref100n-startup.md |
 | sizing | the solver's: MN7 2 × 7 n7 units, the triode unit nr at 12.77 µm (build/iref100n/sizing.toml) | `make` (ditsize solve, ditsize centre); docs/iref100n-solver.md, docs/iref100n-sizing.md |
-| schematic | views/iref100n/iref100n.spice (`ditsize netlist`) | — |
-| layout | three array cells iref100n_pmir, iref100n_ptat, iref100n_sc; the whole block (start-up, routing between the arrays, pins) is not laid out | `make` |
-| DRC | the three array cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
-| LVS | the three array cells match their subcircuits | same run, check lvs |
-| extraction | the three array cells extracted | same run, check pex |
-| LEF | the three array cells | same run, check lef |
-| corners | op, line, tc, startup and startup_slow benches at tt, ss, ff, sf, fs on the schematic | same run, check spec |
-| Monte Carlo | 30 samples at tt on the schematic: σ/μ = 0.022; 300 samples (seed 1): 0.0233; the mismatch budget 0.0224, largest source the PMOS mirror (66 % of the variance), then the PTAT pair | same run, mismatch/schematic; `make budget` (docs/iref100n-mismatch.md) |
+| schematic | views/iref100n/iref100n.spice (`ditsize netlist`), the start-up in its own subcircuit iref100n_start | — |
+| layout | the top cell iref100n and its four array cells iref100n_pmir, iref100n_start, iref100n_ptat, iref100n_sc; placements in views/iref100n/CELL.grid | `make` (ditsize tile, ditsize assemble); `make check-layout` |
+| DRC | all five cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
+| LVS | all five cells match their subcircuits (the top cell: 142 devices, ports VDD VSS IOUT) | same run, check lvs |
+| extraction | all five cells, C only; the top cell's R/C extraction is held by `make rc-check` (tool row ditsize:rc:iref100n) | same run, check pex; `make rc-check` |
+| LEF | all five cells, the top cell's pins on met3 at its bottom edge | same run, check lef |
+| corners | op, line, tc, startup and startup_slow benches at tt, ss, ff, sf, fs on the extracted top cell | same run, check spec |
+| faults | guard_ring, dummies, dummy_row_hole, f_sign, bias_width and startup_open caught | same run, check faults |
 
-Figures on the schematic with the solver's sizing, from the run `signoff run
-signoff/iref100n.toml` (benches/op.sp, line.sp, tc.sp, startup.sp,
-startup_slow.sp; build/signoff/iref100n/spec/values.csv):
+## Floorplan
 
-| row | figure | limit | schematic |
+The four arrays stand in one column, 1.27 µm apart, with the routing channel
+on their right. The channel holds one met3 trunk a net (2 µm for VDD and VSS,
+0.8 µm for the signals), and the trunks of VDD, VSS and IOUT end in the
+block's pins at the bottom edge. The top cell is 173.115 × 319.105 µm.
+
+| cell | size (µm) | area (µm²) | share of the block |
 |---|---|---|---|
-| iref | Iref at tt, 27 °C | 90..110 nA | 100.01 nA |
-| tc | box TC −40..85 °C, five corners | ≤ 300 ppm/°C | tt 249, ss 266, ff 261, sf 277, fs 251 |
-| line | 1.62..1.98 V, 27 °C, five corners | ≤ 3 %/V | 0.17..0.20 %/V |
-| line_cold_hot (project row) | same at −40 and 85 °C | ≤ 3 %/V | 0.14..0.30 %/V |
-| idd | Idd at 85 °C, five corners | ≤ 500 nA | 412..476 nA (of which the start-up's MS1 28..37 nA) |
-| mismatch | σ/μ, 30 samples, tt | ≤ 0.0333 | 0.022 |
-| startup_time | t95 on a 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 21.7..85.5 µs |
-| startup_settle | last time outside ±5 % of Iref(1 ms), 10 µs ramp, five corners × −40/27/85 °C | ≤ 200 µs | 57.2..96.9 µs (worst ss, −40 °C); peak 1.00..1.53 × Iref(1 ms) |
-| startup_alive | Iref at 1 ms | ≥ 50 nA | 93.2..110.2 nA |
-| startup_settled | drift 0.8..1 ms | ≤ 1 % | at most 0.0001 % |
-| startup_slow (project row) | Iref at 3 ms on a 1 ms ramp, 1.62 and 1.98 V, −40 and 85 °C | ≥ 50 nA | 95.2..110.3 nA |
+| iref100n_pmir (PMOS mirrors and cascodes) | 127.520 × 102.135 | 13 024 | 23.6 % |
+| iref100n_start (MS1, MS2, MS3) | 135.960 × 56.610 | 7 697 | 13.9 % |
+| iref100n_ptat (PTAT pair, MNO, MN7) | 147.685 × 69.500 | 10 264 | 18.6 % |
+| iref100n_sc (triode composites and cascodes) | 157.445 × 87.050 | 13 706 | 24.8 % |
+| gaps, channel and the column's ragged edge | | 10 551 | 19.1 % |
+| iref100n | 173.115 × 319.105 | 55 242 | 100 % |
 
-The sizing is the solver's (docs/iref100n-solver.md): MN3, MN4, the output mirror MNO, MN7 and the triode unit's length come from `ditsize solve` and `ditsize centre`; the spec holds no sizing of them; it lands within 0.02 µm of the hand sizing of the start-up change and matches it on every row. The start-up rows, their cause and the change that met startup_settle (branch
-B doubled, smaller PMOS mirror units, small cascode units, a weak kick) are in
-docs/iref100n-startup.md, with the per-corner table of tsettle and
-ipeak_ratio, the loop's time constant (37.4 µs at tt, 27 °C, from
-`signoff sim signoff/iref100n.toml settle --corner tt`; a hand estimate from
-the operating point gives 37.7 µs) and the start-up's static current.
+The 20 000 µm² stretch is missed by 2.8×. The arrays alone take 44 691 µm²,
+so the floorplan is not the main cost. Each array carries its own guard ring,
+dummy rows and internal channel around 3 839 µm² of core gate area.
+Areas are signoff's figures (CELL.area_um2) from the run below.
 
-Every binding row is met on the schematic; none is signed off, because the
-rows hold after extraction and the block is not laid out whole. The design
-target of 200 ppm/°C is not reached at any corner (docs/iref100n-first-sizing.md,
-section 8).
+## After extraction
 
-Stretch rows, which gate nothing: tc_stretch (≤ 100 ppm/°C) is missed at
-every corner on the schematic, and so is tc_mismatch (mean TC of 30 samples
-at tt: 268 ppm/°C); startup_supply (1.62 and 1.98 V at −40 and 85 °C) is met
-on the schematic (t95 17.6..149.6 µs, the latter at ss, 85 °C, 1.62 V where
-the current comes up from below); area, psrr_1k and noise_1k are not
-measured (no whole layout, no psrr or noise bench). The three array cells
-take 13 024 + 10 264 + 13 723 µm² (signoff's area figures for iref100n_pmir, _ptat, _sc), above
-the 20 000 µm² stretch before the start-up is added: the dummy rows, end
-dummies and routing channels cost more than the 3 839 µm² of core gate area.
+The extracted values come from `signoff run signoff/iref100n.toml` at commit
+97a09b0 (build/signoff/iref100n/spec/values.csv), on the C extraction of the
+top cell. The schematic values come from `signoff sim signoff/iref100n.toml
+BENCH --schematic` for each of op, tc, line, startup and startup_slow on the
+same commit. Each entry is the worst value, with its corner and temperature.
+
+| row | limit | schematic | extracted | status |
+|---|---|---|---|---|
+| iref | 90..110 nA | 100.01 nA (tt) | 100.01 nA (tt) | met |
+| tc | ≤ 300 ppm/°C | 277.4 (sf) | 284.3 (sf) | met |
+| tc_samples | ≤ 300 ppm/°C, each of 30 samples at tt | 344.6 (sample 30, 2 of 30 above) | 332.0 (sample 30, 6 of 30 above) | missed |
+| line | ≤ 3 %/V | 0.199 (sf) | 0.199 (sf) | met |
+| idd | ≤ 500 nA at 85 °C | 476.1 nA (ff) | 476.4 nA (ff) | met |
+| mismatch | σ/μ ≤ 0.0333, 30 samples at tt | 0.0222 | 0.0243 | met |
+| startup_time | ≤ 200 µs | 85.5 µs (ss, 85 °C) | 116.8 µs (ss, 85 °C) | met |
+| startup_settle | ≤ 200 µs | 96.9 µs (ss, −40 °C) | 116.7 µs (ss, 85 °C) | met |
+| startup_alive | ≥ 50 nA | 93.2 nA (ss, 27 °C) | 93.2 nA (ss, 27 °C) | met |
+| startup_settled | ≤ 1 % | 0.0001 % (tt, 27 °C) | 0.0001 % (fs, −40 °C) | met |
+| startup_repower, startup_repower_alive | ≤ 200 µs, ≥ 50 nA | no bench | no bench | not measured |
+| line_cold_hot (project row) | ≤ 3 %/V at −40 and 85 °C | 0.304 (sf, −40 °C) | 0.304 (sf, −40 °C) | met |
+| startup_slow (project row) | ≥ 50 nA at 3 ms on a 1 ms ramp | 95.2 nA (ss, −40 °C, 1.62 V) | 95.2 nA (ss, −40 °C, 1.62 V) | met |
+
+After extraction the start-up settles faster at 27 °C (tsettle 31..60 µs
+against 60..78 µs) and slower at 85 °C (93..117 µs against 57..85 µs), where
+the core comes up from below. The worst, 116.7 µs at ss and 85 °C, is below
+the 150 µs that the review of the whole-block plan estimated from the
+0.38 pF on VG. The TC reads 7 ppm/°C higher at tt, ss and sf and is unchanged
+at ff and fs. The wiring capacitance is 4 217 fF for the top cell, the most
+on VG (402 fF), VP (294 fF) and VN (188 fF), and 2 082, 716, 336 and 944 fF
+inside pmir, start, ptat and sc.
+
+tc_samples is the one binding row missed. It is D7 of the design review
+table (doc/design_review.rst), and a TC budget per mismatch source is still
+to come. The repower rows need the start-up to re-arm after a power-down
+(D6), which is the next piece of work.
+
+Stretch rows, which gate nothing: tc_stretch (284 ppm/°C) and tc_mismatch
+(mean 279 ppm/°C) are missed, area is missed (above), startup_supply is met
+(172 µs at ss, 85 °C, 1.62 V), and psrr_1k, noise_1k and brownout_settle are
+not measured, as there is no psrr, noise or brownout bench yet.
+
+### Wire resistance
+
+signoff's R/C extraction of the top cell gives each rail a dense network:
+220 974 resistors among 3962 nodes, where Magic's own output holds 109 063
+resistors. On that netlist one ngspice op takes 204 s with KLU (1858 gmin
+steps, 5664 equations, 931 350 matrix entries) and a 1 ms start-up
+transient about 13 min, so the benches run on the C extraction.
+`make rc-check` stands in. It extracts the top cell both ways with `signoff
+extract` and runs one op at tt, 27 °C, 1.8 V on each, seeding the R/C run
+from the C run's node voltages:
+
+| netlist | Iref (nA) | Idd (nA) |
+|---|---|---|
+| C extraction | 100.011 | 433.33 |
+| R/C extraction | 99.829 | 432.56 |
+| difference | −0.18 % | −0.18 % |
+
+The limit is 1 %. The C extraction's Iref is the value of signoff's iref row
+above. The R/C value was also reached without the seed (ngspice's gmin
+stepping, 99.829 nA) and on Magic's own unreduced R/C netlist (99.829 nA), so
+neither the seed nor signoff's reduction moves it. The transient rows are judged on the C extraction alone. In Magic's R/C
+output the largest sum of resistors on any signal net is 50 kΩ, and no
+signal net carries more than 0.41 pF, so no wire's time constant exceeds
+about 20 ns, three orders below the loop's 37 µs
+(docs/iref100n-startup.md).
