@@ -236,14 +236,14 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - With 344 transistors against 142 live, each bench on the extracted
        netlist runs about 2.4× longer, near 20 min a sign-off run.
      - low
-     - The top cell's benches run on its C extraction. A separate check
-       (``make rc-check``, one op at tt on both extractions) holds its R/C
-       extraction.
-     - Measured: see the closing table in docs/iref100n.md (section "After
-       extraction"). The R/C sign-off stays open as a ``tool:`` row in
-       signoff/pending, as signoff's R/C reduction gives the rails
-       220 974 resistors among 3962 nodes (one op 204 s with KLU, seconds on
-       the C extraction).
+     - The top cell's benches run on its C extraction, and ``make
+       rc-check`` (one op at tt on both extractions) holds its R/C
+       extraction. The R/C sign-off stays open as the tool row
+       ``ditsize:rc:iref100n``, as signoff's R/C reduction gives the rails
+       220 974 resistors among 3962 nodes (one op 204 s with KLU).
+     - ``taskset -c 0,1 signoff run signoff/iref100n.toml`` took 961 s on
+       the extracted top cell (spec 555 s, faults 405 s), under 20 min, so
+       nothing was cut.
    * - C1
      - Polarity of IOUT against the input of delay_bias (case 1 below).
      - high

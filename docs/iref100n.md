@@ -83,6 +83,10 @@ Stretch rows, which gate nothing: tc_stretch (284 ppm/°C) and tc_mismatch
 (172 µs at ss, 85 °C, 1.62 V), and psrr_1k, noise_1k and brownout_settle are
 not measured, as there is no psrr, noise or brownout bench yet.
 
+A whole sign-off run on two cores, `taskset -c 0,1 signoff run
+signoff/iref100n.toml`, took 961 s: 555 s for the rows and 405 s for the
+faults.
+
 ### Wire resistance
 
 signoff's R/C extraction of the top cell gives each rail a dense network:
