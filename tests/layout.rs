@@ -987,20 +987,31 @@ fn the_top_cell_passes_the_layout_check_with_every_array() {
     std::fs::remove_dir_all(&dir).ok();
 }
 
-// the layout check on the top cell (design review W1): the top with one
-// array's ring taken out, written at test time, must fail
+// the layout check on the top cell: each case of tests/cases/top_open_rings.toml
+// (one array's ring left out), written at test time, must fail
 #[test]
 fn the_top_cell_with_one_array_ring_removed_fails() {
-    let dir = temp_dir("top_open");
-    let mut cells = column_cells();
-    let k = COLUMN.iter().position(|c| *c == "iref100n_ptat").unwrap();
-    let before = cells[k].0.shapes.len();
-    cells[k].0.shapes.retain(|(l, _)| *l != geom::TAP);
-    assert!(cells[k].0.shapes.len() < before, "the ptat cell had a ring");
-    let p = write_top(&dir, &cells);
-    let e = check::check_file(&p).expect_err("a top with an array out of its ring must fail");
-    assert!(format!("{e:#}").contains("no closed guard ring"), "{e:#}");
-    std::fs::remove_dir_all(&dir).ok();
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/top_open_rings.toml")).unwrap();
+    let cases: toml::Value = toml::from_str(&text).unwrap();
+    let cases = cases["case"].as_array().unwrap();
+    assert_eq!(cases.len(), COLUMN.len(), "one case an array");
+    for case in cases {
+        let cell = case["cell"].as_str().unwrap();
+        let layer = match case["layer"].as_str().unwrap() {
+            "tap" => geom::TAP,
+            other => panic!("no layer {other} in the cases' list"),
+        };
+        let dir = temp_dir(&format!("top_open_{cell}"));
+        let mut cells = column_cells();
+        let k = COLUMN.iter().position(|c| *c == cell).unwrap_or_else(|| panic!("no cell {cell} in the column"));
+        let before = cells[k].0.shapes.len();
+        cells[k].0.shapes.retain(|(l, _)| *l != layer);
+        assert!(cells[k].0.shapes.len() < before, "{cell} had a ring");
+        let p = write_top(&dir, &cells);
+        let e = check::check_file(&p).expect_err("a top with an array out of its ring must fail");
+        assert!(format!("{e:#}").contains("no closed guard ring"), "{cell}: {e:#}");
+        std::fs::remove_dir_all(&dir).ok();
+    }
 }
 
 // every port of every placed cell reaches a via2 onto its trunk (design
