@@ -120,8 +120,9 @@ predict: $(SIZING) $(TABLE_CSV) $(BIN)
 # model's sensitivities, held against signoff's 300-sample Monte Carlo on the
 # schematic (fixed seed) and two ngspice ops with a 1 mV gate source
 MC_LOG := build/$(BLOCK)/mc300.txt
+JOBS ?= $(shell nproc)
 $(MC_LOG): $(NETLISTS) signoff/$(BLOCK).toml
-	signoff sim signoff/$(BLOCK).toml op --schematic --samples 300 --seed 1 --corner tt -j 2 --out build/$(BLOCK)/mc300 > $@.tmp
+	signoff sim signoff/$(BLOCK).toml op --schematic --samples 300 --seed 1 --corner tt -j $(JOBS) --out build/$(BLOCK)/mc300 > $@.tmp
 	mv $@.tmp $@
 budget: $(SIZING) $(TABLE_CSV) $(MC_LOG) $(BIN)
 	$(BIN) budget $(SPEC) --sizing $(SIZING) --mc $(MC_LOG)
