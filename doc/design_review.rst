@@ -184,12 +184,15 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - After VDD dips to 0 or 0.6 V for 100 µs, VN holds about 0.4 V, MS3
        never fires and the core creeps back in up to 786 µs.
      - high
-     - The start-up is to re-arm when VDD falls. This is the next piece of
-       work.
-     - Open. Binding rows startup_repower and startup_repower_alive are
-       listed in signoff/pending. Stretch row brownout_settle is printed as
-       not measured, since signoff refuses a pending row under which nothing
-       fails.
+     - A re-arm in the start-up cell (MS4..MS8): a node M holds VDD less a
+       threshold, and when VDD falls MS6 raises G and MS8 empties VN, so the
+       second ramp starts as the first (docs/iref100n-repower.md). A dip to
+       0.6 V does not trip it.
+     - benches/repower.sp in ``signoff run signoff/iref100n.toml``: rows
+       startup_repower (64..122 µs; 44..563 µs on the schematic before) and
+       startup_repower_alive met on the extracted block. 30 samples at ss,
+       −40 °C, seed 1: 118..128 µs. Stretch row brownout_settle stays
+       missed (253..751 µs).
    * - D7
      - Over 60 mismatch samples at tt the box TC has a mean of 275 ppm/°C,
        and 12 of the 60 exceed 300.
@@ -197,7 +200,7 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - Binding row tc_samples holds each of 30 samples at tt to at most
        300 ppm/°C. A TC budget per source is not built.
      - Row tc_samples of ``signoff run signoff/iref100n.toml``. Missed on the
-       extracted top cell, 332.0 ppm/°C at sample 30 with 6 of 30 above 300,
+       extracted top cell, 368.9 ppm/°C at sample 2 with 7 of 30 above 300,
        and listed in signoff/pending.
    * - D8
      - A copy of the spec named iref150n fails in ngspice on an unknown

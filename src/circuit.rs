@@ -60,7 +60,25 @@ pub const DEVICES: &[Device] = &[
     dev("MS1", "X", "VSS", "VDD", "VDD"),
     dev("MS2", "X", "VN", "VSS", "VSS"),
     dev("MS3", "VP", "X", "VSS", "VSS"),
+    // re-arm (docs/iref100n-repower.md): VN's gate charge outlasts a
+    // power-down and keeps MS2 on, so M holds VDD less a threshold, and when
+    // VDD falls MS6 (in M's own n-well) raises G and MS8 empties VN
+    dev("MS4", "VDD", "VDD", "M", "VSS"),
+    dev("MS5", "VSS", "M", "VSS", "VSS"),
+    dev("MS6", "G", "VDD", "M", "M"),
+    dev("MS7", "G", "VDD", "VSS", "VSS"),
+    dev("MS8", "VN", "G", "VSS", "VSS"),
 ];
+
+/// The flavour a device's bulk implies: a PMOS sits in an n-well on VDD, or
+/// on M (MS6); every other device is an NMOS.
+pub fn flavour_of(d: &Device) -> Flavour {
+    if d.b == "VDD" || d.b == "M" {
+        Flavour::Pfet
+    } else {
+        Flavour::Nfet
+    }
+}
 
 /// Names of all devices, in netlist order; a complete drawing lists exactly these.
 pub fn device_names() -> impl Iterator<Item = &'static str> {
@@ -128,14 +146,22 @@ pub const ARRAYS: &[Array] = &[
             max_cols: 8,
         }],
     },
-    // MS1's gate is VSS inside a VDD ring, and X joins the two groups: both
-    // leave the cell as ports and the top cell's channel joins them
+    // MS1's gate is VSS inside a VDD ring, MS6 sits in a ring of its own on
+    // M, and nets shared by groups (VDD, VSS, X, M, G) leave the cell as
+    // ports that the top cell's channel joins
     Array {
         cell: "iref100n_start",
-        ports: &["VDD", "VSS", "X", "VN", "VP"],
+        ports: &["VDD", "VSS", "X", "VN", "VP", "M", "G"],
         groups: &[
             Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
-            Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "X", "VN", "VP"], devices: &["MS2", "MS3"], max_cols: 8 },
+            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS6"], max_cols: 4 },
+            Group {
+                flavour: Flavour::Nfet,
+                rail: "VSS",
+                ports: &["VSS", "X", "VN", "VP", "VDD", "M", "G"],
+                devices: &["MS2", "MS3", "MS4", "MS5", "MS7", "MS8"],
+                max_cols: 8,
+            },
         ],
     },
 ];
@@ -262,7 +288,7 @@ fn mirror_and_flavours(spec: &Spec) -> Result<()> {
     for d in DEVICES {
         let Some(z) = spec.sizing.get(d.name) else { continue };
         let u = &spec.units[&z.unit];
-        let want = if d.b == "VDD" { Flavour::Pfet } else { Flavour::Nfet };
+        let want = flavour_of(d);
         if u.flavour != want {
             return Err(spec.err_at_device(d.name, format!("unit `{}` is a {:?}, the device is a {:?}", u.name, u.flavour, want)));
         }

@@ -168,7 +168,7 @@ fn missing_device_in_sizing() {
 
 #[test]
 fn extra_device_in_sizing() {
-    refused_at("extra_device.toml", "sizing.MN8", 68);
+    refused_at("extra_device.toml", "sizing.MN8", 73);
 }
 
 #[test]
@@ -398,7 +398,7 @@ fn accepted_real() -> ditsize::spec::Spec {
 // triode units (design-review R1).
 #[test]
 fn a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little() {
-    let msg = refused_at("fixed_draws_mn7.toml", "fixed.MN7", 78);
+    let msg = refused_at("fixed_draws_mn7.toml", "fixed.MN7", 83);
     assert!(msg.contains("drawn by the solver"), "{msg}");
     let msg = refused_at("fixed_missing_ms3.toml", "fixed.MS3", 61);
     assert!(msg.contains("missing"), "{msg}");
@@ -410,7 +410,7 @@ fn a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little() {
     assert!(msg.contains("`nx`"), "{msg}");
     let msg = refused_at("solver_bias_at_triode_length.toml", "solver.bias", 58);
     assert!(msg.contains("R1"), "{msg}");
-    refused_at("fixed_and_sizing.toml", "sizing.MS3", 80);
+    refused_at("fixed_and_sizing.toml", "sizing.MS3", 85);
 }
 
 #[test]
