@@ -244,9 +244,10 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        extraction. The R/C sign-off stays open as the tool row
        ``ditsize:rc:iref100n``, as signoff's R/C reduction gives the rails
        220 974 resistors among 3962 nodes (one op 204 s with KLU).
-     - ``taskset -c 0,1 signoff run signoff/iref100n.toml`` took 961 s on
-       the extracted top cell (spec 555 s, faults 405 s), under 20 min, so
-       nothing was cut.
+     - On two cores the sign-off run took 1158 s in CI on 8422c43 (spec
+       811 s, faults 346 s), with the repower and brownout benches, under
+       20 min, so no check was cut. CI passed in 2331 s. ``make all`` and
+       the budget's Monte Carlo now run ``nproc`` jobs.
    * - C1
      - Polarity of IOUT against the input of delay_bias (case 1 below).
      - high

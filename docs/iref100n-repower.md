@@ -125,6 +125,23 @@ with its overshoot, and takes about as long as a first ramp (64..122 µs on
 the extracted block, against 34..115 µs for startup_settle). Iref at 3 ms is 93.2..110.2 nA at every point
 (startup_repower_alive).
 
+The same probe after the change, at fs and 27 °C on the schematic:
+
+| t (ms) | VDD (V) | VN (V) | VP (V) | X (V) | M (V) | G (V) | Iref (nA) |
+|---|---|---|---|---|---|---|---|
+| 0.999 | 1.8 | 0.583 | 0.723 | 0.0007 | 1.255 | 0.000 | 100.2 |
+| 1.010 | 0 | 0.0006 | −0.398 | −0.106 | 1.026 | 0.983 | 4.59 |
+| 1.110 | 0 | 0.0000 | −0.235 | −0.063 | 1.019 | 1.019 | 0.06 |
+| 1.120 | 1.8 | 0.005 | 1.513 | −0.046 | 1.207 | 0.000 | 0.06 |
+| 1.130 | 1.8 | 0.125 | 0.515 | 1.454 | 1.208 | 0.000 | −0.10 |
+| 1.150 | 1.8 | 0.601 | 0.697 | 0.0005 | 1.211 | 0.000 | 141.3 |
+| 1.200 | 1.8 | 0.587 | 0.717 | 0.0007 | 1.218 | 0.000 | 108.1 |
+| 1.400 | 1.8 | 0.583 | 0.723 | 0.0007 | 1.234 | 0.000 | 100.3 |
+
+These samples bracket the bench's own figure: Iref is 108.1 nA at 1.2 ms, outside ±5 % of its 3 ms
+value (100.2 nA), and 100.3 nA at 1.4 ms, inside it, so the last exit lies
+between 90 and 290 µs after the second ramp starts. The bench reads 105.4 µs.
+
 Under mismatch, `signoff sim signoff/iref100n.toml repower --corner ss
 --samples 30 --seed 1 --at temp=-40` on the extracted block restarted every
 sample: tsettle 118.4..127.9 µs (σ 2.7 µs), Iref at 3 ms 91.3..99.6 nA.

@@ -92,9 +92,10 @@ are missed, area is missed (above), startup_supply is met (172 µs at ss,
 does not trip the re-arm), and psrr_1k and noise_1k are not measured, as
 there is no psrr or noise bench yet.
 
-A whole sign-off run on two cores, `taskset -c 0,1 signoff run
-signoff/iref100n.toml`, took 961 s: 555 s for the rows and 405 s for the
-faults.
+A whole sign-off run on two cores took 1158 s in CI (`HOME=$(mktemp -d)
+taskset -c 0,1 bash .ci/run` on a clone of 8422c43): 811 s for the rows and
+346 s for the faults. Before the repower and brownout benches it took 961 s
+(`taskset -c 0,1 signoff run signoff/iref100n.toml` on 96544ab).
 
 ### Wire resistance
 
