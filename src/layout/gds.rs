@@ -4,7 +4,8 @@
 //! the same spec gives byte-identical GDS on every run.
 
 use super::assembly::TopLayout;
-use super::geom::Rect;
+use super::geom::{Layer, Rect};
+use super::ring::Label;
 use super::tiler::CellLayout;
 use anyhow::{bail, Result};
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
@@ -34,32 +35,19 @@ fn boundary(layer: (i16, i16), r: &Rect) -> GdsElement {
     })
 }
 
-pub fn library(cell: &CellLayout) -> GdsLibrary {
-    let mut lib = GdsLibrary::new(cell.cell.clone());
-    lib.dates = fixed_dates();
-    lib.units = GdsUnits::new(1e-3, 1e-9);
-    for (name, g) in &cell.units {
-        let mut st = GdsStruct::new(unit_struct(name));
-        st.dates = fixed_dates();
-        for (l, r) in &g.shapes {
-            st.elems.push(boundary(*l, r));
-        }
-        lib.structs.push(st);
+/// One structure: instances of other structures (name, x, y), then the
+/// boxes and the labels.
+fn structure(name: &str, refs: Vec<(String, i32, i32)>, shapes: &[(Layer, Rect)], labels: &[Label]) -> GdsStruct {
+    let mut st = GdsStruct::new(name.to_string());
+    st.dates = fixed_dates();
+    for (cell, x, y) in refs {
+        st.elems.push(GdsElement::GdsStructRef(GdsStructRef { name: cell, xy: GdsPoint::new(x, y), ..Default::default() }));
     }
-    let mut top = GdsStruct::new(cell.cell.clone());
-    top.dates = fixed_dates();
-    for p in &cell.placed {
-        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: unit_struct(&p.unit),
-            xy: GdsPoint::new(p.x, p.y),
-            ..Default::default()
-        }));
+    for (l, r) in shapes {
+        st.elems.push(boundary(*l, r));
     }
-    for (l, r) in &cell.shapes {
-        top.elems.push(boundary(*l, r));
-    }
-    for t in &cell.labels {
-        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+    for t in labels {
+        st.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: t.text.clone(),
             layer: t.layer.0,
             texttype: t.layer.1,
@@ -67,7 +55,18 @@ pub fn library(cell: &CellLayout) -> GdsLibrary {
             ..Default::default()
         }));
     }
-    lib.structs.push(top);
+    st
+}
+
+pub fn library(cell: &CellLayout) -> GdsLibrary {
+    let mut lib = GdsLibrary::new(cell.cell.clone());
+    lib.dates = fixed_dates();
+    lib.units = GdsUnits::new(1e-3, 1e-9);
+    for (name, g) in &cell.units {
+        lib.structs.push(structure(&unit_struct(name), Vec::new(), &g.shapes, &[]));
+    }
+    let refs = cell.placed.iter().map(|p| (unit_struct(&p.unit), p.x, p.y)).collect();
+    lib.structs.push(structure(&cell.cell, refs, &cell.shapes, &cell.labels));
     lib
 }
 
@@ -102,27 +101,8 @@ pub fn top_library(top: &TopLayout, cells: &[GdsLibrary]) -> Result<GdsLibrary> 
             bail!("{}: no structure `{}` in the cells' GDS", top.cell, i.cell);
         }
     }
-    let mut st = GdsStruct::new(top.cell.clone());
-    st.dates = fixed_dates();
-    for i in &top.instances {
-        st.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: i.cell.clone(),
-            xy: GdsPoint::new(i.x, i.y),
-            ..Default::default()
-        }));
-    }
-    for (l, r) in &top.shapes {
-        st.elems.push(boundary(*l, r));
-    }
-    for t in &top.labels {
-        st.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: t.text.clone(),
-            layer: t.layer.0,
-            texttype: t.layer.1,
-            xy: GdsPoint::new(t.x, t.y),
-            ..Default::default()
-        }));
-    }
+    let refs = top.instances.iter().map(|i| (i.cell.clone(), i.x, i.y)).collect();
+    let st = structure(&top.cell, refs, &top.shapes, &top.labels);
     lib.structs.push(st);
     Ok(lib)
 }

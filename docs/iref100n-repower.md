@@ -73,8 +73,9 @@ millivolts.
 
 ## Fixes that were tried
 
-Each was run as the repower bench at tt and 27 °C on the schematic, except
-where noted.
+Each was run in a scratch copy of the deck that `signoff sim
+signoff/iref100n.toml repower --schematic` wrote for tt and 27 °C, with the
+devices added to its cells.spice, except where noted.
 
 - An NMOS diode from VN to VDD (gate on VN), 1/4, 2/1, 4/0.5 and
   20/0.15 µm: VN still ends the dip at 0.34..0.38 V, because the diode is in

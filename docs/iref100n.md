@@ -99,10 +99,11 @@ taskset -c 0,1 bash .ci/run` on a clone of 8422c43): 811 s for the rows and
 
 ### Wire resistance
 
-signoff's R/C extraction of the top cell gives each rail a dense network:
-211 480 resistors among 3885 nodes, where Magic's own output holds 123 054
-resistors. On the layout before the re-arm (220 974 resistors) one ngspice op
-took 204 s with KLU (1858 gmin steps, 5664 equations, 931 350 matrix
+signoff's R/C extraction of the top cell (`signoff extract` in `make
+rc-check`) gives each rail a dense network: 211 480 resistors among 3885
+nodes, where Magic's own output in signoff's extraction folder holds 123 054
+resistors. On the layout before the re-arm (220 974 resistors) signoff's op
+deck, run by hand with `.option klu` added, took 204 s (1858 gmin steps, 5664 equations, 931 350 matrix
 entries) and a 1 ms start-up transient about 13 min, so the benches run on
 the C extraction. `make rc-check` stands in. It extracts the top cell both
 ways with `signoff extract` and runs one op at tt, 27 °C, 1.8 V on each,
