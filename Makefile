@@ -118,14 +118,23 @@ predict: $(SIZING) $(TABLE_CSV) $(BIN)
 
 # the mismatch budget (docs/BLOCK-mismatch.md): the mismatch tables, the
 # model's sensitivities, held against signoff's 300-sample Monte Carlo on the
-# schematic (fixed seed) and two ngspice ops with a 1 mV gate source
+# schematic (fixed seed) and two ngspice ops with a 1 mV gate source; and the
+# TC budget, held against a 60-sample Monte Carlo of the tc bench (seed 1)
+# and two ngspice sweeps with a 1 mV gate source. signoff sim exits 1 when a
+# sample misses the tc row; that is a result here, any other failure is not.
 MC_LOG := build/$(BLOCK)/mc300.txt
 JOBS ?= $(shell nproc)
 $(MC_LOG): $(NETLISTS) signoff/$(BLOCK).toml
 	signoff sim signoff/$(BLOCK).toml op --schematic --samples 300 --seed 1 --corner tt -j $(JOBS) --out build/$(BLOCK)/mc300 > $@.tmp
 	mv $@.tmp $@
-budget: $(SIZING) $(TABLE_CSV) $(MC_LOG) $(BIN)
-	$(BIN) budget $(SPEC) --sizing $(SIZING) --mc $(MC_LOG)
+MC_TC := build/$(BLOCK)/mctc60
+$(MC_TC)/.done: $(NETLISTS) signoff/$(BLOCK).toml benches/tc.sp
+	rm -rf $(MC_TC)
+	signoff sim signoff/$(BLOCK).toml tc --schematic --samples 60 --seed 1 --corner tt -j $(JOBS) --out $(MC_TC) > $(MC_TC).txt || \
+	  grep -q '^row tc_samples, missed on the schematic' $(MC_TC).txt
+	@touch $@
+budget: $(SIZING) $(TABLE_CSV) $(MC_LOG) $(MC_TC)/.done $(BIN)
+	$(BIN) budget $(SPEC) --sizing $(SIZING) --mc $(MC_LOG) --mc-tc $(MC_TC)
 	cp build/$(BLOCK)/mismatch.md docs/$(BLOCK)-mismatch.md
 
 # the TC study (docs/tc-study.md): the factors of Iref(T) at the sizing and the
