@@ -30,8 +30,8 @@ pub const MAX_ITER: usize = 40;
 /// lands on; with strings of 7 it found none (the line row checks whatever is drawn).
 pub const BIAS_SERIES: std::ops::RangeInclusive<u32> = 4..=8;
 /// Series counts of MN3's string that the tables measure (tables/units.sh
-/// writes the pair unit's string of 2): MN3 is drawn as m strings of 1 or 2.
-pub const PAIR_SERIES: std::ops::RangeInclusive<u32> = 1..=2;
+/// writes the pair unit's strings of 2 and 4): MN3 is drawn as m strings of 1, 2 or 4.
+pub const PAIR_SERIES: [u32; 3] = [1, 2, 4];
 /// Most parallel strings of MN3 and of MN7 the solver draws.
 pub const MAX_STRINGS: u32 = 8;
 /// Where the solve starts MN7: one string of 4 of its unit (a fixed start,
@@ -388,9 +388,12 @@ pub fn nearest_drawings(s_target: f64, w: f64, l: f64, max_count: u32, series: s
     for m in 1..=max_count {
         for n in series.clone() {
             let e = (m as f64 * w / (n as f64 * l) / s_target).ln().abs();
-            // one drawing a ratio: the fewest units
-            if !all.iter().any(|x| x.1 * n == m * x.2) {
-                all.push((e, m, n));
+            // one drawing a ratio: the most units, because MN7's offset is a
+            // source of both mismatch budgets (its area halves it at 4x)
+            match all.iter_mut().find(|x| x.1 * n == m * x.2) {
+                Some(x) if m * n > x.1 * x.2 => *x = (e, m, n),
+                Some(_) => {}
+                None => all.push((e, m, n)),
             }
         }
     }
@@ -428,7 +431,7 @@ pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
     let mut tab = Tables::load(dir)?;
     let z = &s.sizing;
     let mut names = vec![units.pair.clone(), units.cascode.clone(), units.mirror.clone(), units.mirror_top.clone(), units.pullup.clone()];
-    for k in PAIR_SERIES.filter(|&k| k > 1) {
+    for k in PAIR_SERIES.into_iter().filter(|&k| k > 1) {
         names.push(string_name(&units.pair, k));
     }
     names.push(string_name(&units.triode, z["MN5a"].s + z["MN5b"].s));
@@ -446,14 +449,30 @@ pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
 
 /// MN3 as m strings of n pair units, the drawing of S3 = I/(I_SQ·i_f) nearest
 /// in ln (i_f = I/(I_SQ·S), "Design and testing of a CMOS Self-Biased Current
-/// Source", section II), and MN4 as whole units at the density ratio K:
-/// S4 = K·k·S3, which must come out in whole units of the pair.
-pub fn draw_pair(isq: f64, w: f64, l: f64, iref: f64, i_f: f64, ratio: f64, k: f64) -> Result<((u32, u32), u32)> {
+/// Source", section II), of exactly `units` units where given (m·n = units)
+/// and otherwise of the fewest; and MN4 as whole units at the density ratio
+/// K: S4 = K·k·S3, which must come out in whole units of the pair.
+#[allow(clippy::too_many_arguments)]
+pub fn draw_pair(isq: f64, w: f64, l: f64, iref: f64, i_f: f64, ratio: f64, k: f64, units: Option<u32>) -> Result<((u32, u32), u32)> {
     if ![isq, w, l, iref, i_f, ratio, k].iter().all(|x| x.is_finite() && *x > 0.0) {
         bail!("the pair's drawing needs positive finite numbers: I_SQ {isq}, W {w}, L {l}, I {iref}, i_f {i_f}, K {ratio}, k {k}");
     }
     let s3 = iref / (isq * i_f);
-    let (m3, n3) = quantise(s3, w, l, MAX_STRINGS, PAIR_SERIES)?;
+    let mut best: Option<(u32, u32, f64)> = None;
+    for m in 1..=MAX_STRINGS {
+        for n in PAIR_SERIES {
+            if units.is_some_and(|u| m * n != u) {
+                continue;
+            }
+            let e = (m as f64 * w / (n as f64 * l) / s3).ln().abs();
+            if best.map_or(true, |b| e < b.2 - 1e-12) {
+                best = Some((m, n, e));
+            }
+        }
+    }
+    let Some((m3, n3, _)) = best else {
+        bail!("solver.pair_units = {}: MN3 cannot be drawn as m strings of n units with m at most {MAX_STRINGS} and n one of {PAIR_SERIES:?}", units.unwrap_or(0));
+    };
     let m4 = ratio * k * m3 as f64 / n3 as f64;
     if (m4 - m4.round()).abs() > 1e-9 || m4.round() < 1.0 {
         bail!("MN4 = K x k x S3 = {ratio} x {k} x {m3}/{n3} units is not a whole number of units ({m4:.4})");
@@ -467,7 +486,7 @@ pub fn with_start(s: &Spec, tab: &Tables, units: &Units) -> Result<Spec> {
     let sv = s.solver.as_ref().ok_or_else(|| s.err_at("solver", "the solver needs the spec's [solver] table"))?;
     let p = tab.params(&units.pair, "tt", 27.0)?;
     let (w, l) = (s.units[&units.pair].w_um, s.units[&units.pair].l_um);
-    let ((m3, n3), m4) = draw_pair(p.isq, w, l, s.iref_na * 1e-9, sv.ptat_if, s.ptat_ratio, s.mirror_ratio())?;
+    let ((m3, n3), m4) = draw_pair(p.isq, w, l, s.iref_na * 1e-9, sv.ptat_if, s.ptat_ratio, s.mirror_ratio(), sv.pair_units)?;
     let mut d = s.clone();
     let size = |unit: &str, m, s| crate::spec::Size { unit: unit.to_string(), m, s };
     d.sizing.insert("MN3".into(), size(&units.pair, m3, n3));

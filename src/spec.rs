@@ -111,16 +111,19 @@ struct RawSolver {
     pair: Spanned<String>,
     bias: Spanned<String>,
     ptat_if: Spanned<f64>,
+    pair_units: Option<Spanned<i64>>,
 }
 
 /// What the solver draws and the choice it cannot make: the PTAT pair's unit
 /// (MN3, MN4 and the output mirror MNO), MN7's unit, and MN3's inversion
-/// level at tt, 27 °C and the target current.
+/// level at tt, 27 °C and the target current, and MN3's area in units where
+/// the spec sets it (the TC budget's choice; otherwise the fewest that draw it).
 #[derive(Debug, Clone, PartialEq)]
 pub struct SolverChoice {
     pub pair: String,
     pub bias: String,
     pub ptat_if: f64,
+    pub pair_units: Option<u32>,
 }
 
 /// A unit transistor: drawn once by Magic, tiled by ditsize.
@@ -260,6 +263,9 @@ fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
         put("solver.pair".into(), sv.pair.span());
         put("solver.bias".into(), sv.bias.span());
         put("solver.ptat_if".into(), sv.ptat_if.span());
+        if let Some(n) = &sv.pair_units {
+            put("solver.pair_units".into(), n.span());
+        }
     }
     lines
 }
@@ -361,6 +367,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
                 pair: sv.pair.get_ref().clone(),
                 bias: sv.bias.get_ref().clone(),
                 ptat_if: c.positive(&sv.ptat_if, "solver.ptat_if")?,
+                pair_units: sv.pair_units.as_ref().map(|n| c.count(n, "solver.pair_units")).transpose()?,
             })
         }
         None => None,

@@ -4,7 +4,7 @@
 # whose sizing the solver takes from the tables): one line a unit
 # ("name flavour w_um l_um", every [unit.NAME] of every spec) and one a string
 # measured whole ("name flavour w_um l_um s kind"): the [solver] pair unit's
-# string of 2 (src/solver.rs, PAIR_SERIES), MN5's (MN5a + MN5b) and MN6's
+# strings of 2 and 4 (src/solver.rs, PAIR_SERIES), MN5's (MN5a + MN5b) and MN6's
 # (MN6a + MN6b) units in series from [fixed] or [sizing], kind `tri`, and the
 # [solver] bias unit and each [study] bias unit in strings of 4..8, kind
 # `body` (BIAS_SERIES; the TC study, docs/tc-study.md). A spec
@@ -47,7 +47,7 @@ tmp=$out.tmp
             END {
                 for (u in units) printf "%s %s %g %g\n", u, prop[u, "flavour"], prop[u, "w_um"], prop[u, "l_um"]
                 n = 0
-                if ("pair" in choice) str(choice["pair"], 2, "tri")
+                if ("pair" in choice) { str(choice["pair"], 2, "tri"); str(choice["pair"], 4, "tri") }
                 if ("bias" in choice) { for (k = 4; k <= 8; k++) str(choice["bias"], k, "body"); study_bias[choice["bias"]] = 0 }
                 for (b in study_bias) if (study_bias[b] == 1) for (k = 4; k <= 8; k++) str(b, k, "body")
                 if ("MN3" in unit_of && ser["MN3"] > 1) str(unit_of["MN3"], ser["MN3"], "tri")

@@ -79,18 +79,24 @@ fn a_singular_step_fails_just_past_each_threshold() {
 fn the_pair_is_drawn_from_its_inversion_level() {
     // nu is 8/16 um: S = 0.5 a unit. At I_SQ = 173.7 nA and 100 nA, i_f = 2.3
     // asks S3 = 0.2503: one string of 2 units (0.25); K = 8 and k = 2 give MN4 = 16 x 0.25 / 0.5 = 8 units
-    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 8.0, 2.0).unwrap(), ((1, 2), 8));
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 8.0, 2.0, None).unwrap(), ((1, 2), 8));
     // i_f = 1.15 asks 0.5: one unit; MN4 16 units
-    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 1.15, 8.0, 2.0).unwrap(), ((1, 1), 16));
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 1.15, 8.0, 2.0, None).unwrap(), ((1, 1), 16));
     // i_f = 0.29 asks 2.0: four units in parallel
-    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 0.29, 8.0, 2.0).unwrap(), ((4, 1), 64));
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 0.29, 8.0, 2.0, None).unwrap(), ((4, 1), 64));
     // K = 7, k = 2 with S3 = 1 of 2 units: MN4 = 7 units; K = 7.5 gives 7.5, not whole
-    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 7.0, 2.0).unwrap(), ((1, 2), 7));
-    let e = solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 7.5, 2.0).unwrap_err();
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 7.0, 2.0, None).unwrap(), ((1, 2), 7));
+    let e = solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 7.5, 2.0, None).unwrap_err();
     assert!(format!("{e:#}").contains("whole"), "{e:#}");
     for bad in [f64::NAN, 0.0, -1.0] {
-        assert!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, bad, 8.0, 2.0).is_err());
+        assert!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, bad, 8.0, 2.0, None).is_err());
     }
+    // the area set by the spec: 8 units at i_f = 2.3 are two strings of 4 (S3 = 0.25), MN4 still 8;
+    // 9 units cannot be m x n with n in 1, 2, 4 and m at most 8
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 8.0, 2.0, Some(8)).unwrap(), ((2, 4), 8));
+    assert_eq!(solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 8.0, 2.0, Some(2)).unwrap(), ((1, 2), 8));
+    let e = solver::draw_pair(173.7e-9, 8.0, 16.0, 100e-9, 2.3, 8.0, 2.0, Some(9)).unwrap_err();
+    assert!(format!("{e:#}").contains("pair_units = 9"), "{e:#}");
 }
 
 // The series counts the solver draws are the strings tables/units.sh lists:
@@ -112,7 +118,7 @@ fn the_tables_list_every_string_the_solver_draws() {
     for k in solver::BIAS_SERIES {
         assert!(names.contains(&solver::string_name(&sv.bias, k).as_str()), "{} not tabled: {names:?}", solver::string_name(&sv.bias, k));
     }
-    for k in solver::PAIR_SERIES.filter(|&k| k > 1) {
+    for k in solver::PAIR_SERIES.into_iter().filter(|&k| k > 1) {
         assert!(names.contains(&solver::string_name(&sv.pair, k).as_str()), "{names:?}");
     }
     // and no longer string of MN7 than the solver draws
