@@ -1,6 +1,6 @@
 # ditsize flow: spec -> gm/ID tables (ngspice) -> solve -> centre -> netlists ->
 # unit transistors (Magic) -> tiled arrays (GDS, LEF) -> the top cell.
-#   make             every view of every spec in specs/ (build/views/, build/gds/), tables included
+#   make             every view of the spec BLOCK (specs/BLOCK.toml; build/views/, build/gds/), tables included
 #   make tables      the gm/ID and mismatch tables of every drawn unit: build/tables/*.csv (prints its wall time)
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
@@ -86,16 +86,17 @@ $(NETLISTS) &: $(SPEC) $(SIZING) $(BIN)
 	$(BIN) netlist $(SPEC) --sizing $(SIZING)
 
 # units: one GDS a unit transistor, drawn by the kit's device generator
-units: build/units/.drawn
-build/units/.drawn: build/$(BLOCK)/units.txt magic/units.tcl
-	rm -rf build/units
+UNITS := build/$(BLOCK)/units
+units: $(UNITS)/.drawn
+$(UNITS)/.drawn: build/$(BLOCK)/units.txt magic/units.tcl
+	rm -rf $(UNITS)
 	DITSIZE_BLOCK=$(BLOCK) $(MAGIC) magic/units.tcl </dev/null
 	@touch $@
 
 # tile: the arrays, GDS, LEF and placement grid
 TILED := $(ARRAYS:%=build/gds/%.gds) $(ARRAYS:%=build/views/$(BLOCK)/%.lef) $(ARRAYS:%=build/views/$(BLOCK)/%.grid)
 tile: $(TILED)
-$(TILED) &: build/units/.drawn $(SPEC) $(SIZING) $(BIN)
+$(TILED) &: $(UNITS)/.drawn $(SPEC) $(SIZING) $(BIN)
 	$(BIN) tile $(SPEC) --sizing $(SIZING)
 
 # assemble: the top cell from the arrays' GDS and LEF

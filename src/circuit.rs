@@ -1,4 +1,4 @@
-//! The topology of iref100n: every device, its terminals and the arrays
+//! The topology of the block: every device, its terminals and the arrays
 //! (matched groups) that the tiler lays out as cells.
 //!
 //! Self-cascode beta multiplier after "A Compact Untrimmed 48ppm/°C All MOS
@@ -35,27 +35,27 @@ const fn dev(
 
 /// Every device of the block, in netlist order.
 pub const DEVICES: &[Device] = &[
-    // PMOS mirror, self-cascode stacks (iref100n_pmir)
+    // PMOS mirror, self-cascode stacks (NAME_pmir)
     dev("MPA", "pa", "VP", "VDD", "VDD"),
     dev("MPAC", "VN", "VP", "pa", "VDD"),
     dev("MPB", "pb", "VP", "VDD", "VDD"),
     dev("MPBC", "VP", "VP", "pb", "VDD"),
     dev("MPC", "pc", "VP", "VDD", "VDD"),
     dev("MPCC", "VG", "VP", "pc", "VDD"),
-    // PTAT pair with cascodes, and the output mirror (iref100n_ptat)
+    // PTAT pair with cascodes, and the output mirror (NAME_ptat)
     dev("MN1", "VN", "VG", "na", "VSS"),
     dev("MN3", "na", "VN", "VSS", "VSS"),
     dev("MN2", "VP", "VG", "nb", "VSS"),
     dev("MN4", "nb", "VN", "X5", "VSS"),
     dev("MNOC", "IOUT", "VG", "no", "VSS"),
     dev("MNO", "no", "VN", "VSS", "VSS"),
-    // self-cascode composites in triode and the bias device (iref100n_sc)
+    // self-cascode composites in triode and the bias device (NAME_sc)
     dev("MN5b", "X5", "VG", "m5", "VSS"),
     dev("MN5a", "m5", "VG", "VSS", "VSS"),
     dev("MN7", "VG", "VG", "x6", "VSS"),
     dev("MN6b", "x6", "VG", "m6", "VSS"),
     dev("MN6a", "m6", "VG", "VSS", "VSS"),
-    // start-up (iref100n_start): MS1 always on and weak, MS2 senses VN, MS3
+    // start-up (NAME_start): MS1 always on and weak, MS2 senses VN, MS3
     // pulls VP weakly (a limited kick: docs/iref100n-startup.md)
     dev("MS1", "X", "VSS", "VDD", "VDD"),
     dev("MS2", "X", "VN", "VSS", "VSS"),
@@ -101,12 +101,18 @@ pub struct Group {
 /// start-up's PMOS pull-up and its NMOS sense and kick).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Array {
-    pub cell: &'static str,
+    /// the cell's name after the block's, NAME_part
+    pub part: &'static str,
     pub ports: &'static [&'static str],
     pub groups: &'static [Group],
 }
 
 impl Array {
+    /// The cell's name in the block `block` (the spec's name).
+    pub fn cell(&self, block: &str) -> String {
+        format!("{block}_{}", self.part)
+    }
+
     pub fn devices(&self) -> impl Iterator<Item = &'static str> + '_ {
         self.groups.iter().flat_map(|g| g.devices.iter().copied())
     }
@@ -114,7 +120,7 @@ impl Array {
 
 pub const ARRAYS: &[Array] = &[
     Array {
-        cell: "iref100n_pmir",
+        part: "pmir",
         ports: &["VDD", "VP", "VN", "VG"],
         groups: &[Group {
             flavour: Flavour::Pfet,
@@ -125,7 +131,7 @@ pub const ARRAYS: &[Array] = &[
         }],
     },
     Array {
-        cell: "iref100n_ptat",
+        part: "ptat",
         ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
         groups: &[Group {
             flavour: Flavour::Nfet,
@@ -136,7 +142,7 @@ pub const ARRAYS: &[Array] = &[
         }],
     },
     Array {
-        cell: "iref100n_sc",
+        part: "sc",
         ports: &["VSS", "VG", "X5"],
         groups: &[Group {
             flavour: Flavour::Nfet,
@@ -150,7 +156,7 @@ pub const ARRAYS: &[Array] = &[
     // M, and nets shared by groups (VDD, VSS, X, M, G) leave the cell as
     // ports that the top cell's channel joins
     Array {
-        cell: "iref100n_start",
+        part: "start",
         ports: &["VDD", "VSS", "X", "VN", "VP", "M", "G"],
         groups: &[
             Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
@@ -170,8 +176,13 @@ pub const ARRAYS: &[Array] = &[
 pub const PORTS: &[&str] = &["VDD", "VSS", "IOUT"];
 pub const RAILS: &[&str] = &["VDD", "VSS"];
 
-/// The top cell's column, from the top (the VDD side) down.
-pub const COLUMN: &[&str] = &["iref100n_pmir", "iref100n_start", "iref100n_ptat", "iref100n_sc"];
+/// The top cell's column, from the top (the VDD side) down, as the arrays' parts.
+pub const COLUMN: &[&str] = &["pmir", "start", "ptat", "sc"];
+
+/// The array of a part.
+pub fn array(part: &str) -> &'static Array {
+    ARRAYS.iter().find(|a| a.part == part).expect("an array of the topology")
+}
 
 pub fn device(name: &str) -> &'static Device {
     DEVICES.iter().find(|d| d.name == name).expect("device of the topology")

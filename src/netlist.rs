@@ -58,7 +58,7 @@ pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
         let _ = writeln!(out, "*   {} {} W={} L={}", u.name, u.flavour.model(), fmt_um(u.w_um), fmt_um(u.l_um));
     }
     for a in ARRAYS {
-        let _ = writeln!(out, "\n.subckt {} {}", a.cell, a.ports.join(" "));
+        let _ = writeln!(out, "\n.subckt {} {}", a.cell(&spec.name), a.ports.join(" "));
         for d in a.devices() {
             let sz = &spec.sizing[d];
             let _ = writeln!(out, "* {d}: {} x {} units of {} in series", sz.m, sz.s, sz.unit);
@@ -66,12 +66,11 @@ pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
                 let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
             }
         }
-        let _ = writeln!(out, ".ends {}", a.cell);
+        let _ = writeln!(out, ".ends {}", a.cell(&spec.name));
     }
     let _ = writeln!(out, "\n.subckt {} {}", spec.name, PORTS.join(" "));
     for a in ARRAYS {
-        let short = a.cell.trim_start_matches(&format!("{}_", spec.name));
-        let _ = writeln!(out, "X{} {} {}", short, a.ports.join(" "), a.cell);
+        let _ = writeln!(out, "X{} {} {}", a.part, a.ports.join(" "), a.cell(&spec.name));
     }
     let _ = writeln!(out, ".ends {}", spec.name);
     out

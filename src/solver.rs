@@ -1,4 +1,4 @@
-//! The loop of iref100n in the table model (src/model.rs) and the solver of
+//! The block's loop in the table model (src/model.rs) and the solver of
 //! its two free sizes.
 //!
 //! The loop ("A Compact Untrimmed 48ppm/°C All MOS Current Reference

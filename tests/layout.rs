@@ -89,7 +89,7 @@ fn case_spec(case: &str) -> Spec {
 }
 
 fn tile_spec(s: &Spec, k: usize) -> CellLayout {
-    tiler::tile(s, &ARRAYS[k], &synthetic_units(s)).unwrap_or_else(|e| panic!("{}: {e:#}", ARRAYS[k].cell))
+    tiler::tile(s, &ARRAYS[k], &synthetic_units(s)).unwrap_or_else(|e| panic!("{}: {e:#}", ARRAYS[k].cell(&s.name)))
 }
 
 /// Array k of the real spec, tiled from the synthetic units.
@@ -122,7 +122,7 @@ fn assert_clean(cell: &str, shapes: &[(Layer, Rect)]) {
 /// that name (the start-up cell has an n-well group and a p+ group), one for
 /// a cell written by a test.
 fn arrays_in(cell: &str) -> usize {
-    ARRAYS.iter().find(|a| a.cell == cell).map_or(1, |a| a.groups.len())
+    ARRAYS.iter().find(|a| cell.strip_suffix(a.part).is_some_and(|b| b.ends_with('_'))).map_or(1, |a| a.groups.len())
 }
 
 /// Problems of a doctored cell; at least one, each naming the cell.
@@ -277,8 +277,8 @@ fn classify_counts_a_square_met1_as_the_gate_strip() {
 fn clean_arrays_pass() {
     for (k, a) in ARRAYS.iter().enumerate() {
         let cell = tile(k);
-        assert_eq!(cell.cell, a.cell);
-        assert_clean(a.cell, &flatten(&cell));
+        assert_eq!(cell.cell, a.cell("iref100n"));
+        assert_clean(&cell.cell, &flatten(&cell));
     }
 }
 
@@ -898,9 +898,10 @@ use ditsize::layout::lef;
 fn column_cells() -> Vec<(CellLayout, CellView)> {
     COLUMN
         .iter()
-        .map(|c| {
-            let k = ARRAYS.iter().position(|a| a.cell == *c).expect("every column cell is an array");
+        .map(|part| {
+            let k = ARRAYS.iter().position(|a| a.part == *part).expect("every column part is an array");
             let cell = tile(k);
+            let c = &cell.cell;
             let view = lef::read_view(&lef::to_string(&cell).unwrap(), c).unwrap_or_else(|e| panic!("{c}: {e:#}"));
             (cell, view)
         })
@@ -982,7 +983,7 @@ fn the_top_cell_passes_the_layout_check_with_every_array() {
     let dir = temp_dir("top");
     let p = write_top(&dir, &column_cells());
     let lines = check::check_file(&p).unwrap_or_else(|e| panic!("{e:#}"));
-    let n: usize = COLUMN.iter().map(|c| arrays_in(c)).sum();
+    let n: usize = COLUMN.iter().map(|c| arrays_in(&format!("iref100n_{c}"))).sum();
     assert_eq!(lines, vec![format!("iref100n: {n} array(s), each in a closed guard ring with its dummies")]);
     std::fs::remove_dir_all(&dir).ok();
 }
@@ -1003,7 +1004,7 @@ fn the_top_cell_with_one_array_ring_removed_fails() {
         };
         let dir = temp_dir(&format!("top_open_{cell}"));
         let mut cells = column_cells();
-        let k = COLUMN.iter().position(|c| *c == cell).unwrap_or_else(|| panic!("no cell {cell} in the column"));
+        let k = COLUMN.iter().position(|c| format!("iref100n_{c}") == cell).unwrap_or_else(|| panic!("no cell {cell} in the column"));
         let before = cells[k].0.shapes.len();
         cells[k].0.shapes.retain(|(l, _)| *l != layer);
         assert!(cells[k].0.shapes.len() < before, "{cell} had a ring");
@@ -1027,7 +1028,7 @@ fn every_port_reaches_a_via2_and_one_left_off_is_named() {
     let mut cut = top.clone();
     let i = cut.shapes.iter().position(|(l, _)| *l == geom::VIA2).unwrap();
     cut.shapes.remove(i);
-    assert_eq!(assembly::unjoined_ports(&cut, &views), vec![format!("{} {first_port}", COLUMN[0])]);
+    assert_eq!(assembly::unjoined_ports(&cut, &views), vec![format!("iref100n_{} {first_port}", COLUMN[0])]);
 }
 
 #[test]

@@ -156,10 +156,10 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
     };
     let mut bad = Vec::new();
     // where each device must sit
-    let mut home: BTreeMap<&str, &str> = BTreeMap::new();
+    let mut home: BTreeMap<&str, String> = BTreeMap::new();
     for a in ARRAYS {
         for d in a.devices() {
-            home.insert(d, a.cell);
+            home.insert(d, a.cell(&spec.name));
         }
     }
     for d in DEVICES {
@@ -172,7 +172,7 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
     let mut seen_insts = 0usize;
     for d in DEVICES {
         let Some(cell) = home.get(d.name) else { continue };
-        let Some(sc) = nl.get(*cell) else {
+        let Some(sc) = nl.get(cell) else {
             bad.push(format!("{}: no subckt {cell}", d.name));
             continue;
         };
@@ -284,22 +284,22 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
             if who.map(|w| w.len()) != Some(1) {
                 bad.push(format!("{}: internal node {net} is used by {who:?}", d.name));
             }
-            if nl.get(*cell).is_some_and(|sc| sc.ports.contains(&net)) {
+            if nl.get(cell).is_some_and(|sc| sc.ports.contains(&net)) {
                 bad.push(format!("{}: internal node {net} is a port of {cell}", d.name));
             }
         }
     }
     // nothing else in the array subcircuits; the top holds the arrays alone
     let top = nl.get(&spec.name);
-    let n_top_arrays = top.map(|t| t.insts.values().filter(|i| ARRAYS.iter().any(|a| a.cell == i.model)).count());
+    let n_top_arrays = top.map(|t| t.insts.values().filter(|i| ARRAYS.iter().any(|a| a.cell(&spec.name) == i.model)).count());
     let total: usize = nl.values().map(|s| s.insts.len()).sum();
     if seen_insts + n_top_arrays.unwrap_or(0) != total {
         bad.push(format!("{} instances, of which {seen_insts} units and {n_top_arrays:?} arrays", total));
     }
     for a in ARRAYS {
-        match nl.get(a.cell) {
+        match nl.get(&a.cell(&spec.name)) {
             Some(sc) if sc.ports == a.ports => {}
-            other => bad.push(format!("{}: ports {:?}, want {:?}", a.cell, other.map(|s| &s.ports), a.ports)),
+            other => bad.push(format!("{}: ports {:?}, want {:?}", a.cell(&spec.name), other.map(|s| &s.ports), a.ports)),
         }
     }
     match top {
@@ -309,9 +309,9 @@ fn check_devices(spec: &Spec, text: &str, dialect: Dialect) -> Vec<String> {
                 bad.push(format!("top ports {:?}, want {:?}", t.ports, PORTS));
             }
             for a in ARRAYS {
-                let hits: Vec<&Inst> = t.insts.values().filter(|i| i.model == a.cell).collect();
+                let hits: Vec<&Inst> = t.insts.values().filter(|i| i.model == a.cell(&spec.name)).collect();
                 if hits.len() != 1 || hits[0].nets != a.ports {
-                    bad.push(format!("top: {} is instantiated as {hits:?}", a.cell));
+                    bad.push(format!("top: {} is instantiated as {hits:?}", a.cell(&spec.name)));
                 }
             }
         }
@@ -385,7 +385,7 @@ fn series_stages_chain_from_source_to_drain() {
     let s = real_spec();
     let p = parse(&both(&s).0).unwrap();
     for a in ARRAYS {
-        let cell = a.cell;
+        let cell = &a.cell(&s.name);
         for d in a.devices() {
             let sz = &s.sizing[d];
             let dev = circuit::device(d);

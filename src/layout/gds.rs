@@ -10,9 +10,11 @@ use super::tiler::CellLayout;
 use anyhow::{bail, Result};
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
-/// Name of a unit's structure in every cell that uses it.
-pub fn unit_struct(unit: &str) -> String {
-    format!("ditsize_unit_{unit}")
+/// Name of a unit's structure in every cell of the block that uses it.
+/// It carries the block's name, because two blocks may draw one unit name
+/// at two sizes (the triode unit's length is solved for each).
+pub fn unit_struct(block: &str, unit: &str) -> String {
+    format!("{block}_unit_{unit}")
 }
 
 fn fixed_dates() -> GdsDateTimes {
@@ -63,9 +65,9 @@ pub fn library(cell: &CellLayout) -> GdsLibrary {
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
     for (name, g) in &cell.units {
-        lib.structs.push(structure(&unit_struct(name), Vec::new(), &g.shapes, &[]));
+        lib.structs.push(structure(&unit_struct(&cell.block, name), Vec::new(), &g.shapes, &[]));
     }
-    let refs = cell.placed.iter().map(|p| (unit_struct(&p.unit), p.x, p.y)).collect();
+    let refs = cell.placed.iter().map(|p| (unit_struct(&cell.block, &p.unit), p.x, p.y)).collect();
     lib.structs.push(structure(&cell.cell, refs, &cell.shapes, &cell.labels));
     lib
 }

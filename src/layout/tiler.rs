@@ -28,6 +28,8 @@ pub struct Placed {
 #[derive(Debug, Clone)]
 pub struct CellLayout {
     pub cell: String,
+    /// the block the cell belongs to, whose name its unit structures carry
+    pub block: String,
     pub units: BTreeMap<String, UnitGeom>,
     pub placed: Vec<Placed>,
     pub shapes: Vec<(Layer, Rect)>,
@@ -91,7 +93,7 @@ fn tile_group(
     let bbox = geom::bbox(all.iter()).context("empty layout")?;
     let used = placement.kinds.iter().map(|k| (k.clone(), units[k].clone())).collect();
     let grid = placement::grid(&placement.rows, letters);
-    let mut layout = CellLayout { cell: cell.to_string(), units: used, placed, shapes, labels, pins, bbox, grid };
+    let mut layout = CellLayout { cell: cell.to_string(), block: spec.name.clone(), units: used, placed, shapes, labels, pins, bbox, grid };
     layout.to_origin();
     Ok(layout)
 }
@@ -100,14 +102,16 @@ fn tile_group(
 /// ring, assembly::GAP apart.
 pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> Result<CellLayout> {
     let letters = placement::letters(array);
+    let name = array.cell(&spec.name);
     let mut groups = Vec::new();
     for g in array.groups {
-        groups.push(tile_group(spec, array.cell, g, &letters, units)?);
+        groups.push(tile_group(spec, &name, g, &letters, units)?);
     }
     let heights: Vec<i32> = groups.iter().map(|g| g.bbox.h()).collect();
     let ys = assembly::column(&heights);
     let mut cell = CellLayout {
-        cell: array.cell.to_string(),
+        cell: name.clone(),
+        block: spec.name.clone(),
         units: BTreeMap::new(),
         placed: Vec::new(),
         shapes: Vec::new(),
@@ -119,7 +123,7 @@ pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> R
     let mut boxes = Vec::new();
     for (k, (mut g, y)) in groups.into_iter().zip(ys).enumerate() {
         g.shift(0, y);
-        boxes.push((format!("{} group {}", array.cell, k + 1), g.bbox));
+        boxes.push((format!("{name} group {}", k + 1), g.bbox));
         cell.bbox = if k == 0 { g.bbox } else { cell.bbox.union(&g.bbox) };
         cell.units.extend(g.units);
         cell.placed.extend(g.placed);
@@ -136,10 +140,10 @@ pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> R
     cell.shapes.push((geom::BOUNDARY, cell.bbox));
     let off = |v: i32| v.rem_euclid(GRID) != 0;
     if let Some((l, r)) = cell.shapes.iter().find(|(_, r)| off(r.x0) || off(r.y0) || off(r.x1) || off(r.y1)) {
-        bail!("{}: shape on {}/{} at {:?} is off the 5 nm grid", array.cell, l.0, l.1, r);
+        bail!("{name}: shape on {}/{} at ({}, {})..({}, {}) nm is off the 5 nm grid", l.0, l.1, r.x0, r.y0, r.x1, r.y1);
     }
     if let Some(p) = cell.placed.iter().find(|p| off(p.x) || off(p.y)) {
-        bail!("{}: unit placed off the 5 nm grid at ({}, {})", array.cell, p.x, p.y);
+        bail!("{name}: unit placed off the 5 nm grid at ({}, {})", p.x, p.y);
     }
     Ok(cell)
 }

@@ -1,5 +1,5 @@
 //! Reads the unit transistors that magic/units.tcl drew with the kit's
-//! device generator (build/units/NAME.gds) and finds their terminals.
+//! device generator (build/BLOCK/units/NAME.gds) and finds their terminals.
 
 use super::geom::{self, Layer, Rect};
 use anyhow::{bail, Context, Result};
@@ -148,9 +148,12 @@ pub fn classify(name: &str, shapes: Vec<(Layer, Rect)>) -> Result<UnitGeom> {
     Ok(UnitGeom { name: name.to_string(), shapes, bbox, diff, s, d, g })
 }
 
-/// Reads build/units/NAME.gds; its top structure is NAME.
+/// Reads build/BLOCK/units/NAME.gds; its top structure is NAME.
 pub fn read_unit(dir: &Path, name: &str) -> Result<UnitGeom> {
     let path = dir.join(format!("{name}.gds"));
+    if !path.is_file() {
+        bail!("{}: no unit GDS; `make units` draws it", path.display());
+    }
     let lib = GdsLibrary::open(&path).map_err(|e| {
         anyhow::anyhow!("{}: cannot read the unit GDS ({e:?}); `make units` draws it", path.display())
     })?;

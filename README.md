@@ -45,8 +45,8 @@ signoff/iref100n.toml.
 | stage | command | reads | writes |
 |---|---|---|---|
 | netlist | `ditsize netlist specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec (its `[fixed]` devices) with the solver's sizing over it (MN3, MN4, MNO, MN7, the triode unit's length); without `--sizing` it refuses | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
-| units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
-| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | the four array cells build/gds/iref100n_{pmir,start,ptat,sc}.gds (placement, array routing, rings and pins; src/layout/{placement,route,ring,tiler}.rs), their LEF and each array's placement as a text grid, build/views/iref100n/CELL.grid (one line a row, one letter a device, `.` a dummy) |
+| units | `DITSIZE_BLOCK=iref100n magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/iref100n/units/*.gds (kit device generator only; DITSIZE_BUILD names another build folder) |
+| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, the block's unit GDS | the four array cells build/gds/iref100n_{pmir,start,ptat,sc}.gds (placement, array routing, rings and pins; src/layout/{placement,route,ring,tiler}.rs), their LEF and each array's placement as a text grid, build/views/iref100n/CELL.grid (one line a row, one letter a device, `.` a dummy) |
 | assemble | `ditsize assemble specs/iref100n.toml` | the arrays' GDS and LEF | the top cell build/gds/iref100n.gds (the arrays in one column, the met3 trunks in the channel on their right, pins VDD, VSS and IOUT on met3 at the bottom edge; src/layout/assembly.rs) and its LEF |
 | tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner) and tables/mismatch_run.sh (one mismatch run a flavour, tt_mm, 200 pairs a unit), then `ditsize tables` | the unit lists, tables/deck.sh, tables/mismatch.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f), mismatch.csv (σ(ΔV_GS) a unit at i_f = 0.1..30); docs/tables.md |
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level and density ratio; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
