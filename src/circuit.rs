@@ -269,7 +269,7 @@ pub fn check_spec(spec: &Spec) -> Result<()> {
     mirror_and_flavours(spec)?;
     for (u, key) in [(&sv.pair, "solver.pair"), (&sv.bias, "solver.bias")] {
         if spec.units[u].flavour != Flavour::Nfet {
-            return Err(spec.err_at(key, format!("unit `{u}` is a {:?}, the device is an Nfet", spec.units[u].flavour)));
+            return Err(spec.err_at(key, format!("unit `{u}` is a {}, the device is an nfet", spec.units[u].flavour)));
         }
     }
     let l7 = spec.units[&sv.bias].l_um;
@@ -301,7 +301,7 @@ fn mirror_and_flavours(spec: &Spec) -> Result<()> {
         let u = &spec.units[&z.unit];
         let want = flavour_of(d);
         if u.flavour != want {
-            return Err(spec.err_at_device(d.name, format!("unit `{}` is a {:?}, the device is a {:?}", u.name, u.flavour, want)));
+            return Err(spec.err_at_device(d.name, format!("unit `{}` is a {}, the device is a {}", u.name, u.flavour, want)));
         }
     }
     Ok(())

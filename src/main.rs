@@ -203,6 +203,9 @@ fn run_assemble(build: &Path, spec_path: &Path) -> Result<()> {
     for part in COLUMN {
         let cell = &circuit::array(part).cell(&s.name);
         let g = build.join("gds").join(format!("{cell}.gds"));
+        if !g.is_file() {
+            anyhow::bail!("{}: no GDS of the cell; `make tile` builds it", g.display());
+        }
         let lib = gds21::GdsLibrary::open(&g)
             .map_err(|e| anyhow::anyhow!("{}: cannot read the GDS ({e:?}); `make tile` builds it", g.display()))?;
         let l = views_dir.join(format!("{cell}.lef"));
@@ -237,6 +240,8 @@ fn run_solve(build: &Path, spec_path: &Path) -> Result<()> {
     let s = solver::with_start(&spec, &tab, &units)?;
     let sz = solver::sizes_of(&s, &tab)?;
     let t_null = s.null_temp_c.ok_or_else(|| s.err_at("null_temp_c", "the solver needs the null temperature"))?;
+    let reach = solver::reach(&tab, &units, &sz, t_null).map_err(|e| s.err_at("iref_na", format!("{} nA cannot be sized with the spec's units: {e:#}", s.iref_na)))?;
+    reach.hold(&s, &sz, &units)?;
     let target = s.iref_na * 1e-9;
     let fmt = |c: &[f64]| c.iter().map(|x| format!("{:.2}", x * 1e9)).collect::<Vec<_>>().join(" ");
     let cmd = format!("ditsize solve {}", spec_path.display());
@@ -602,7 +607,7 @@ fn run_study(build: &Path, spec_path: &Path, sizing: &Path, jobs: usize) -> Resu
     for (c, r) in cands.iter().zip(results) {
         match r {
             Ok(o) => ok.push(o),
-            Err(e) => failed.push(format!("{c:?}: {e:#}")),
+            Err(e) => failed.push(format!("{}: {e:#}", c.describe())),
         }
     }
     let ranked = study::rank(ok);

@@ -34,7 +34,8 @@ impl Curve {
 pub fn compare(pred: &Curve, sim: &Curve) -> Result<Vec<String>> {
     for (what, c) in [("prediction", pred), ("simulation", sim)] {
         if c.at.len() != TEMPS.len() || !(c.i27 > 0.0) || !c.i27.is_finite() || c.at.iter().any(|x| !(*x > 0.0) || !x.is_finite()) {
-            bail!("the {what} is not 11 positive finite currents and Iref(27 C): {c:?}");
+            let at: Vec<String> = c.at.iter().map(|x| format!("{x:e}")).collect();
+            bail!("the {what} is not 11 positive finite currents and Iref(27 C): Iref(27 C) = {:e} A, Iref(T) = [{}] A", c.i27, at.join(", "));
         }
     }
     let mut miss = Vec::new();

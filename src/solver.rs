@@ -64,6 +64,16 @@ pub struct Sizes {
     pub w7: f64,
 }
 
+impl Sizes {
+    /// The sizes in a message: the solver's devices and the two strengths.
+    pub fn describe(&self) -> String {
+        format!(
+            "MN3 {} x {}, MN4 {} x 1, MN7 {} x {}, triode strength {:.4}, MN7 width strength {:.4}",
+            self.m3, self.n3, self.m4, self.m7, self.n7, self.scale, self.w7
+        )
+    }
+}
+
 /// Units of the loop's devices.
 #[derive(Debug, Clone)]
 pub struct Units {
@@ -213,7 +223,7 @@ pub fn operating_point(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Sizes)
 /// `operating_point` with the devices' gate offsets and the mirror's ratio errors.
 pub fn operating_point_off(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Sizes, o: &Offsets) -> Result<Op> {
     if ![sz.k, sz.scale, sz.w7].iter().all(|x| x.is_finite() && *x > 0.0) {
-        bail!("the sizes are not positive finite numbers: {sz:?}");
+        bail!("the sizes are not positive finite numbers: mirror ratio {}, triode strength {}, MN7 width strength {}", sz.k, sz.scale, sz.w7);
     }
     let a = at(tab, units, sz, c, t)?;
     let g = |i: f64| -> Result<Option<f64>> { Ok(loop_return_off(&a, sz, i, o)?.map(|op| (op.i / i).ln())) };
@@ -232,8 +242,8 @@ pub fn operating_point_off(tab: &Tables, units: &Units, c: &str, t: f64, sz: &Si
     }
     let k = match found.as_slice() {
         [k] => *k,
-        [] => bail!("no operating point of the loop between {I_MIN:e} and {I_MAX:e} A at {c}, {t} C ({sz:?})"),
-        _ => bail!("{} operating points of the loop at {c}, {t} C: the model is ambiguous ({sz:?})", found.len()),
+        [] => bail!("no operating point of the loop between {I_MIN:e} and {I_MAX:e} A at {c}, {t} C ({})", sz.describe()),
+        _ => bail!("{} operating points of the loop at {c}, {t} C: the model is ambiguous ({})", found.len(), sz.describe()),
     };
     // secant-bisection on ln I within the bracket
     let (mut lo, mut hi) = (xs[k], xs[k + 1]);
@@ -525,7 +535,7 @@ pub struct Aux {
 pub fn aux_of(s: &Spec) -> Result<Aux> {
     let z = &s.sizing;
     if z["MNOC"].unit != z["MN1"].unit || z["MNOC"].s != 1 {
-        bail!("the solver reads MNOC as parallel units of MN1's unit (s = 1), not {:?}", z["MNOC"]);
+        bail!("the solver reads MNOC as parallel units of MN1's unit (s = 1), not {} x {} of {}", z["MNOC"].m, z["MNOC"].s, z["MNOC"].unit);
     }
     Ok(Aux { mpb: (z["MPB"].m, z["MPB"].s), mpbc: z["MPBC"].m, ms1: (z["MS1"].m, z["MS1"].s), mnoc: z["MNOC"].m })
 }
@@ -717,6 +727,149 @@ pub fn pick(d: &[Drawn]) -> Result<Drawn> {
         }
     }
     best.with_context(|| format!("no drawing to pick from (a drawing whose triode unit would be longer than the kit's {} um is left out)", crate::spec::L_MAX_UM))
+}
+
+/// What the loop reaches at tt, 27 °C with the spec's units and the pair
+/// drawn for the target: the currents at which some drawing of MN7 (1 to
+/// MAX_STRINGS strings of BIAS_SERIES units) levels Iref about the null
+/// temperature, as the triode unit's length runs down from the kit's
+/// longest (or from the first length some drawing of MN7 levels) to where
+/// no drawing of MN7 levels it any more.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Reach {
+    /// (Iref (A), the triode unit's length (um)) at the low and the high end
+    pub low: (f64, f64),
+    pub high: (f64, f64),
+}
+
+/// Lengths the reach walks, each this factor of the one before, from L_MAX_UM.
+const REACH_STEP: f64 = 0.7;
+/// Bisections of each end's length between two walked lengths (about 2 % in L).
+const REACH_BISECT: usize = 4;
+/// MN7's widths tried at each length, evenly in ln over its drawings.
+const REACH_WIDTHS: usize = 5;
+
+/// The end difference of Iref about `t_null` over Iref(27 °C) at tt, the
+/// solve's second condition; None where the loop has no operating point.
+fn end_difference(tab: &Tables, units: &Units, sz: &Sizes, t_null: f64) -> Option<(f64, f64)> {
+    let at = |t: f64| operating_point(tab, units, "tt", t, sz).ok().map(|op| op.i);
+    let (i27, lo, hi) = (at(27.0)?, at(t_null - 12.5)?, at(t_null + 12.5)?);
+    let r = (hi - lo) / i27;
+    r.is_finite().then_some((r, i27))
+}
+
+/// MN7's width strength, within `w7` (least, most), that levels Iref at the
+/// triode strength of `base`, and Iref there; None when no width does.
+fn level_at(tab: &Tables, units: &Units, base: &Sizes, w7: (f64, f64), t_null: f64, refine: bool) -> Option<(f64, f64)> {
+    let r = |x: f64| end_difference(tab, units, &Sizes { w7: x.exp(), ..*base }, t_null);
+    let xs: Vec<f64> = (0..REACH_WIDTHS).map(|k| w7.0.ln() + (w7.1 / w7.0).ln() * k as f64 / (REACH_WIDTHS - 1) as f64).collect();
+    let rs: Vec<Option<(f64, f64)>> = xs.iter().map(|&x| r(x)).collect();
+    let k = (0..REACH_WIDTHS - 1).find(|&k| matches!((rs[k], rs[k + 1]), (Some(a), Some(b)) if a.0 * b.0 <= 0.0))?;
+    if !refine {
+        return Some((xs[k].exp(), rs[k]?.1));
+    }
+    let (mut lo, mut hi, mut rlo) = (xs[k], xs[k + 1], rs[k]?.0);
+    for _ in 0..12 {
+        let m = 0.5 * (lo + hi);
+        let rm = r(m)?.0;
+        if rm * rlo > 0.0 {
+            lo = m;
+            rlo = rm;
+        } else {
+            hi = m;
+        }
+    }
+    let x = 0.5 * (lo + hi);
+    Some((x.exp(), r(x)?.1))
+}
+
+/// The loop's reach from `start`, the solver's start drawing (the pair
+/// drawn for the target, MN7 at BIAS_START, of width strength `start.w7`).
+/// Fails when no length and no drawing of MN7 level Iref.
+pub fn reach(tab: &Tables, units: &Units, start: &Sizes, t_null: f64) -> Result<Reach> {
+    let tabled_l = tab.units.get(&units.triode).with_context(|| format!("unit {} is not in the tables", units.triode))?.1;
+    let (m7, n7) = (start.m7 as f64, start.n7 as f64);
+    let (short, long) = (*BIAS_SERIES.start() as f64, *BIAS_SERIES.end() as f64);
+    // MN7's drawings from 1 string of the longest series to MAX_STRINGS of the shortest
+    let w7 = (start.w7 * n7 / (m7 * long), start.w7 * n7 * MAX_STRINGS as f64 / (m7 * short));
+    let at = |l: f64, refine: bool| level_at(tab, units, &Sizes { scale: tabled_l / l, ..*start }, w7, t_null, refine);
+    // from the kit's longest unit down to its shortest, 0.15 um
+    let mut lengths = vec![crate::spec::L_MAX_UM];
+    while lengths[lengths.len() - 1] * REACH_STEP >= 0.15 {
+        lengths.push(lengths[lengths.len() - 1] * REACH_STEP);
+    }
+    let mut levels = Vec::new();
+    for &l in &lengths {
+        let ok = at(l, false).is_some();
+        levels.push(ok);
+        // the walk ends where the levelled lengths end
+        if !ok && levels.contains(&true) {
+            break;
+        }
+    }
+    let first = levels.iter().position(|&x| x).context("no length of the triode unit and no drawing of MN7 level Iref about the null temperature")?;
+    let last = levels.iter().rposition(|&x| x).expect("a levelled length");
+    // each end between a levelled length and the one beyond it
+    let edge = |inside: f64, outside: f64| -> f64 {
+        let (mut a, mut b) = (inside.ln(), outside.ln());
+        for _ in 0..REACH_BISECT {
+            let m = 0.5 * (a + b);
+            if at(m.exp(), false).is_some() {
+                a = m;
+            } else {
+                b = m;
+            }
+        }
+        a.exp()
+    };
+    let l_long = if first == 0 { lengths[0] } else { edge(lengths[first], lengths[first - 1]) };
+    let l_short = if last + 1 < levels.len() { edge(lengths[last], lengths[last + 1]) } else { lengths[last] };
+    let end = |l: f64| -> Result<(f64, f64)> {
+        let (_, i) = at(l, true).with_context(|| format!("no drawing of MN7 levels Iref at the triode unit's length {l:.3} um, which the walk found levelled"))?;
+        Ok((i, l))
+    };
+    let (a, b) = (end(l_long)?, end(l_short)?);
+    Ok(if a.0 <= b.0 { Reach { low: a, high: b } } else { Reach { low: b, high: a } })
+}
+
+impl Reach {
+    /// Refuses the spec's target when it lies outside the reach, at its key
+    /// `iref_na`, naming the range and what moves it; `start` and `units` as
+    /// the reach was found with.
+    pub fn hold(&self, s: &Spec, start: &Sizes, units: &Units) -> Result<()> {
+        let target = s.iref_na * 1e-9;
+        if target >= self.low.0 && target <= self.high.0 {
+            return Ok(());
+        }
+        let (what, way, change) = if target < self.low.0 {
+            ("below", "lower", "more units in series or fewer strings in [fixed] MN5a, MN5b, MN6a and MN6b, or a narrower")
+        } else {
+            ("above", "higher", "fewer units in series or more strings in [fixed] MN5a, MN5b, MN6a and MN6b, or a wider")
+        };
+        let (lo, hi) = (self.low.0 * 1e9, self.high.0 * 1e9);
+        Err(s.err_at(
+            "iref_na",
+            format!(
+                "{} nA is {what} the {lo:.1} to {hi:.1} nA that the loop reaches at tt, 27 C with the spec's units (with MN3 drawn \
+                 for it, {} x {} of {}, a drawing of MN7 of {} to {} strings of {} to {} units of {} levels Iref about null_temp_c \
+                 while the triode unit {tri} runs from {:.2} um, the kit's longest being {} um, down to {:.2} um); give iref_na from \
+                 {lo:.1} to {hi:.1} nA, or move the range {way} with {change} unit.{tri}.w_um (make tables then measures the new units)",
+                s.iref_na,
+                start.m3,
+                start.n3,
+                units.pair,
+                1,
+                MAX_STRINGS,
+                BIAS_SERIES.start(),
+                BIAS_SERIES.end(),
+                units.bias,
+                self.low.1,
+                crate::spec::L_MAX_UM,
+                self.high.1,
+                tri = units.triode,
+            ),
+        ))
+    }
 }
 
 /// The current of one PMOS self-cascode string pair (m_b strings of s_b

@@ -26,12 +26,29 @@ use toml::Spanned;
 /// nshort_model.1 and pshort_model.1); a longer device finds no model.
 pub const L_MAX_UM: f64 = 20.0;
 
+/// The highest supply the spec's devices are rated for. Every unit is a
+/// 1.8 V core device (sky130_fd_pr__nfet_01v8 or pfet_01v8), which the kit's
+/// circuit validity checker holds to V_GS and V_DS of at most 1.8 V
+/// ($PDK_ROOT/sky130A/libs.tech/openlane/cvc/models). The block puts the
+/// whole supply across a device (MS1's V_SG, MS7's V_GS).
+pub const VDD_MAX_V: f64 = 1.8;
+
 /// Transistor flavour of a unit; only the kit's 1.8 V core devices are used.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
 pub enum Flavour {
     Nfet,
     Pfet,
+}
+
+impl std::fmt::Display for Flavour {
+    /// As the spec file spells it.
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(match self {
+            Flavour::Nfet => "nfet",
+            Flavour::Pfet => "pfet",
+        })
+    }
 }
 
 impl Flavour {
@@ -285,8 +302,25 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         return c.err("name", "must be a non-empty identifier");
     }
     let vdd_v = c.positive(&raw.vdd_v, "vdd_v")?;
+    if vdd_v > VDD_MAX_V {
+        return c.err(
+            "vdd_v",
+            &format!(
+                "{vdd_v} V is above the {VDD_MAX_V} V that the spec's devices are rated for (the kit's 1.8 V devices \
+                 sky130_fd_pr__nfet_01v8 and pfet_01v8 are held to V_GS and V_DS of at most 1.8 V in \
+                 $PDK_ROOT/sky130A/libs.tech/openlane/cvc/models); give vdd_v above 0 and at most {VDD_MAX_V} V"
+            ),
+        );
+    }
     let iref_na = c.positive(&raw.iref_na, "iref_na")?;
     let ptat_ratio = c.positive(&raw.ptat_ratio, "ptat_ratio")?;
+    // MN5 sees V_DS = n U_T ln K, the PTAT voltage (Monga and Halonen, section II)
+    if !(ptat_ratio > 1.0) {
+        return c.err(
+            "ptat_ratio",
+            &format!("{ptat_ratio} gives no PTAT voltage, because MN5's V_DS = n U_T ln K is zero at K = 1 and negative below it; give ptat_ratio above 1"),
+        );
+    }
     let (tmin, tmax) = (*raw.temp_c.min.get_ref(), *raw.temp_c.max.get_ref());
     for (v, key) in [(&raw.temp_c.min, "temp_c.min"), (&raw.temp_c.max, "temp_c.max")] {
         if !v.get_ref().is_finite() {

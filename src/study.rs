@@ -93,6 +93,13 @@ pub struct Candidate {
     pub bias: usize,
 }
 
+impl Candidate {
+    /// The candidate in a message or a report.
+    pub fn describe(&self) -> String {
+        format!("MN3 {} x {}, K = {}, MN5 {} strings, MN6 {} strings, null {} C, bias unit {} of [study]", self.m3, self.n3, self.ratio, self.m5, self.m6, self.t_null, self.bias + 1)
+    }
+}
+
 /// The fixed list of candidates, in a fixed order, for `n_bias` bias units:
 /// MN3 as 1 × 2, 2 × 1 and 4 × 1 pair units (i_f about 2.3, 0.58 and 0.29 for
 /// the nu unit at 100 nA), K = 4, 6 and 8, MN6 at 1 and 2 strings against
@@ -124,7 +131,7 @@ pub fn variant(s: &Spec, c: &Candidate) -> Result<Spec> {
     let k = d.mirror_ratio();
     let m4 = c.ratio * k * c.m3 as f64 / c.n3 as f64;
     if (m4 - m4.round()).abs() > 1e-9 {
-        bail!("MN4 = {m4} units is not whole for {c:?}");
+        bail!("MN4 = {m4} units is not whole for {}", c.describe());
     }
     d.ptat_ratio = c.ratio;
     d.null_temp_c = Some(c.t_null);

@@ -169,7 +169,7 @@ pub fn gm_id_method(v: &[f64], i: &[f64], phit: f64, ratio: f64, id_over_is: f64
             let id = (l0 + t * (l1 - l0)).exp();
             let fit = Fit { n, vt0, is: id / id_over_is };
             if !fit.n.is_finite() || !fit.vt0.is_finite() || !(fit.is > 0.0) || !fit.is.is_finite() {
-                bail!("the fit is not finite: {fit:?}");
+                bail!("the fit is not finite: n = {}, V_T0 = {} V, I_S = {} A", fit.n, fit.vt0, fit.is);
             }
             return Ok(fit);
         }

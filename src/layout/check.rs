@@ -429,6 +429,9 @@ pub fn tops(lib: &GdsLibrary) -> Vec<String> {
 
 /// Checks every top cell of a GDS file; Ok(lines) when clean.
 pub fn check_file(path: &Path) -> Result<Vec<String>> {
+    if !path.is_file() {
+        bail!("{}: no such GDS file", path.display());
+    }
     let lib = GdsLibrary::open(path).map_err(|e| anyhow::anyhow!("{}: cannot read the GDS: {e:?}", path.display()))?;
     let tops = tops(&lib);
     if tops.is_empty() {

@@ -104,7 +104,7 @@ pub fn place(spec: &Spec, cell: &str, group: &Group, units: &BTreeMap<String, Un
     for d in group.devices {
         let u = spec.sizing[*d].unit.clone();
         if spec.units[&u].flavour != group.flavour {
-            bail!("{cell}: device {d} is not a {:?}", group.flavour);
+            bail!("{cell}: device {d} is not a {}", group.flavour);
         }
         if !kinds.contains(&u) {
             kinds.push(u);
