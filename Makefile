@@ -153,8 +153,10 @@ rc-check: $(TOP) $(NETLISTS) $(BIN)
 signoff: netlist assemble
 	signoff run signoff/$(BLOCK).toml
 
+# the second spec's run through the flow (tests/flow.rs) prints its figures
 test: $(BIN) $(TABLE_CSV)
-	cargo test --release --locked
+	cargo test --release --locked -- --skip the_150na_spec
+	cargo test --release --locked --test flow -- --show-output
 	$(BIN) example
 
 clean:

@@ -62,6 +62,38 @@ signoff/iref100n.toml.
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
 without regenerated views fails.
 
+## A block from a new spec
+
+Every cell, file and deck takes its name from the spec's `name`: the top
+cell NAME, its arrays NAME_pmir, NAME_start, NAME_ptat and NAME_sc, the unit
+structures NAME_unit_UNIT, build/NAME/ and build/views/NAME/. A copy of
+specs/iref100n.toml with another name and current is a new block. The
+150 nA case tests/cases/iref150n.toml (`name = "iref150n"`,
+`iref_na = 150.0`) is built so:
+
+    make BLOCK=iref150n SPEC=tests/cases/iref150n.toml all check-layout
+
+A spec kept in specs/ needs only `make BLOCK=NAME`. Adding it there
+changes the tables' unit list (tables/units.sh reads every spec), so the
+tables are rerun once.
+
+On the tables of iref100n's units, iref150n is drawn with MN7 as 3 strings
+of 8 units of n7 and the triode unit nr 8.565 um long, and its centring op
+reads 150.05 nA at tt, 27 °C (`cargo test --release --test flow --
+--show-output` runs the same stages in a folder of its own and prints
+them). These figures are not signed off, because signoff/ holds the limits
+of the 100 nA block only.
+
+A spec the block cannot meet is refused at its key, and nothing is written:
+
+- `vdd_v` above 1.8 V, the most V_GS and V_DS that the kit's device limits
+  allow the 1.8 V devices ($PDK_ROOT/sky130A/libs.tech/openlane/cvc/models).
+- `ptat_ratio` of 1 or less, which gives no PTAT voltage.
+- `iref_na` outside what the loop reaches at tt with the spec's units:
+  `ditsize solve` names the range, over the triode unit's lengths from the
+  kit's longest (20 um) down to the shortest at which a drawing of MN7 still
+  levels Iref, and the [fixed] rows and the unit width that move it.
+
 ## Not built yet
 
 The symbol, the Verilog-A model, the datasheet and the delay stage.
@@ -77,5 +109,5 @@ signoff/pending lists each, with every row of the specification not yet met.
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
     docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), block status (the review table is doc/design_review.rst)
-    tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
+    tests/                     tests (tests/flow.rs runs tests/cases/iref150n.toml through the flow); tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI
