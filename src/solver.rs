@@ -436,6 +436,32 @@ pub fn loop_units(s: &Spec) -> Result<Units> {
 /// and MN6's strings and MN7's (BIAS_SERIES).
 pub fn load_tables(dir: &Path, s: &Spec, units: &Units) -> Result<Tables> {
     let mut tab = Tables::load(dir)?;
+    // the tables hold each unit by its name alone; the model scales only the
+    // triode unit's length and MN7's width from the tabled ones
+    for (u, width, length) in [
+        (&units.pair, true, true),
+        (&units.cascode, true, true),
+        (&units.mirror, true, true),
+        (&units.mirror_top, true, true),
+        (&units.pullup, true, true),
+        (&units.triode, true, false),
+        (&units.bias, false, true),
+    ] {
+        let (tw, tl) = *tab.units.get(u.as_str()).with_context(|| format!("unit {u} is not in the tables (make tables)"))?;
+        let (w, l) = (s.units[u.as_str()].w_um, s.units[u.as_str()].l_um);
+        for (check, key, drawn, tabled) in [(width, "w_um", w, tw), (length, "l_um", l, tl)] {
+            if check && (drawn - tabled).abs() > 1e-9 {
+                return Err(s.err_at(
+                    &format!("unit.{u}.{key}"),
+                    format!(
+                        "{drawn} um, but the tables in {} measured unit {u} at {tw} x {tl} um; the tables measure the units of specs/*.toml, \
+                         so give {u} the tabled size or put the spec in specs/ and rebuild the tables (make tables)",
+                        dir.display()
+                    ),
+                ));
+            }
+        }
+    }
     let z = &s.sizing;
     let mut names = vec![units.pair.clone(), units.cascode.clone(), units.mirror.clone(), units.mirror_top.clone(), units.pullup.clone()];
     for k in PAIR_SERIES.filter(|&k| k > 1) {

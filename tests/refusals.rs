@@ -148,3 +148,16 @@ fn the_model_names_sizes_in_words() {
     let msg = format!("{e:#}");
     assert!(msg.contains("triode strength") && !msg.contains("Sizes {"), "{msg}");
 }
+
+// the tables hold a unit by its name: a spec's unit of that name at another size is refused
+#[test]
+fn a_unit_at_another_size_than_the_tabled_one_is_refused() {
+    let s = accepted("unit_off_tables.toml");
+    let units = solver::loop_units(&s).unwrap();
+    let e = solver::load_tables(&root().join("build/tables"), &s, &units).expect_err("nu at 4 um wide was read from the tables");
+    let msg = format!("{e:#}");
+    let line = case("unit_off_tables.toml").1.lines().position(|l| l == "w_um = 4.0").unwrap() + 1;
+    assert!(msg.starts_with(&format!("tests/cases/unit_off_tables.toml:{line}: key `unit.nu.w_um`: 4 um, but the tables")), "{msg}");
+    let real = accepted("vdd_at_rating.toml");
+    assert!(solver::load_tables(&root().join("build/tables"), &real, &solver::loop_units(&real).unwrap()).is_ok());
+}
