@@ -45,8 +45,8 @@ signoff/iref100n.toml.
 | stage | command | reads | writes |
 |---|---|---|---|
 | netlist | `ditsize netlist specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec (its `[fixed]` devices) with the solver's sizing over it (MN3, MN4, MNO, MN7, the triode unit's length); without `--sizing` it refuses | build/views/iref100n/iref100n.spice (schematic and LVS), build/iref100n/iref100n.ngspice.spice, build/iref100n/units.txt |
-| units | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/units/*.gds (kit device generator only) |
-| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, unit GDS | the four array cells build/gds/iref100n_{pmir,start,ptat,sc}.gds (placement, array routing, rings and pins; src/layout/{placement,route,ring,tiler}.rs), their LEF and each array's placement as a text grid, build/views/iref100n/CELL.grid (one line a row, one letter a device, `.` a dummy) |
+| units | `DITSIZE_BLOCK=iref100n magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl` | build/iref100n/units.txt | build/iref100n/units/*.gds (kit device generator only; DITSIZE_BUILD names another build folder) |
+| tile | `ditsize tile specs/iref100n.toml --sizing build/iref100n/sizing.toml` | spec and sizing, the block's unit GDS | the four array cells build/gds/iref100n_{pmir,start,ptat,sc}.gds (placement, array routing, rings and pins; src/layout/{placement,route,ring,tiler}.rs), their LEF and each array's placement as a text grid, build/views/iref100n/CELL.grid (one line a row, one letter a device, `.` a dummy) |
 | assemble | `ditsize assemble specs/iref100n.toml` | the arrays' GDS and LEF | the top cell build/gds/iref100n.gds (the arrays in one column, the met3 trunks in the channel on their right, pins VDD, VSS and IOUT on met3 at the bottom edge; src/layout/assembly.rs) and its LEF |
 | tables | `make tables`: tables/run.sh (ngspice, one run a flavour and corner) and tables/mismatch_run.sh (one mismatch run a flavour, tt_mm, 200 pairs a unit), then `ditsize tables` | the unit lists, tables/deck.sh, tables/mismatch.sh, the kit's models | build/tables/params.csv (I_SQ, n, V_T0 a unit, corner and temperature), gmid_{nfet,pfet}.csv (gm/ID against i_f), mismatch.csv (σ(ΔV_GS) a unit at i_f = 0.1..30); docs/tables.md |
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level and density ratio; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
@@ -61,6 +61,38 @@ signoff/iref100n.toml.
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
 without regenerated views fails.
+
+## A block from a new spec
+
+Every cell, file and deck takes its name from the spec's `name`: the top
+cell NAME, its arrays NAME_pmir, NAME_start, NAME_ptat and NAME_sc, the unit
+structures NAME_unit_UNIT, build/NAME/ and build/views/NAME/. A copy of
+specs/iref100n.toml with another name and current is a new block. The
+150 nA case tests/cases/iref150n.toml (`name = "iref150n"`,
+`iref_na = 150.0`) is built so:
+
+    make BLOCK=iref150n SPEC=tests/cases/iref150n.toml all check-layout
+
+A spec kept in specs/ needs only `make BLOCK=NAME`. Adding it there
+changes the tables' unit list (tables/units.sh reads every spec), so the
+tables are rerun once.
+
+On the tables of iref100n's units, iref150n is drawn with MN7 as 3 strings
+of 8 units of n7 and the triode unit nr 8.565 um long, and its centring op
+reads 150.05 nA at tt, 27 °C (`cargo test --release --test flow --
+--show-output` runs the same stages in a folder of its own and prints
+them). These figures are not signed off, because signoff/ holds the limits
+of the 100 nA block only.
+
+A spec the block cannot meet is refused at its key, and nothing is written:
+
+- `vdd_v` above 1.8 V, the most V_GS and V_DS that the kit's device limits
+  allow the 1.8 V devices ($PDK_ROOT/sky130A/libs.tech/openlane/cvc/models).
+- `ptat_ratio` of 1 or less, which gives no PTAT voltage.
+- `iref_na` outside what the loop reaches at tt with the spec's units:
+  `ditsize solve` names the range, over the triode unit's lengths from the
+  kit's longest (20 um) down to the shortest at which a drawing of MN7 still
+  levels Iref, and the [fixed] rows and the unit width that move it.
 
 ## Not built yet
 
@@ -77,5 +109,5 @@ signoff/pending lists each, with every row of the specification not yet met.
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
     docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), block status (the review table is doc/design_review.rst)
-    tests/                     tests; tests/cases/ inputs written here; tests/faults/ deliberate test bugs
+    tests/                     tests (tests/flow.rs runs tests/cases/iref150n.toml through the flow); tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI
