@@ -548,7 +548,7 @@ fn tc_budget(s: &spec::Spec, tab: &model::Tables, units: &solver::Units, sz: &so
     md += &format!("| **total (root sum of squares)** | **{:.2}** | 100 % | {:.0} |\n\nThe largest source: {} ({:.2} ppm/C).\n\n", total, sources.iter().map(|x| x.area_um2()).sum::<f64>(), big.name, big.contribution());
 
     // the box TC's spread from the tilt, on ngspice's nominal curve
-    let nominal = predict::simulate(&dir.join("tc_nominal"), &write_net(dir, "tc_nominal", base)?, s.vdd_v, guess)?;
+    let nominal = predict::simulate(&dir.join("tc_nominal"), &write_net(dir, "tc_nominal", base)?, &s.name, s.vdd_v, guess)?;
     let spread = budget::tc_spread(&nominal.at, total, TC_LIMIT)?;
     let model_spread = budget::tc_spread(&model_curve, total, TC_LIMIT)?;
     md += &format!("A tilt of sigma {:.2} ppm/C added to the nominal curve as a straight line in ln I, its box TC taken by quadrature over the tilt's normal spread (budget::tc_spread): on ngspice's nominal curve at tt (box TC {:.1} ppm/C, tilt {:+.1} ppm/C), the box TC's mean is {:.1} and sigma {:.1} ppm/C, and one sample passes {TC_LIMIT:.0} ppm/C with a chance of {:.2e} ({:.2} of 30 samples expected); on the model's own curve (box TC {:.1} ppm/C) the mean is {:.1} and sigma {:.1} ppm/C.\n\n", total, nominal.tc()?, budget::tilt(&nominal.at)?, spread.mean, spread.sigma, spread.p_over, spread.p_over * 30.0, solver::box_tc(&model_curve)?, model_spread.mean, model_spread.sigma);
@@ -580,7 +580,7 @@ fn tc_budget(s: &spec::Spec, tab: &model::Tables, units: &solver::Units, sz: &so
         for v in [budget::STEP, -budget::STEP] {
             let name = format!("tc_{d}_{}", if v > 0.0 { "plus" } else { "minus" });
             let text = predict::with_gate_offset(base, &devs, sign * v)?;
-            let curve = predict::simulate(&dir.join(&name), &write_net(dir, &name, &text)?, s.vdd_v, guess)?;
+            let curve = predict::simulate(&dir.join(&name), &write_net(dir, &name, &text)?, &s.name, s.vdd_v, guess)?;
             at.push(budget::tilt(&curve.at)?);
         }
         let sim = (at[0] - at[1]) / (2.0 * budget::STEP);
