@@ -3,7 +3,7 @@ Design review of iref100n: findings and their fixes
 
 The plan of iref100n went through a design review, which gave R1 to R12, and
 a second review, whose two cases ("Cases from a second review of the plan")
-are C1 and C2 here. Later reviews and probes gave D1 to D8
+are C1 and C2 here. Later reviews and probes gave D1 to D9
 ("Findings since the plan"), D1 and D2 being the same two cases, and W1 to W4
 ("Review of the whole-block plan"). Each finding has one row below, with its
 fix, or the reason there is none, and the test or run that covers it. A
@@ -197,20 +197,30 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - Over 60 mismatch samples at tt the box TC has a mean of 275 ppm/°C,
        and 12 of the 60 exceed 300.
      - high
-     - Binding row tc_samples holds each of 30 samples at tt to at most
-       300 ppm/°C. A TC budget per source is not built.
-     - Row tc_samples of ``signoff run signoff/iref100n.toml``. Missed on the
-       extracted top cell, 368.9 ppm/°C at sample 2 with 7 of 30 above 300,
-       and listed in signoff/pending.
+     - A TC budget per mismatch source (``ditsize budget``) showed the
+       PMOS mirror (64 %) and the PTAT pair (25 %) tilting Iref(T). The
+       mirror's area slows the start-up through VP, so the pair took the
+       area: MN3 and MNO as 4 strings of 4 units at i_f = 1.15, MN4 16
+       units, which also lowered the nominal bowl by about 60 ppm/°C, and
+       MS2 at 3 units to keep the start-up settling
+       (docs/iref100n-tc-samples.md).
+     - Row tc_samples of ``signoff run signoff/iref100n.toml``: 256.7
+       ppm/°C worst of 30 on the extracted top cell. ``make budget``: the
+       budget's σ of the box TC 20.1 against 17.1 ppm/°C in 60 samples
+       (seed 1), held within 1.5x in CI.
    * - D8
      - A copy of the spec named iref150n fails in ngspice on an unknown
        subcircuit, and vdd_v = 3.3 is accepted for 1.8 V devices.
      - medium
-     - None yet. Every name is to come from the spec's name, with a second
-       spec through the flow as a test.
-     - Open. No test runs a second spec name, src/predict.rs still
-       instantiates ``iref100n``, src/circuit.rs names the cells
-       ``iref100n_*``, and the parser takes any positive vdd_v.
+     - Every cell, deck, folder and report name comes from the spec's name.
+       A supply above the 1.8 V rating of the kit's 1.8 V devices, a
+       density ratio of 1 or less, and a current outside the loop's reach
+       are refused at their key with the accepted range, and nothing is
+       written.
+     - Test ``the_150na_spec_goes_through_the_flow_under_its_own_name``
+       (tests/cases/iref150n.toml through solve, centre, netlist, units,
+       tile and assemble, and the layout check) and the tests in
+       tests/refusals.rs, each just past its bound on both sides.
    * - W1
      - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
        and the start cell's tap is 0.125 µm from MS1's n-well.

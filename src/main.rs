@@ -572,7 +572,7 @@ fn tc_budget(s: &spec::Spec, tab: &model::Tables, units: &solver::Units, sz: &so
 
     // the two largest tilt sensitivities against ngspice sweeps
     let [(d1, m1), (d2, m2)] = budget::two_largest_sens(&sources)?;
-    md += "### The two largest tilt sensitivities against ngspice\n\nThe sweep of `ditsize predict` (one op a temperature at tt, 1.8 V) with a source of +-1 mV in series with every unit's gate of the device (predict::with_gate_offset; a pfet's gate lowered for the same sense), against the model's:\n\n| device | model (ppm/C per mV) | ngspice (ppm/C per mV) | ratio |\n|---|---|---|---|\n";
+    md += "### The two largest tilt sensitivities against ngspice\n\nThe sweep of `ditsize predict` (one op a temperature at tt and the spec's supply) with a source of +-1 mV in series with every unit's gate of the device (predict::with_gate_offset; a pfet's gate lowered for the same sense), against the model's:\n\n| device | model (ppm/C per mV) | ngspice (ppm/C per mV) | ratio |\n|---|---|---|---|\n";
     for (d, m) in [(d1, m1), (d2, m2)] {
         let devs = composite(d);
         let sign = if d.starts_with("MP") { -1.0 } else { 1.0 };

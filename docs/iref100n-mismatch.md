@@ -5,36 +5,36 @@ One row a device at tt, 27 C, 1.8 V, in the style of Table I of "Variability-awa
 
 | source | device | unit | units | area (um^2) | i_f | sigma(V_GS) (mV) | d ln Iref / d V_GS (1/V) | contribution (%) | share of the total variance |
 |---|---|---|---|---|---|---|---|---|---|
-| PMOS mirror | MPA | pu | 8 | 400 | 40.94 (past the table) | 0.296 | +32.81 | 0.971 | 18.9 % |
+| PMOS mirror | MPA | pu | 8 | 400 | 40.61 (past the table) | 0.296 | +31.55 | 0.934 | 23.7 % |
 | PMOS mirror | MPAC | pc | 2 | 16 | 0.73 | 1.426 | +0.00 | 0.000 | 0.0 % |
-| PMOS mirror | MPB | pu | 16 | 800 | 40.94 (past the table) | 0.209 | -61.27 | 1.282 | 32.9 % |
+| PMOS mirror | MPB | pu | 16 | 800 | 40.61 (past the table) | 0.209 | -56.52 | 1.183 | 38.0 % |
 | PMOS mirror | MPBC | pc | 4 | 32 | 0.73 | 1.009 | -0.00 | 0.000 | 0.0 % |
-| PMOS mirror | MPC | pu | 8 | 400 | 40.94 (past the table) | 0.296 | +28.46 | 0.842 | 14.2 % |
+| PMOS mirror | MPC | pu | 8 | 400 | 40.61 (past the table) | 0.296 | +24.97 | 0.739 | 14.9 % |
 | PMOS mirror | MPCC | pc | 2 | 16 | 0.73 | 1.426 | +0.00 | 0.000 | 0.0 % |
-| NMOS cascodes | MN1 | nc | 1 | 8 | 1.20 | 1.304 | -0.08 | 0.010 | 0.0 % |
-| NMOS cascodes | MN2 | nc | 4 | 32 | 0.60 | 0.652 | +0.09 | 0.006 | 0.0 % |
-| PTAT pair | MN3 | nu | 2 | 256 | 2.33 | 0.203 | -50.63 | 1.030 | 21.2 % |
-| PTAT pair | MN4 | nu | 8 | 1024 | 0.29 | 0.101 | +31.46 | 0.319 | 2.0 % |
-| self-cascode pair MN5/MN6 | MN5 (a + b) | nr | 24 | 306 | 36.77 (past the table) | 0.236 | +16.23 | 0.383 | 2.9 % |
-| self-cascode pair MN5/MN6 | MN6 (a + b) | nr | 20 | 255 | 34.93 (past the table) | 0.258 | -11.55 | 0.298 | 1.8 % |
-| bias device MN7 | MN7 | n7 | 14 | 28 | 5.43 | 0.839 | -4.68 | 0.393 | 3.1 % |
-| output mirror | MNO | nu | 2 | 256 | 2.33 | 0.203 | +19.17 | 0.390 | 3.0 % |
+| NMOS cascodes | MN1 | nc | 1 | 8 | 1.19 | 1.304 | -0.05 | 0.006 | 0.0 % |
+| NMOS cascodes | MN2 | nc | 4 | 32 | 0.59 | 0.652 | +0.07 | 0.005 | 0.0 % |
+| PTAT pair | MN3 | nu | 16 | 2048 | 1.15 | 0.072 | -53.53 | 0.385 | 4.0 % |
+| PTAT pair | MN4 | nu | 16 | 2048 | 0.14 | 0.072 | +31.56 | 0.226 | 1.4 % |
+| self-cascode pair MN5/MN6 | MN5 (a + b) | nr | 24 | 298 | 38.77 (past the table) | 0.236 | +13.84 | 0.326 | 2.9 % |
+| self-cascode pair MN5/MN6 | MN6 (a + b) | nr | 20 | 249 | 36.84 (past the table) | 0.258 | -8.45 | 0.218 | 1.3 % |
+| bias device MN7 | MN7 | n7 | 6 | 12 | 9.24 | 1.282 | -5.41 | 0.694 | 13.1 % |
+| output mirror | MNO | nu | 16 | 2048 | 1.15 | 0.072 | +21.97 | 0.158 | 0.7 % |
 
 | source | contribution (%) | share of the total variance | area (um^2) |
 |---|---|---|---|
-| PMOS mirror | 1.815 | 65.9 % | 1664 |
-| NMOS cascodes | 0.012 | 0.0 % | 40 |
-| PTAT pair | 1.078 | 23.2 % | 1280 |
-| self-cascode pair MN5/MN6 | 0.485 | 4.7 % | 562 |
-| bias device MN7 | 0.393 | 3.1 % | 28 |
-| output mirror | 0.390 | 3.0 % | 256 |
-| **total (root sum of squares)** | **2.236** | 100 % | 3830 |
+| PMOS mirror | 1.678 | 76.6 % | 1664 |
+| NMOS cascodes | 0.008 | 0.0 % | 40 |
+| PTAT pair | 0.446 | 5.4 % | 4096 |
+| self-cascode pair MN5/MN6 | 0.393 | 4.2 % | 547 |
+| bias device MN7 | 0.694 | 13.1 % | 12 |
+| output mirror | 0.158 | 0.7 % | 2048 |
+| **total (root sum of squares)** | **1.917** | 100 % | 8407 |
 
-The largest source: PMOS mirror (1.815 %). The budget's limit is sigma/mean <= 2.5 % (design review R9): met.
+The largest source: PMOS mirror (1.678 %). The budget's limit is sigma/mean <= 2.5 % (design review R9): met.
 
 ## Against the Monte Carlo
 
-signoff's mismatch Monte Carlo on the schematic (build/iref100n/mc300.txt): sigma/mean 0.0233 of 300 samples; the budget 0.0224, 0.96x (own check: within 1.5x either way).
+signoff's mismatch Monte Carlo on the schematic (build/iref100n/mc300.txt): sigma/mean 0.0195 of 300 samples; the budget 0.0192, 0.99x (own check: within 1.5x either way).
 
 ## The two largest sensitivities against ngspice
 
@@ -42,46 +42,46 @@ One ngspice op at tt, 27 C with a source of +-1 mV in series with every unit's g
 
 | device | model (1/V) | ngspice (1/V) | ratio |
 |---|---|---|---|
-| MPB | -61.272 | -62.719 | 0.977 |
-| MN3 | -50.631 | -51.625 | 0.981 |
+| MPB | -56.522 | -56.942 | 0.993 |
+| MN3 | -53.527 | -52.668 | 1.016 |
 ## The TC budget
 
 Mismatch tilts Iref(T): a temperature-flat offset in a device's V_GS moves the loop's PTAT voltage or a mirror ratio by an amount whose weight changes with temperature. The tilt of a curve is (I(85) - I(-40)) / (mean x 125 C) x 1e6 in ppm/C, the signed part of the box TC. One row a device at tt: d tilt / d V_GS from the table model's Iref at the 11 temperatures with the same +-1 mV offsets as above (budget::tilt_sources), times the same sigma(V_GS); the sources add as a root sum of squares.
 
 | source | device | sigma(V_GS) (mV) | d tilt / d V_GS (ppm/C per mV) | sigma of the tilt (ppm/C) | share of the tilt's variance |
 |---|---|---|---|---|---|
-| PMOS mirror | MPA | 0.296 | -98.88 | 29.26 | 17.5 % |
-| PMOS mirror | MPAC | 1.426 | -2.47 | 3.52 | 0.3 % |
-| PMOS mirror | MPB | 0.209 | +187.82 | 39.30 | 31.6 % |
-| PMOS mirror | MPBC | 1.009 | +4.62 | 4.66 | 0.4 % |
-| PMOS mirror | MPC | 0.296 | -88.91 | 26.31 | 14.2 % |
-| PMOS mirror | MPCC | 1.426 | -2.18 | 3.11 | 0.2 % |
-| NMOS cascodes | MN1 | 1.304 | +0.64 | 0.83 | 0.0 % |
-| NMOS cascodes | MN2 | 0.652 | -2.22 | 1.45 | 0.0 % |
-| PTAT pair | MN3 | 0.203 | +161.75 | 32.90 | 22.1 % |
-| PTAT pair | MN4 | 0.101 | -107.61 | 10.92 | 2.4 % |
-| self-cascode pair MN5/MN6 | MN5 (a + b) | 0.236 | -46.80 | 11.04 | 2.5 % |
-| self-cascode pair MN5/MN6 | MN6 (a + b) | 0.258 | +29.53 | 7.63 | 1.2 % |
-| bias device MN7 | MN7 | 0.839 | +18.79 | 15.77 | 5.1 % |
-| output mirror | MNO | 0.203 | -54.14 | 11.01 | 2.5 % |
+| PMOS mirror | MPA | 0.296 | -88.14 | 26.08 | 21.5 % |
+| PMOS mirror | MPAC | 1.426 | -2.30 | 3.28 | 0.3 % |
+| PMOS mirror | MPB | 0.209 | +156.15 | 32.67 | 33.8 % |
+| PMOS mirror | MPBC | 1.009 | +4.13 | 4.16 | 0.5 % |
+| PMOS mirror | MPC | 0.296 | -67.98 | 20.12 | 12.8 % |
+| PMOS mirror | MPCC | 1.426 | -1.84 | 2.63 | 0.2 % |
+| NMOS cascodes | MN1 | 1.304 | +0.34 | 0.45 | 0.0 % |
+| NMOS cascodes | MN2 | 0.652 | -0.59 | 0.38 | 0.0 % |
+| PTAT pair | MN3 | 0.072 | +172.51 | 12.39 | 4.9 % |
+| PTAT pair | MN4 | 0.072 | -105.22 | 7.55 | 1.8 % |
+| self-cascode pair MN5/MN6 | MN5 (a + b) | 0.236 | -36.28 | 8.56 | 2.3 % |
+| self-cascode pair MN5/MN6 | MN6 (a + b) | 0.258 | +16.54 | 4.27 | 0.6 % |
+| bias device MN7 | MN7 | 1.282 | +19.83 | 25.43 | 20.5 % |
+| output mirror | MNO | 0.072 | -67.29 | 4.83 | 0.7 % |
 
 | source | sigma of the tilt (ppm/C) | share | area (um^2) |
 |---|---|---|---|
-| PMOS mirror | 56.01 | 64.1 % | 1664 |
-| NMOS cascodes | 1.67 | 0.1 % | 40 |
-| PTAT pair | 34.66 | 24.6 % | 1280 |
-| self-cascode pair MN5/MN6 | 13.42 | 3.7 % | 562 |
-| bias device MN7 | 15.77 | 5.1 % | 28 |
-| output mirror | 11.01 | 2.5 % | 256 |
-| **total (root sum of squares)** | **69.93** | 100 % | 3830 |
+| PMOS mirror | 46.77 | 69.2 % | 1664 |
+| NMOS cascodes | 0.59 | 0.0 % | 40 |
+| PTAT pair | 14.51 | 6.7 % | 4096 |
+| self-cascode pair MN5/MN6 | 9.56 | 2.9 % | 547 |
+| bias device MN7 | 25.43 | 20.5 % | 12 |
+| output mirror | 4.83 | 0.7 % | 2048 |
+| **total (root sum of squares)** | **56.21** | 100 % | 8407 |
 
-The largest source: PMOS mirror (56.01 ppm/C).
+The largest source: PMOS mirror (46.77 ppm/C).
 
-A tilt of sigma 69.93 ppm/C added to the nominal curve as a straight line in ln I, its box TC taken by quadrature over the tilt's normal spread (budget::tc_spread): on ngspice's nominal curve at tt (box TC 248.9 ppm/C, tilt +15.1 ppm/C), the box TC's mean is 271.1 and sigma 26.4 ppm/C, and one sample passes 300 ppm/C with a chance of 1.34e-1 (4.03 of 30 samples expected); on the model's own curve (box TC 229.1 ppm/C) the mean is 246.2 and sigma 22.1 ppm/C.
+A tilt of sigma 56.21 ppm/C added to the nominal curve as a straight line in ln I, its box TC taken by quadrature over the tilt's normal spread (budget::tc_spread): on ngspice's nominal curve at tt (box TC 183.5 ppm/C, tilt +4.5 ppm/C), the box TC's mean is 204.7 and sigma 20.1 ppm/C, and one sample passes 300 ppm/C with a chance of 1.13e-3 (0.03 of 30 samples expected); on the model's own curve (box TC 174.8 ppm/C) the mean is 191.5 and sigma 23.1 ppm/C.
 
 ### Against the Monte Carlo
 
-signoff's Monte Carlo of the tc bench on the schematic at tt (build/iref100n/mctc60, 60 samples): box TC mean 270.0, sigma 22.3, worst 338.4 ppm/C, 7 above 300; tilt mean +16.8, sigma 68.6 ppm/C. The budget's sigma of the box TC is 26.4 ppm/C, 1.18x the Monte Carlo's (own check: within 1.5x either way); its sigma of the tilt 69.9 ppm/C, 1.02x.
+signoff's Monte Carlo of the tc bench on the schematic at tt (build/iref100n/mctc60, 60 samples): box TC mean 204.9, sigma 17.1, worst 255.5 ppm/C, 0 above 300; tilt mean -2.6, sigma 56.1 ppm/C. The budget's sigma of the box TC is 20.1 ppm/C, 1.17x the Monte Carlo's (own check: within 1.5x either way); its sigma of the tilt 56.2 ppm/C, 1.00x.
 
 ### The two largest tilt sensitivities against ngspice
 
@@ -89,6 +89,6 @@ The sweep of `ditsize predict` (one op a temperature at tt, 1.8 V) with a source
 
 | device | model (ppm/C per mV) | ngspice (ppm/C per mV) | ratio |
 |---|---|---|---|
-| MPB | +187.82 | +193.53 | 0.971 |
-| MN3 | +161.75 | +161.92 | 0.999 |
+| MN3 | +172.51 | +163.81 | 1.053 |
+| MPB | +156.15 | +158.34 | 0.986 |
 

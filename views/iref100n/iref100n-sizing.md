@@ -5,10 +5,10 @@ The solver (`ditsize solve`, src/solver.rs) draws the PTAT pair MN3, MN4 and the
 
 | step | MN7 | triode unit L (um) | Iref model (nA) | Iref ngspice (nA) |
 |---|---|---|---|---|
-| solver | 2 x 7 of n7 | 12.795 | 100.01 | 99.70 |
-| centred (2 iterations, ratio 0.9969) | 2 x 7 of n7 | 12.77 | 100.32 | (signoff's iref row) |
+| solver | 1 x 6 of n7 | 12.395 | 99.97 | 100.48 |
+| centred (2 iterations, ratio 1.0050) | 1 x 6 of n7 | 12.43 | 99.52 | (signoff's iref row) |
 
-V_DS5, the PTAT voltage across MN5 (design review R2), at tt, 27 C before centring: 72.73 mV in the model, 72.78 mV in the ngspice op (-0.1 %).
+V_DS5, the PTAT voltage across MN5 (design review R2), at tt, 27 C before centring: 66.90 mV in the model, 67.08 mV in the ngspice op (-0.3 %).
 
 ## Devices
 
@@ -21,18 +21,18 @@ V_DS5, the PTAT voltage across MN5 (design review R2), at tt, 27 C before centri
 | MPC | pu | 5 x 10 | 2 x 4 | 0.2500 |
 | MPCC | pc | 8 x 1 | 2 x 1 | 16.0000 |
 | MN1 | nc | 2 x 4 | 1 x 1 | 0.5000 |
-| MN3 | nu | 8 x 16 | 1 x 2 | 0.2500 |
+| MN3 | nu | 8 x 16 | 4 x 4 | 0.5000 |
 | MN2 | nc | 2 x 4 | 4 x 1 | 2.0000 |
-| MN4 | nu | 8 x 16 | 8 x 1 | 4.0000 |
+| MN4 | nu | 8 x 16 | 16 x 1 | 8.0000 |
 | MNOC | nc | 2 x 4 | 1 x 1 | 0.5000 |
-| MNO | nu | 8 x 16 | 1 x 2 | 0.2500 |
-| MN5b | nr | 1 x 12.77 | 4 x 2 | 0.1566 |
-| MN5a | nr | 1 x 12.77 | 4 x 4 | 0.0783 |
-| MN7 | n7 | 1 x 2 | 2 x 7 | 0.1429 |
-| MN6b | nr | 1 x 12.77 | 2 x 5 | 0.0313 |
-| MN6a | nr | 1 x 12.77 | 2 x 5 | 0.0313 |
+| MNO | nu | 8 x 16 | 4 x 4 | 0.5000 |
+| MN5b | nr | 1 x 12.43 | 4 x 2 | 0.1609 |
+| MN5a | nr | 1 x 12.43 | 4 x 4 | 0.0805 |
+| MN7 | n7 | 1 x 2 | 1 x 6 | 0.0833 |
+| MN6b | nr | 1 x 12.43 | 2 x 5 | 0.0322 |
+| MN6a | nr | 1 x 12.43 | 2 x 5 | 0.0322 |
 | MS1 | ps | 0.42 x 20 | 1 x 16 | 0.0013 |
-| MS2 | ns | 2 x 1 | 8 x 1 | 16.0000 |
+| MS2 | ns | 2 x 1 | 3 x 1 | 6.0000 |
 | MS3 | nk | 0.5 x 8 | 1 x 2 | 0.0312 |
 | MS4 | nk | 0.5 x 8 | 1 x 1 | 0.0625 |
 | MS5 | nc | 2 x 4 | 4 x 1 | 2.0000 |
@@ -44,11 +44,11 @@ V_DS5, the PTAT voltage across MN5 (design review R2), at tt, 27 C before centri
 
 | corner | Iref (nA) at -40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85 C | box TC (ppm/C) | ends -40 / 85 C vs 27 C |
 |---|---|---|---|
-| tt | 102.95 101.44 100.56 100.15 100.06 100.21 100.53 100.96 101.47 102.03 102.60 | 229 | +2.63 % / +2.27 % |
-| ss | 95.53 94.26 93.54 93.23 93.20 93.39 93.72 94.15 94.64 95.17 95.76 | 217 | +2.17 % / +2.42 % |
-| ff | 110.54 108.79 107.74 107.22 107.07 107.18 107.48 107.92 108.44 109.02 109.62 | 257 | +3.04 % / +2.18 % |
-| sf | 102.40 100.94 100.11 99.76 99.73 99.94 100.32 100.82 101.40 102.02 102.66 | 232 | +2.33 % / +2.58 % |
-| fs | 103.45 101.88 100.95 100.47 100.32 100.41 100.67 101.04 101.49 101.98 102.56 | 247 | +2.94 % / +2.05 % |
+| tt | 101.26 100.18 99.58 99.31 99.29 99.43 99.69 100.02 100.40 100.92 101.48 | 175 | +1.75 % / +1.96 % |
+| ss | 94.48 93.59 93.11 92.92 92.93 93.09 93.35 93.66 94.08 94.57 95.09 | 186 | +1.39 % / +2.05 % |
+| ff | 108.13 106.86 106.14 105.80 105.73 105.86 106.11 106.45 106.84 107.35 107.93 | 180 | +2.06 % / +1.87 % |
+| sf | 100.66 99.62 99.07 98.85 98.88 99.07 99.38 99.77 100.19 100.70 101.30 | 197 | +1.49 % / +2.14 % |
+| fs | 101.81 100.69 100.04 99.72 99.64 99.73 99.93 100.20 100.61 101.08 101.59 | 173 | +2.01 % / +1.79 % |
 
 ## Region margins (model, centred; 1.62 V, -40 and 85 C, every corner)
 
@@ -56,18 +56,18 @@ V_DSsat = phit (sqrt(1 + i_f) + 3) (src/regions.rs); a saturated device's margin
 
 | device | region | least margin (mV) | at | V_DS there (mV) | i_f there |
 |---|---|---|---|---|---|
-| MN1 | Saturation | 103.5 | sf, 85 C | 240.4 | 1.063 |
-| MN2 | Saturation | 71.8 | sf, -40 C | 159.0 | 0.797 |
-| MN3 | Saturation | 86.2 | sf, -40 C | 186.8 | 3.038 |
-| MN4 | Saturation | 63.5 | sf, -40 C | 147.4 | 0.377 |
-| MN5 | Triode | 141.5 | ss, -40 C | 60.0 | 48.406 |
-| MN6 | Triode | 67.7 | sf, -40 C | 130.3 | 46.028 |
-| MN7 | Saturation | 435.0 | sf, 85 C | 599.0 | 4.357 |
-| MNOC | Saturation | 503.6 | fs, 85 C | 640.5 | 1.069 |
-| MNO | Saturation | 87.3 | sf, -40 C | 188.0 | 3.038 |
-| MPAC | Saturation | 708.8 | fs, -40 C | 808.1 | 2.780 |
-| MPBC | Saturation | 664.8 | fs, 85 C | 793.4 | 0.363 |
-| MPCC | Saturation | 439.1 | fs, 85 C | 567.7 | 0.363 |
+| MN1 | Saturation | 55.4 | sf, 85 C | 192.1 | 1.049 |
+| MN2 | Saturation | 67.6 | sf, -40 C | 154.7 | 0.783 |
+| MN3 | Saturation | 100.4 | sf, -40 C | 192.2 | 1.476 |
+| MN4 | Saturation | 76.0 | sf, -40 C | 158.2 | 0.185 |
+| MN5 | Triode | 150.5 | sf, -40 C | 55.0 | 51.267 |
+| MN6 | Triode | 90.2 | sf, -40 C | 111.2 | 48.353 |
+| MN7 | Saturation | 449.9 | sf, 85 C | 631.8 | 7.370 |
+| MNOC | Saturation | 497.1 | fs, 85 C | 634.0 | 1.058 |
+| MNO | Saturation | 101.7 | sf, -40 C | 193.6 | 1.476 |
+| MPAC | Saturation | 739.8 | fs, -40 C | 838.9 | 2.736 |
+| MPBC | Saturation | 664.1 | fs, 85 C | 792.7 | 0.360 |
+| MPCC | Saturation | 431.7 | fs, 85 C | 560.3 | 0.360 |
 
 IOUT is held at 0.9 V as in the benches. Not in the table: the PMOS string under each self-cascode top (near triode by design) and the start-up devices (switches: MS2 on, MS3 off in operation).
 
@@ -75,20 +75,20 @@ IOUT is held at 0.9 V as in the benches. Not in the table: the PMOS string under
 
 | device | V_DS model (mV) | V_DS ngspice (mV) |
 |---|---|---|
-| MN1 | 333.2 | 332.9 |
-| MN2 | 437.0 | 436.8 |
-| MN3 | 222.9 | 223.0 |
-| MN4 | 175.0 | 175.5 |
-| MN5 | 72.7 | 72.8 |
-| MN6 | 159.0 | 158.4 |
-| MN7 | 663.9 | 663.8 |
-| MNOC | 675.9 | 675.7 |
-| MNO | 224.1 | 224.3 |
-| MPAC | 1059.0 | 1031.1 |
-| MPBC | 930.4 | 902.2 |
-| MPCC | 792.2 | 765.3 |
+| MN1 | 290.8 | 289.8 |
+| MN2 | 431.2 | 429.4 |
+| MN3 | 229.1 | 230.2 |
+| MN4 | 187.3 | 188.6 |
+| MN5 | 66.9 | 67.1 |
+| MN6 | 136.9 | 137.0 |
+| MN7 | 693.6 | 694.2 |
+| MNOC | 669.5 | 668.4 |
+| MNO | 230.5 | 231.6 |
+| MPAC | 1095.3 | 1066.9 |
+| MPBC | 929.9 | 902.2 |
+| MPCC | 784.7 | 756.3 |
 
-Iref 100.01 nA (ngspice) against 100.32 nA (model); Idd 433.3 nA (ngspice) against 435.1 nA (model) at tt, 27 C.
+Iref 100.02 nA (ngspice) against 99.52 nA (model); Idd 433.4 nA (ngspice) against 431.9 nA (model) at tt, 27 C.
 
 ## Supply current (model, centred; 1.8 V, 85 C)
 
@@ -96,12 +96,12 @@ Idd = (2 + k) Iref + I(MS1), MS1's string read as one device of its length at V_
 
 | corner | Iref (nA) | I(MS1) (nA) | Idd (nA) |
 |---|---|---|---|
-| tt | 102.6 | 33.0 | 443.4 |
-| ss | 95.8 | 28.0 | 411.0 |
-| ff | 109.6 | 38.0 | 476.5 |
-| sf | 102.7 | 29.5 | 440.1 |
-| fs | 102.6 | 36.6 | 446.9 |
+| tt | 101.5 | 33.0 | 438.9 |
+| ss | 95.1 | 28.0 | 408.4 |
+| ff | 107.9 | 38.0 | 469.7 |
+| sf | 101.3 | 29.5 | 434.7 |
+| fs | 101.6 | 36.6 | 443.0 |
 
 ## Square law (cross-check only)
 
-At tt, 27 C with the tables' V_T0, n and I_SQ of the drawn units (src/regions.rs): eq. (13) of "A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit" (section II-B) as printed gives 12477.7 nA; the root of its eqs. (1)-(4) with (9) gives 139.0 nA; the table model gives 100.32 nA. Eq. (13) as printed is not the root of the equations it combines (src/regions.rs, module comment), and the premises of both (MN3 and MN4 in weak inversion, MN7 in strong inversion) do not hold here: the margins table above gives their i_f.
+At tt, 27 C with the tables' V_T0, n and I_SQ of the drawn units (src/regions.rs): eq. (13) of "A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit" (section II-B) as printed gives 7085.3 nA; the root of its eqs. (1)-(4) with (9) gives 166.1 nA; the table model gives 99.52 nA. Eq. (13) as printed is not the root of the equations it combines (src/regions.rs, module comment), and the premises of both (MN3 and MN4 in weak inversion, MN7 in strong inversion) do not hold here: the margins table above gives their i_f.
