@@ -202,8 +202,10 @@ generated netlist at tt, 1.8 V):
 
 | sizing | Iref(27 °C) model / ngspice | box TC model / ngspice | Iref(−40)/Iref(27) − 1 | Iref(85)/Iref(27) − 1 | verdict |
 |---|---|---|---|---|---|
-| final (2 × 7, 12.77 µm) | 100.32 / 100.01 nA | 229 / 249 ppm/°C | +2.63 % / +2.66 % | +2.27 % / +2.85 % | holds |
-| detuned, S7 × 1.3 (n7 unit 1.3 µm wide) | 93.53 / 91.91 nA | 265 / 402 ppm/°C | +1.66 % / +0.78 % | +2.80 % / +4.11 % | the −40 °C end misses (2.13×) |
+| final (1 × 6, 12.43 µm; MN3 4 × 4 at i_f = 1.15) | 99.52 / 100.02 nA | 175 / 184 ppm/°C | +1.75 % / +2.03 % | +1.96 % / +2.09 % | holds |
+| detuned, S7 × 1.3 (n7 unit 1.3 µm wide) | 90.59 / 89.35 nA | 248 / 368 ppm/°C | +0.42 % / +0.02 % | +2.39 % / +3.57 % | the −40 °C end misses (near zero in ngspice) |
+| final before the TC-under-mismatch change (2 × 7, 12.77 µm; MN3 1 × 2 at i_f = 2.3) | 100.32 / 100.01 nA | 229 / 249 ppm/°C | +2.63 % / +2.66 % | +2.27 % / +2.85 % | held |
+| detuned before it | 93.53 / 91.91 nA | 265 / 402 ppm/°C | +1.66 % / +0.78 % | +2.80 % / +4.11 % | the −40 °C end missed (2.13×) |
 
 (Before the tables moved to nr L = 12.0 µm: final 100.38 nA, 231 ppm/°C;
 detuned cold end 2.17×; the hand sizing C7 held with 100.14 / 99.76 nA,
