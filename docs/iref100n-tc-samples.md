@@ -92,3 +92,9 @@ column, docs/iref100n-mismatch.md): the PTAT pair from 1 280 to 4 096 µm²
 and the output mirror from 256 to 2 048 µm². The block grows from 64 318 to
 83 487 µm² (`ditsize assemble`).
 The figures after extraction are in docs/iref100n.md.
+
+docs/tc-study.md was made on the sizing before this change. `make study` on
+the new spec stops at its top-ranked candidate, whose ngspice sweep at fs
+finds the loop's zero state at −40 °C (Iref −33 pA), so the study's report
+has not been regenerated.
+

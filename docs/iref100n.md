@@ -9,7 +9,7 @@ the datasheet (`ditsize characterise`, not built yet).
 | view | state | run that shows it |
 |---|---|---|
 | spec | specs/iref100n.toml: units, each device's drawing, the design choices (mirror ratio, PTAT ratio, null temperature) | docs/iref100n-first-sizing.md, docs/iref100n-startup.md |
-| sizing | the solver's: MN7 2 × 7 n7 units, the triode unit nr at 12.77 µm (build/iref100n/sizing.toml) | `make` (ditsize solve, ditsize centre); docs/iref100n-solver.md, docs/iref100n-sizing.md |
+| sizing | the solver's: MN3 and MNO 4 × 4 nu units (`pair_units = 16`, i_f = 1.15), MN4 16 nu units, MN7 1 × 6 n7 units, the triode unit nr at 12.43 µm (build/iref100n/sizing.toml) | `make` (ditsize solve, ditsize centre); docs/iref100n-solver.md, docs/iref100n-sizing.md |
 | schematic | views/iref100n/iref100n.spice (`ditsize netlist`), the start-up and its re-arm in their own subcircuit iref100n_start | docs/iref100n-repower.md |
 | layout | the top cell iref100n and its four array cells iref100n_pmir, iref100n_start, iref100n_ptat, iref100n_sc; placements in views/iref100n/CELL.grid | `make` (ditsize tile, ditsize assemble); `make check-layout` |
 | DRC | all five cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
@@ -24,26 +24,27 @@ the datasheet (`ditsize characterise`, not built yet).
 The four arrays stand in one column, 1.27 µm apart, with the routing channel
 on their right. The channel holds one met3 trunk a net (2 µm for VDD and VSS,
 0.8 µm for the signals), and the trunks of VDD, VSS and IOUT end in the
-block's pins at the bottom edge. The top cell is 176.315 × 364.790 µm.
+block's pins at the bottom edge. The top cell is 203.81 × 409.62 µm.
 
-| cell | size (µm) | area (µm²) | share of the block |
-|---|---|---|---|
-| iref100n_pmir (PMOS mirrors and cascodes) | 127.520 × 102.135 | 13 024 | 20.2 % |
-| iref100n_start (start-up MS1..MS3 and re-arm MS4..MS8, three rings) | 135.960 × 102.295 | 13 908 | 21.6 % |
-| iref100n_ptat (PTAT pair, MNO, MN7) | 147.685 × 69.500 | 10 264 | 16.0 % |
-| iref100n_sc (triode composites and cascodes) | 157.445 × 87.050 | 13 706 | 21.3 % |
-| gaps, channel and the column's ragged edge | | 13 416 | 20.9 % |
-| iref100n | 176.315 × 364.790 | 64 318 | 100 % |
+| cell | area (µm²) | share of the block |
+|---|---|---|
+| iref100n_pmir (PMOS mirrors and cascodes) | 13 024 | 15.6 % |
+| iref100n_start (start-up MS1..MS3 and re-arm MS4..MS8, three rings) | 11 942 | 14.3 % |
+| iref100n_ptat (PTAT pair, MNO, MN7) | 25 304 | 30.3 % |
+| iref100n_sc (triode composites and cascodes) | 12 078 | 14.5 % |
+| gaps, channel and the column's ragged edge | 21 139 | 25.3 % |
+| iref100n | 83 487 | 100 % |
 
-The 20 000 µm² stretch is missed by 3.2×. The arrays alone take 50 902 µm²,
-so the floorplan is not the main cost. Each array carries its own guard ring,
-dummy rows and internal channel around 3 839 µm² of core gate area.
-Areas are signoff's figures (CELL.area_um2) from the run below.
+The 20 000 µm² stretch is missed by 4.2×. The PTAT array doubled when the
+pair took the TC budget's area (docs/iref100n-tc-samples.md): the core's
+gate area is 8 407 µm², against 3 830 µm² before, and the block grew from
+64 318 µm². Each array carries its own guard ring, dummy rows and internal
+channel. Areas are signoff's figures (CELL.area_um2) from the run below.
 
 ## After extraction
 
-The extracted values come from `signoff run signoff/iref100n.toml` on the
-commit that adds the re-arm (docs/iref100n-repower.md), with the values in
+The extracted values come from `signoff run signoff/iref100n.toml` on commit
+0f066f8 (the TC-under-mismatch change), with the values in
 build/signoff/iref100n/spec/values.csv, on the C extraction of the top cell.
 The schematic values come from `signoff sim signoff/iref100n.toml BENCH
 --schematic` for each bench on the same commit. Each entry is the worst
@@ -51,69 +52,59 @@ value, with its corner and temperature.
 
 | row | limit | schematic | extracted | status |
 |---|---|---|---|---|
-| iref | 90..110 nA | 100.01 nA (tt) | 100.01 nA (tt) | met |
-| tc | ≤ 300 ppm/°C | 276.4 (sf) | 283.1 (sf) | met |
-| tc_samples | ≤ 300 ppm/°C, each of 30 samples at tt | 344.1 (sample 30, 2 of 30 above) | 368.9 (sample 2, 7 of 30 above) | missed |
-| line | ≤ 3 %/V | 0.199 (sf) | 0.199 (sf) | met |
-| idd | ≤ 500 nA at 85 °C | 476.1 nA (ff) | 476.4 nA (ff) | met |
-| mismatch | σ/μ ≤ 0.0333, 30 samples at tt | 0.0222 | 0.0270 | met |
-| startup_time | ≤ 200 µs | 85.4 µs (ss, 85 °C) | 115.6 µs (ss, 85 °C) | met |
-| startup_settle | ≤ 200 µs | 96.7 µs (ss, −40 °C) | 115.5 µs (ss, 85 °C) | met |
-| startup_repower | ≤ 200 µs after the second ramp | 110.5 µs (ss, 27 °C) | 122.3 µs (ss, −40 °C) | met |
-| startup_repower_alive | ≥ 50 nA at 3 ms | 93.2 nA (ss, 27 °C) | 93.2 nA (ss, 27 °C) | met |
-| startup_alive | ≥ 50 nA | 93.2 nA (ss, 27 °C) | 93.2 nA (ss, 27 °C) | met |
-| startup_settled | ≤ 1 % | 0.0001 % (tt, 27 °C) | 0.0002 % (sf, 85 °C) | met |
-| line_cold_hot (project row) | ≤ 3 %/V at −40 and 85 °C | 0.304 (sf, −40 °C) | 0.304 (sf, −40 °C) | met |
+| iref | 90..110 nA | 100.02 nA (tt) | 100.0 nA (tt) | met |
+| tc | ≤ 300 ppm/°C | 205.5 (sf) | 217.5 (sf) | met |
+| tc_samples | ≤ 300 ppm/°C, each of 30 samples at tt | 258.6 (sample 1) | 256.7 (sample 13) | met |
+| line | ≤ 3 %/V | 0.180 (sf) | 0.180 (sf) | met |
+| idd | ≤ 500 nA at 85 °C | 471.2 nA (ff) | 471.8 nA (ff) | met |
+| mismatch | σ/μ ≤ 0.0333, 30 samples at tt | 0.0230 | 0.0185 | met |
+| startup_time | ≤ 200 µs | 75.9 µs (sf, 85 °C) | 57.8 µs (sf, 85 °C) | met |
+| startup_settle | ≤ 200 µs | 135.4 µs (ss, −40 °C) | 153.8 µs (ss, 27 °C) | met |
+| startup_repower | ≤ 200 µs after the second ramp | 146.1 µs (ss, 27 °C) | 164.0 µs (ss, 27 °C) | met |
+| startup_repower_alive | ≥ 50 nA at 3 ms | 93.7 nA (ss, 27 °C) | 93.7 nA (ss, 27 °C) | met |
+| startup_alive | ≥ 50 nA | 93.7 nA (ss, 27 °C) | 93.7 nA (ss, 27 °C) | met |
+| startup_settled | ≤ 1 % | 0.0001 % (tt, 27 °C) | 0.0003 % (sf, 85 °C) | met |
+| line_cold_hot (project row) | ≤ 3 %/V at −40 and 85 °C | 0.269 (sf, −40 °C) | 0.270 (sf, −40 °C) | met |
 | startup_slow (project row) | ≥ 50 nA at 3 ms on a 1 ms ramp | 95.2 nA (ss, −40 °C, 1.62 V) | 95.2 nA (ss, −40 °C, 1.62 V) | met |
 
-After extraction the start-up settles faster at 27 °C (tsettle 34..64 µs
-against 60..78 µs) and slower at 85 °C (91..115 µs against 57..85 µs), where
-the core comes up from below. The worst, 115.5 µs at ss and 85 °C, is below
-the 150 µs that the review of the whole-block plan estimated from the
-0.38 pF on VG. The TC reads 7 ppm/°C higher at tt, ss and sf and is unchanged
-at ff and fs. The wiring capacitance is 4 478 fF for the top cell, the most
-on VG (407 fF), VP (305 fF) and VN (216 fF), and 2 082, 912, 336 and 944 fF
-inside pmir, start, ptat and sc.
-
 The 30 mismatch samples of the extracted block are not those of the
-schematic. signoff samples the extracted netlist in the device order that
-Magic writes, so the re-arm's new layout drew a new set (σ/μ 0.0243 and
-tc_samples 332.0 ppm/°C before it, 0.0270 and 368.9 ppm/°C after). On the
-schematic, where the new devices come last, the figures did not move
-(0.0222 and 344.1 ppm/°C both times).
+schematic: signoff samples the extracted netlist in the device order that
+Magic writes. Both sets hold tc_samples with more than 40 ppm/°C to spare.
+The settling is slower than before the change (153.8 against 115.5 µs
+worst), because VN carries four times the pair's gate. The wiring adds
+5 194 fF in the extracted top cell (the startup bench's netlist at fs,
+27 °C), the most on VN (509 fF), VG (391 fF) and VP (315 fF).
 
-tc_samples is the one binding row missed. It is D7 of the design review
-table (doc/design_review.rst), and a TC budget per mismatch source is still
-to come.
+The glitch rows (startup_glitch and startup_glitch_alive) have no bench on
+this commit and stay listed in signoff/pending.
 
-Stretch rows, which gate nothing: tc_stretch (283 ppm/°C) and tc_mismatch
-are missed, area is missed (above), startup_supply is met (172 µs at ss,
-85 °C, 1.62 V), brownout_settle is missed (253..751 µs, as a dip to 0.6 V
-does not trip the re-arm), and psrr_1k and noise_1k are not measured, as
-there is no psrr or noise bench yet.
+Stretch rows, which gate nothing: tc_stretch (217.5 ppm/°C) and tc_mismatch
+(212.2 ppm/°C, the mean of 30 samples) are missed, area is missed (above),
+startup_supply is met (164.4 µs at sf, 85 °C, 1.62 V), brownout_settle is
+missed (209..529 µs), and psrr_1k and noise_1k are not measured, as there is
+no psrr or noise bench yet.
 
-A whole sign-off run on two cores took 1158 s in CI (`HOME=$(mktemp -d)
-taskset -c 0,1 bash .ci/run` on a clone of 8422c43): 811 s for the rows and
-346 s for the faults. Before the repower and brownout benches it took 961 s
-(`taskset -c 0,1 signoff run signoff/iref100n.toml` on 96544ab).
+The sign-off run took 638 s on five of this machine's cores (`taskset -c
+0-3,7`), with other work on the remaining three: 354 s for the rows and 283 s
+for the faults.
 
 ### Wire resistance
 
 signoff's R/C extraction of the top cell (`signoff extract` in `make
-rc-check`) gives each rail a dense network: 211 480 resistors among 3885
-nodes, where Magic's own output in signoff's extraction folder holds 123 054
-resistors. On the layout before the re-arm (220 974 resistors) signoff's op
+rc-check`) gives each rail a dense network: 169 276 resistors on the
+present layout (211 480 among 3885 nodes on the layout before the
+TC-under-mismatch change, where Magic's own output held 123 054). On the layout before the re-arm (220 974 resistors) signoff's op
 deck, run by hand with `.option klu` added, took 204 s (1858 gmin steps, 5664 equations, 931 350 matrix
 entries) and a 1 ms start-up transient about 13 min, so the benches run on
 the C extraction. `make rc-check` stands in. It extracts the top cell both
 ways with `signoff extract` and runs one op at tt, 27 °C, 1.8 V on each,
-seeding the R/C run from the C run's node voltages:
+seeding the R/C run from the C run's node voltages (on commit 0f066f8):
 
 | netlist | Iref (nA) | Idd (nA) |
 |---|---|---|
-| C extraction | 100.009 | 433.33 |
-| R/C extraction | 99.825 | 432.55 |
-| difference | −0.18 % | −0.18 % |
+| C extraction | 100.023 | 433.40 |
+| R/C extraction | 99.839 | 432.59 |
+| difference | −0.18 % | −0.19 % |
 
 The limit is 1 %. The C extraction's Iref is the value of signoff's iref row
 above. On the layout before the re-arm the R/C value was also reached
