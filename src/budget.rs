@@ -119,16 +119,22 @@ pub fn largest(sources: &[Source]) -> Result<&Source> {
 /// Most the budget's σ/μ may stand from the Monte Carlo's, either way.
 pub const MC_FACTOR: f64 = 1.5;
 
-/// Holds the budget's σ/μ to the Monte Carlo's: within MC_FACTOR either way.
-pub fn hold_against_mc(budget: f64, mc: f64) -> Result<()> {
+/// Holds a budget's figure to the Monte Carlo's: both positive and finite,
+/// within MC_FACTOR either way. `what` and `fmt` name and print the figure.
+fn hold_factor(budget: f64, mc: f64, what: &str, fmt: impl Fn(f64) -> String) -> Result<()> {
     if !(budget > 0.0 && budget.is_finite() && mc > 0.0 && mc.is_finite()) {
-        bail!("the budget ({budget}) and the Monte Carlo ({mc}) must be positive finite σ/μ");
+        bail!("the budget's ({budget}) and the Monte Carlo's ({mc}) {what} must be positive and finite");
     }
     let r = budget / mc;
     if r > MC_FACTOR || r < 1.0 / MC_FACTOR {
-        bail!("the budget's sigma/mean {budget:.4} is {r:.2}x the Monte Carlo's {mc:.4}, outside {MC_FACTOR}x either way");
+        bail!("the budget's {what} {} is {r:.2}x the Monte Carlo's {}, outside {MC_FACTOR}x either way", fmt(budget), fmt(mc));
     }
     Ok(())
+}
+
+/// Holds the budget's σ/μ to the Monte Carlo's: within MC_FACTOR either way.
+pub fn hold_against_mc(budget: f64, mc: f64) -> Result<()> {
+    hold_factor(budget, mc, "sigma/mean", |x| format!("{x:.4}"))
 }
 
 /// Reads signoff's mismatch row from a `signoff sim ... op --schematic
@@ -431,14 +437,7 @@ pub fn mean_sigma(v: &[f64]) -> Result<(f64, f64)> {
 
 /// Holds the budget's σ of the box TC to the Monte Carlo's: within MC_FACTOR either way.
 pub fn hold_tc_against_mc(budget: f64, mc: f64) -> Result<()> {
-    if !(budget > 0.0 && budget.is_finite() && mc > 0.0 && mc.is_finite()) {
-        bail!("the budget's ({budget}) and the Monte Carlo's ({mc}) sigma of the box TC must be positive and finite");
-    }
-    let r = budget / mc;
-    if r > MC_FACTOR || r < 1.0 / MC_FACTOR {
-        bail!("the budget's sigma of the box TC {budget:.1} ppm/C is {r:.2}x the Monte Carlo's {mc:.1} ppm/C, outside {MC_FACTOR}x either way");
-    }
-    Ok(())
+    hold_factor(budget, mc, "sigma of the box TC", |x| format!("{x:.1} ppm/C"))
 }
 
 /// Most a model sensitivity may stand from ngspice's (20 %).
