@@ -4,7 +4,8 @@
 *   iend_na    Iref at 3 ms
 *   tsettle_us the last time after 1.11 ms that Iref is outside +-5 % of Iref(3 ms), less 1.11 ms,
 *              sampled every 0.5 us at most (0 if never outside)
-* also prints idip_na, Iref at 1.1 ms (the end of the dip), and i1m_na, Iref at 1 ms (no row judges them)
+* also prints idip_na, Iref at 1.1 ms (the end of the dip), i1m_na, Iref at 1 ms, and vn_ramp_mv, VN when
+* the second ramp starts (the re-arm has emptied it when it is near 0; no row judges them)
 * start-up is live: no .ic, no .nodeset, no uic; the t = 0 operating point has VDD = 0
 .options reltol=1e-4 abstol=1e-14 chgtol=1e-16 method=gear
 .param vlow=0.6
@@ -24,9 +25,11 @@ end
 let iend_na = -1
 let idip_na = -1
 let i1m_na = -1
+let vn_ramp = -1
 meas tran iend_na find iref_na at=3m
 meas tran idip_na find iref_na at=1.1m
 meas tran i1m_na find iref_na at=1m
+meas tran vn_ramp find v(xdut.vn) at=1.11m
 * a dead core is a measured result, printed, never a void run
 if iend_na eq -1
   echo "brownout bench: Iref at 3 ms was not measured"
@@ -40,6 +43,10 @@ if i1m_na eq -1
   echo "brownout bench: Iref at 1 ms was not measured"
   quit 1
 end
+if vn_ramp eq -1
+  echo "brownout bench: VN at 1.11 ms was not measured"
+  quit 1
+end
 * last sample after the second ramp starts that lies outside the +-5 % band around Iref(3 ms)
 let after = time gt 1.11m
 let outside = after * (abs(iref_na - iend_na) gt (0.05 * iend_na))
@@ -48,10 +55,12 @@ let tsettle_us = 0
 if tlast > 0
   let tsettle_us = (tlast - 1.11m) * 1e6
 end
+let vn_ramp_mv = vn_ramp * 1e3
 let vdd_end = v(vdd)[length(time) - 1]
 echo "vdd_end = $&vdd_end"
 echo "i1m_na = $&i1m_na"
 echo "idip_na = $&idip_na"
+echo "vn_ramp_mv = $&vn_ramp_mv"
 echo "tsettle_us = $&tsettle_us"
 echo "iend_na = $&iend_na"
 .endc
