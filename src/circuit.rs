@@ -61,17 +61,22 @@ pub const DEVICES: &[Device] = &[
     dev("MS2", "X", "VN", "VSS", "VSS"),
     dev("MS3", "VP", "X", "VSS", "VSS"),
     // re-arm (docs/iref100n-repower.md): VN's gate charge outlasts a
-    // power-down and keeps MS2 on, so M holds VDD less a threshold, and when
-    // VDD falls MS6 (in M's own n-well) raises G and MS8 empties VN
-    dev("MS4", "VDD", "VDD", "M", "VSS"),
+    // power-down and keeps MS2 on, so M holds VDD less a PMOS diode's drop,
+    // and when VDD falls MS6 raises G and MS8 empties VN. MS4 and MS6 sit in
+    // M's own n-well, which VDD's fall leaves reverse-biased. MS7 takes its
+    // gate from VP, which falls with VDD, so that it lets go of G at any dip
+    // and not only below an NMOS threshold. MS9 releases G whenever the kick
+    // fires, since VP is low then and MS7 holds G weakly.
+    dev("MS4", "M", "M", "VDD", "M"),
     dev("MS5", "VSS", "M", "VSS", "VSS"),
     dev("MS6", "G", "VDD", "M", "M"),
-    dev("MS7", "G", "VDD", "VSS", "VSS"),
+    dev("MS7", "G", "VP", "VSS", "VSS"),
     dev("MS8", "VN", "G", "VSS", "VSS"),
+    dev("MS9", "G", "X", "VSS", "VSS"),
 ];
 
 /// The flavour a device's bulk implies: a PMOS sits in an n-well on VDD, or
-/// on M (MS6); every other device is an NMOS.
+/// on M (MS4, MS6); every other device is an NMOS.
 pub fn flavour_of(d: &Device) -> Flavour {
     if d.b == "VDD" || d.b == "M" {
         Flavour::Pfet
@@ -146,20 +151,20 @@ pub const ARRAYS: &[Array] = &[
             max_cols: 8,
         }],
     },
-    // MS1's gate is VSS inside a VDD ring, MS6 sits in a ring of its own on
-    // M, and nets shared by groups (VDD, VSS, X, M, G) leave the cell as
-    // ports that the top cell's channel joins
+    // MS1's gate is VSS inside a VDD ring, MS4 and MS6 sit in a ring of
+    // their own on M, and nets shared by groups (VDD, VSS, X, M, G) leave the
+    // cell as ports that the top cell's channel joins
     Array {
         cell: "iref100n_start",
         ports: &["VDD", "VSS", "X", "VN", "VP", "M", "G"],
         groups: &[
             Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
-            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS6"], max_cols: 4 },
+            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS4", "MS6"], max_cols: 4 },
             Group {
                 flavour: Flavour::Nfet,
                 rail: "VSS",
-                ports: &["VSS", "X", "VN", "VP", "VDD", "M", "G"],
-                devices: &["MS2", "MS3", "MS4", "MS5", "MS7", "MS8"],
+                ports: &["VSS", "X", "VN", "VP", "M", "G"],
+                devices: &["MS2", "MS3", "MS5", "MS7", "MS8", "MS9"],
                 max_cols: 8,
             },
         ],

@@ -75,8 +75,9 @@ MN6a = { unit = "nr", m = 2, s = 5 }
 MS1  = { unit = "ps", m = 1, s = 16 }  # start-up
 MS2  = { unit = "ns", m = 8, s = 1 }
 MS3  = { unit = "nk", m = 1, s = 2 }
-MS4  = { unit = "ns", m = 1, s = 1 }
+MS4  = { unit = "ps", m = 1, s = 1 }
 MS5  = { unit = "ns", m = 4, s = 1 }
 MS6  = { unit = "ps", m = 1, s = 1 }
 MS7  = { unit = "ns", m = 1, s = 1 }
 MS8  = { unit = "ns", m = 1, s = 1 }
+MS9  = { unit = "ns", m = 1, s = 1 }

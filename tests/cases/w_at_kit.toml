@@ -65,8 +65,9 @@ MN6a = { unit = "nt", m = 1, s = 3 }
 MS1  = { unit = "ps", m = 1, s = 2 }
 MS2  = { unit = "ns", m = 2 }
 MS3  = { unit = "ns", m = 1 }
-MS4  = { unit = "ns", m = 1, s = 1 }
+MS4  = { unit = "ps", m = 1, s = 1 }
 MS5  = { unit = "ns", m = 4, s = 1 }
 MS6  = { unit = "ps", m = 1, s = 1 }
 MS7  = { unit = "ns", m = 1, s = 1 }
 MS8  = { unit = "ns", m = 1, s = 1 }
+MS9  = { unit = "ns", m = 1, s = 1 }
