@@ -35,7 +35,7 @@ V_DS5, the PTAT voltage across MN5 (design review R2), at tt, 27 C before centri
 | MS2 | ns | 2 x 1 | 8 x 1 | 16.0000 |
 | MS3 | nk | 0.5 x 8 | 1 x 2 | 0.0312 |
 | MS4 | pc | 8 x 1 | 1 x 1 | 8.0000 |
-| MS5 | nc | 2 x 4 | 16 x 1 | 8.0000 |
+| MS5 | nu | 8 x 16 | 1 x 1 | 0.5000 |
 | MS6 | pc | 8 x 1 | 1 x 1 | 8.0000 |
 | MS7 | nk | 0.5 x 8 | 1 x 1 | 0.0625 |
 | MS8 | ns | 2 x 1 | 1 x 1 | 2.0000 |
