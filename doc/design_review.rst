@@ -3,7 +3,7 @@ Design review of iref100n: findings and their fixes
 
 The plan of iref100n went through a design review, which gave R1 to R12, and
 a second review, whose two cases ("Cases from a second review of the plan")
-are C1 and C2 here. Later reviews and probes gave D1 to D8
+are C1 and C2 here. Later reviews and probes gave D1 to D9
 ("Findings since the plan"), D1 and D2 being the same two cases, and W1 to W4
 ("Review of the whole-block plan"). Each finding has one row below, with its
 fix, or the reason there is none, and the test or run that covers it. A
@@ -211,6 +211,26 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - Open. No test runs a second spec name, src/predict.rs still
        instantiates ``iref100n``, src/circuit.rs names the cells
        ``iref100n_*``, and the parser takes any positive vdd_v.
+   * - D9
+     - A supply that drops to 0 V for only 10 µs, or dips to 0.2..0.5 V
+       for 100 µs, outruns the first re-arm: G is not yet up and VN still
+       holds 0.49 V, so the core is last outside ±5 % at 223..309 µs at
+       −40 °C, and up to 964 µs after the dips.
+     - high
+     - The re-arm acts within the fall: MS4 (a PMOS diode) and MS6 on pc
+       in M's n-well, MS5 one nu unit, MS7 gated by VP and a new MS9 that
+       releases G when the kick fires (docs/iref100n-repower.md). Dips
+       from 0.4 V up at −40 °C are still not re-armed, as MS6's threshold
+       (1.03 V at sf) lies too close to the stored level (1.22 V).
+     - benches/glitch.sp in ``signoff run signoff/iref100n.toml`` on
+       6329421: rows startup_glitch (95.7..127.5 µs, 222.8..308.8 µs
+       before) and startup_glitch_alive met on the extracted block, every
+       other start-up row still met. 30 samples at sf, −40 °C, seed 1:
+       113.1..122.5 µs. The brownout sweep (``signoff sim
+       signoff/iref100n.toml brownout --at vlow=...``) moves the trip point
+       from 0.05 V to 0.35..0.40 V at −40 °C, and from 0.25..0.35 V to
+       above 0.6 V at 27 and 85 °C. Stretch row brownout_settle stays missed at −40 °C
+       (253..363 µs).
    * - W1
      - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
        and the start cell's tap is 0.125 µm from MS1's n-well.
@@ -247,7 +267,10 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - On two cores the sign-off run took 1158 s in CI on 8422c43 (spec
        811 s, faults 346 s), with the repower and brownout benches, under
        20 min, so no check was cut. CI passed in 2331 s. ``make all`` and
-       the budget's Monte Carlo now run ``nproc`` jobs.
+       the budget's Monte Carlo now run ``nproc`` jobs. With the glitch
+       bench (D9) the run took 1305 s on 6329421, 105 s over, after MS5
+       was redrawn to simulate 31 devices fewer. No further cut holds every
+       check (docs/iref100n-repower.md, sign-off time).
    * - C1
      - Polarity of IOUT against the input of delay_bias (case 1 below).
      - high
