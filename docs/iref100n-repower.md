@@ -166,6 +166,11 @@ and startup_glitch_alive judge the 10 µs drop (benches/glitch.sp: VDD falls
 in 10 µs from 1 ms, stays at 0 V from 1.01 to 1.02 ms and ramps back in
 10 µs). The glitch and brownout benches also print vn_ramp_mv, VN when the
 second ramp starts, which shows whether the re-arm emptied VN.
+tests/benches.rs runs the glitch bench on stand-ins for the block whose
+Iref is known in closed form (tests/cases/glitch_stub_*.sp): a decay whose
+last exit is 37.7 µs after the ramp starts reads 37.25 µs at the 0.5 µs
+sampling, a later bump wins over an earlier exit, steps of 4 and 6 % fall
+either side of the band, and a stand-in without VN voids the run.
 
 Runs named below:
 
