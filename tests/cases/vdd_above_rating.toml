@@ -84,10 +84,11 @@ MN5a = { unit = "nr", m = 4, s = 4 }
 MN6b = { unit = "nr", m = 2, s = 5 }
 MN6a = { unit = "nr", m = 2, s = 5 }
 MS1  = { unit = "ps", m = 1, s = 16 }  # start-up
-MS2  = { unit = "ns", m = 8, s = 1 }
+MS2  = { unit = "ns", m = 3, s = 1 }
 MS3  = { unit = "nk", m = 1, s = 2 }
-MS4  = { unit = "nk", m = 1, s = 1 }   # re-arm: M's diode from VDD
-MS5  = { unit = "nc", m = 4, s = 1 }   # M's hold capacitance
-MS6  = { unit = "ps", m = 1, s = 1 }   # raises G when VDD falls
-MS7  = { unit = "nk", m = 1, s = 1 }   # holds G low while VDD is up
+MS4  = { unit = "pc", m = 1, s = 1 }   # re-arm: M's PMOS diode from VDD, in M's n-well
+MS5  = { unit = "nu", m = 1, s = 1 }   # M's hold capacitance (the gate of sixteen nc units in one)
+MS6  = { unit = "pc", m = 1, s = 1 }   # raises G when VDD falls
+MS7  = { unit = "nk", m = 1, s = 1 }   # holds G low while the core's VP is up
 MS8  = { unit = "ns", m = 1, s = 1 }   # empties VN while G is high
+MS9  = { unit = "ns", m = 1, s = 1 }   # the kick (X high) releases G
