@@ -240,7 +240,9 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        signoff/iref100n.toml brownout --at vlow=...``) moves the trip point
        from 0.05 V to 0.35..0.40 V at −40 °C, and from 0.25..0.35 V to
        above 0.6 V at 27 and 85 °C. Stretch row brownout_settle stays missed at −40 °C
-       (253..363 µs).
+       (253..363 µs). With the TC-under-mismatch sizing merged (e68859e):
+       startup_glitch 135.4..171.0 µs on the extracted block, 30 samples at
+       sf, −40 °C, seed 1: 142.0..156.9 µs.
    * - W1
      - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
        and the start cell's tap is 0.125 µm from MS1's n-well.

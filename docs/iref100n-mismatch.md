@@ -85,7 +85,7 @@ signoff's Monte Carlo of the tc bench on the schematic at tt (build/iref100n/mct
 
 ### The two largest tilt sensitivities against ngspice
 
-The sweep of `ditsize predict` (one op a temperature at tt, 1.8 V) with a source of +-1 mV in series with every unit's gate of the device (predict::with_gate_offset; a pfet's gate lowered for the same sense), against the model's:
+The sweep of `ditsize predict` (one op a temperature at tt and the spec's supply) with a source of +-1 mV in series with every unit's gate of the device (predict::with_gate_offset; a pfet's gate lowered for the same sense), against the model's:
 
 | device | model (ppm/C per mV) | ngspice (ppm/C per mV) | ratio |
 |---|---|---|---|

@@ -406,3 +406,36 @@ were measured do not hold a check as it stands: KLU saved 5 %, a breakpoint
 grid in place of the 0.5 µs step limit left 10 µs steps in the window and
 moved tsettle by 13 µs, and a repeated PWL grid tripled the run. The
 remaining 105 s over the budget are reported to the lead and not cut.
+
+## With the TC-under-mismatch sizing
+
+The re-arm above was designed on the core before the TC-under-mismatch
+change (docs/iref100n-tc-samples.md). That change puts four times the
+pair's gate on VN and draws MS2 with 3 units in place of 8. We merged the
+two and ran again on the extracted block (commit e68859e):
+
+- rows: `signoff run signoff/iref100n.toml`, SIGNOFF PASS. startup_glitch
+  reads 135.4..171.0 µs, startup_repower 120.2..168.1 µs and
+  startup_settle 84.7..158.6 µs, each worst at ss and 27 °C.
+  startup_glitch_alive and startup_repower_alive read 93.7..109.0 nA.
+- mismatch: `signoff sim signoff/iref100n.toml glitch --corner sf --at
+  temp=-40 --samples 30 --seed 1`. Every sample restarts with VN at about
+  63 µV at the ramp, and tsettle reads 142.0..156.9 µs.
+- dips: `signoff sim signoff/iref100n.toml brownout --corner ss,sf --at
+  vlow=0.2,0.3,0.4,0.5,0.6 --at temp=-40,27,85`, settling after the ramp
+  in µs:
+
+| corner | temp (°C) | 0.2 V | 0.3 V | 0.4 V | 0.5 V | 0.6 V |
+|---|---|---|---|---|---|---|
+| ss | −40 | 156 | 155 | 219 | 263 | 283 |
+| ss | 27 | 167 | 166 | 162 | 155 | 155 |
+| ss | 85 | 147 | 147 | 145 | 135 | 114 |
+| sf | −40 | 146 | 146 | 303 | 318 | 359 |
+| sf | 27 | 154 | 152 | 150 | 144 | 144 |
+| sf | 85 | 125 | 125 | 123 | 111 | 77 |
+
+The heavier VN costs 30..50 µs at every depth that trips the re-arm, so the
+slowest binding start-up row now keeps 29 µs to spare. The dips from 0.4 V
+up at −40 °C still miss, for the reason given above (MS6's threshold against
+the stored level on M), and brownout_settle stays a missed stretch row
+(358.8 µs at sf, −40 °C, in the sign-off run).

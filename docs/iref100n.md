@@ -10,13 +10,13 @@ the datasheet (`ditsize characterise`, not built yet).
 |---|---|---|
 | spec | specs/iref100n.toml: units, each device's drawing, the design choices (mirror ratio, PTAT ratio, null temperature) | docs/iref100n-first-sizing.md, docs/iref100n-startup.md |
 | sizing | the solver's: MN3 and MNO 4 × 4 nu units (`pair_units = 16`, i_f = 1.15), MN4 16 nu units, MN7 1 × 6 n7 units, the triode unit nr at 12.43 µm (build/iref100n/sizing.toml) | `make` (ditsize solve, ditsize centre); docs/iref100n-solver.md, docs/iref100n-sizing.md |
-| schematic | views/iref100n/iref100n.spice (`ditsize netlist`), the start-up and its re-arm in their own subcircuit iref100n_start | docs/iref100n-repower.md |
+| schematic | views/iref100n/iref100n.spice (`ditsize netlist`), the start-up and its re-arm (MS1..MS9) in their own subcircuit iref100n_start | docs/iref100n-repower.md |
 | layout | the top cell iref100n and its four array cells iref100n_pmir, iref100n_start, iref100n_ptat, iref100n_sc; placements in views/iref100n/CELL.grid | `make` (ditsize tile, ditsize assemble); `make check-layout` |
 | DRC | all five cells clean (KLayout deck and Magic full rules) | `signoff run signoff/iref100n.toml`, check drc |
 | LVS | all five cells match their subcircuits (the top cell: 142 devices, ports VDD VSS IOUT) | same run, check lvs |
 | extraction | all five cells, C only; the top cell's R/C extraction is held by `make rc-check` (tool row ditsize:rc:iref100n) | same run, check pex; `make rc-check` |
 | LEF | all five cells, the top cell's pins on met3 at its bottom edge | same run, check lef |
-| corners | op, line, tc, startup, startup_slow, repower and brownout benches at tt, ss, ff, sf, fs on the extracted top cell | same run, check spec |
+| corners | op, line, tc, startup, startup_slow, repower, brownout and glitch benches at tt, ss, ff, sf, fs on the extracted top cell | same run, check spec |
 | faults | guard_ring, dummies, dummy_row_hole, f_sign, bias_width and startup_open caught | same run, check faults |
 
 ## Floorplan
@@ -24,69 +24,74 @@ the datasheet (`ditsize characterise`, not built yet).
 The four arrays stand in one column, 1.27 µm apart, with the routing channel
 on their right. The channel holds one met3 trunk a net (2 µm for VDD and VSS,
 0.8 µm for the signals), and the trunks of VDD, VSS and IOUT end in the
-block's pins at the bottom edge. The top cell is 203.81 × 409.62 µm.
+block's pins at the bottom edge. The top cell is 203.81 × 450.96 µm.
 
 | cell | area (µm²) | share of the block |
 |---|---|---|
-| iref100n_pmir (PMOS mirrors and cascodes) | 13 024 | 15.6 % |
-| iref100n_start (start-up MS1..MS3 and re-arm MS4..MS8, three rings) | 11 942 | 14.3 % |
-| iref100n_ptat (PTAT pair, MNO, MN7) | 25 304 | 30.3 % |
-| iref100n_sc (triode composites and cascodes) | 12 078 | 14.5 % |
-| gaps, channel and the column's ragged edge | 21 139 | 25.3 % |
-| iref100n | 83 487 | 100 % |
+| iref100n_pmir (PMOS mirrors and cascodes) | 13 024 | 14.2 % |
+| iref100n_start (start-up MS1..MS3 and re-arm MS4..MS9, three rings) | 17 563 | 19.1 % |
+| iref100n_ptat (PTAT pair, MNO, MN7) | 25 304 | 27.5 % |
+| iref100n_sc (triode composites and cascodes) | 12 078 | 13.1 % |
+| gaps, channel and the column's ragged edge | 23 944 | 26.1 % |
+| iref100n | 91 912 | 100 % |
 
-The 20 000 µm² stretch is missed by 4.2×. The PTAT array doubled when the
-pair took the TC budget's area (docs/iref100n-tc-samples.md): the core's
-gate area is 8 407 µm², against 3 830 µm² before, and the block grew from
-64 318 µm². Each array carries its own guard ring, dummy rows and internal
-channel. Areas are signoff's figures (CELL.area_um2) from the run below.
+The 20 000 µm² stretch is missed by 4.6×. The PTAT array doubled when the
+pair took the TC budget's area (docs/iref100n-tc-samples.md), and the start
+array grew with the second re-arm (docs/iref100n-repower.md). The core's
+gate area is 8 407 µm², against 3 830 µm² before the TC change. Each array
+carries its own guard ring, dummy rows and internal channel. Areas are
+signoff's figures (CELL.area_um2) from the run below.
 
 ## After extraction
 
-The extracted values come from `signoff run signoff/iref100n.toml` on commit
-0f066f8 (the TC-under-mismatch change), with the values in
+The values come from `signoff run signoff/iref100n.toml` on commit e68859e
+(the TC-under-mismatch sizing with the second re-arm), with the values in
 build/signoff/iref100n/spec/values.csv, on the C extraction of the top cell.
-The schematic values come from `signoff sim signoff/iref100n.toml BENCH
---schematic` for each bench on the same commit. Each entry is the worst
-value, with its corner and temperature.
+The verdict is SIGNOFF PASS. Each entry is the worst value, with its corner
+and temperature. The schematic figures of the TC change are in
+docs/iref100n-tc-samples.md and those of the re-arm in
+docs/iref100n-repower.md.
 
-| row | limit | schematic | extracted | status |
-|---|---|---|---|---|
-| iref | 90..110 nA | 100.02 nA (tt) | 100.0 nA (tt) | met |
-| tc | ≤ 300 ppm/°C | 205.5 (sf) | 217.5 (sf) | met |
-| tc_samples | ≤ 300 ppm/°C, each of 30 samples at tt | 258.6 (sample 1) | 256.7 (sample 13) | met |
-| line | ≤ 3 %/V | 0.180 (sf) | 0.180 (sf) | met |
-| idd | ≤ 500 nA at 85 °C | 471.2 nA (ff) | 471.8 nA (ff) | met |
-| mismatch | σ/μ ≤ 0.0333, 30 samples at tt | 0.0230 | 0.0185 | met |
-| startup_time | ≤ 200 µs | 75.9 µs (sf, 85 °C) | 57.8 µs (sf, 85 °C) | met |
-| startup_settle | ≤ 200 µs | 135.4 µs (ss, −40 °C) | 153.8 µs (ss, 27 °C) | met |
-| startup_repower | ≤ 200 µs after the second ramp | 146.1 µs (ss, 27 °C) | 164.0 µs (ss, 27 °C) | met |
-| startup_repower_alive | ≥ 50 nA at 3 ms | 93.7 nA (ss, 27 °C) | 93.7 nA (ss, 27 °C) | met |
-| startup_alive | ≥ 50 nA | 93.7 nA (ss, 27 °C) | 93.7 nA (ss, 27 °C) | met |
-| startup_settled | ≤ 1 % | 0.0001 % (tt, 27 °C) | 0.0003 % (sf, 85 °C) | met |
-| line_cold_hot (project row) | ≤ 3 %/V at −40 and 85 °C | 0.269 (sf, −40 °C) | 0.270 (sf, −40 °C) | met |
-| startup_slow (project row) | ≥ 50 nA at 3 ms on a 1 ms ramp | 95.2 nA (ss, −40 °C, 1.62 V) | 95.2 nA (ss, −40 °C, 1.62 V) | met |
+| row | limit | extracted | status |
+|---|---|---|---|
+| iref | 90..110 nA | 100.0 nA (tt) | met |
+| tc | ≤ 300 ppm/°C | 217.5 (sf) | met |
+| tc_samples | ≤ 300 ppm/°C, each of 30 samples at tt | 243.7 (sample 7) | met |
+| line | ≤ 3 %/V | 0.180 (sf) | met |
+| idd | ≤ 500 nA at 85 °C | 471.8 nA (ff) | met |
+| mismatch | σ/μ ≤ 0.0333, 30 samples at tt | 0.0212 | met |
+| startup_time | ≤ 200 µs | 55.7 µs (sf, 85 °C) | met |
+| startup_settle | ≤ 200 µs | 158.6 µs (ss, 27 °C) | met |
+| startup_alive | ≥ 50 nA | 93.7 nA (ss, 27 °C) | met |
+| startup_settled | ≤ 1 % | 0.0002 % (ss, 27 °C) | met |
+| startup_repower | ≤ 200 µs after the second ramp | 168.1 µs (ss, 27 °C) | met |
+| startup_repower_alive | ≥ 50 nA at 3 ms | 93.7 nA (ss, 27 °C) | met |
+| startup_glitch | ≤ 200 µs after a 10 µs drop | 171.0 µs (ss, 27 °C) | met |
+| startup_glitch_alive | ≥ 50 nA at 3 ms | 93.7 nA (ss, 27 °C) | met |
+| line_cold_hot (project row) | ≤ 3 %/V at −40 and 85 °C | 0.269 (sf, −40 °C) | met |
+| startup_slow (project row) | ≥ 50 nA at 3 ms on a 1 ms ramp | 95.2 nA (ss, −40 °C, 1.62 V) | met |
 
 The 30 mismatch samples of the extracted block are not those of the
 schematic: signoff samples the extracted netlist in the device order that
-Magic writes. Both sets hold tc_samples with more than 40 ppm/°C to spare.
-The settling is slower than before the change (153.8 against 115.5 µs
-worst), because VN carries four times the pair's gate. The wiring adds
-5 194 fF in the extracted top cell (the startup bench's netlist at fs,
-27 °C), the most on VN (509 fF), VG (391 fF) and VP (315 fF).
+Magic writes, so each new layout draws a new set. On this layout
+tc_samples reads 191.2..243.7 ppm/°C, and 181.7..258.6 ppm/°C on the
+schematic before the re-arm was merged.
 
-The glitch rows (startup_glitch and startup_glitch_alive) have no bench on
-this commit and stay listed in signoff/pending.
+The start-up is slower than before the TC change (158.6 against 115.7 µs
+worst settle), because VN carries four times the pair's gate, and its worst
+point moved to ss at 27 °C. The three start-up rows that follow a ramp keep
+29..42 µs to spare.
 
 Stretch rows, which gate nothing: tc_stretch (217.5 ppm/°C) and tc_mismatch
-(212.2 ppm/°C, the mean of 30 samples) are missed, area is missed (above),
-startup_supply is met (164.4 µs at sf, 85 °C, 1.62 V), brownout_settle is
-missed (209..529 µs), and psrr_1k and noise_1k are not measured, as there is
-no psrr or noise bench yet.
+(214.0 ppm/°C, the mean of 30 samples) are missed, area is missed (above),
+startup_supply is met (153.5 µs at sf, 85 °C, 1.62 V), brownout_settle is
+missed at −40 °C (45.3..358.8 µs, five points above 200 µs), and psrr_1k and
+noise_1k are not measured, as there is no psrr or noise bench yet.
 
-The sign-off run took 638 s on five of this machine's cores (`taskset -c
-0-3,7`), with other work on the remaining three: 354 s for the rows and 283 s
-for the faults.
+The sign-off run took 548 s on five of this machine's cores (`taskset -c
+2-6`) with other work on the other three: 345 s for the rows and 202 s for
+the faults. Its time on two cores in CI is in the closing note of this
+change.
 
 ### Wire resistance
 
@@ -98,7 +103,7 @@ deck, run by hand with `.option klu` added, took 204 s (1858 gmin steps, 5664 eq
 entries) and a 1 ms start-up transient about 13 min, so the benches run on
 the C extraction. `make rc-check` stands in. It extracts the top cell both
 ways with `signoff extract` and runs one op at tt, 27 °C, 1.8 V on each,
-seeding the R/C run from the C run's node voltages (on commit 0f066f8):
+seeding the R/C run from the C run's node voltages (on commit 0f066f8, before the second re-arm):
 
 | netlist | Iref (nA) | Idd (nA) |
 |---|---|---|
