@@ -31,7 +31,9 @@ the verdict, and **only SIGNOFF PASS is signed off**. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which CI prints: those
 rows are not met.
 
-The top cell's benches run on its C extraction. Its R/C extraction stays
+iref100n reads SIGNOFF PASS, with every binding row met on the C
+extraction of its top cell (docs/iref100n.md). The top cell's benches run on
+that C extraction. Its R/C extraction stays
 open as a tool row (ditsize:rc:iref100n), because signoff reduces each rail
 to a dense resistor network on which one transient takes minutes, and
 `make rc-check`, which CI runs, holds one op of the two extractions together.
