@@ -110,7 +110,7 @@ fn the_tilt_is_the_span_of_the_ends_over_the_mean_and_a_garbled_curve_fails() {
 
 #[test]
 fn a_sensitivity_straight_in_temperature_gives_its_slope_as_the_tilt_sensitivity() {
-    // by hand: on a flat curve, d ln I / dV = a (T - 22.5) moves the ends by
+    // worked out: on a flat curve, d ln I / dV = a (T - 22.5) moves the ends by
     // a x 125 C and the mean not at all, so d tilt / dV = a x 1e6 ppm/C per V
     let temps = ditsize::tables::TEMPS;
     let g: Vec<f64> = temps.iter().map(|t| 1e-4 * (t - 22.5)).collect();
@@ -127,7 +127,7 @@ fn a_sensitivity_straight_in_temperature_gives_its_slope_as_the_tilt_sensitivity
 
 #[test]
 fn the_box_tc_of_a_flat_curve_with_a_normal_tilt_is_half_normal() {
-    // by hand: the box TC of a flat curve tilted by t is |t|, so its mean is
+    // worked out: the box TC of a flat curve tilted by t is |t|, so its mean is
     // sigma sqrt(2/pi), its sigma sigma sqrt(1 - 2/pi), and P(|t| > sigma) = 0.3173
     let s = budget::tc_spread(&flat(), 50.0, 50.0).unwrap();
     assert!((s.mean / (50.0 * (2.0 / std::f64::consts::PI).sqrt()) - 1.0).abs() < 0.01, "{s:?}");

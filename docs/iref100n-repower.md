@@ -228,7 +228,7 @@ points missed. vn_ramp_mv (before) reads 491..535 mV at −40 °C at all five
 corners and at most 0.11 mV at 27 and 85 °C. X and M hold no state that differs
 between the two drops.
 
-The time that the re-arm needs, by hand, at sf and −40 °C:
+The hand estimate of the time that the re-arm needs, at sf and −40 °C:
 
 - MS6 (ps, 0.42/20 µm) with its source at M = 1.00 V, gate at 0 V and drain
   at 0.2 V carries 1.26 nA (an op of the device alone, sf, −40 °C; 0.41 nA
@@ -296,7 +296,7 @@ waves, after, sf, −40 °C, 10 µs at 0 V (tsettle 117.1 µs):
 | 1.100 | 1.800 | 0.584 | 0.538 | 0.820 | 0.000 | 1.226 | 0.000 | 118.29 |
 
 G now rises from 0 to 0.5 V in 0.5 µs while VDD passes 0.2..0.1 V, and VN is
-below 0.1 V at 1.0096 ms, before VDD reaches 0 V. By hand, MS6 (pc) carries
+below 0.1 V at 1.0096 ms, before VDD reaches 0 V. In a hand estimate MS6 (pc) carries
 23.5 nA at a source-gate voltage of 1.0 V (sf, −40 °C, op of the device
 alone), which charges about 50 fF by 0.6 V in at most 1.3 µs.
 

@@ -20,7 +20,7 @@ tables, and adds the sources as a root sum of squares. The box TC of a
 bowl with a tilt t added is close to the bowl's own TC plus |t|/2, so the
 budget turns σ(tilt) into the mean and σ of the box TC by quadrature over
 the tilt's normal spread on ngspice's nominal curve (budget::tc_spread; the
-flat-curve case is checked by hand in tests/budget.rs).
+flat-curve case is worked out in a comment of tests/budget.rs).
 
 On the sizing before this change (commit af84511, `make budget`):
 
