@@ -90,8 +90,11 @@ noise_1k are not measured, as there is no psrr or noise bench yet.
 
 The sign-off run took 548 s on five of this machine's cores (`taskset -c
 2-6`) with other work on the other three: 345 s for the rows and 202 s for
-the faults. Its time on two cores in CI is in the closing note of this
-change.
+the faults. In CI on two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run` on a clone of 8d117e3) it took 1248 s, 878 s for the rows and 370 s
+for the faults, 48 s over the 20 minutes that the plan allows a sign-off run.
+The whole CI run took 2647 s. docs/iref100n-repower.md says what was cut and
+what was tried.
 
 ### Wire resistance
 
