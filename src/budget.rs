@@ -207,7 +207,7 @@ fn sens_of(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate:
 /// The budget's devices, in the order of its tables.
 pub const DEVICES: [&str; 14] = ["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC", "MN1", "MN2", "MN3", "MN4", "MN5a", "MN6a", "MN7", "MNO"];
 
-/// Each budget device's inversion level and ∂ln Iref/∂V_GS at tt and `t` °C, 1.8 V, in DEVICES' order.
+/// Each budget device's inversion level and ∂ln Iref/∂V_GS at tt, `t` °C and the spec's supply, in DEVICES' order.
 pub fn log_sens(tab: &crate::model::Tables, units: &crate::solver::Units, sz: &crate::solver::Sizes, s: &crate::spec::Spec, t: f64) -> Result<Vec<(&'static str, f64, f64)>> {
     use crate::solver::{aux_of, margins, Offsets};
     let aux = aux_of(s)?;
@@ -305,7 +305,7 @@ pub fn group(s: &crate::spec::Spec, table: &[Level], levels: &[(&'static str, f6
     ])
 }
 
-/// The budget's sources of a drawn spec at tt, 27 °C, 1.8 V: each device's
+/// The budget's sources of a drawn spec at tt, 27 °C and its supply: each device's
 /// inversion level and sensitivity from the table model, its σ(V_GS) from the
 /// mismatch table. The start-up devices are left out: MS3 is off and MS1
 /// and MS2 feed only the node X in operation, so they do not bear on Iref.
@@ -350,13 +350,10 @@ pub fn tilt_sources(tab: &crate::model::Tables, units: &crate::solver::Units, sz
     let per_t: Vec<Vec<(&'static str, f64, f64)>> = temps.iter().map(|&t| log_sens(tab, units, sz, s, t)).collect::<Result<_>>()?;
     let sens: Vec<f64> = (0..DEVICES.len()).map(|k| tilt_sens(&curve, &per_t.iter().map(|v| v[k].2).collect::<Vec<_>>())).collect::<Result<_>>()?;
     let at27 = log_sens(tab, units, sz, s, 27.0)?;
-    Ok((curve.clone(), group(s, table, &at27, &sens)?))
+    Ok((curve, group(s, table, &at27, &sens)?))
 }
 
-/// The box TC of a curve with its tilt's spread: mean, σ and the chance that
-/// one sample passes `limit` (ppm/°C), for a tilt of σ `sigma_tilt` (ppm/°C)
-/// added to `curve` as a straight line in ln I. Gaussian quadrature on a grid
-/// of ±8 σ.
+/// The box TC's spread under mismatch (ppm/°C) and the chance that one sample passes the limit.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Spread {
     pub mean: f64,
@@ -364,8 +361,12 @@ pub struct Spread {
     pub p_over: f64,
 }
 
+/// Steps of the spread's grid over ±8 σ of the tilt.
 pub const SPREAD_STEPS: usize = 1600;
 
+/// The box TC of `curve` with a tilt of σ `sigma_tilt` (ppm/°C) added as a
+/// straight line in ln I, weighted by the tilt's normal density on a grid of
+/// ±8 σ; `limit` (ppm/°C) is what a sample must not pass.
 pub fn tc_spread(curve: &[f64], sigma_tilt: f64, limit: f64) -> Result<Spread> {
     tilt(curve)?;
     if !(sigma_tilt > 0.0 && sigma_tilt.is_finite() && limit.is_finite()) {

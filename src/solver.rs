@@ -399,7 +399,7 @@ pub fn nearest_drawings(s_target: f64, w: f64, l: f64, max_count: u32, series: s
         for n in series.clone() {
             let e = (m as f64 * w / (n as f64 * l) / s_target).ln().abs();
             // one drawing a ratio: the most units, because MN7's offset is a
-            // source of both mismatch budgets (its area halves it at 4x)
+            // source of both mismatch budgets and halves at four times the area
             match all.iter_mut().find(|x| x.1 * n == m * x.2) {
                 Some(x) if m * n > x.1 * x.2 => *x = (e, m, n),
                 Some(_) => {}

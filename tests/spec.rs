@@ -406,6 +406,7 @@ fn a_spec_for_the_solver_is_refused_where_it_draws_too_much_or_too_little() {
     let msg = refused("solver_missing.toml");
     assert!(msg.contains("key `sizing.MN3`") && msg.contains("missing"), "{msg}");
     refused_at("solver_if_zero.toml", "solver.ptat_if", 59);
+    refused_at("solver_pair_units_zero.toml", "solver.pair_units", 60);
     let msg = refused_at("solver_pair_unknown.toml", "solver.pair", 57);
     assert!(msg.contains("`nx`"), "{msg}");
     let msg = refused_at("solver_bias_at_triode_length.toml", "solver.bias", 58);
