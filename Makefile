@@ -4,6 +4,8 @@
 #   make tables      the gm/ID and mismatch tables of every drawn unit: build/tables/*.csv (prints its wall time)
 #   make test        the tool's tests and the worked example (`ditsize example`)
 #   make signoff     signoff run signoff/BLOCK.toml
+#   make characterise the Verilog-A model fitted to the extracted top cell: build/views/BLOCK/BLOCK.va
+#   make model-check the model against the extracted netlist and the last sign-off run (after make signoff)
 #   make views       copy build/views/BLOCK/ into the committed views/BLOCK/
 #   make budget      the mismatch budget against a 300-sample Monte Carlo: docs/BLOCK-mismatch.md
 #   make study       the TC study: docs/tc-study.md (not run by CI)
@@ -17,7 +19,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
-.PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check views signoff test clean
+.PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check characterise model-check views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
@@ -79,11 +81,15 @@ $(SOLVED): $(SPEC) $(TABLE_CSV) $(BIN)
 $(SIZING) $(REPORT) &: $(SOLVED)
 	$(BIN) centre $(SPEC)
 
-# netlist: the schematic/LVS netlist, the ngspice netlist and the unit list
+# netlist: the schematic/LVS netlist, the ngspice netlist, the unit list and
+# the xschem symbol, whose pins are the LVS netlist's ports
 NETLISTS := build/views/$(BLOCK)/$(BLOCK).spice build/$(BLOCK)/$(BLOCK).ngspice.spice build/$(BLOCK)/units.txt
-netlist: $(NETLISTS)
+SYMBOL   := build/views/$(BLOCK)/$(BLOCK).sym
+netlist: $(NETLISTS) $(SYMBOL)
 $(NETLISTS) &: $(SPEC) $(SIZING) $(BIN)
 	$(BIN) netlist $(SPEC) --sizing $(SIZING)
+$(SYMBOL): $(NETLISTS)
+	$(BIN) symbol $(SPEC)
 
 # units: one GDS a unit transistor, drawn by the kit's device generator
 UNITS := build/$(BLOCK)/units
@@ -107,11 +113,6 @@ $(TOP) &: $(TILED) $(SPEC) $(BIN)
 
 check-layout: $(TILED) $(TOP)
 	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
-
-views: netlist assemble $(REPORT)
-	mkdir -p views/$(BLOCK)
-	cp build/views/$(BLOCK)/* views/$(BLOCK)/
-	cp $(REPORT) docs/$(BLOCK)-sizing.md
 
 # the solver's model against an ngspice sweep of the netlist (own check)
 predict: $(SIZING) $(TABLE_CSV) $(BIN)
@@ -159,7 +160,33 @@ rc-check: $(TOP) $(NETLISTS) $(BIN)
 	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_rc.spice
 	$(BIN) rc-check $(SPEC) --rc $(RC_DIR)/$(BLOCK)_rc.spice --c $(RC_DIR)/$(BLOCK)_c.spice
 
-signoff: netlist assemble
+# the Verilog-A model (build/views/BLOCK/BLOCK.va), fitted at tt to the top
+# cell's C extraction by `signoff extract` (CHAR_NETLIST may name the
+# schematic netlist while a block is not laid out); model-check compiles it
+# and holds it against that netlist and against the last sign-off run's tt
+# figures, so it runs after `make signoff`. `make views` copies the model
+# without refitting it (a fault's build runs `make views`, and the extraction
+# would hold its changed layout against the committed schematic): run
+# `make characterise views`
+CHAR_DIR     := build/$(BLOCK)/characterise
+CHAR_NETLIST ?= $(CHAR_DIR)/$(BLOCK)_c.spice
+MODEL        := build/views/$(BLOCK)/$(BLOCK).va
+characterise: $(MODEL)
+$(CHAR_DIR)/$(BLOCK)_c.spice: $(TOP) $(NETLISTS)
+	mkdir -p $(CHAR_DIR)
+	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+	cp build/extracted/$(BLOCK).spice $@
+$(MODEL): $(CHAR_NETLIST) $(BIN)
+	$(BIN) characterise $(SPEC) --netlist $(CHAR_NETLIST)
+model-check: $(MODEL)
+	$(BIN) model-check $(SPEC) --netlist $(CHAR_NETLIST) --va $(MODEL) --values build/signoff/$(BLOCK)/spec/values.csv
+
+views: netlist assemble $(REPORT)
+	mkdir -p views/$(BLOCK)
+	cp build/views/$(BLOCK)/* views/$(BLOCK)/
+	cp $(REPORT) docs/$(BLOCK)-sizing.md
+
+signoff: netlist assemble $(MODEL)
 	signoff run signoff/$(BLOCK).toml
 
 # the second spec's run through the flow (tests/flow.rs) prints its figures

@@ -2,6 +2,7 @@
 //! SKY130 from a short spec file. One module a stage of the flow.
 
 pub mod budget;
+pub mod characterise;
 pub mod circuit;
 pub mod example;
 pub mod extraction;
@@ -15,5 +16,6 @@ pub mod regions;
 pub mod solver;
 pub mod spec;
 pub mod study;
+pub mod symbol;
 pub mod tables;
 pub mod uicm;

@@ -48,12 +48,17 @@ fn unit_line(spec: &Spec, u: &circuit::UnitInst, dialect: Dialect) -> String {
     line
 }
 
+/// The block in one line, as the netlist's and the symbol's header give it.
+pub fn describe(spec: &Spec) -> String {
+    format!("{} nA reference, VDD {} V", spec.iref_na, spec.vdd_v)
+}
+
 /// The whole netlist text: one subcircuit per array cell, then the block,
 /// which holds only the arrays.
 pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
     let mut out = String::new();
     let _ = writeln!(out, "{header}");
-    let _ = writeln!(out, "* {}: {} nA reference, VDD {} V; units:", spec.name, spec.iref_na, spec.vdd_v);
+    let _ = writeln!(out, "* {}: {}; units:", spec.name, describe(spec));
     for u in spec.units.values() {
         let _ = writeln!(out, "*   {} {} W={} L={}", u.name, u.flavour.model(), fmt_um(u.w_um), fmt_um(u.l_um));
     }

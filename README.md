@@ -59,6 +59,9 @@ signoff/iref100n.toml.
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
 | rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
+| symbol | `ditsize symbol specs/iref100n.toml` (part of `make netlist`) | the LVS netlist's `.subckt iref100n` line | build/views/iref100n/iref100n.sym: the xschem symbol, pins VDD, VSS (inout) and IOUT (out) in the subcircuit's order, `type=subcircuit`; tests/symbol.rs places it in tests/cases/iref100n_tb.sch, netlists that with xschem in batch mode and holds ngspice's Iref within 0.5 % of signoff's op bench |
+| characterise | `make characterise` (`ditsize characterise specs/iref100n.toml --netlist build/iref100n/characterise/iref100n_c.spice`) | the top cell's C extraction (`signoff extract`; `CHAR_NETLIST=` names another netlist, such as the schematic one) | build/views/iref100n/iref100n.va: Iref and Idd at tt as polynomials in T and VDD over the 11 temperatures of -40..85 °C and 5 supplies of 1.62..1.98 V (the lowest orders whose largest residual is within 2e-5), Iref times tanh(V(IOUT)/knee) and a small slope; build/iref100n/characterise/fit.md |
+| model-check | `make model-check`, after `make signoff` | the model, the extracted netlist, build/signoff/iref100n/spec/values.csv | openvaf compiles the model; the same ngspice deck runs on model and netlist; exit 1 unless Iref and Idd are within 2 % at the box's corners and centre and Iref at V(IOUT) = 0.3 V, and the model's box TC and line sensitivity within 10 % of signoff's at tt |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -96,10 +99,22 @@ A spec the block cannot meet is refused at its key, and nothing is written:
   kit's longest (20 um) down to the shortest at which a drawing of MN7 still
   levels Iref, and the [fixed] rows and the unit width that move it.
 
+## Views
+
+views/iref100n/ holds what a designer takes: the LVS netlist, the LEF of
+the top cell and its arrays, the xschem symbol (iref100n.sym, whose
+instances netlist to `x1 VDD VSS IOUT iref100n`, with the subcircuit from
+iref100n.spice) and the Verilog-A model (iref100n.va; `openvaf iref100n.va`
+gives the .osdi that ngspice loads with `pre_osdi`, and the instance is
+`N1 VDD VSS IOUT iref100n_model` with `.model iref100n_model iref100n`).
+The model holds Iref and Idd at tt only, over -40..85 °C and 1.62..1.98 V
+and held at the box's edge outside it, and switches off below a supply of
+about 1.2 V without modelling the start-up.
+
 ## Not built yet
 
-The symbol, the Verilog-A model, the datasheet and the delay stage.
-signoff/pending lists each, with every row of the specification not yet met.
+The datasheet and the delay stage. signoff/pending lists each, with every
+row of the specification not yet met.
 
 ## Files
 
