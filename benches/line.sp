@@ -14,6 +14,10 @@ if abs(vmid - 1.8) > 1e-6
 end
 let i18 = iout_na[9]
 let ls_pct_v = (vecmax(iout_na) - vecmin(iout_na)) / (i18 * 0.36) * 100
+* the sweep for the datasheet's plot, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata line_sweep.txt iout_na
 echo "i18_na = $&i18"
 echo "ls_pct_v = $&ls_pct_v"
 .endc

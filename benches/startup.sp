@@ -50,6 +50,10 @@ let outside = abs(iref_na - iend_na) gt (0.05 * iend_na)
 let tsettle_us = vecmax(outside * time) * 1e6
 let ipeak_na = vecmax(iref_na)
 let ipeak_ratio = ipeak_na / iend_na
+* the waveform for the datasheet's plot, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt iref_na
 let vdd_end = v(vdd)[length(time) - 1]
 echo "vdd_end = $&vdd_end"
 echo "ipeak_na = $&ipeak_na"

@@ -33,6 +33,10 @@ if imin < 1
 end
 let imean = mean(iout_na)
 let tc_ppm = (imax - imin) / (imean * 125) * 1e6
+* the sweep for the datasheet's plot, in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata tc_sweep.txt iout_na
 let i_m40 = iout_na[0]
 let i_85 = iout_na[10]
 echo "imin_na = $&imin"
