@@ -3,6 +3,7 @@
 
 pub mod budget;
 pub mod circuit;
+pub mod datasheet;
 pub mod example;
 pub mod extraction;
 pub mod files;
@@ -10,6 +11,8 @@ pub mod layout;
 pub mod mismatch;
 pub mod model;
 pub mod netlist;
+pub mod page;
+pub mod plots;
 pub mod predict;
 pub mod regions;
 pub mod solver;

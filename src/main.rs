@@ -118,6 +118,18 @@ enum Cmd {
         #[arg(long)]
         c: PathBuf,
     },
+    /// The datasheet docs/NAME-datasheet.md and its plots from the last whole sign-off run
+    /// (build/signoff/NAME/report.json and spec/values.csv)
+    Datasheet {
+        #[arg(default_value = "specs/iref100n.toml")]
+        spec: PathBuf,
+        /// folder of the page and its plots
+        #[arg(long, default_value = "docs")]
+        out: PathBuf,
+        /// regenerate into this folder and hold the committed page and plots against it
+        #[arg(long)]
+        check: Option<PathBuf>,
+    },
 }
 
 fn load(spec_path: &Path) -> Result<spec::Spec> {
@@ -824,6 +836,12 @@ fn run_rc_check(build: &Path, spec_path: &Path, rc: &Path, c: &Path) -> Result<(
     Ok(())
 }
 
+fn run_datasheet(spec_path: &Path, out: &Path, check: Option<&Path>) -> Result<()> {
+    let name = spec::load(spec_path)?.name;
+    let paths = ditsize::page::Paths::of(spec_path, &name, out);
+    ditsize::page::run(&paths, &name, check)
+}
+
 fn main() {
     let cli = Cli::parse();
     let r = match &cli.cmd {
@@ -838,6 +856,7 @@ fn main() {
         Cmd::RcCheck { spec, rc, c } => run_rc_check(&cli.build, spec, rc, c),
         Cmd::Budget { spec, sizing, mc, mc_tc } => run_budget(&cli.build, spec, sizing, mc, mc_tc),
         Cmd::Study { spec, sizing, jobs } => run_study(&cli.build, spec, sizing, *jobs),
+        Cmd::Datasheet { spec, out, check } => run_datasheet(spec, out, check.as_deref()),
         Cmd::CheckLayout { gds } => (|| {
             let mut bad = Vec::new();
             for g in gds {
