@@ -170,3 +170,42 @@ test: $(BIN) $(TABLE_CSV)
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# docs/BLOCK-datasheet.md, its plots and the layout picture, from the last whole
+# sign-off run (make signoff first); datasheet-check regenerates them into
+# build/BLOCK/datasheet and fails where a committed figure differs beyond the
+# page's printed precision, or the layout picture differs at all
+PYTHON_EXE ?= python3
+PAGE_DIR   := docs/$(BLOCK)-datasheet
+PAGE_CHECK := build/$(BLOCK)/datasheet
+LAYOUT_PX  := 400
+.PHONY: datasheet datasheet-check psrr-noise crossings
+datasheet: $(BIN)
+	mkdir -p $(PAGE_DIR)
+	$(PYTHON_EXE) klayout/layout_png.py build/gds/$(BLOCK).gds $(BLOCK) $(PAGE_DIR)/layout.png $(LAYOUT_PX)
+	$(BIN) datasheet $(SPEC)
+
+datasheet-check: $(BIN)
+	rm -rf $(PAGE_CHECK)
+	mkdir -p $(PAGE_CHECK)/$(BLOCK)-datasheet
+	$(BIN) datasheet $(SPEC) --check $(PAGE_CHECK)
+	$(PYTHON_EXE) klayout/layout_png.py build/gds/$(BLOCK).gds $(BLOCK) $(PAGE_CHECK)/$(BLOCK)-datasheet/layout.png $(LAYOUT_PX)
+	cmp $(PAGE_DIR)/layout.png $(PAGE_CHECK)/$(BLOCK)-datasheet/layout.png
+
+# the hand estimates of PSRR and noise at 1 kHz (docs/BLOCK-psrr-noise.md) from
+# an op dump of the schematic and the extracted wiring, held within 2x of the
+# last sign-off run's psrr_1k and noise_1k at tt
+psrr-noise:
+	python3 docs/startup/hand_tau.py deck views/$(BLOCK)/$(BLOCK).spice | cmp -s - benches/opdump.sp || \
+	  { echo "benches/opdump.sp is not the deck of views/$(BLOCK)/$(BLOCK).spice: python3 docs/startup/hand_tau.py deck views/$(BLOCK)/$(BLOCK).spice > benches/opdump.sp"; exit 1; }
+	signoff sim signoff/$(BLOCK).toml opdump --schematic --corner tt --out build/$(BLOCK)/opdump > build/$(BLOCK)/opdump.txt
+	python3 docs/psrr-noise/hand_psrr_noise.py build/$(BLOCK)/opdump/spec/opdump/tt/run.log \
+	  build/signoff/$(BLOCK)/netlists/$(BLOCK).spice views/$(BLOCK)/$(BLOCK).spice build/signoff/$(BLOCK)/spec/values.csv \
+	  > build/$(BLOCK)/psrr-noise.txt; status=$$?; cat build/$(BLOCK)/psrr-noise.txt; exit $$status
+
+# the op and line benches on the extracted top cell at the crossings of
+# process, temperature and supply (docs/BLOCK-crossings.csv); not run by CI
+CROSSING_JOBS ?= 3
+crossings:
+	benches/crossings.sh $(BLOCK) $(CROSSING_JOBS)

@@ -385,9 +385,11 @@ pub fn electrical(limits: &Limits, values: &[Value], report: &Report) -> Result<
                     let p = parse_place(&v.place, &limits.corners).with_context(|| format!("row {}", row.name))?;
                     places.push((p, v.value));
                 }
+                // a bench may print a figure twice (a measure and an echo), and signoff judges both
+                let mut used = vec![false; places.len()];
                 for (corner, temp, vdd, sample) in &want {
                     let nominal = limits.corners.iter().find(|c| &c.name == corner);
-                    let hit = places.iter().find(|(p, _)| {
+                    let at = |p: &Place| {
                         p.corner.as_deref() == Some(corner.as_str())
                             && p.sample == *sample
                             && match (temp, p.temp) {
@@ -402,14 +404,20 @@ pub fn electrical(limits: &Limits, values: &[Value], report: &Report) -> Result<
                                 (None, Some(pv)) => nominal.is_some_and(|c| same(c.vdd, pv)),
                                 (Some(_), None) => false,
                             }
-                    });
-                    let Some((p, value)) = hit else {
-                        bail!("row {}: values.csv has no value at {}", row.name, describe(corner, *temp, *vdd, *sample));
                     };
-                    points.push((*value, p.text.clone()));
+                    let before = points.len();
+                    for (k, (p, value)) in places.iter().enumerate() {
+                        if at(p) {
+                            used[k] = true;
+                            points.push((*value, p.text.clone()));
+                        }
+                    }
+                    if points.len() == before {
+                        bail!("row {}: values.csv has no value at {}", row.name, describe(corner, *temp, *vdd, *sample));
+                    }
                 }
-                if places.len() != want.len() {
-                    bail!("row {}: values.csv holds {} values, the row asks for {}", row.name, places.len(), want.len());
+                if let Some(k) = used.iter().position(|u| !u) {
+                    bail!("row {}: values.csv holds a value at {}, where the row asks for none", row.name, places[k].0.text);
                 }
                 if row.samples.is_some() {
                     typical = Some(points.iter().map(|p| p.0).sum::<f64>() / points.len() as f64);
@@ -437,7 +445,8 @@ pub fn electrical(limits: &Limits, values: &[Value], report: &Report) -> Result<
         }
         let ext = extremes(&points)?;
         let met = points.iter().all(|(v, _)| within(row, *v));
-        let line = Line { row: row.clone(), extremes: ext, typical, count: points.len(), met };
+        let count = expected(row, limits).map_or(1, |w| w.len());
+        let line = Line { row: row.clone(), extremes: ext, typical, count, met };
 
         // the report must say the same
         let figure = report.figures.get(&format!("spec.{}", row.name)).ok_or_else(|| anyhow!("report.json has no figure spec.{}", row.name))?;

@@ -12,6 +12,15 @@ pub struct Series {
 }
 
 const SIZE: (u32, u32) = (640, 400);
+const COLOURS: [RGBColor; 6] = [
+    RGBColor(0, 0, 0),
+    RGBColor(0, 90, 200),
+    RGBColor(200, 30, 40),
+    RGBColor(20, 140, 60),
+    RGBColor(230, 120, 0),
+    RGBColor(130, 60, 170),
+];
+const GRID: RGBColor = RGBColor(225, 225, 225);
 
 fn span(values: impl Iterator<Item = f64>, pad: f64) -> Result<(f64, f64)> {
     let (lo, hi) = values.fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), v| (a.min(v), b.max(v)));
@@ -59,9 +68,9 @@ pub fn lines(header: &str, title: &str, x_desc: &str, y_desc: &str, series: &[Se
             .x_label_area_size(42)
             .y_label_area_size(64)
             .build_cartesian_2d(x.0..x.1, y.0..y.1)?;
-        chart.configure_mesh().x_desc(x_desc).y_desc(y_desc).light_line_style(WHITE).draw()?;
+        chart.configure_mesh().x_desc(x_desc).y_desc(y_desc).bold_line_style(GRID).max_light_lines(0).draw()?;
         for (k, s) in series.iter().enumerate() {
-            let colour = Palette99::pick(k).to_rgba();
+            let colour = COLOURS[k % COLOURS.len()];
             chart
                 .draw_series(LineSeries::new(s.points.iter().copied(), colour.stroke_width(2)))?
                 .label(s.label.clone())
@@ -103,10 +112,10 @@ pub fn histogram(header: &str, title: &str, x_desc: &str, values: &[f64], count:
             .x_label_area_size(42)
             .y_label_area_size(48)
             .build_cartesian_2d(x.0..x.1, 0.0..top * 1.15)?;
-        chart.configure_mesh().x_desc(x_desc).y_desc("samples").light_line_style(WHITE).draw()?;
+        chart.configure_mesh().x_desc(x_desc).y_desc("samples").bold_line_style(GRID).max_light_lines(0).draw()?;
         chart.draw_series(n.iter().enumerate().map(|(k, c)| {
             let x0 = lo + width * k as f64;
-            Rectangle::new([(x0, 0.0), (x0 + width, *c as f64)], Palette99::pick(0).mix(0.7).filled())
+            Rectangle::new([(x0, 0.0), (x0 + width, *c as f64)], COLOURS[1].mix(0.7).filled())
         }))?;
         root.present()?;
     }

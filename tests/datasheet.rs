@@ -118,7 +118,28 @@ fn a_row_without_values_fails() {
 fn a_value_at_an_extra_place_fails() {
     let text = case("values.csv") + "tc,ff,204.52,ppm/C,layout\n";
     let v = ds::parse_values(&text).unwrap();
-    assert!(err(ds::electrical(&limits(), &v, &report())).contains("row tc: values.csv holds 3 values, the row asks for 2"));
+    assert!(err(ds::electrical(&limits(), &v, &report())).contains("row tc: values.csv holds a value at ff, where the row asks for none"));
+    let text = case("values.csv") + "tc_samples,tt sample 4,210.0,ppm/C,layout\n";
+    let v = ds::parse_values(&text).unwrap();
+    assert!(err(ds::electrical(&limits(), &v, &report())).contains("at tt sample 4, where the row asks for none"));
+}
+
+#[test]
+fn a_figure_printed_twice_at_a_place_counts_once() {
+    let text = case("values.csv") + "tc,ss,204.5199,ppm/C,layout\n";
+    let v = ds::parse_values(&text).unwrap();
+    let t = ds::electrical(&limits(), &v, &report()).unwrap();
+    let tc = t.iter().find(|l| l.row.name == "tc").unwrap();
+    assert_eq!((tc.count, tc.extremes.greatest, tc.extremes.greatest_at.as_str()), (2, 204.52, "ss"));
+}
+
+#[test]
+fn a_second_printing_past_the_limit_misses() {
+    let text = case("values.csv") + "tc,ss,300.01,ppm/C,layout\n";
+    let v = ds::parse_values(&text).unwrap();
+    let r = ds::parse_report(&case("report.json").replace("\"spec.tc\": 204.52", "\"spec.tc\": 300.01").replace("{\"name\": \"tc\", \"status\": \"pass\"", "{\"name\": \"tc\", \"status\": \"fail\""), "iref100n").unwrap();
+    let t = ds::electrical(&limits(), &v, &r).unwrap();
+    assert!(!t.iter().find(|l| l.row.name == "tc").unwrap().met);
 }
 
 #[test]

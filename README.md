@@ -9,6 +9,15 @@ Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
 section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
 **delay_stage**, a current-starved DLL delay stage.
 
+## Datasheet
+
+Read **docs/iref100n-datasheet.md** first. It holds the pins, the operating
+conditions, every row of the specification over the corners after
+extraction, the crossings, the plots, the layout and the open items, each
+figure from the sign-off run that the page names. `make datasheet` writes it
+after `make signoff`, and CI's `make datasheet-check` fails when a committed
+figure differs from CI's own run beyond the page's printed precision.
+
 ## The two commands
 
 On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
@@ -59,6 +68,9 @@ signoff/iref100n.toml.
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
 | rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
+| datasheet | `make datasheet` (KLayout's Python for the layout picture, then `ditsize datasheet specs/iref100n.toml`), after `make signoff` | build/signoff/iref100n/report.json, spec/values.csv and the benches' sweeps in the run's folders, build/gds/iref100n.gds, docs/iref100n-crossings.csv, signoff/pending | docs/iref100n-datasheet.md and docs/iref100n-datasheet/ (five SVG plots and layout.png); `make datasheet-check` regenerates them into build/iref100n/datasheet and holds them against the committed ones |
+| psrr-noise | `make psrr-noise` | an op dump of the schematic (benches/opdump.sp), the extracted netlist, the run's values.csv | the hand estimates of PSRR and noise at 1 kHz (docs/iref100n-psrr-noise.md); exit 1 unless each is within 2x of the run's psrr_1k and noise_1k at tt |
+| crossings | `make crossings` (benches/crossings.sh), not run by CI | the extracted top cell | the op and line benches at the crossings of process, temperature and supply: docs/iref100n-crossings.csv |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -98,15 +110,16 @@ A spec the block cannot meet is refused at its key, and nothing is written:
 
 ## Not built yet
 
-The symbol, the Verilog-A model, the datasheet and the delay stage.
+The symbol, the Verilog-A model and the delay stage.
 signoff/pending lists each, with every row of the specification not yet met.
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
-    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), datasheet, page and plots (the datasheet), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
     magic/units.tcl            draws the unit transistors
+    klayout/layout_png.py      draws the top cell's picture for the datasheet
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
