@@ -58,6 +58,8 @@ pub fn lines(header: &str, title: &str, x_desc: &str, y_desc: &str, series: &[Se
     }
     let x = span(series.iter().flat_map(|s| s.points.iter().map(|p| p.0)), 0.0)?;
     let y = span(series.iter().flat_map(|s| s.points.iter().map(|p| p.1)), 0.08)?;
+    // headroom above the curves for the legend
+    let y = (y.0, y.1 + (y.1 - y.0) * 0.4);
     let mut body = String::new();
     {
         let root = SVGBackend::with_string(&mut body, SIZE).into_drawing_area();
@@ -112,7 +114,7 @@ pub fn histogram(header: &str, title: &str, x_desc: &str, values: &[f64], count:
             .x_label_area_size(42)
             .y_label_area_size(48)
             .build_cartesian_2d(x.0..x.1, 0.0..top * 1.15)?;
-        chart.configure_mesh().x_desc(x_desc).y_desc("samples").bold_line_style(GRID).max_light_lines(0).draw()?;
+        chart.configure_mesh().x_desc(x_desc).y_desc("samples").y_label_formatter(&|v| format!("{v:.0}")).bold_line_style(GRID).max_light_lines(0).draw()?;
         chart.draw_series(n.iter().enumerate().map(|(k, c)| {
             let x0 = lo + width * k as f64;
             Rectangle::new([(x0, 0.0), (x0 + width, *c as f64)], COLOURS[1].mix(0.7).filled())

@@ -3,8 +3,9 @@
 100 nA resistorless self-cascode beta-multiplier reference on sky130 at
 1.8 V, after "A Compact Untrimmed 48ppm/°C All MOS Current Reference
 Circuit" (Monga and Halonen), section II, Fig. 1. Ports: VDD, VSS, IOUT
-(sinks Iref from a node held at 0.9 V). This page is a status report, not
-the datasheet (`ditsize characterise`, not built yet).
+(sinks Iref from a node held at 0.9 V). This page is a status report and
+the design's record. The datasheet is docs/iref100n-datasheet.md, which
+`make datasheet` writes from the last whole sign-off run.
 
 | view | state | run that shows it |
 |---|---|---|
@@ -16,7 +17,7 @@ the datasheet (`ditsize characterise`, not built yet).
 | LVS | all five cells match their subcircuits (the top cell: 142 devices, ports VDD VSS IOUT) | same run, check lvs |
 | extraction | all five cells, C only; the top cell's R/C extraction is held by `make rc-check` (tool row ditsize:rc:iref100n) | same run, check pex; `make rc-check` |
 | LEF | all five cells, the top cell's pins on met3 at its bottom edge | same run, check lef |
-| corners | op, line, tc, startup, startup_slow, repower, brownout and glitch benches at tt, ss, ff, sf, fs on the extracted top cell | same run, check spec |
+| corners | op, line, tc, startup, startup_slow, repower, brownout, glitch, psrr and noise benches at tt, ss, ff, sf, fs on the extracted top cell; the crossings in docs/iref100n-datasheet.md | same run, check spec; `make crossings` |
 | faults | guard_ring, dummies, dummy_row_hole, f_sign, bias_width and startup_open caught | same run, check faults |
 
 ## Floorplan
@@ -43,6 +44,10 @@ carries its own guard ring, dummy rows and internal channel. Areas are
 signoff's figures (CELL.area_um2) from the run below.
 
 ## After extraction
+
+The datasheet carries every row with its min, typical and max over the
+corners of the latest run, the corner of each extreme, and the crossings.
+The table below is the worst-case record of the run on e68859e.
 
 The values come from `signoff run signoff/iref100n.toml` on commit e68859e
 (the TC-under-mismatch sizing with the second re-arm), with the values in
@@ -85,8 +90,11 @@ point moved to ss at 27 °C. The three start-up rows that follow a ramp keep
 Stretch rows, which gate nothing: tc_stretch (217.5 ppm/°C) and tc_mismatch
 (214.0 ppm/°C, the mean of 30 samples) are missed, area is missed (above),
 startup_supply is met (153.5 µs at sf, 85 °C, 1.62 V), brownout_settle is
-missed at −40 °C (45.3..358.8 µs, five points above 200 µs), and psrr_1k and
-noise_1k are not measured, as there is no psrr or noise bench yet.
+missed at −40 °C (45.3..358.8 µs, five points above 200 µs). psrr_1k and
+noise_1k have benches since 4905c17 (docs/iref100n-psrr-noise.md): on that
+commit's run PSRR at 1 kHz reads −32.35..−31.35 dB and misses the −40 dB
+stretch at every corner, because of the wiring capacitance on VP, and the
+output noise at 1 kHz reads 773.8..840.7 fA/√Hz, inside 1000.
 
 The sign-off run took 548 s on five of this machine's cores (`taskset -c
 2-6`) with other work on the other three: 345 s for the rows and 202 s for
