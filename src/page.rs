@@ -295,7 +295,7 @@ Every figure below comes from the whole sign-off run named at the end of this pa
     writeln!(m, "![the top cell {name}]({dir}/layout.png)")?;
     writeln!(m)?;
     let top = *report.figures.get(&format!("{name}.area_um2")).ok_or_else(|| anyhow!("report.json has no figure {name}.area_um2"))?;
-    writeln!(m, "The arrays stand in one column with the routing channel on their right. Areas are signoff's bounding boxes.")?;
+    writeln!(m, "The picture is drawn from build/gds/{name}.gds by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. The arrays stand in one column with the routing channel on their right. Areas are signoff's bounding boxes.")?;
     writeln!(m)?;
     writeln!(m, "| cell | area (µm²) | share |")?;
     writeln!(m, "|---|---|---|")?;
