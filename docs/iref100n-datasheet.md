@@ -91,7 +91,7 @@ The table comes from `make crossings` (benches/crossings.sh iref100n) on commit 
 
 ![the top cell iref100n](iref100n-datasheet/layout.png)
 
-The arrays stand in one column with the routing channel on their right. Areas are signoff's bounding boxes.
+The picture is drawn from build/gds/iref100n.gds by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. The arrays stand in one column with the routing channel on their right. Areas are signoff's bounding boxes.
 
 | cell | area (µm²) | share |
 |---|---|---|
@@ -130,6 +130,6 @@ These items of signoff/pending are open, each with its reason:
 
 ## The run behind this page
 
-Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit b6461cc.
+Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit 3385921.
 
 signoff's report does not name the commit it ran on. Each of the run's 44 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
