@@ -47,7 +47,7 @@ VDD for the mirrors to hold their current, and the capacitance from VP to
 ground (100 fF of wiring, half of it to VSS, and 27 fF of the start-up device MS7's
 gate) draws a current that the branch-B diode supplies. The loop amplifies
 it, since its gain from a current injected at VP to IOUT is 2.1. The zero
-lies near 100 Hz. At DC the model gives −64.3 dB (0.061 %/V), against
+lies near 60 Hz. At DC the model gives −64.3 dB (0.061 %/V), against
 0.17 %/V from the line bench and −55.7 dB from a scratch AC sweep at 1 Hz,
 so the conductance-only part misses by 2.7x. The model leaves out the drain
 conductance of the NMOS stacks and the start-up's branch, and the 1 kHz
