@@ -9,6 +9,15 @@ Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
 section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
 **delay_stage**, a current-starved DLL delay stage.
 
+## Datasheet
+
+Read **docs/iref100n-datasheet.md** first. It holds the pins, the operating
+conditions, every row of the specification over the corners after
+extraction, the crossings, the plots, the layout and the open items, each
+figure from the sign-off run that the page names. `make datasheet` writes it
+after `make signoff`, and CI's `make datasheet-check` fails when a committed
+figure differs from CI's own run beyond the page's printed precision.
+
 ## The two commands
 
 On a fresh machine of this project's kind (sky130A under `$PDK_ROOT`,
@@ -62,6 +71,9 @@ signoff/iref100n.toml.
 | symbol | `ditsize symbol specs/iref100n.toml` (part of `make netlist`) | the LVS netlist's `.subckt iref100n` line | build/views/iref100n/iref100n.sym: the xschem symbol, pins VDD, VSS (inout) and IOUT (out) in the subcircuit's order, `type=subcircuit`; tests/symbol.rs places it in tests/cases/iref100n_tb.sch, netlists that with xschem in batch mode and holds ngspice's Iref within 0.5 % of signoff's op bench |
 | characterise | `make characterise` (`ditsize characterise specs/iref100n.toml --netlist build/iref100n/characterise/iref100n_c.spice`) | the top cell's C extraction (`signoff extract`; `CHAR_NETLIST=` names another netlist, such as the schematic one) | build/views/iref100n/iref100n.va: Iref and Idd at tt as polynomials in T and VDD over the 11 temperatures of -40..85 °C and 5 supplies of 1.62..1.98 V (the lowest orders whose largest residual is within 2e-5), Iref times tanh(V(IOUT)/knee) and a small slope; build/iref100n/characterise/fit.md |
 | model-check | `make model-check`, after `make signoff` | the model, the extracted netlist, build/signoff/iref100n/spec/values.csv | openvaf compiles the model; the same ngspice deck runs on model and netlist; exit 1 unless Iref and Idd are within 2 % at the box's corners and centre and Iref at V(IOUT) = 0.3 V, and the model's box TC and line sensitivity within 10 % of signoff's at tt |
+| datasheet | `make datasheet` (KLayout's Python for the layout picture, then `ditsize datasheet specs/iref100n.toml`), after `make signoff` | build/signoff/iref100n/report.json, spec/values.csv and the benches' sweeps in the run's folders, build/gds/iref100n.gds, docs/iref100n-crossings.csv, signoff/pending | docs/iref100n-datasheet.md and docs/iref100n-datasheet/ (five SVG plots and layout.png); `make datasheet-check` regenerates them into build/iref100n/datasheet and holds them against the committed ones |
+| psrr-noise | `make psrr-noise` | an op dump of the schematic (benches/opdump.sp), the extracted netlist, the run's values.csv | the hand estimates of PSRR and noise at 1 kHz (docs/iref100n-psrr-noise.md); exit 1 unless each is within 2x of the run's psrr_1k and noise_1k at tt |
+| crossings | `make crossings` (benches/crossings.sh), not run by CI | the extracted top cell | the op and line benches at the crossings of process, temperature and supply: docs/iref100n-crossings.csv |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -113,15 +125,16 @@ about 1.2 V without modelling the start-up.
 
 ## Not built yet
 
-The datasheet and the delay stage. signoff/pending lists each, with every
-row of the specification not yet met.
+The delay stage. signoff/pending lists it, with every row of the
+specification not yet met.
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
-    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), datasheet, page and plots (the datasheet), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
     magic/units.tcl            draws the unit transistors
+    klayout/layout_png.py      draws the top cell's picture for the datasheet
     benches/                   ngspice decks for sign-off
     signoff/                   iref100n.toml, the copied limits, pending
     views/iref100n/            committed views (generated; first line says by what)
