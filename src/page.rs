@@ -222,6 +222,7 @@ Every figure below comes from the whole sign-off run named at the end of this pa
     writeln!(m, "| IOUT | output | sinks Iref from a node held at 0.9 V in every bench (NMOS cascode, MNOC over MNO) |")?;
     writeln!(m)?;
     writeln!(m, "The pins are on met3 at the bottom edge of the block (views/{name}/{name}.lef).")?;
+    writeln!(m, "The xschem symbol is views/{name}/{name}.sym, and the Verilog-A model of Iref and Idd at tt over temperature and supply is views/{name}/{name}.va (docs/{name}-model.md).")?;
     writeln!(m)?;
 
     writeln!(m, "## Operating conditions")?;
