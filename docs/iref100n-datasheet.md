@@ -12,6 +12,7 @@ iref100n is a resistorless 100 nA current reference for sky130 at 1.8 V. It is t
 | IOUT | output | sinks Iref from a node held at 0.9 V in every bench (NMOS cascode, MNOC over MNO) |
 
 The pins are on met3 at the bottom edge of the block (views/iref100n/iref100n.lef).
+The xschem symbol is views/iref100n/iref100n.sym, and the Verilog-A model of Iref and Idd at tt over temperature and supply is views/iref100n/iref100n.va (docs/iref100n-model.md).
 
 ## Operating conditions
 
@@ -111,7 +112,7 @@ The picture is drawn from build/gds/iref100n.gds by klayout/layout_png.py (`make
 | pex | pass | 5 of 5 passed |
 | lef | pass | 15 of 15 passed |
 | spec | pass | 17 of 17 passed |
-| rebuilt | pass | 12 of 12 passed |
+| rebuilt | pass | 14 of 14 passed |
 | faults | pass | 6 of 6 passed |
 
 The verdict of the run is SIGNOFF PASS. The top cell's LVS reads: 171 devices and 3 ports match.
@@ -121,8 +122,6 @@ These items of signoff/pending are open, each with its reason:
 - `ditsize:rc:iref100n`: tool: signoff's R/C extraction of the top cell reduces each rail to a dense network (169 276 resistors on the present layout); on the layout before the re-arm (220 974 resistors) one ngspice op took 204 s with KLU and a 1 ms start-up transient about 13 min, hours for the benches; the benches run on the C extraction and `make rc-check` (one op at tt on both extractions, Iref and Idd within 1 %) stands in: -0.18 % and -0.19 %
 - `delay_stage:*`: the delay stage and its bias cell are not built yet; delay_bias is to take its bias as a PMOS-diode input that iref100n's sinking IOUT drives, with one run joining the two ("Cases from a second review of the plan", case 1; doc/design_review.rst)
 - `ditsize:predict:detuned_cold_end`: `make predict`: at S7 x 1.3 (the n7 unit 1.3 um wide) the model's Iref(-40)/Iref(27) - 1 is +0.42 % against +0.02 % in ngspice, far past 2x, since the simulated cold end sits near zero: the tables measure the n7 unit at 1 um only and the model scales its current by 1.3; the final sizing's figures all hold (box TC 175 against 184 ppm/C, both ends within 1.2x)
-- `ditsize:xschem`: the xschem symbol is not built yet
-- `ditsize:veriloga`: the Verilog-A model of Iref against temperature and supply is not built yet
 - `ditsize:variant:25n`: the 25 nA variant is not built yet
 - `ditsize:variant:400n`: the 400 nA variant is not built yet
 - `ditsize:dll`: the full DLL with phase detector is not built yet
@@ -130,6 +129,6 @@ These items of signoff/pending are open, each with its reason:
 
 ## The run behind this page
 
-Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit 3385921.
+Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit 6d462a2.
 
-signoff's report does not name the commit it ran on. Each of the run's 44 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
+signoff's report does not name the commit it ran on. Each of the run's 48 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
