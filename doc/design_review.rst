@@ -63,11 +63,19 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        itself and stale views passed.
      - high
      - Stages write build/views/iref100n/, views/iref100n/ holds the
-       committed copies, and ``[[rebuilt]]`` compares the two.
-     - Check rebuilt of ``signoff run signoff/iref100n.toml`` (12 of 12
-       items, the CELL.grid placements included).
-       The Verilog-A model and the datasheet are not built
-       (``ditsize:veriloga``, ``ditsize:datasheet``).
+       committed copies, and ``[[rebuilt]]`` compares the two. The symbol
+       is written with the netlists. ``make characterise`` fits the
+       Verilog-A model to its own ``signoff extract`` of the top cell before
+       the sign-off run, so ``[[rebuilt]]`` holds the model too. The checks
+       that read the run's report come after it in .ci/run:
+       ``make model-check``, then ``make datasheet-check``, which
+       regenerates the datasheet and holds the committed page against it.
+     - Check rebuilt of ``signoff run signoff/iref100n.toml`` on d1f140e
+       (14 of 14 items, with the CELL.grid placements, iref100n.sym and
+       iref100n.va), SIGNOFF PASS. ``make model-check`` after that run:
+       11 points within 0.012 %, box TC 195.42 against 195.37 ppm/°C and
+       line 0.1669 against 0.1673 %/V. ``make datasheet-check`` passed on
+       the same run.
    * - R6
      - ``iref100n:*`` on the pending list hides a row that is met once and
        missed later.
