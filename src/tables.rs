@@ -153,8 +153,12 @@ pub fn gm_id_method(v: &[f64], i: &[f64], phit: f64, ratio: f64, id_over_is: f64
         .enumerate()
         .max_by(|a, b| a.1 .1.total_cmp(&b.1 .1))
         .expect("points");
-    if !(gmax > 0.0) || kmax == 0 || kmax + 1 == g.len() {
-        bail!("gm/ID has no plateau inside the sweep (its largest value {gmax} lies at an end)");
+    // A short device with a low threshold (the delay stage's inverter PMOS,
+    // L = 0.15 um) already conducts in weak inversion at V_GS = 0, so gm/ID
+    // only falls: its plateau is taken at the sweep's first point, where n
+    // reads a little high. A largest value at the high end still fails.
+    if !(gmax > 0.0) || kmax + 1 == g.len() {
+        bail!("gm/ID has no plateau inside the sweep (its largest value {gmax} lies at the high end)");
     }
     let n = 1.0 / (phit * gmax);
     let target = ratio * gmax;

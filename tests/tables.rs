@@ -106,6 +106,18 @@ fn the_plateau_is_the_greatest_hump_in_either_order() {
 }
 
 #[test]
+fn a_plateau_at_the_low_end_is_taken_there() {
+    // weak inversion from the first point: gm/ID 30 /V falling to 10 /V at 1.8 V
+    let phit = uicm::phi_t(27.0);
+    let v: Vec<f64> = (0..tables::POINTS).map(|k| k as f64 * 0.002).collect();
+    let i: Vec<f64> = v.iter().map(|&x| (30.0 * x - 5.56 * x * x).exp() * 1e-11).collect();
+    let fit = tables::gm_id_method(&v, &i, phit, 0.5, 1.0).expect("a plateau at the first point");
+    let gmax = 1.0 / (fit.n * phit);
+    assert!((gmax - 30.0).abs() < 0.1, "{gmax}");
+    assert!((fit.vt0 - 1.35).abs() < 0.01, "gm/ID halves at 1.35 V: {fit:?}");
+}
+
+#[test]
 fn a_sweep_without_a_plateau_or_a_crossing_fails() {
     let phit = uicm::phi_t(27.0);
     // gm/ID rising to the end: no plateau inside
