@@ -21,7 +21,7 @@ ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 .DELETE_ON_ERROR:
 
 all:
-	@start=$$(date +%s); $(MAKE) --no-print-directory netlist assemble && \
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist $(LAYOUT_STAGES) && \
 	echo "make: wall time $$(( $$(date +%s) - start )) s"
 
 bin: $(BIN)
@@ -108,7 +108,7 @@ $(TOP) &: $(TILED) $(SPEC) $(BIN)
 check-layout: $(TILED) $(TOP)
 	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
 
-views: netlist assemble $(REPORT)
+views: netlist $(LAYOUT_STAGES) $(REPORT)
 	mkdir -p views/$(BLOCK)
 	cp build/views/$(BLOCK)/* views/$(BLOCK)/
 	cp $(REPORT) docs/$(BLOCK)-sizing.md
@@ -159,7 +159,7 @@ rc-check: $(TOP) $(NETLISTS) $(BIN)
 	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_rc.spice
 	$(BIN) rc-check $(SPEC) --rc $(RC_DIR)/$(BLOCK)_rc.spice --c $(RC_DIR)/$(BLOCK)_c.spice
 
-signoff: netlist assemble
+signoff: netlist $(LAYOUT_STAGES)
 	signoff run signoff/$(BLOCK).toml
 
 # the second spec's run through the flow (tests/flow.rs) prints its figures
@@ -170,3 +170,44 @@ test: $(BIN) $(TABLE_CSV)
 
 clean:
 	rm -rf build
+
+# DELAY STAGE
+# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): its
+# sizing comes from `ditsize solve` alone, and it has no layout yet.
+DELAY_SPEC := $(shell grep -qs '^\[delay\]' $(SPEC) && echo yes)
+ifeq ($(DELAY_SPEC),yes)
+LAYOUT_STAGES :=
+endif
+LAYOUT_STAGES ?= assemble
+
+# capacitance tables: ten ngspice runs (nfet, pfet x five corners), C_gg and
+# the drain's capacitance of every drawn unit against bias at -40, 27 and 85 C
+# (tables/cap.sh); `ditsize cap-tables` gathers them into build/tables/cap.csv
+CAP_RUNS := $(foreach f,nfet pfet,$(foreach c,tt ss ff sf fs,build/tables/cap/$(f)_$(c)/.done))
+CAP_CSV  := build/tables/cap.csv
+build/tables/cap/%/.done: $(TABLE_UNITS) tables/cap.sh tables/cap_run.sh tables/spiceinit
+	tables/cap_run.sh $* $(TABLE_UNITS)
+cap-runs: $(CAP_RUNS)
+$(CAP_CSV): $(CAP_RUNS) $(BIN)
+	$(BIN) cap-tables
+tables: $(CAP_CSV)
+.PHONY: cap-runs
+test: $(CAP_CSV)
+ifeq ($(DELAY_SPEC),yes)
+$(SOLVED): $(CAP_CSV)
+endif
+
+# the delay model against benches/delay.sp (own check): signoff simulates
+# the bench on the committed schematic at the five corners at 27 C and at tt
+# at -40 and 85 C; a row it misses there is a result, any other failure is not
+DELAY_SIM := build/$(BLOCK)/delay-sim
+$(DELAY_SIM)/.done: $(NETLISTS) signoff/$(BLOCK).toml benches/delay.sp
+	rm -rf $(DELAY_SIM) && mkdir -p $(DELAY_SIM)
+	signoff sim signoff/$(BLOCK).toml delay --schematic --samples 0 --at temp=27 -j $(JOBS) > $(DELAY_SIM)/corners.txt || \
+	  grep -q '^row [a-z_]*, missed on the schematic' $(DELAY_SIM)/corners.txt
+	signoff sim signoff/$(BLOCK).toml delay --schematic --samples 0 --corner tt --at temp=-40,85 -j $(JOBS) > $(DELAY_SIM)/temps.txt || \
+	  grep -q '^row [a-z_]*, missed on the schematic' $(DELAY_SIM)/temps.txt
+	@touch $@
+delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(DELAY_SIM)/.done $(BIN)
+	$(BIN) delay-predict $(SPEC) --sizing $(SIZING) --sim $(DELAY_SIM)/corners.txt --sim $(DELAY_SIM)/temps.txt
+.PHONY: delay-predict

@@ -334,7 +334,7 @@ pub fn check(spec: &Spec) -> Result<()> {
     mirror_and_flavours(spec)?;
     let bot = spec.mirror_ratio();
     // the current-density ratio of the sizing must be the ratio the spec asks for
-    let (ratio, want) = (spec.density_ratio(), spec.ptat_ratio);
+    let (ratio, want) = (spec.density_ratio(), spec.ptat());
     if (ratio / want - 1.0).abs() > 1e-9 {
         return Err(spec.err_at(
             "ptat_ratio",
@@ -366,6 +366,9 @@ pub fn check(spec: &Spec) -> Result<()> {
 /// A spec with `[solver]` is checked as a spec the solver completes
 /// (`check_spec`), any other as a complete drawing (`check`).
 pub fn check_file(spec: &Spec) -> Result<()> {
+    if spec.delay.is_some() {
+        return crate::delay::topology::check_file(spec);
+    }
     if spec.solver.is_some() {
         check_spec(spec)
     } else {

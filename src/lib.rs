@@ -3,6 +3,7 @@
 
 pub mod budget;
 pub mod circuit;
+pub mod delay;
 pub mod example;
 pub mod extraction;
 pub mod files;

@@ -7,7 +7,7 @@ use ditsize::circuit::{self, ARRAYS, COLUMN, PORTS, RAILS};
 use ditsize::files::{step, write_atomic};
 use ditsize::layout::geom::Rect;
 use ditsize::layout::{assembly, check, gds, lef, tiler, units};
-use ditsize::{budget, example, extraction, model, netlist, predict, solver, spec, study};
+use ditsize::{budget, delay, example, extraction, model, netlist, predict, solver, spec, study};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -117,6 +117,23 @@ enum Cmd {
         /// the C-extracted netlist of the top cell
         #[arg(long)]
         c: PathBuf,
+    },
+    /// Gather the capacitance runs (build/tables/cap/) into build/tables/cap.csv
+    CapTables {
+        /// folder of the capacitance runs (one subfolder a flavour and corner)
+        #[arg(long, default_value = "build/tables/cap")]
+        runs: PathBuf,
+    },
+    /// Hold the delay model against benches/delay.sp as `signoff sim` printed it; exit 1 unless
+    /// the delay at tt, 27 C is within 15 %
+    DelayPredict {
+        #[arg(default_value = "specs/delay_stage.toml")]
+        spec: PathBuf,
+        #[arg(long)]
+        sizing: PathBuf,
+        /// the output of `signoff sim CONFIG delay`, one file or more
+        #[arg(long, required = true)]
+        sim: Vec<PathBuf>,
     },
 }
 
@@ -264,7 +281,7 @@ fn run_solve(build: &Path, spec_path: &Path) -> Result<()> {
     md += &format!(
         "## The PTAT pair\n\nMN3 for i_f = {} at tt, 27 C (I_SQ of {} = {:.2} nA a square): S3 = {:.4}, drawn {} x {} ({:.4}, i_f = {:.3}); MN4 = K x k x S3 = {} x {} x S3: {} units; the output mirror MNO as MN3.\n\n",
         sv.ptat_if, units.pair, p3.isq * 1e9, target / (p3.isq * sv.ptat_if), s.sizing["MN3"].m, s.sizing["MN3"].s, s.aspect("MN3"),
-        target / (p3.isq * s.aspect("MN3")), s.ptat_ratio, s.mirror_ratio(), s.sizing["MN4"].m
+        target / (p3.isq * s.aspect("MN3")), s.ptat(), s.mirror_ratio(), s.sizing["MN4"].m
     );
     table(&mut md, "The start in the model (MN7 at the solver's start, the triode unit at the spec's length)", &sz)?;
     let (sol, it) = solver::solve(&tab, &units, &sz, target, t_null, solver::MAX_ITER)?;
@@ -425,7 +442,7 @@ fn run_centre(build: &Path, spec_path: &Path) -> Result<()> {
         md += &format!("| {c} | {:.1} | {:.1} | {:.1} |\n", i * 1e9, ms1 * 1e9, idd * 1e9);
     }
     // Monga and Halonen's square law beside the table model (a cross-check, never used to size)
-    let (eq13, sq) = solver::square_law(&tab, &units, &fin, s.ptat_ratio, "tt", 27.0)?;
+    let (eq13, sq) = solver::square_law(&tab, &units, &fin, s.ptat(), "tt", 27.0)?;
     md += &format!(
         "\n## Square law (cross-check only)\n\nAt tt, 27 C with the tables' V_T0, n and I_SQ of the drawn units (src/regions.rs): eq. (13) of \"A Compact Untrimmed 48ppm/°C All MOS Current Reference Circuit\" (section II-B) as printed gives {:.1} nA; the root of its eqs. (1)-(4) with (9) gives {}; the table model gives {:.2} nA. Eq. (13) as printed is not the root of the equations it combines (src/regions.rs, module comment), and the premises of both (MN3 and MN4 in weak inversion, MN7 in strong inversion) do not hold here: the margins table above gives their i_f.\n",
         eq13 * 1e9,
@@ -757,7 +774,7 @@ fn run_study(build: &Path, spec_path: &Path, sizing: &Path, jobs: usize) -> Resu
     let held = predict::simulate_at(&dir.join(format!("rank{k}")).join(study::HELD_OUT), &net, &s.name, s.vdd_v, &g, study::HELD_OUT)?.tc()?;
     let held_model = solver::box_tc(&solver::iref_curve(&tab, &cu, study::HELD_OUT, &dsz)?)?;
     md += &format!("\nChosen: rank {k} (least ngspice worst over the chosen corners, {w:.0} ppm/C): MN3 {} x {}, K = {}, MN6:MN5 {}:{}, null {} C, MN7 {} x {} of {}, triode unit L {} um.\n\nAfter the choice, the corner kept out of it, {}: {held:.0} ppm/C in ngspice, {held_model:.0} ppm/C predicted.\n",
-        d.sizing["MN3"].m, d.sizing["MN3"].s, d.ptat_ratio, d.sizing["MN6a"].m, d.sizing["MN5a"].m, d.null_temp_c.unwrap_or(f64::NAN), d.sizing["MN7"].m, d.sizing["MN7"].s, cu.bias, d.units[&units.triode].l_um, study::HELD_OUT);
+        d.sizing["MN3"].m, d.sizing["MN3"].s, d.ptat(), d.sizing["MN6a"].m, d.sizing["MN5a"].m, d.null_temp_c.unwrap_or(f64::NAN), d.sizing["MN7"].m, d.sizing["MN7"].s, cu.bias, d.units[&units.triode].l_um, study::HELD_OUT);
     let out = build.join(&s.name).join("tc-study.md");
     write_atomic(&out, md.as_bytes())?;
     step(&format!("wrote {}", out.display()));
@@ -824,9 +841,112 @@ fn run_rc_check(build: &Path, spec_path: &Path, rc: &Path, c: &Path) -> Result<(
     Ok(())
 }
 
+// DELAY STAGE
+// A spec with a [delay] table goes to src/delay/ at each stage it has.
+fn delay_command(cli: &Cli) -> Option<Result<()>> {
+    let is = |p: &Path| delay::is_delay(p).unwrap_or(false);
+    match &cli.cmd {
+        Cmd::Netlist { spec, sizing } if is(spec) => Some(run_delay_netlist(&cli.build, spec, sizing.as_deref())),
+        Cmd::Solve { spec } if is(spec) => Some(run_delay_solve(&cli.build, spec)),
+        Cmd::Centre { spec } if is(spec) => Some(run_delay_centre(&cli.build, spec)),
+        Cmd::CapTables { runs } => Some(delay::capacitance::run(runs, &cli.build.join("tables"))),
+        Cmd::DelayPredict { spec, sizing, sim } => Some(run_delay_predict(&cli.build, spec, sizing, sim)),
+        _ => None,
+    }
+}
+
+fn run_delay_netlist(build: &Path, spec_path: &Path, sizing: Option<&Path>) -> Result<()> {
+    let s = delay::load_sized(spec_path, sizing)?;
+    let cmd = format!("ditsize netlist {} --sizing {}", spec_path.display(), sizing.expect("checked").display());
+    let lvs = delay::netlist::render(&s, netlist::Dialect::Lvs, &format!("* generated by `{cmd}`: schematic and LVS netlist; do not edit"));
+    let sim = delay::netlist::render(&s, netlist::Dialect::Ngspice, &format!("* generated by `{cmd}`: ngspice netlist; do not edit"));
+    let list = netlist::unit_list(&s, &format!("# generated by `{cmd}`: unit transistors for magic/units.tcl"));
+    for (p, text) in [
+        (build.join("views").join(&s.name).join(format!("{}.spice", s.name)), lvs),
+        (build.join(&s.name).join(format!("{}.ngspice.spice", s.name)), sim),
+        (build.join(&s.name).join("units.txt"), list),
+    ] {
+        write_atomic(&p, text.as_bytes())?;
+        step(&format!("wrote {}", p.display()));
+    }
+    Ok(())
+}
+
+fn delay_tables(build: &Path) -> Result<(model::Tables, delay::capacitance::CapTable)> {
+    Ok((model::Tables::load(&build.join("tables"))?, delay::capacitance::CapTable::load(&build.join("tables"))?))
+}
+
+fn run_delay_solve(build: &Path, spec_path: &Path) -> Result<()> {
+    let s = load(spec_path)?;
+    let (mut tab, caps) = delay_tables(build)?;
+    let solved = delay::solve::solve(&s, &mut tab, &caps, 3)?;
+    let cmd = format!("ditsize solve {}", spec_path.display());
+    let devices = delay::solve::devices(&s, &solved);
+    let text = spec::sizing_text(&format!("# generated by `{cmd}`: the delay stage's N and load; do not edit"), &[], &devices.iter().map(|(d, z)| (*d, z)).collect::<Vec<_>>());
+    let dir = build.join(&s.name);
+    write_atomic(&dir.join("solve.toml"), text.as_bytes())?;
+    write_atomic(&dir.join("solve.md"), delay::solve::report(&s, &solved, &cmd)?.as_bytes())?;
+    let tt = solved.delays[0];
+    step(&format!(
+        "N = {}, load {} x {} and {} x {}: tpd {:.2} ns, skew {:.1} % at tt, 27 C; worst skew {:.1} %; wrote {}",
+        solved.n, solved.load.mcn, s.delay.as_ref().expect("delay").load_n, solved.load.mcp, s.delay.as_ref().expect("delay").load_p,
+        tt.tpd() * 1e9, tt.skew_pct(), solved.worst_skew(), dir.join("solve.toml").display()
+    ));
+    Ok(())
+}
+
+// The delay stage has no centring op: its sizing is the solver's, and the
+// report is the solver's, under the names the netlist and views stages read.
+fn run_delay_centre(build: &Path, spec_path: &Path) -> Result<()> {
+    let name = spec::load(spec_path)?.name;
+    let dir = build.join(&name);
+    let solved = std::fs::read_to_string(dir.join("solve.toml")).with_context(|| format!("{}: no solve.toml (make solve)", dir.display()))?;
+    let report = std::fs::read_to_string(dir.join("solve.md")).with_context(|| format!("{}: no solve.md (make solve)", dir.display()))?;
+    let s = delay::load_sized(spec_path, Some(&dir.join("solve.toml")))?;
+    let body: String = solved.lines().skip(1).map(|l| format!("{l}\n")).collect();
+    let sizing = format!("# generated by `ditsize centre {}`: the solver's sizing of {} (no centring op for a delay stage); do not edit\n{body}", spec_path.display(), s.name);
+    write_atomic(&dir.join("sizing.toml"), sizing.as_bytes())?;
+    let rp = build.join("views").join(&s.name).join(format!("{}-sizing.md", s.name));
+    write_atomic(&rp, report.as_bytes())?;
+    step(&format!("wrote {} and {}", dir.join("sizing.toml").display(), rp.display()));
+    Ok(())
+}
+
+fn run_delay_predict(build: &Path, spec_path: &Path, sizing: &Path, sim: &[PathBuf]) -> Result<()> {
+    let s = delay::load_sized(spec_path, Some(sizing))?;
+    let (mut tab, caps) = delay_tables(build)?;
+    let mut logs = Vec::new();
+    for p in sim {
+        let text = std::fs::read_to_string(p).with_context(|| format!("{}: cannot read the bench's output", p.display()))?;
+        logs.extend(delay::check::parse_sim(&text, &p.display().to_string())?);
+    }
+    let n = delay::topology::ratio(&s);
+    let d = delay::model::Drawing::of(&s, 1)?;
+    let d = delay::model::Drawing { strength: [d.strength[0] * n, d.strength[1], d.strength[2] * n, d.strength[3]], ..d };
+    delay::solve::load_units(&mut tab, &d)?;
+    let load = delay::model::Load { mcn: s.sizing["MCN"].m, mcp: s.sizing["MCP"].m, wire_f: 0.0 };
+    let pts: Vec<(String, f64)> = logs.iter().map(|r| (r.corner.clone(), r.temp_c)).collect();
+    let chains = delay::model::chains(&s, &tab, &caps, &d, &pts, 3)?;
+    let pred = chains
+        .iter()
+        .map(|c| c.delay(&load).map(|x| delay::check::Row { corner: c.corner.clone(), temp_c: c.temp_c, tpd_ns: x.tpd() * 1e9, skew_pct: x.skew_pct() }))
+        .collect::<Result<Vec<_>>>()?;
+    let (lines, misses) = delay::check::hold(&pred, &logs)?;
+    for l in lines {
+        println!("delay-predict: {l}");
+    }
+    for m in &misses {
+        println!("delay-predict MISS: {m}");
+    }
+    if !misses.is_empty() {
+        anyhow::bail!("the delay model misses the bench in {} figure(s)", misses.len());
+    }
+    Ok(())
+}
+
 fn main() {
     let cli = Cli::parse();
-    let r = match &cli.cmd {
+    let r = if let Some(r) = delay_command(&cli) { r } else { match &cli.cmd {
         Cmd::Netlist { spec, sizing } => run_netlist(&cli.build, spec, sizing.as_deref()),
         Cmd::Tile { spec, sizing } => run_tile(&cli.build, spec, sizing.as_deref()),
         Cmd::Assemble { spec } => run_assemble(&cli.build, spec),
@@ -857,7 +977,8 @@ fn main() {
                 anyhow::bail!("layout check failed")
             }
         })(),
-    };
+        Cmd::CapTables { .. } | Cmd::DelayPredict { .. } => unreachable!("the delay stage's commands"),
+    } };
     if let Err(e) = r {
         eprintln!("ditsize: error: {e:#}");
         std::process::exit(1);

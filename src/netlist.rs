@@ -21,13 +21,13 @@ pub enum Dialect {
     Ngspice,
 }
 
-fn fmt_um(x: f64) -> String {
+pub fn fmt_um(x: f64) -> String {
     let s = format!("{x:.4}");
     let s = s.trim_end_matches('0').trim_end_matches('.');
     s.to_string()
 }
 
-fn unit_line(spec: &Spec, u: &circuit::UnitInst, dialect: Dialect) -> String {
+pub fn unit_line(spec: &Spec, u: &circuit::UnitInst, dialect: Dialect) -> String {
     let unit = &spec.units[&u.unit];
     let mut line = format!(
         "X{} {} {} {} {} {} W={} L={} nf=1",

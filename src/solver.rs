@@ -522,7 +522,7 @@ pub fn with_start(s: &Spec, tab: &Tables, units: &Units) -> Result<Spec> {
     let sv = s.solver.as_ref().ok_or_else(|| s.err_at("solver", "the solver needs the spec's [solver] table"))?;
     let p = tab.params(&units.pair, "tt", 27.0)?;
     let (w, l) = (s.units[&units.pair].w_um, s.units[&units.pair].l_um);
-    let ((m3, n3), m4) = draw_pair(p.isq, w, l, s.iref_na * 1e-9, sv.ptat_if, s.ptat_ratio, s.mirror_ratio(), sv.pair_units)?;
+    let ((m3, n3), m4) = draw_pair(p.isq, w, l, s.iref_na * 1e-9, sv.ptat_if, s.ptat(), s.mirror_ratio(), sv.pair_units)?;
     let mut d = s.clone();
     let size = |unit: &str, m, s| crate::spec::Size { unit: unit.to_string(), m, s };
     d.sizing.insert("MN3".into(), size(&units.pair, m3, n3));

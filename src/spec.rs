@@ -96,8 +96,10 @@ struct RawSpec {
     iref_na: Spanned<f64>,
     temp_c: RawTemp,
     /// the PTAT pair's current-density ratio (S4/S3)/(S_MPB/S_MPA) (Monga and
-    /// Halonen, section II-B, eq. (9)); `circuit::check` holds the sizing to it
-    ptat_ratio: Spanned<f64>,
+    /// Halonen, section II-B, eq. (9)); `circuit::check` holds the sizing to it.
+    /// The reference needs it, the delay stage has none.
+    #[serde(default)]
+    ptat_ratio: Option<Spanned<f64>>,
     /// the temperature about which the solver levels Iref (`ditsize solve`)
     #[serde(default)]
     null_temp_c: Option<Spanned<f64>>,
@@ -113,6 +115,34 @@ struct RawSpec {
     /// the TC study's extra choices (docs/tc-study.md)
     #[serde(default)]
     study: Option<RawStudy>,
+    /// the delay stage's target and choices; a spec with it is a delay stage
+    #[serde(default)]
+    delay: Option<RawDelay>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawDelay {
+    tpd_ns: Spanned<f64>,
+    stage_min: Spanned<i64>,
+    wire_ff: Spanned<f64>,
+    wire_share: Spanned<f64>,
+    load_n: Spanned<String>,
+    load_p: Spanned<String>,
+}
+
+/// The delay stage's target and the choices the tool cannot make: the stage
+/// delay at tt, 27 °C, the least mirror ratio N, the wiring a stage node may
+/// carry (`wire_ff`) and the share of the delay it may move (`wire_share`),
+/// which set N, and the load units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DelayChoice {
+    pub tpd_ns: f64,
+    pub stage_min: u32,
+    pub wire_ff: f64,
+    pub wire_share: f64,
+    pub load_n: String,
+    pub load_p: String,
 }
 
 #[derive(Debug, Deserialize)]
@@ -167,7 +197,10 @@ pub struct Spec {
     pub iref_na: f64,
     pub temp_min_c: f64,
     pub temp_max_c: f64,
-    pub ptat_ratio: f64,
+    /// the reference's density ratio; None for a delay stage
+    pub ptat_ratio: Option<f64>,
+    /// the delay stage's target and choices; None for the reference
+    pub delay: Option<DelayChoice>,
     /// the solver's null temperature (°C), within temp_c
     pub null_temp_c: Option<f64>,
     pub units: BTreeMap<String, Unit>,
@@ -249,7 +282,17 @@ fn key_lines(src: &str, raw: &RawSpec) -> BTreeMap<String, usize> {
     put("kit".into(), raw.kit.span());
     put("vdd_v".into(), raw.vdd_v.span());
     put("iref_na".into(), raw.iref_na.span());
-    put("ptat_ratio".into(), raw.ptat_ratio.span());
+    if let Some(r) = &raw.ptat_ratio {
+        put("ptat_ratio".into(), r.span());
+    }
+    if let Some(d) = &raw.delay {
+        put("delay.tpd_ns".into(), d.tpd_ns.span());
+        put("delay.stage_min".into(), d.stage_min.span());
+        put("delay.wire_ff".into(), d.wire_ff.span());
+        put("delay.wire_share".into(), d.wire_share.span());
+        put("delay.load_n".into(), d.load_n.span());
+        put("delay.load_p".into(), d.load_p.span());
+    }
     put("temp_c.min".into(), raw.temp_c.min.span());
     put("temp_c.max".into(), raw.temp_c.max.span());
     if let Some(t) = &raw.null_temp_c {
@@ -319,14 +362,22 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         );
     }
     let iref_na = c.positive(&raw.iref_na, "iref_na")?;
-    let ptat_ratio = c.positive(&raw.ptat_ratio, "ptat_ratio")?;
-    // MN5 sees V_DS = n U_T ln K, the PTAT voltage (Monga and Halonen, section II)
-    if !(ptat_ratio > 1.0) {
-        return c.err(
-            "ptat_ratio",
-            &format!("{ptat_ratio} gives no PTAT voltage, because MN5's V_DS = n U_T ln K is zero at K = 1 and negative below it; give ptat_ratio above 1"),
-        );
-    }
+    let ptat_ratio = match (&raw.ptat_ratio, &raw.delay) {
+        (Some(_), Some(_)) => return c.err("ptat_ratio", "a delay stage ([delay]) has no PTAT pair; leave ptat_ratio out"),
+        (None, None) => bail!("{file}: missing field `ptat_ratio` (the reference's density ratio), and no [delay] table"),
+        (None, Some(_)) => None,
+        (Some(r), None) => {
+            let ptat_ratio = c.positive(r, "ptat_ratio")?;
+            // MN5 sees V_DS = n U_T ln K, the PTAT voltage (Monga and Halonen, section II)
+            if !(ptat_ratio > 1.0) {
+                return c.err(
+                    "ptat_ratio",
+                    &format!("{ptat_ratio} gives no PTAT voltage, because MN5's V_DS = n U_T ln K is zero at K = 1 and negative below it; give ptat_ratio above 1"),
+                );
+            }
+            Some(ptat_ratio)
+        }
+    };
     let (tmin, tmax) = (*raw.temp_c.min.get_ref(), *raw.temp_c.max.get_ref());
     for (v, key) in [(&raw.temp_c.min, "temp_c.min"), (&raw.temp_c.max, "temp_c.max")] {
         if !v.get_ref().is_finite() {
@@ -417,6 +468,31 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         }
         None => Vec::new(),
     };
+    let delay = match &raw.delay {
+        Some(d) => {
+            if raw.solver.is_some() {
+                return c.err("solver", "a delay stage ([delay]) has no [solver] table; its choices are in [delay]");
+            }
+            for (u, key) in [(&d.load_n, "delay.load_n"), (&d.load_p, "delay.load_p")] {
+                if !units.contains_key(u.get_ref()) {
+                    return c.err(key, &format!("no unit `{}` in [unit]", u.get_ref()));
+                }
+            }
+            let share = c.positive(&d.wire_share, "delay.wire_share")?;
+            if !(share < 1.0) {
+                return c.err("delay.wire_share", "must lie between 0 and 1 (a share of the stage delay)");
+            }
+            Some(DelayChoice {
+                tpd_ns: c.positive(&d.tpd_ns, "delay.tpd_ns")?,
+                stage_min: c.count(&d.stage_min, "delay.stage_min")?,
+                wire_ff: c.positive(&d.wire_ff, "delay.wire_ff")?,
+                wire_share: share,
+                load_n: d.load_n.get_ref().clone(),
+                load_p: d.load_p.get_ref().clone(),
+            })
+        }
+        None => None,
+    };
     Ok(Spec {
         name,
         vdd_v,
@@ -424,6 +500,7 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
         temp_min_c: tmin,
         temp_max_c: tmax,
         ptat_ratio,
+        delay,
         null_temp_c,
         units,
         sizing,
@@ -437,6 +514,12 @@ pub fn parse(file: &str, src: &str) -> Result<Spec> {
 }
 
 impl Spec {
+    /// The reference's density ratio. The parser refuses a spec that has
+    /// neither it nor [delay], and only the reference's stages call this.
+    pub fn ptat(&self) -> f64 {
+        self.ptat_ratio.expect("a reference spec carries ptat_ratio")
+    }
+
     /// W/L of a device as drawn: m parallel strings of s units.
     pub fn aspect(&self, dev: &str) -> f64 {
         let sz = &self.sizing[dev];

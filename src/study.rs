@@ -133,7 +133,7 @@ pub fn variant(s: &Spec, c: &Candidate) -> Result<Spec> {
     if (m4 - m4.round()).abs() > 1e-9 {
         bail!("MN4 = {m4} units is not whole for {}", c.describe());
     }
-    d.ptat_ratio = c.ratio;
+    d.ptat_ratio = Some(c.ratio);
     d.null_temp_c = Some(c.t_null);
     let size = |unit: &str, m, s| Size { unit: unit.to_string(), m, s };
     d.sizing.insert("MN3".into(), size(&pair, c.m3, c.n3));

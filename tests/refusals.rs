@@ -77,7 +77,7 @@ fn a_supply_past_the_devices_rating_is_refused() {
 fn a_density_ratio_without_a_ptat_voltage_is_refused() {
     let msg = refused_at("ptat_ratio_one.toml", "ptat_ratio", 15);
     assert!(msg.contains("no PTAT voltage") && msg.contains("above 1"), "{msg}");
-    assert_eq!(accepted("ptat_ratio_just_above_one.toml").ptat_ratio, 1.001);
+    assert_eq!(accepted("ptat_ratio_just_above_one.toml").ptat_ratio, Some(1.001));
     let line = solve_refused("ptat_ratio_one.toml");
     assert!(line.contains("key `ptat_ratio`: 1 gives no PTAT voltage"), "{line}");
 }

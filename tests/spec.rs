@@ -91,7 +91,7 @@ fn a_case_copy_parses_to_its_values() {
     assert_eq!(s.vdd_v, 1.8);
     assert_eq!(s.iref_na, 100.0);
     assert_eq!((s.temp_min_c, s.temp_max_c), (-40.0, 85.0));
-    assert_eq!(s.ptat_ratio, 8.0);
+    assert_eq!(s.ptat_ratio, Some(8.0));
     assert_eq!(s.units.len(), 8);
     assert_eq!(s.units["ps"].flavour, Flavour::Pfet);
     assert_eq!((s.units["ps"].w_um, s.units["ps"].l_um), (0.42, 20.0));

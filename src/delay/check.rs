@@ -1,0 +1,92 @@
+//! The prediction check: the delay model against benches/delay.sp as
+//! signoff simulates it. The delay at tt, 27 °C must lie within `TOL` of the
+//! bench's; every other point is printed beside it.
+
+use anyhow::{bail, Context, Result};
+
+pub const TOL: f64 = 0.15;
+
+/// One point's figures: the stage delay (ns) and the skew (%).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub corner: String,
+    pub temp_c: f64,
+    pub tpd_ns: f64,
+    pub skew_pct: f64,
+}
+
+fn find<'a>(rows: &'a [Row], corner: &str, t: f64) -> Option<&'a Row> {
+    rows.iter().find(|r| r.corner == corner && (r.temp_c - t).abs() < 1e-9)
+}
+
+/// The lines of the comparison at every point predicted, and the misses.
+/// Fails where the bench lacks a predicted point, where tt at 27 °C is
+/// missing, or where a figure is not a finite positive number.
+pub fn hold(pred: &[Row], sim: &[Row]) -> Result<(Vec<String>, Vec<String>)> {
+    if find(pred, "tt", 27.0).is_none() {
+        bail!("no prediction at tt, 27 C");
+    }
+    let (mut lines, mut misses) = (Vec::new(), Vec::new());
+    for p in pred {
+        let s = find(sim, &p.corner, p.temp_c).with_context(|| format!("the bench has no figures at {}, {} C", p.corner, p.temp_c))?;
+        for (what, v) in [("predicted tpd", p.tpd_ns), ("simulated tpd", s.tpd_ns)] {
+            if !(v > 0.0 && v.is_finite()) {
+                bail!("{what} at {}, {} C is not a delay: {v}", p.corner, p.temp_c);
+            }
+        }
+        for (what, v) in [("predicted skew", p.skew_pct), ("simulated skew", s.skew_pct)] {
+            if !(v >= 0.0 && v.is_finite()) {
+                bail!("{what} at {}, {} C is not a skew: {v}", p.corner, p.temp_c);
+            }
+        }
+        let err = p.tpd_ns / s.tpd_ns - 1.0;
+        lines.push(format!(
+            "{} {} C: tpd {:.2} ns predicted, {:.2} ns simulated ({:+.1} %); skew {:.1} % / {:.1} %",
+            p.corner, p.temp_c, p.tpd_ns, s.tpd_ns, err * 100.0, p.skew_pct, s.skew_pct
+        ));
+        if p.corner == "tt" && (p.temp_c - 27.0).abs() < 1e-9 && !(err.abs() <= TOL) {
+            misses.push(format!("tpd at tt, 27 C: {:.2} ns predicted against {:.2} ns simulated, {:+.1} % (limit {} %)", p.tpd_ns, s.tpd_ns, err * 100.0, TOL * 100.0));
+        }
+    }
+    Ok((lines, misses))
+}
+
+/// The rows of `signoff sim CONFIG delay --at temp=...` output: one line a
+/// point, `delay CORNER temp=T: name=value, ...`, with tpd_ns and skew_pct
+/// among the values. Mismatch summaries and row verdicts are passed over; a
+/// point line without its temperature or either figure, a value that is not
+/// a number, a point twice, or no point at all fails.
+pub fn parse_sim(text: &str, what: &str) -> Result<Vec<Row>> {
+    let mut rows: Vec<Row> = Vec::new();
+    for (k, line) in text.lines().enumerate() {
+        let Some(rest) = line.strip_prefix("delay ") else { continue };
+        let bad = |why: &str| anyhow::anyhow!("{what}:{}: {why}: {line}", k + 1);
+        let (head, values) = rest.split_once(": ").ok_or_else(|| bad("not a point line `delay CORNER temp=T: ...`"))?;
+        let head: Vec<&str> = head.split_whitespace().collect();
+        if head.get(1) == Some(&"mismatch") {
+            continue;
+        }
+        let temp = match head.as_slice() {
+            [_, t] => t.strip_prefix("temp=").ok_or_else(|| bad("no temperature (run signoff sim with --at temp=...)"))?,
+            [_] => return Err(bad("no temperature (run signoff sim with --at temp=...)")),
+            _ => return Err(bad("not a point line `delay CORNER temp=T: ...`")),
+        };
+        let temp_c: f64 = temp.parse().ok().filter(|x: &f64| x.is_finite()).ok_or_else(|| bad("the temperature is not a number"))?;
+        let get = |name: &str| -> Result<f64> {
+            let v = values
+                .split(", ")
+                .find_map(|kv| kv.strip_prefix(name).and_then(|x| x.strip_prefix('=')))
+                .ok_or_else(|| bad(&format!("no {name}")))?;
+            v.parse::<f64>().ok().filter(|x| x.is_finite()).ok_or_else(|| bad(&format!("{name} is not a number")))
+        };
+        let row = Row { corner: head[0].to_string(), temp_c, tpd_ns: get("tpd_ns")?, skew_pct: get("skew_pct")? };
+        if find(&rows, &row.corner, row.temp_c).is_some() {
+            return Err(bad("a point twice"));
+        }
+        rows.push(row);
+    }
+    if rows.is_empty() {
+        bail!("{what}: no point of the delay bench");
+    }
+    Ok(rows)
+}
