@@ -120,10 +120,15 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - Each fF on the delay stage's node adds about 11 ns at 100 nA, and 2 fF
        of extracted route fails 45..55 ns.
      - high
-     - Starve N:1 (N ≥ 8) from the bias, keep OUT on li1 and met1, and size
-       the load from ``signoff extract``.
-     - Open, as delay_stage is not built (``delay_stage:*`` in
-       signoff/pending).
+     - The starving devices mirror the 100 nA diodes N:1 upward. The spec
+       refuses ``stage_min`` below 8, and ``ditsize solve`` raises N until
+       2 fF more on every node moves the delay by at most 5 % (N = 9, about
+       56 fF a node). OUT on li1 and met1 and the second pass from
+       ``signoff extract`` wait for the layout (issue 22).
+     - Test ``n_below_eight_is_refused_at_its_key``.
+       ``make BLOCK=delay_stage`` (docs/delay_stage-sizing.md): +4.6 % at
+       N = 9 against +5.3 % at N = 8. The rows stay open until the stage
+       is laid out (``delay_stage:spec:*`` in signoff/pending).
    * - R12
      - One ngspice run per device, length, corner and temperature is about
        240 runs, and a fault in the Rust would rebuild them.
@@ -140,8 +145,12 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - high
      - delay_bias takes a PMOS-diode IBIAS from which 100 nA is drawn, and
        one gating run joins IOUT to IBIAS.
-     - Open until delay_stage is built (``delay_stage:*`` in
-       signoff/pending).
+     - benches/delay.sp draws 100 nA out of IBIAS. benches/joined.sp joins
+       iref100n's IOUT to IBIAS with nothing between them (project row
+       tpd_joined): ``signoff run signoff/delay_stage.toml`` reads
+       48.44 ns at tt, 27 °C on the schematics, against 48.45 ns with the
+       ideal sink, and IBIAS rests at 0.735 V. The row stays open until the
+       stage is laid out (``delay_stage:spec:tpd_joined``).
    * - D2
      - The line row runs at 27 °C only and the tc row at 1.8 V only, so a
        cascode out of saturation at 1.62 V and −40 °C passes both (case 2
@@ -307,8 +316,8 @@ hold IOUT at 0.9 V. An NMOS-diode IBIAS that must be fed 100 nA cannot be
 driven by it, because both pull the node to VSS and the starving devices turn
 off. delay_bias therefore takes a PMOS-diode input from which the current is
 drawn. Its bench sinks 100 nA from IBIAS with an ideal source, and one gating
-run joins IOUT to IBIAS and measures the stage delay with that current. The
-case stays in the reason of ``delay_stage:*`` until delay_stage is built.
+run joins IOUT to IBIAS and measures the stage delay with that current
+(benches/joined.sp, docs/delay_stage.md).
 
 Case 2: low supply and cold together
 ------------------------------------

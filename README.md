@@ -6,8 +6,10 @@ next chip without anyone opening the schematic.
 
 First block: **iref100n**, the self-cascode beta-multiplier of "A Compact
 Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
-section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
-**delay_stage**, a current-starved DLL delay stage.
+section II, Fig. 1, at 100 nA and 1.8 V. Second: **delay_stage**, a
+current-starved DLL delay stage with its bias cell delay_bias, sized from
+the same tables and held on the schematic; it has no layout yet
+(docs/delay_stage.md).
 
 ## The two commands
 
@@ -59,6 +61,9 @@ signoff/iref100n.toml.
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
 | rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
+| capacitance tables | `make tables` (tables/cap_run.sh, one ngspice run a flavour and corner, then `ditsize cap-tables`) | the unit list, tables/cap.sh, the kit's models | build/tables/cap.csv: C_gg and the drain's capacitance of every drawn unit at 0..1.8 V, -40, 27 and 85 °C |
+| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, `ditsize centre`, `ditsize netlist`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for 50 ns at tt, 27 °C, the least predicted skew), the sizing report with the predicted delay at five corners and three temperatures (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage); no layout stage |
+| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, `signoff sim` of benches/delay.sp at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay at tt, 27 °C lies within 15 % of the bench's; every point printed (src/delay/check.rs) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -98,18 +103,20 @@ A spec the block cannot meet is refused at its key, and nothing is written:
 
 ## Not built yet
 
-The symbol, the Verilog-A model, the datasheet and the delay stage.
-signoff/pending lists each, with every row of the specification not yet met.
+The symbol, the Verilog-A model, the datasheet and the delay stage's
+layout. signoff/pending lists each, with every row of the specification not yet met.
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
+    specs/delay_stage.toml     the delay stage's spec: units, [fixed] devices, the [delay] target and choices
+    src/delay/                 the delay stage: topology, netlist, capacitance (the capacitance table), model, solve, check (the model against the bench)
     src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
-    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
+    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs); cap.sh and cap_run.sh (the capacitance runs)
     magic/units.tcl            draws the unit transistors
     benches/                   ngspice decks for sign-off
-    signoff/                   iref100n.toml, the copied limits, pending
-    views/iref100n/            committed views (generated; first line says by what)
+    signoff/                   iref100n.toml, delay_stage.toml, the copied limits, pending
+    views/iref100n/, views/delay_stage/  committed views (generated; first line says by what)
     docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), block status (the review table is doc/design_review.rst)
     tests/                     tests (tests/flow.rs runs tests/cases/iref150n.toml through the flow); tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI

@@ -38,6 +38,16 @@ also measures each unit's mismatch against inversion level (section
   i_f = I_D/I_S, at 10 points a decade from 10⁻³ to 10³). It fails on a
   missing run, a short or garbled table, or a sweep without a plateau or a
   crossing.
+- **Capacitance** (the delay stage's model): tables/cap.sh measures every
+  drawn unit, with the diffusion the netlister gives it, at 0..1.8 V in
+  50 mV steps, at −40, 27 and 85 °C, by a 1 V AC source at 1 MHz: C_gg with
+  drain, source and bulk together, and the drain's capacitance with gate,
+  source and bulk together. One run a flavour and corner (ten runs);
+  `ditsize cap-tables` writes build/tables/cap.csv, whole or not at all. A
+  gate capacitance that is not positive fails. The drain's figure is the
+  kit's C_dd as it stands, which turns slightly negative at 0 V on the long
+  iref100n units (nu, nr, nk, n7m, n7l); the delay stage reads it only on
+  its own units, where it is positive.
 - **Make dependencies** (design review R12): the runs depend on
   build/tables/units.txt, tables/deck.sh, tables/run.sh and
   tables/spiceinit, never on the binary. The specs are a prerequisite of the
@@ -64,7 +74,11 @@ V_P = (V_G − V_T0)/n.
 1. gm/ID = d ln I_D / dV_GS, by central differences on the 2 mV grid.
 2. In weak inversion gm/ID = 1/(nφt) at any V_DS. Leakage lowers gm/ID at the
    bottom of the sweep and inversion lowers it at the top, so the plateau is
-   the sweep's largest gm/ID: n = 1/(φt·max gm/ID).
+   the sweep's largest gm/ID: n = 1/(φt·max gm/ID). A short device with a
+   low threshold (the delay stage's inverter PMOS dpi, 1.68/0.15 µm, which
+   carries about 26 pA at V_GS = 0 at tt, 22.5 °C) is in weak inversion from
+   the first point, so its gm/ID only falls and the plateau is taken at that
+   point. A largest value at the top of the sweep still fails.
 3. At V_DS = φt/2, i_f = 3 is where V_G = V_T0, since F(3) = 0. There i_r
    solves F(i_r) = −1/2, so i_r = 2.1196 and
    gm/ID = (2/(nφt))·(√(1+i_f) − √(1+i_r))/(i_f − i_r) = 0.5310/(nφt).
