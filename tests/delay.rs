@@ -247,3 +247,54 @@ fn the_bench_output_is_read_and_a_garbled_one_fails() {
         assert!(msg.contains(why), "{why}: {msg}");
     }
 }
+
+// MODEL
+
+#[test]
+fn the_skew_is_the_same_in_either_order() {
+    use ditsize::delay::model::Delay;
+    let (a, b) = (Delay { tplh: 40e-9, tphl: 50e-9 }, Delay { tplh: 50e-9, tphl: 40e-9 });
+    assert!((a.skew_pct() - 100.0 / 4.5).abs() < 1e-9 && (b.skew_pct() - a.skew_pct()).abs() < 1e-12);
+    assert!((a.tpd() - 45e-9).abs() < 1e-18);
+}
+
+/// The model on the tables that `make tables` builds: the stage starves at
+/// N times the bias current, and one more load unit slows it.
+#[test]
+fn the_model_starves_at_n_times_the_bias_and_slows_with_its_load() {
+    use ditsize::delay::model::{Chain, Drawing, Load};
+    let s = sized(&root().join("specs/delay_stage.toml"));
+    let mut tab = ditsize::model::Tables::load(&root().join("build/tables")).expect("build/tables (make tables)");
+    let caps = CapTable::load(&root().join("build/tables")).expect("build/tables/cap.csv (make tables)");
+    let d = Drawing::of(&s, 8).unwrap();
+    delay::solve::load_units(&mut tab, &d).unwrap();
+    let tt = Chain::new(&s, &tab, &caps, &d, "tt", 27.0).unwrap();
+    let (i_n, i_p) = tt.starved();
+    for i in [i_n, i_p] {
+        assert!((i / 800e-9 - 1.0).abs() < 0.1, "starved at {i:e} A against 8 x 100 nA");
+    }
+    let load = Load { mcn: 14, mcp: 6, wire_f: 0.0 };
+    let (a, b) = (tt.delay(&load).unwrap(), tt.delay(&Load { mcn: 15, ..load }).unwrap());
+    assert!(b.tpd() > a.tpd() && a.tpd() > 10e-9 && a.tpd() < 200e-9, "{a:?} {b:?}");
+}
+
+#[test]
+fn the_op_holds_within_fifty_millivolts_and_misses_just_past_it() {
+    let sim = check::Op { vbn: 0.56, vbp: 0.83, trip: 1.02 };
+    for (d, miss) in [(0.0499, false), (0.0501, true), (-0.0499, false), (-0.0501, true)] {
+        let (lines, misses) = check::hold_op(&check::Op { trip: 1.02 + d, ..sim }, &sim);
+        assert_eq!((lines.len(), misses.len() == 1), (3, miss), "{d}: {misses:?}");
+        let (_, misses) = check::hold_op(&check::Op { vbn: 0.56 + d, ..sim }, &sim);
+        assert_eq!(misses.len() == 1, miss, "{d}");
+    }
+    assert_eq!(check::hold_op(&check::Op { vbp: f64::NAN, ..sim }, &sim).1.len(), 1, "a NaN is a miss");
+}
+
+#[test]
+fn the_op_log_is_read_and_a_missing_or_garbled_value_fails() {
+    let log = "banner\nop vbn = 5.597e-01\nop vbp = 0.8273\nop trip = 1.0224\n";
+    assert_eq!(check::parse_op(log).unwrap(), check::Op { vbn: 0.5597, vbp: 0.8273, trip: 1.0224 });
+    assert!(check::parse_op(&log.replace("op trip = 1.0224\n", "")).is_err());
+    assert!(check::parse_op(&log.replace("0.8273", "nan")).is_err());
+    assert!(check::parse_op(&log.replace("0.8273", "x")).is_err());
+}

@@ -63,7 +63,7 @@ signoff/iref100n.toml.
 | rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
 | capacitance tables | `make tables` (tables/cap_run.sh, one ngspice run a flavour and corner, then `ditsize cap-tables`) | the unit list, tables/cap.sh, the kit's models | build/tables/cap.csv: C_gg and the drain's capacitance of every drawn unit at 0..1.8 V, -40, 27 and 85 °C |
 | delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, `ditsize centre`, `ditsize netlist`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for 50 ns at tt, 27 °C, the least predicted skew), the sizing report with the predicted delay at five corners and three temperatures (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage); no layout stage |
-| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, `signoff sim` of benches/delay.sp at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay at tt, 27 °C lies within 15 % of the bench's; every point printed (src/delay/check.rs) |
+| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, `signoff sim` of benches/delay.sp at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay at tt, 27 °C lies within 15 % of the bench's, and VBN, VBP and the inverter's trip point within 50 mV of one ngspice op; every point printed (src/delay/check.rs) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code

@@ -102,6 +102,11 @@ within 15 % of the model's. The other points are printed.
 | tt | −40 | 43.24 | 42.36 | +2.1 % | 16.7 | 3.7 |
 | tt | 85 | 57.79 | 54.09 | +6.8 % | 20.9 | 13.9 |
 
+The same command holds the model's bias lines and the inverter's trip
+point (one stage with OUT on IN) against one ngspice op of the netlist at
+tt, 27 °C, within 50 mV: VBN 0.5597 V against 0.5598 V, VBP 0.8273 V
+against 0.8273 V, trip point 1.0449 V against 1.0224 V.
+
 The delay holds within 7 % everywhere. The skew does not. The model puts
 the same signs on the corners, but up to 13 points too far apart, so the
 load split it chooses against skew is only roughly balanced.
