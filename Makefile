@@ -17,6 +17,15 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
+# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): its
+# sizing comes from `ditsize solve` alone, and it has no layout yet. Set
+# here, ahead of the rules whose prerequisites name it.
+DELAY_SPEC := $(shell grep -qs '^\[delay\]' $(SPEC) && echo yes)
+ifeq ($(DELAY_SPEC),yes)
+LAYOUT_STAGES :=
+endif
+LAYOUT_STAGES ?= assemble
+
 .PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check views signoff test clean
 .DELETE_ON_ERROR:
 
@@ -172,13 +181,6 @@ clean:
 	rm -rf build
 
 # DELAY STAGE
-# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): its
-# sizing comes from `ditsize solve` alone, and it has no layout yet.
-DELAY_SPEC := $(shell grep -qs '^\[delay\]' $(SPEC) && echo yes)
-ifeq ($(DELAY_SPEC),yes)
-LAYOUT_STAGES :=
-endif
-LAYOUT_STAGES ?= assemble
 
 # capacitance tables: ten ngspice runs (nfet, pfet x five corners), C_gg and
 # the drain's capacitance of every drawn unit against bias at -40, 27 and 85 C
