@@ -19,11 +19,20 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
+# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): its
+# sizing comes from `ditsize solve` alone, and it has no layout yet. Set
+# here, ahead of the rules whose prerequisites name it.
+DELAY_SPEC := $(shell grep -qs '^\[delay\]' $(SPEC) && echo yes)
+ifeq ($(DELAY_SPEC),yes)
+LAYOUT_STAGES :=
+endif
+LAYOUT_STAGES ?= assemble
+
 .PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check characterise model-check views signoff test clean
 .DELETE_ON_ERROR:
 
 all:
-	@start=$$(date +%s); $(MAKE) --no-print-directory netlist assemble && \
+	@start=$$(date +%s); $(MAKE) --no-print-directory netlist $(LAYOUT_STAGES) && \
 	echo "make: wall time $$(( $$(date +%s) - start )) s"
 
 bin: $(BIN)
@@ -84,12 +93,14 @@ $(SIZING) $(REPORT) &: $(SOLVED)
 # netlist: the schematic/LVS netlist, the ngspice netlist, the unit list and
 # the xschem symbol, whose pins are the LVS netlist's ports
 NETLISTS := build/views/$(BLOCK)/$(BLOCK).spice build/$(BLOCK)/$(BLOCK).ngspice.spice build/$(BLOCK)/units.txt
-SYMBOL   := build/views/$(BLOCK)/$(BLOCK).sym
+SYMBOL   := $(if $(DELAY_SPEC),,build/views/$(BLOCK)/$(BLOCK).sym)
 netlist: $(NETLISTS) $(SYMBOL)
 $(NETLISTS) &: $(SPEC) $(SIZING) $(BIN)
 	$(BIN) netlist $(SPEC) --sizing $(SIZING)
+ifneq ($(DELAY_SPEC),yes)
 $(SYMBOL): $(NETLISTS)
 	$(BIN) symbol $(SPEC)
+endif
 
 # units: one GDS a unit transistor, drawn by the kit's device generator
 UNITS := build/$(BLOCK)/units
@@ -181,12 +192,12 @@ $(MODEL): $(CHAR_NETLIST) $(BIN)
 model-check: $(MODEL)
 	$(BIN) model-check $(SPEC) --netlist $(CHAR_NETLIST) --va $(MODEL) --values build/signoff/$(BLOCK)/spec/values.csv
 
-views: netlist assemble $(REPORT)
+views: netlist $(LAYOUT_STAGES) $(REPORT)
 	mkdir -p views/$(BLOCK)
 	cp build/views/$(BLOCK)/* views/$(BLOCK)/
 	cp $(REPORT) docs/$(BLOCK)-sizing.md
 
-signoff: netlist assemble $(MODEL)
+signoff: netlist $(LAYOUT_STAGES) $(if $(DELAY_SPEC),,$(MODEL))
 	signoff run signoff/$(BLOCK).toml
 
 # the second spec's run through the flow (tests/flow.rs) prints its figures
@@ -236,3 +247,37 @@ psrr-noise:
 CROSSING_JOBS ?= 3
 crossings:
 	benches/crossings.sh $(BLOCK) $(CROSSING_JOBS)
+
+# DELAY STAGE
+
+# capacitance tables: ten ngspice runs (nfet, pfet x five corners), C_gg and
+# the drain's capacitance of every drawn unit against bias at -40, 27 and 85 C
+# (tables/cap.sh); `ditsize cap-tables` gathers them into build/tables/cap.csv
+CAP_RUNS := $(foreach f,nfet pfet,$(foreach c,tt ss ff sf fs,build/tables/cap/$(f)_$(c)/.done))
+CAP_CSV  := build/tables/cap.csv
+build/tables/cap/%/.done: $(TABLE_UNITS) tables/cap.sh tables/cap_run.sh tables/spiceinit
+	tables/cap_run.sh $* $(TABLE_UNITS)
+cap-runs: $(CAP_RUNS)
+$(CAP_CSV): $(CAP_RUNS) $(BIN)
+	$(BIN) cap-tables
+tables: $(CAP_CSV)
+.PHONY: cap-runs
+test: $(CAP_CSV)
+ifeq ($(DELAY_SPEC),yes)
+$(SOLVED): $(CAP_CSV)
+endif
+
+# the delay model against benches/delay.sp (own check): signoff simulates
+# the bench on the committed schematic at the five corners at 27 C and at tt
+# at -40 and 85 C; a row it misses there is a result, any other failure is not
+DELAY_SIM := build/$(BLOCK)/delay-sim
+$(DELAY_SIM)/.done: $(NETLISTS) signoff/$(BLOCK).toml benches/delay.sp
+	rm -rf $(DELAY_SIM) && mkdir -p $(DELAY_SIM)
+	signoff sim signoff/$(BLOCK).toml delay --schematic --samples 0 --at temp=27 -j $(JOBS) > $(DELAY_SIM)/corners.txt || \
+	  grep -q '^row [a-z_]*, missed on the schematic' $(DELAY_SIM)/corners.txt
+	signoff sim signoff/$(BLOCK).toml delay --schematic --samples 0 --corner tt --at temp=-40,85 -j $(JOBS) > $(DELAY_SIM)/temps.txt || \
+	  grep -q '^row [a-z_]*, missed on the schematic' $(DELAY_SIM)/temps.txt
+	@touch $@
+delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(DELAY_SIM)/.done $(BIN)
+	$(BIN) delay-predict $(SPEC) --sizing $(SIZING) --sim $(DELAY_SIM)/corners.txt --sim $(DELAY_SIM)/temps.txt
+.PHONY: delay-predict

@@ -5,6 +5,7 @@ pub mod budget;
 pub mod characterise;
 pub mod circuit;
 pub mod datasheet;
+pub mod delay;
 pub mod example;
 pub mod extraction;
 pub mod files;

@@ -6,8 +6,10 @@ next chip without anyone opening the schematic.
 
 First block: **iref100n**, the self-cascode beta-multiplier of "A Compact
 Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
-section II, Fig. 1, at 100 nA and 1.8 V. Second (not built yet):
-**delay_stage**, a current-starved DLL delay stage.
+section II, Fig. 1, at 100 nA and 1.8 V. Second: **delay_stage**, a
+current-starved DLL delay stage with its bias cell delay_bias, sized from
+the same tables and held on the schematic; it has no layout yet
+(docs/delay_stage.md).
 
 ## Datasheet
 
@@ -74,6 +76,9 @@ signoff/iref100n.toml.
 | datasheet | `make datasheet` (KLayout's Python for the layout picture, then `ditsize datasheet specs/iref100n.toml`), after `make signoff` | build/signoff/iref100n/report.json, spec/values.csv and the benches' sweeps in the run's folders, build/gds/iref100n.gds, docs/iref100n-crossings.csv, signoff/pending | docs/iref100n-datasheet.md and docs/iref100n-datasheet/ (five SVG plots and layout.png); `make datasheet-check` regenerates them into build/iref100n/datasheet and holds them against the committed ones |
 | psrr-noise | `make psrr-noise` | an op dump of the schematic (benches/opdump.sp), the extracted netlist, the run's values.csv | the hand estimates of PSRR and noise at 1 kHz (docs/iref100n-psrr-noise.md); exit 1 unless each is within 2x of the run's psrr_1k and noise_1k at tt |
 | crossings | `make crossings` (benches/crossings.sh), not run by CI | the extracted top cell | the op and line benches at the crossings of process, temperature and supply: docs/iref100n-crossings.csv |
+| capacitance tables | `make tables` (tables/cap_run.sh, one ngspice run a flavour and corner, then `ditsize cap-tables`) | the unit list, tables/cap.sh, the kit's models | build/tables/cap.csv: C_gg and the drain's capacitance of every drawn unit at 0..1.8 V, -40, 27 and 85 °C |
+| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, `ditsize centre`, `ditsize netlist`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for 50 ns at tt, 27 °C, the least predicted skew), the sizing report with the predicted delay at five corners and three temperatures (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage); no layout stage |
+| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, `signoff sim` of benches/delay.sp at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay at tt, 27 °C lies within 15 % of the bench's, and VBN, VBP and the inverter's trip point within 50 mV of one ngspice op; every point printed (src/delay/check.rs) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -125,19 +130,21 @@ about 1.2 V without modelling the start-up.
 
 ## Not built yet
 
-The delay stage. signoff/pending lists it, with every row of the
+The delay stage's layout. signoff/pending lists it, with every row of the
 specification not yet met.
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
+    specs/delay_stage.toml     the delay stage's spec: units, [fixed] devices, the [delay] target and choices
+    src/delay/                 the delay stage: topology, netlist, capacitance (the capacitance table), model, solve, check (the model against the bench)
     src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), datasheet, page and plots (the datasheet), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
-    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs)
+    tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs); cap.sh and cap_run.sh (the capacitance runs)
     magic/units.tcl            draws the unit transistors
     klayout/layout_png.py      draws the top cell's picture for the datasheet
     benches/                   ngspice decks for sign-off
-    signoff/                   iref100n.toml, the copied limits, pending
-    views/iref100n/            committed views (generated; first line says by what)
+    signoff/                   iref100n.toml, delay_stage.toml, the copied limits, pending
+    views/iref100n/, views/delay_stage/  committed views (generated; first line says by what)
     docs/                      first sizing, start-up, tables, worked example, solver, sizing report (generated), block status (the review table is doc/design_review.rst)
     tests/                     tests (tests/flow.rs runs tests/cases/iref150n.toml through the flow); tests/cases/ inputs written here; tests/faults/ deliberate test bugs
     .ci/run                    CI
