@@ -193,7 +193,7 @@ fn c_gg_of_the_load_unit_meets_the_hand_figure() {
     let hand = cox * u.w_um * u.l_um * 1e-12;
     let tab = CapTable::load(&root().join("build/tables")).expect("build/tables/cap.csv (make tables)");
     let table = tab.cgg("dnc", "tt", 27.0, 1.8).unwrap();
-    println!("C_gg of dnc at 1.8 V, tt, 27 C: {:.3} fF in the table, {:.3} fF by hand (tox {tox:e} m)", table * 1e15, hand * 1e15);
+    println!("C_gg of dnc at 1.8 V, tt, 27 C: {:.3} fF in the table, {:.3} fF from the kit's tox ({tox:e} m)", table * 1e15, hand * 1e15);
     assert!((table / hand - 1.0).abs() <= 0.2, "{table:e} against {hand:e}");
 }
 

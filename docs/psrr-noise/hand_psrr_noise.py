@@ -25,7 +25,7 @@ import tempfile
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "startup"))
-from hand_tau import read_log, stack  # noqa: E402
+from hand_tau import read_log, stack, stack_current  # noqa: E402
 
 F = 1e3
 Q = 1.602176634e-19
@@ -43,31 +43,6 @@ GROUPS = [
     ("VG", ("MN6A", "MN6B", "MN7")),
 ]
 OUTPUT = ("MNO", "MNOC")
-
-
-def stack_solve(ch, gate_dv, top_dv, noise_stage=None):
-    """terminal current of a series stack (rail at 0 V) for gate-node steps, a top step,
-    or a unit current across one stage's channel (noise_stage)"""
-    G = [(sum(u["gm"] * gate_dv.get(u["g"], 0.0) for u in st) + (1.0 if k == noise_stage else 0.0),
-          sum(u["gm"] + u["gds"] + u["gmbs"] for u in st),
-          sum(u["gds"] for u in st)) for k, st in enumerate(ch)]
-    n = len(ch)
-    if n == 1:
-        return G[0][0] + G[0][2] * top_dv
-    A = np.zeros((n - 1, n - 1))
-    rhs = np.zeros(n - 1)
-    for i in range(1, n):
-        (al, sl, dl), (ah, sh, dh) = G[i - 1], G[i]
-        r = i - 1
-        A[r, r] += dl + sh
-        if i >= 2:
-            A[r, i - 2] -= sl
-        if i + 1 <= n - 1:
-            A[r, i] -= dh
-        rhs[r] = ah - al + (dh * top_dv if i + 1 == n else 0.0)
-    v = np.linalg.solve(A, rhs)
-    a, s, d = G[-1]
-    return a - s * v[-1] + d * top_dv
 
 
 def drawings(netlist):
@@ -189,19 +164,19 @@ def main(log, extracted, schematic, values):
     c_gnd = {n: gate[(n, "gnd")] + cap[(n, "gnd")] for n in NODES}
 
     # CONDUCTANCES (hand_tau.py's, and the mirrors' output conductances)
-    gP = stack_solve(stack(devs, "MPB", "MPBC"), {"VP": 1.0}, 1.0)
-    gA = stack_solve(stack(devs, "MPA", "MPAC"), {"VP": 1.0}, 0.0)
-    gC = stack_solve(stack(devs, "MPC", "MPCC"), {"VP": 1.0}, 0.0)
-    goA = stack_solve(stack(devs, "MPA", "MPAC"), {}, 1.0)
-    goC = stack_solve(stack(devs, "MPC", "MPCC"), {}, 1.0)
-    gN = stack_solve(stack(devs, "MN3"), {"VN": 1.0}, 1.0)
-    gG = stack_solve(stack(devs, "MN6A", "MN6B", "MN7"), {"VG": 1.0}, 1.0)
+    gP = stack_current(stack(devs, "MPB", "MPBC"), {"VP": 1.0}, 1.0)
+    gA = stack_current(stack(devs, "MPA", "MPAC"), {"VP": 1.0}, 0.0)
+    gC = stack_current(stack(devs, "MPC", "MPCC"), {"VP": 1.0}, 0.0)
+    goA = stack_current(stack(devs, "MPA", "MPAC"), {}, 1.0)
+    goC = stack_current(stack(devs, "MPC", "MPCC"), {}, 1.0)
+    gN = stack_current(stack(devs, "MN3"), {"VN": 1.0}, 1.0)
+    gG = stack_current(stack(devs, "MN6A", "MN6B", "MN7"), {"VG": 1.0}, 1.0)
     chB = stack(devs, "MN5A", "MN5B", "MN4", "MN2")
-    aN = stack_solve(chB, {"VN": 1.0}, 0.0)
-    aG = stack_solve(chB, {"VG": 1.0}, 0.0)
+    aN = stack_current(chB, {"VN": 1.0}, 0.0)
+    aG = stack_current(chB, {"VG": 1.0}, 0.0)
     chO = stack(devs, *OUTPUT)
-    oN = stack_solve(chO, {"VN": 1.0}, 0.0)
-    oG = stack_solve(chO, {"VG": 1.0}, 0.0)
+    oN = stack_current(chO, {"VN": 1.0}, 0.0)
+    oG = stack_current(chO, {"VG": 1.0}, 0.0)
 
     def solve(freq_s, rhs):
         Y = np.array([
@@ -238,7 +213,7 @@ def main(log, extracted, schematic, values):
             rhs = [1.0 if n == node else 0.0 for n in NODES]
             h = abs(solve(s, rhs))
         for j, st in enumerate(ch):
-            t = stack_solve(ch, {}, 0.0, noise_stage=j)
+            t = stack_current(ch, {}, 0.0, noise_stage=j)
             name = st[0]["dev"]
             flicker = sum(u["gm"] ** 2 * unit[u["dev"]] for u in st)
             thermal = sum(2 * K * T * (u["gm"] + 2 * u["gds"] + u["gmbs"]) for u in st)

@@ -103,12 +103,13 @@ def stack(devs, *names):
     return ch
 
 
-def stack_current(ch, gate_dv, top_dv):
-    """small-signal current of a series stack (rail at 0 V) for gate-node steps and a top-drain step"""
+def stack_current(ch, gate_dv, top_dv, noise_stage=None):
+    """small-signal current of a series stack (rail at 0 V) for gate-node steps and a top-drain step,
+    or for a unit current across one stage's channel (noise_stage)"""
     # stage k: i_k = a_k - s_k v_(k-1) + d_k v_k, a = sum gm dVg, s = sum(gm + gds + gmbs), d = sum gds
-    G = [(sum(u["gm"] * gate_dv.get(u["g"], 0.0) for u in st),
+    G = [(sum(u["gm"] * gate_dv.get(u["g"], 0.0) for u in st) + (1.0 if k == noise_stage else 0.0),
           sum(u["gm"] + u["gds"] + u["gmbs"] for u in st),
-          sum(u["gds"] for u in st)) for st in ch]
+          sum(u["gds"] for u in st)) for k, st in enumerate(ch)]
     n = len(ch)
     if n == 1:
         return G[0][0] + G[0][2] * top_dv

@@ -87,5 +87,6 @@ the last whole sign-off run (build/signoff/iref100n/spec/values.csv).
 
 The points are held within 2 %. Four of the five box points are points of
 the fit, so they mostly test the writer and the compiler. The figures at
-27 °C and the 0.3 V point lie off the grid. tests/characterise.rs works
-one point, 85 °C and 1.98 V, from the printed coefficients by hand.
+27 °C and the 0.3 V point lie off the grid. A comment in
+tests/characterise.rs works one point, 85 °C and 1.98 V, from the printed
+coefficients, and the test holds the committed model to it.

@@ -110,7 +110,7 @@ signoff's R/C extraction of the top cell (`signoff extract` in `make
 rc-check`) gives each rail a dense network: 169 276 resistors on the
 present layout (211 480 among 3885 nodes on the layout before the
 TC-under-mismatch change, where Magic's own output held 123 054). On the layout before the re-arm (220 974 resistors) signoff's op
-deck, run by hand with `.option klu` added, took 204 s (1858 gmin steps, 5664 equations, 931 350 matrix
+deck, run outside signoff with `.option klu` added, took 204 s (1858 gmin steps, 5664 equations, 931 350 matrix
 entries) and a 1 ms start-up transient about 13 min, so the benches run on
 the C extraction. `make rc-check` stands in. It extracts the top cell both
 ways with `signoff extract` and runs one op at tt, 27 °C, 1.8 V on each,
