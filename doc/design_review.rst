@@ -132,7 +132,7 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        refuses ``stage_min`` below 8, and ``ditsize solve`` raises N until
        2 fF more on every node moves the delay by at most 5 % (N = 9, about
        56 fF a node). OUT on li1 and met1 and the second pass from
-       ``signoff extract`` wait for the layout (issue 22).
+       ``signoff extract`` wait for the stage's layout.
      - Test ``n_below_eight_is_refused_at_its_key``.
        ``make BLOCK=delay_stage`` (docs/delay_stage-sizing.md): +4.6 % at
        N = 9 against +5.3 % at N = 8. The rows stay open until the stage

@@ -156,5 +156,5 @@ schematic alone, and its layout signs off in signoff/iref100n.toml.
   gave 5.2 %, but their larger V_DSsat left the starving devices short of
   headroom at −40 °C (the skew reached 63 % at sf in a direct ngspice
   sweep), so the short units stayed.
-- Layout. Issue 22 draws the stage. After that the load is to be sized a
-  second time with the node capacitance from `signoff extract` (R11).
+- Layout. The stage and its bias cell are not drawn yet. Once they are, the
+  load is to be sized a second time with the node capacitance from `signoff extract` (R11).
