@@ -145,8 +145,8 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        in ``.control``. The runs depend on their scripts and the unit list
        alone.
      - In the clean-clone CI run of c69259d on two cores, each nfet table
-       run took 344..447 s (27 nfet units and strings, 11 temperatures),
-       each pfet run 11..12 s, the mismatch runs 109 and 46 s and the
+       run took 344..447 s (30 nfet units and strings, 11 temperatures),
+       each pfet run (6 units) 11..12 s, the mismatch runs 109 and 46 s and the
        capacitance runs 5..8 s; ``make clean all`` took 1161 s.
        ``touch src/uicm.rs && make -n tables`` lists no table run, and
        every ``[[fault]]`` builds its smallest target.
