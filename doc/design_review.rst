@@ -147,7 +147,11 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - In the clean-clone CI run of c69259d on two cores, each nfet table
        run took 344..447 s (30 nfet units and strings, 11 temperatures),
        each pfet run (6 units) 11..12 s, the mismatch runs 109 and 46 s and the
-       capacitance runs 5..8 s; ``make clean all`` took 1161 s.
+       capacitance runs 5..8 s; ``make clean all`` took 1161 s. The
+       strings of the study's bias units n7m and n7l were then left out of
+       the tables (specs/iref100n.toml, ``[study]``): run side by side on
+       one core each, the nfet tt deck without them swept 6 temperatures in
+       the time the full deck swept 2.
        ``touch src/uicm.rs && make -n tables`` lists no table run, and
        every ``[[fault]]`` builds its smallest target.
    * - D1

@@ -65,7 +65,7 @@ signoff/iref100n.toml.
 | solve | `ditsize solve specs/iref100n.toml` | spec (its `[fixed]` and `[solver]`), tables | build/iref100n/solve.toml (MN3, MN4 and MNO from the spec's inversion level, density ratio and MN3's area in units, `pair_units`; the triode unit's length and MN7 that null Iref's slope and meet Iref in the table model), build/iref100n/solve.md (docs/iref100n-solver.md) |
 | centre | `ditsize centre specs/iref100n.toml` | spec, solve.toml, tables | one ngspice op at tt, 27 C; the length re-solved once with the measured ratio: build/iref100n/sizing.toml (the netlister and the tiler read it), the sizing report build/views/iref100n/iref100n-sizing.md (each device's drawing, V_DS5 against the op, region margins at 1.62 V, -40 and 85 C, Idd at 85 C, eq. (13) beside the model); exit 1 on a device out of its region |
 | predict | `make predict` | sizing, tables | the model's Iref(T) against an ngspice sweep (Iref 25 %, box TC and signed ends 2x), at the sizing and with S7 x 1.3 |
-| study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search of 108 candidates of the spec's choices, with fs kept out of the ranking and the choice (docs/attempts/tc_stretch.md says what that means for the chosen sizing); not run by CI |
+| study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search over the spec's choices (36 candidates with the one bias unit that `[study]` now names, 108 with n7m and n7l added back), with fs kept out of the ranking and the choice (docs/attempts/tc_stretch.md says what that means for the chosen sizing); not run by CI |
 | budget | `make budget` (`ditsize budget specs/iref100n.toml --sizing build/iref100n/sizing.toml --mc build/iref100n/mc300.txt --mc-tc build/iref100n/mctc60`) | sizing, tables (mismatch.csv), signoff's 300-sample Monte Carlo of the op bench and 60-sample Monte Carlo of the tc bench (seed 1) | docs/iref100n-mismatch.md: sigma(V_GS), sensitivity, contribution, share and area a device and source, for Iref and for the tilt of Iref(T), and the box TC's spread that the tilt gives; exit 1 unless each total is within 1.5x of its Monte Carlo and each budget's two largest sensitivities within 20 % of ngspice (ops, and temperature sweeps, with a 1 mV gate source) |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
 | check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
