@@ -19,14 +19,20 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/
 SOURCES  := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 ARRAYS   := $(BLOCK)_pmir $(BLOCK)_start $(BLOCK)_ptat $(BLOCK)_sc
 
-# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): its
-# sizing comes from `ditsize solve` alone, and it has no layout yet. Set
-# here, ahead of the rules whose prerequisites name it.
+# A spec with a [delay] table is a delay stage (specs/delay_stage.toml): two
+# top cells, the stage and its bias cell, each a column of arrays; the layout
+# check holds the matched arrays, not the compact inverter and load (inv).
+# Set here, ahead of the rules whose prerequisites name it.
 DELAY_SPEC := $(shell grep -qs '^\[delay\]' $(SPEC) && echo yes)
 ifeq ($(DELAY_SPEC),yes)
-LAYOUT_STAGES :=
+BIAS    := $(if $(filter %_stage,$(BLOCK)),$(BLOCK:_stage=_bias),$(BLOCK)_bias)
+ARRAYS  := $(BLOCK)_sp $(BLOCK)_inv $(BLOCK)_sn $(BIAS)_p $(BIAS)_n
+TOPS    := $(BLOCK) $(BIAS)
+CHECKED := $(foreach c,$(BLOCK)_sp $(BLOCK)_sn $(BIAS)_p $(BIAS)_n,build/gds/$(c).gds)
 endif
-LAYOUT_STAGES ?= assemble
+TOPS    ?= $(BLOCK)
+CHECKED ?= $(ARRAYS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
+LAYOUT_STAGES := assemble
 
 .PHONY: all bin solve netlist units tile assemble tables table-runs mismatch-runs check-layout predict budget study rc-check characterise model-check views signoff test clean
 .DELETE_ON_ERROR:
@@ -87,8 +93,15 @@ REPORT := build/views/$(BLOCK)/$(BLOCK)-sizing.md
 solve: $(SIZING)
 $(SOLVED): $(SPEC) $(TABLE_CSV) $(BIN)
 	$(BIN) solve $(SPEC)
+# a delay stage's load is re-fitted to its extracted wiring (flow/passes.sh)
+PASSES := 4
+ifeq ($(DELAY_SPEC),yes)
+$(SIZING) $(REPORT) &: $(SOLVED) flow/passes.sh magic/units.tcl signoff/$(BLOCK).toml
+	flow/passes.sh $(BLOCK) $(SPEC) $(PASSES)
+else
 $(SIZING) $(REPORT) &: $(SOLVED)
 	$(BIN) centre $(SPEC)
+endif
 
 # netlist: the schematic/LVS netlist, the ngspice netlist, the unit list and
 # the xschem symbol, whose pins are the LVS netlist's ports
@@ -117,13 +130,13 @@ $(TILED) &: $(UNITS)/.drawn $(SPEC) $(SIZING) $(BIN)
 	$(BIN) tile $(SPEC) --sizing $(SIZING)
 
 # assemble: the top cell from the arrays' GDS and LEF
-TOP := build/gds/$(BLOCK).gds build/views/$(BLOCK)/$(BLOCK).lef
+TOP := $(TOPS:%=build/gds/%.gds) $(TOPS:%=build/views/$(BLOCK)/%.lef)
 assemble: $(TOP)
 $(TOP) &: $(TILED) $(SPEC) $(BIN)
 	$(BIN) assemble $(SPEC)
 
 check-layout: $(TILED) $(TOP)
-	$(BIN) check-layout $(ARRAYS:%=build/gds/%.gds) build/gds/$(BLOCK).gds
+	$(BIN) check-layout $(CHECKED)
 
 # the solver's model against an ngspice sweep of the netlist (own check)
 predict: $(SIZING) $(TABLE_CSV) $(BIN)

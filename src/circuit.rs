@@ -100,6 +100,9 @@ pub struct Group {
     pub devices: &'static [&'static str],
     /// most units in a row before the tiler starts another row
     pub max_cols: usize,
+    /// dummy rows above and below each unit kind and a dummy at each row end;
+    /// false for a compact group whose devices match nothing
+    pub dummies: bool,
 }
 
 /// A cell of the block: one group, or groups stacked in one column (the
@@ -133,6 +136,7 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VDD", "VP", "VN", "VG"],
             devices: &["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC"],
             max_cols: 8,
+            dummies: true,
         }],
     },
     Array {
@@ -144,6 +148,7 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
             devices: &["MN1", "MN3", "MN2", "MN4", "MNOC", "MNO"],
             max_cols: 8,
+            dummies: true,
         }],
     },
     Array {
@@ -155,6 +160,7 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VSS", "VG", "X5"],
             devices: &["MN5b", "MN5a", "MN7", "MN6b", "MN6a"],
             max_cols: 8,
+            dummies: true,
         }],
     },
     // MS1's gate is VSS inside a VDD ring, MS4 and MS6 sit in a ring of
@@ -164,14 +170,15 @@ pub const ARRAYS: &[Array] = &[
         part: "start",
         ports: &["VDD", "VSS", "X", "VN", "VP", "M", "G"],
         groups: &[
-            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
-            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS4", "MS6"], max_cols: 4 },
+            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4, dummies: true },
+            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS4", "MS6"], max_cols: 4, dummies: true },
             Group {
                 flavour: Flavour::Nfet,
                 rail: "VSS",
                 ports: &["VSS", "X", "VN", "VP", "M", "G"],
                 devices: &["MS2", "MS3", "MS5", "MS7", "MS8", "MS9"],
                 max_cols: 8,
+                dummies: true,
             },
         ],
     },
@@ -214,7 +221,12 @@ pub fn stage_net(dev: &str, k: u32) -> String {
 /// Expands a device into its units: stage 1 sits at the source, stage s at
 /// the drain; the m strings share their stage nodes.
 pub fn units_of(spec: &Spec, name: &str) -> Vec<UnitInst> {
-    let d = device(name);
+    expand(spec, device(name))
+}
+
+/// A device of any topology as its units, named and joined as `units_of` does.
+pub fn expand(spec: &Spec, d: &'static Device) -> Vec<UnitInst> {
+    let name = d.name;
     let sz = &spec.sizing[name];
     let mut out = Vec::new();
     for k in 1..=sz.s {

@@ -32,12 +32,14 @@ fn contact_centres(a: i32, b: i32) -> Vec<i32> {
 fn magic_unit(flavour: Flavour, w: i32, l: i32) -> Vec<(Layer, Rect)> {
     let oy = -155; // Magic's origin is not the diffusion's centre
     let hl = l / 2;
+    let hh = hl.max(165); // a gate under 0.33 um gets a wider poly head for its contact
     let (b, t) = (-w / 2 + oy, w / 2 + oy); // diffusion bottom and top
     let mut v = vec![
         (geom::DIFF, Rect::new(-(hl + 290), b, hl + 290, t)),
-        (geom::POLY, Rect::new(-hl, b - 130, hl, t + 440)),
-        (geom::LI, Rect::new(-hl, t + 190, hl, t + 360)),
-        (geom::MET1, Rect::new(-(hl - 20), t + 160, hl - 20, t + 390)),
+        (geom::POLY, Rect::new(-hl, b - 130, hl, t + 110)),
+        (geom::POLY, Rect::new(-hh, t + 110, hh, t + 440)),
+        (geom::LI, Rect::new(-hh, t + 190, hh, t + 360)),
+        (geom::MET1, Rect::new(-(hh - 20), t + 160, hh - 20, t + 390)),
     ];
     for sx in [-1, 1] {
         // source (left) and drain (right) strips
@@ -50,7 +52,7 @@ fn magic_unit(flavour: Flavour, w: i32, l: i32) -> Vec<(Layer, Rect)> {
         }
     }
     // gate contacts: licon poly to li1, mcon li1 to met1
-    for cx in contact_centres(-hl, hl) {
+    for cx in contact_centres(-hh, hh) {
         v.push((geom::LICON, Rect::centred(cx, t + 275, 170, 170)));
         v.push((geom::MCON, Rect::centred(cx, t + 275, 170, 170)));
     }
@@ -1043,5 +1045,106 @@ fn the_floorplan_holds_the_gap_between_the_cells() {
     assembly::check_gaps(&boxes).unwrap_or_else(|e| panic!("{e:#}"));
     for w in boxes.windows(2) {
         assert_eq!(assembly::space(&w[0].1, &w[1].1), assembly::GAP, "{} and {}", w[0].0, w[1].0);
+    }
+}
+
+// ---- the delay stage's two top cells ----
+
+use ditsize::delay::{self, topology as delay_topology};
+
+fn delay_spec() -> Spec {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    delay::load_sized(&root.join("specs/delay_stage.toml"), Some(&root.join("tests/cases/delay_sizing.toml"))).expect("the test sizing draws the stage")
+}
+
+/// Every array of each delay top cell, tiled from the synthetic units, with its LEF read back.
+fn delay_cells(s: &Spec) -> Vec<(String, Vec<(CellLayout, CellView)>)> {
+    let units = synthetic_units(s);
+    delay_topology::tops(&s.name)
+        .iter()
+        .map(|top| {
+            let cells = top
+                .column
+                .iter()
+                .map(|a| {
+                    let cell = tiler::tile_in(s, a, &top.cell, &units, delay_topology::device).unwrap_or_else(|e| panic!("{}: {e:#}", a.cell(&top.cell)));
+                    let view = lef::read_view(&lef::to_string(&cell).unwrap(), &cell.cell).unwrap();
+                    (cell, view)
+                })
+                .collect();
+            (top.cell.clone(), cells)
+        })
+        .collect()
+}
+
+#[test]
+fn the_delay_cells_are_named_after_the_spec() {
+    let names: Vec<Vec<String>> = delay_topology::tops("delay_stage").iter().map(|t| t.column.iter().map(|a| a.cell(&t.cell)).collect()).collect();
+    assert_eq!(names, vec![vec!["delay_stage_sp", "delay_stage_sn", "delay_stage_inv"], vec!["delay_bias_p", "delay_bias_n"]]);
+}
+
+#[test]
+fn every_delay_device_is_drawn_once() {
+    let s = delay_spec();
+    let mut placed: Vec<String> = Vec::new();
+    for (_, cells) in delay_cells(&s) {
+        for (cell, _) in cells {
+            placed.extend(cell.placed.iter().filter_map(|p| p.inst.as_ref().map(|u| u.name.clone())));
+        }
+    }
+    let mut want: Vec<String> = delay_topology::devices().flat_map(|d| ditsize::circuit::expand(&s, d).into_iter().map(|u| u.name)).collect();
+    placed.sort();
+    want.sort();
+    assert_eq!(placed, want);
+}
+
+#[test]
+fn the_matched_delay_arrays_pass_the_layout_check() {
+    let s = delay_spec();
+    for (_, cells) in delay_cells(&s) {
+        for (cell, _) in cells.iter().filter(|(c, _)| !c.cell.ends_with("_inv")) {
+            let (n, p) = check(&cell.cell, &flatten(cell));
+            assert!(p.is_empty(), "{}: {}", cell.cell, p.join("\n"));
+            assert_eq!(n, 1, "{}", cell.cell);
+        }
+    }
+}
+
+// the compact inverter and load: no dummy row and no end dummy, so the layout
+// check, which holds matched arrays, refuses the cell
+#[test]
+fn the_inverter_and_its_load_are_drawn_without_dummies() {
+    let s = delay_spec();
+    let cells = delay_cells(&s);
+    let (inv, _) = cells[0].1.iter().find(|(c, _)| c.cell == "delay_stage_inv").expect("the inverter cell");
+    let rows: Vec<&str> = inv.grid.lines().filter(|l| !l.is_empty()).collect();
+    assert!(!rows.is_empty());
+    for r in &rows {
+        assert!(!r.chars().all(|c| c == '.'), "a dummy row: {r}");
+        assert!(!r.starts_with('.') && !r.ends_with('.'), "an end dummy: {r}");
+    }
+    let (_, p) = check(&inv.cell, &flatten(inv));
+    assert!(!p.is_empty(), "the layout check passed the compact cell");
+}
+
+#[test]
+fn each_delay_top_cell_joins_every_port() {
+    let s = delay_spec();
+    for ((top, cells), plan) in delay_cells(&s).into_iter().zip(delay_topology::tops(&s.name)) {
+        let want = plan.ports;
+        let views: Vec<CellView> = cells.iter().map(|(_, v)| v.clone()).collect();
+        let layout = assembly::assemble_aligned(&top, &views, plan.trunks, delay_topology::RAILS, true).unwrap_or_else(|e| panic!("{top}: {e:#}"));
+        // each pin lies on its trunk's met3, the label with it (delay_bias's
+        // VSS trunk has its only via at the bottom edge)
+        for pin in &layout.pins {
+            let covered = layout.shapes.iter().any(|(l, r)| *l == geom::MET3 && r.x0 <= pin.rect.x0 && r.x1 >= pin.rect.x1 && r.y0 <= pin.rect.y0 && r.y1 >= pin.rect.y1);
+            assert!(covered, "{top}: pin {} is off its trunk", pin.net);
+        }
+        assert!(assembly::unjoined_ports(&layout, &views).is_empty(), "{top}: {:?}", assembly::unjoined_ports(&layout, &views));
+        let mut pins: Vec<&str> = layout.pins.iter().map(|p| p.net.as_str()).collect();
+        let mut ports = want.to_vec();
+        pins.sort();
+        ports.sort();
+        assert_eq!(pins, ports, "{top}");
     }
 }

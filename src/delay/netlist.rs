@@ -2,26 +2,10 @@
 //! dialects (`netlist::Dialect`), one line a unit transistor.
 
 use super::topology::{self, BIAS, BIAS_PORTS, STAGE, STAGE_PORTS};
-use crate::circuit::{Device, UnitInst};
+use crate::circuit;
 use crate::netlist::{fmt_um, unit_line, Dialect};
 use crate::spec::Spec;
 use std::fmt::Write;
-
-/// A device as its m parallel units (the delay stage draws no strings).
-pub fn units_of(spec: &Spec, d: &'static Device) -> Vec<UnitInst> {
-    let sz = &spec.sizing[d.name];
-    (1..=sz.m)
-        .map(|j| UnitInst {
-            name: format!("{}_1_{j}", d.name),
-            device: d.name,
-            unit: sz.unit.clone(),
-            d: d.d.to_string(),
-            g: d.g.to_string(),
-            s: d.s.to_string(),
-            b: d.b.to_string(),
-        })
-        .collect()
-}
 
 /// The netlist text: the bias cell, then the stage.
 pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
@@ -37,7 +21,7 @@ pub fn render(spec: &Spec, dialect: Dialect, header: &str) -> String {
         for d in devices {
             let sz = &spec.sizing[d.name];
             let _ = writeln!(out, "* {}: {} units of {}", d.name, sz.m, sz.unit);
-            for u in units_of(spec, d) {
+            for u in circuit::expand(spec, d) {
                 let _ = writeln!(out, "{}", unit_line(spec, &u, dialect));
             }
         }

@@ -9,7 +9,7 @@
 //! N:1, and loaded on OUT by MCN (gate on OUT, the rest on VSS) and MCP
 //! (the rest on VDD).
 
-use crate::circuit::Device;
+use crate::circuit::{Array, Device, Group};
 use crate::spec::{Flavour, Spec};
 use anyhow::Result;
 
@@ -177,4 +177,83 @@ pub fn check_file(spec: &Spec) -> Result<()> {
     } else {
         check_spec(spec)
     }
+}
+
+// LAYOUT
+
+/// A top cell of the delay block and its arrays, from the top down.
+#[derive(Debug, Clone)]
+pub struct Top {
+    pub cell: String,
+    pub ports: &'static [&'static str],
+    /// the channel's trunks from the column outwards
+    pub trunks: &'static [&'static str],
+    pub column: &'static [Array],
+}
+
+pub const RAILS: &[&str] = &["VDD", "VSS"];
+
+/// OUT's trunk between the rails' and away from IN's, whose swing it would
+/// otherwise couple into the node twice over
+pub const STAGE_TRUNKS: &[&str] = &["IN", "VSS", "OUT", "VDD", "VBN", "VBP"];
+
+/// The starving PMOS and NMOS, then the inverter with its load at the
+/// bottom, where the pins are, so that the trunks of OUT and IN stay short.
+/// The inverter and the load match nothing and are drawn compact, without
+/// dummies.
+pub const STAGE_ARRAYS: &[Array] = &[
+    Array {
+        part: "sp",
+        ports: &["VDD", "VBP", "sp"],
+        groups: &[Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "VBP", "sp"], devices: &["MSP"], max_cols: 10, dummies: true }],
+    },
+    Array {
+        part: "sn",
+        ports: &["VSS", "VBN", "sn"],
+        groups: &[Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "VBN", "sn"], devices: &["MSN"], max_cols: 10, dummies: true }],
+    },
+    Array {
+        part: "inv",
+        ports: &["VDD", "VSS", "IN", "OUT", "sp", "sn"],
+        groups: &[
+            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "IN", "OUT", "sp"], devices: &["MIP", "MCP"], max_cols: 16, dummies: false },
+            Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "IN", "OUT", "sn"], devices: &["MIN", "MCN"], max_cols: 16, dummies: false },
+        ],
+    },
+];
+
+/// The bias mirrors with their decoupling, one array a flavour.
+pub const BIAS_ARRAYS: &[Array] = &[
+    Array {
+        part: "p",
+        ports: &["VDD", "IBIAS", "VBN", "VBP"],
+        groups: &[Group {
+            flavour: Flavour::Pfet,
+            rail: "VDD",
+            ports: &["VDD", "IBIAS", "VBN", "VBP"],
+            devices: &["MB1", "MB2", "MB5", "MDP"],
+            max_cols: 8,
+            dummies: true,
+        }],
+    },
+    Array {
+        part: "n",
+        ports: &["VSS", "VBN", "VBP"],
+        groups: &[Group {
+            flavour: Flavour::Nfet,
+            rail: "VSS",
+            ports: &["VSS", "VBN", "VBP"],
+            devices: &["MB3", "MB4", "MDN"],
+            max_cols: 12,
+            dummies: true,
+        }],
+    },
+];
+
+/// The block's two top cells: the stage under the spec's name, and its bias cell.
+pub fn tops(name: &str) -> [Top; 2] {
+    [
+        Top { cell: name.to_string(), ports: STAGE_PORTS, trunks: STAGE_TRUNKS, column: STAGE_ARRAYS },
+        Top { cell: bias_cell(name), ports: BIAS_PORTS, trunks: BIAS_PORTS, column: BIAS_ARRAYS },
+    ]
 }

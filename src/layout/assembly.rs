@@ -133,11 +133,20 @@ fn trunk_nets(views: &[CellView], ports: &[&str]) -> Vec<String> {
 /// Draws the top cell `name` from its cells, in column order from the top.
 /// `ports` are the block's pins, `rails` its supply nets.
 pub fn assemble(name: &str, views: &[CellView], ports: &[&str], rails: &[&str]) -> Result<TopLayout> {
+    assemble_aligned(name, views, ports, rails, false)
+}
+
+/// As `assemble`, with the cells' right edges aligned when `right`: a
+/// narrow cell then sits beside the channel, and its ports' met2 runs stay
+/// short.
+pub fn assemble_aligned(name: &str, views: &[CellView], ports: &[&str], rails: &[&str], right: bool) -> Result<TopLayout> {
     let ys = column(&views.iter().map(|v| v.h).collect::<Vec<_>>());
+    let widest = views.iter().map(|v| v.w).max().unwrap_or(0);
+    let x_of = |v: &CellView| if right { widest - v.w } else { 0 };
     let instances: Vec<Instance> =
-        views.iter().zip(&ys).map(|(v, &y)| Instance { cell: v.cell.clone(), x: 0, y }).collect();
+        views.iter().zip(&ys).map(|(v, &y)| Instance { cell: v.cell.clone(), x: x_of(v), y }).collect();
     let boxes: Vec<(String, Rect)> =
-        views.iter().zip(&ys).map(|(v, &y)| (v.cell.clone(), Rect::new(0, y, v.w, y + v.h))).collect();
+        views.iter().zip(&ys).map(|(v, &y)| (v.cell.clone(), Rect::new(x_of(v), y, x_of(v) + v.w, y + v.h))).collect();
     check_gaps(&boxes)?;
     for p in ports {
         if !views.iter().any(|v| v.pins.iter().any(|q| q.net == *p)) {
@@ -202,7 +211,9 @@ pub fn assemble(name: &str, views: &[CellView], ports: &[&str], rails: &[&str]) 
         let Some(&(lo, hi)) = reach.get(n) else { bail!("{name}: net {n} has a trunk and no via") };
         let is_port = ports.contains(&n.as_str());
         let y0 = if is_port { bottom } else { lo - TRUNK_END };
-        shapes.push((geom::MET3, Rect::new(tx - w / 2, y0, tx + w / 2, hi + TRUNK_END)));
+        // a port's trunk covers its pin, however low its last via sits
+        let y1 = if is_port { (hi + TRUNK_END).max(bottom + PIN_H) } else { hi + TRUNK_END };
+        shapes.push((geom::MET3, Rect::new(tx - w / 2, y0, tx + w / 2, y1)));
         if is_port {
             let r = Rect::new(tx - w / 2, bottom, tx + w / 2, bottom + PIN_H);
             shapes.push((geom::MET3_PIN, r));

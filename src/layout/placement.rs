@@ -5,7 +5,7 @@
 //! each kind a dummy row above and below.
 
 use super::units::UnitGeom;
-use crate::circuit::{self, Array, Group, UnitInst};
+use crate::circuit::{self, Array, Device, Group, UnitInst};
 use crate::spec::Spec;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -97,8 +97,15 @@ pub struct Placement {
 }
 
 /// Places one group: per unit kind a dummy row, the folded palindrome with
-/// end dummies, and a dummy row.
-pub fn place(spec: &Spec, cell: &str, group: &Group, units: &BTreeMap<String, UnitGeom>) -> Result<Placement> {
+/// end dummies, and a dummy row; a compact group's kinds get the palindrome
+/// alone. `device` finds a device of the block's topology by name.
+pub fn place(
+    spec: &Spec,
+    cell: &str,
+    group: &Group,
+    units: &BTreeMap<String, UnitGeom>,
+    device: fn(&str) -> &'static Device,
+) -> Result<Placement> {
     let mut kinds: Vec<String> = Vec::new();
     let mut insts: BTreeMap<&str, Vec<UnitInst>> = BTreeMap::new();
     for d in group.devices {
@@ -109,7 +116,7 @@ pub fn place(spec: &Spec, cell: &str, group: &Group, units: &BTreeMap<String, Un
         if !kinds.contains(&u) {
             kinds.push(u);
         }
-        insts.insert(d, circuit::units_of(spec, d));
+        insts.insert(d, circuit::expand(spec, device(d)));
     }
     let mut rows: Vec<Row> = Vec::new();
     for k in &kinds {
@@ -124,21 +131,26 @@ pub fn place(spec: &Spec, cell: &str, group: &Group, units: &BTreeMap<String, Un
         let cols = grid.iter().map(|r| r.len()).max().unwrap_or(0);
         let mut next: BTreeMap<&str, usize> = BTreeMap::new();
         let dummy_row = || Row { unit: k.clone(), dummy_row: true, slots: vec![None; cols + 2], xs: vec![], y: 0 };
-        rows.push(dummy_row());
+        let end: Vec<Option<UnitInst>> = if group.dummies { vec![None] } else { Vec::new() };
+        if group.dummies {
+            rows.push(dummy_row());
+        }
         for r in grid {
-            let mut slots = vec![None];
+            let mut slots = end.clone();
             for s in r {
                 slots.push(s.map(|dev| {
-                    let i = next.entry(circuit::device(&dev).name).or_insert(0);
+                    let i = next.entry(device(&dev).name).or_insert(0);
                     let inst = insts[dev.as_str()][*i].clone();
                     *i += 1;
                     inst
                 }));
             }
-            slots.push(None);
+            slots.extend(end.clone());
             rows.push(Row { unit: k.clone(), dummy_row: false, slots, xs: vec![], y: 0 });
         }
-        rows.push(dummy_row());
+        if group.dummies {
+            rows.push(dummy_row());
+        }
     }
     let mut right = 0;
     for row in rows.iter_mut() {
@@ -146,6 +158,15 @@ pub fn place(spec: &Spec, cell: &str, group: &Group, units: &BTreeMap<String, Un
         let px = g.bbox.w() + GAP_X;
         row.xs = (0..row.slots.len() as i32).map(|i| i * px + GAP_X / 2 - g.bbox.x0).collect();
         right = right.max(row.slots.len() as i32 * px);
+    }
+    // a compact group's short rows sit at the right, by its exits, so that
+    // their tracks stay short
+    if !group.dummies {
+        for row in rows.iter_mut() {
+            let px = units[&row.unit].bbox.w() + GAP_X;
+            let shift = right - row.slots.len() as i32 * px;
+            row.xs.iter_mut().for_each(|x| *x += shift);
+        }
     }
     Ok(Placement { kinds, rows, right })
 }

@@ -9,7 +9,7 @@ use super::placement::{self, Placement};
 use super::ring::{self, Label, Pin, GRID};
 use super::route;
 use super::units::UnitGeom;
-use crate::circuit::{Array, Group, UnitInst};
+use crate::circuit::{self, Array, Device, Group, UnitInst};
 use crate::spec::Spec;
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -75,8 +75,9 @@ fn tile_group(
     group: &Group,
     letters: &BTreeMap<&'static str, char>,
     units: &BTreeMap<String, UnitGeom>,
+    device: fn(&str) -> &'static Device,
 ) -> Result<CellLayout> {
-    let mut placement: Placement = placement::place(spec, cell, group, units)?;
+    let mut placement: Placement = placement::place(spec, cell, group, units, device)?;
     let routed = route::route(cell, group, &mut placement, units)?;
     let mut shapes = routed.shapes.clone();
     let (pins, labels) = ring::enclose(&routed, group.flavour, group.rail, placement.right, &mut shapes);
@@ -98,14 +99,25 @@ fn tile_group(
     Ok(layout)
 }
 
-/// Lays out one cell of the block: its groups from the top, each in its own
-/// ring, assembly::GAP apart.
+/// Lays out one cell of the reference: its groups from the top, each in its
+/// own ring, assembly::GAP apart.
 pub fn tile(spec: &Spec, array: &Array, units: &BTreeMap<String, UnitGeom>) -> Result<CellLayout> {
+    tile_in(spec, array, &spec.name, units, circuit::device)
+}
+
+/// Lays out one array of the top cell `top`, whose devices `device` finds.
+pub fn tile_in(
+    spec: &Spec,
+    array: &Array,
+    top: &str,
+    units: &BTreeMap<String, UnitGeom>,
+    device: fn(&str) -> &'static Device,
+) -> Result<CellLayout> {
     let letters = placement::letters(array);
-    let name = array.cell(&spec.name);
+    let name = array.cell(top);
     let mut groups = Vec::new();
     for g in array.groups {
-        groups.push(tile_group(spec, &name, g, &letters, units)?);
+        groups.push(tile_group(spec, &name, g, &letters, units, device)?);
     }
     let heights: Vec<i32> = groups.iter().map(|g| g.bbox.h()).collect();
     let ys = assembly::column(&heights);
