@@ -100,9 +100,6 @@ pub struct Group {
     pub devices: &'static [&'static str],
     /// most units in a row before the tiler starts another row
     pub max_cols: usize,
-    /// dummy rows above and below each unit kind and a dummy at each row end;
-    /// false for a compact group whose devices match nothing
-    pub dummies: bool,
 }
 
 /// A cell of the block: one group, or groups stacked in one column (the
@@ -113,6 +110,9 @@ pub struct Array {
     pub part: &'static str,
     pub ports: &'static [&'static str],
     pub groups: &'static [Group],
+    /// drawn compact (layout::compact) rather than tiled, joined inside on
+    /// these input and output nets
+    pub compact: Option<[&'static str; 2]>,
 }
 
 impl Array {
@@ -136,8 +136,8 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VDD", "VP", "VN", "VG"],
             devices: &["MPA", "MPAC", "MPB", "MPBC", "MPC", "MPCC"],
             max_cols: 8,
-            dummies: true,
         }],
+        compact: None,
     },
     Array {
         part: "ptat",
@@ -148,8 +148,8 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VSS", "VN", "VG", "VP", "X5", "IOUT"],
             devices: &["MN1", "MN3", "MN2", "MN4", "MNOC", "MNO"],
             max_cols: 8,
-            dummies: true,
         }],
+        compact: None,
     },
     Array {
         part: "sc",
@@ -160,8 +160,8 @@ pub const ARRAYS: &[Array] = &[
             ports: &["VSS", "VG", "X5"],
             devices: &["MN5b", "MN5a", "MN7", "MN6b", "MN6a"],
             max_cols: 8,
-            dummies: true,
         }],
+        compact: None,
     },
     // MS1's gate is VSS inside a VDD ring, MS4 and MS6 sit in a ring of
     // their own on M, and nets shared by groups (VDD, VSS, X, M, G) leave the
@@ -170,17 +170,17 @@ pub const ARRAYS: &[Array] = &[
         part: "start",
         ports: &["VDD", "VSS", "X", "VN", "VP", "M", "G"],
         groups: &[
-            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4, dummies: true },
-            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS4", "MS6"], max_cols: 4, dummies: true },
+            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "X", "VSS"], devices: &["MS1"], max_cols: 4 },
+            Group { flavour: Flavour::Pfet, rail: "M", ports: &["M", "G", "VDD"], devices: &["MS4", "MS6"], max_cols: 4 },
             Group {
                 flavour: Flavour::Nfet,
                 rail: "VSS",
                 ports: &["VSS", "X", "VN", "VP", "M", "G"],
                 devices: &["MS2", "MS3", "MS5", "MS7", "MS8", "MS9"],
                 max_cols: 8,
-                dummies: true,
-            },
+                },
         ],
+        compact: None,
     },
 ];
 

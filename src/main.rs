@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use ditsize::circuit::{self, ARRAYS, COLUMN, PORTS, RAILS};
 use ditsize::files::{step, write_atomic};
 use ditsize::layout::geom::Rect;
-use ditsize::layout::{assembly, check, gds, lef, tiler, units};
+use ditsize::layout::{assembly, check, compact, gds, lef, tiler, units};
 use ditsize::{budget, delay, example, extraction, model, netlist, predict, solver, spec, study, symbol};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -253,7 +253,10 @@ fn tile_arrays(
         geoms.insert(u.clone(), g);
     }
     for (a, top) in arrays {
-        let cell = tiler::tile_in(s, a, top, &geoms, device)?;
+        let cell = match a.compact {
+            Some([input, output]) => compact::draw(s, a, top, &geoms, device, input, output)?,
+            None => tiler::tile_in(s, a, top, &geoms, device)?,
+        };
         let g = build.join("gds").join(format!("{}.gds", cell.cell));
         write_atomic(&g, &gds::to_bytes(&cell)?)?;
         let views = build.join("views").join(&s.name);

@@ -7,7 +7,7 @@ use ditsize::circuit::ARRAYS;
 use ditsize::layout::geom::{self, Layer, Rect};
 use ditsize::layout::tiler::{self, CellLayout};
 use ditsize::layout::units::{self, UnitGeom};
-use ditsize::layout::{check, gds, placement, ring, route};
+use ditsize::layout::{check, compact, gds, placement, ring, route};
 use ditsize::spec::{self, Flavour, Spec};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
@@ -1067,7 +1067,11 @@ fn delay_cells(s: &Spec) -> Vec<(String, Vec<(CellLayout, CellView)>)> {
                 .column
                 .iter()
                 .map(|a| {
-                    let cell = tiler::tile_in(s, a, &top.cell, &units, delay_topology::device).unwrap_or_else(|e| panic!("{}: {e:#}", a.cell(&top.cell)));
+                    let cell = match a.compact {
+                        Some([input, output]) => compact::draw(s, a, &top.cell, &units, delay_topology::device, input, output),
+                        None => tiler::tile_in(s, a, &top.cell, &units, delay_topology::device),
+                    }
+                    .unwrap_or_else(|e| panic!("{}: {e:#}", a.cell(&top.cell)));
                     let view = lef::read_view(&lef::to_string(&cell).unwrap(), &cell.cell).unwrap();
                     (cell, view)
                 })
@@ -1110,21 +1114,34 @@ fn the_matched_delay_arrays_pass_the_layout_check() {
     }
 }
 
-// the compact inverter and load: no dummy row and no end dummy, so the layout
-// check, which holds matched arrays, refuses the cell
+// the compact inverter and load: one row a ring, no dummy, so the layout
+// check, which holds matched arrays, refuses the cell; IN and OUT leave it
+// once, from the lower ring
 #[test]
-fn the_inverter_and_its_load_are_drawn_without_dummies() {
+fn the_inverter_and_its_load_are_drawn_compact() {
     let s = delay_spec();
     let cells = delay_cells(&s);
-    let (inv, _) = cells[0].1.iter().find(|(c, _)| c.cell == "delay_stage_inv").expect("the inverter cell");
+    let (inv, view) = cells[0].1.iter().find(|(c, _)| c.cell == "delay_stage_inv").expect("the inverter cell");
     let rows: Vec<&str> = inv.grid.lines().filter(|l| !l.is_empty()).collect();
-    assert!(!rows.is_empty());
-    for r in &rows {
-        assert!(!r.chars().all(|c| c == '.'), "a dummy row: {r}");
-        assert!(!r.starts_with('.') && !r.ends_with('.'), "an end dummy: {r}");
-    }
+    assert_eq!(rows, vec!["BBBBBBA", "DDDDDDDDDDDDDDC"], "MCP then MIP, MCN then MIN (A MIP, B MCP, C MIN, D MCN)");
     let (_, p) = check(&inv.cell, &flatten(inv));
     assert!(!p.is_empty(), "the layout check passed the compact cell");
+    let mut exits: Vec<&str> = view.pins.iter().filter(|p| p.layer == geom::MET2).map(|p| p.net.as_str()).collect();
+    exits.sort();
+    assert_eq!(exits, vec!["IN", "OUT", "sn", "sp"]);
+    let low = |net: &str| view.pins.iter().find(|p| p.net == net).map(|p| p.rect.cy()).unwrap();
+    assert!(low("OUT") < low("sp") && low("IN") < low("sp"), "IN and OUT leave from the NMOS ring, below the PMOS one");
+}
+
+#[test]
+fn a_compact_group_without_its_switch_is_refused() {
+    let s = delay_spec();
+    let units = synthetic_units(&s);
+    let inv = delay_topology::STAGE_ARRAYS.iter().find(|a| a.compact.is_some()).expect("a compact array");
+    for (input, output) in [("IN", "sn"), ("VBN", "OUT"), ("OUT", "IN")] {
+        let e = compact::draw(&s, inv, "delay_stage", &units, delay_topology::device, input, output).err().unwrap_or_else(|| panic!("{input} -> {output} drew"));
+        assert!(format!("{e:#}").contains("a compact group holds a switch"), "{e:#}");
+    }
 }
 
 #[test]

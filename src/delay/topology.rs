@@ -199,26 +199,29 @@ pub const STAGE_TRUNKS: &[&str] = &["IN", "VSS", "OUT", "VDD", "VBN", "VBP"];
 
 /// The starving PMOS and NMOS, then the inverter with its load at the
 /// bottom, where the pins are, so that the trunks of OUT and IN stay short.
-/// The inverter and the load match nothing and are drawn compact, without
-/// dummies.
+/// The inverter and the load match nothing and are drawn compact
+/// (layout::compact), OUT on met1 within each ring.
 pub const STAGE_ARRAYS: &[Array] = &[
     Array {
         part: "sp",
         ports: &["VDD", "VBP", "sp"],
-        groups: &[Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "VBP", "sp"], devices: &["MSP"], max_cols: 10, dummies: true }],
+        groups: &[Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "VBP", "sp"], devices: &["MSP"], max_cols: 10 }],
+        compact: None,
     },
     Array {
         part: "sn",
         ports: &["VSS", "VBN", "sn"],
-        groups: &[Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "VBN", "sn"], devices: &["MSN"], max_cols: 10, dummies: true }],
+        groups: &[Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "VBN", "sn"], devices: &["MSN"], max_cols: 10 }],
+        compact: None,
     },
     Array {
         part: "inv",
         ports: &["VDD", "VSS", "IN", "OUT", "sp", "sn"],
         groups: &[
-            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "IN", "OUT", "sp"], devices: &["MIP", "MCP"], max_cols: 16, dummies: false },
-            Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "IN", "OUT", "sn"], devices: &["MIN", "MCN"], max_cols: 16, dummies: false },
+            Group { flavour: Flavour::Pfet, rail: "VDD", ports: &["VDD", "IN", "OUT", "sp"], devices: &["MIP", "MCP"], max_cols: 16 },
+            Group { flavour: Flavour::Nfet, rail: "VSS", ports: &["VSS", "IN", "OUT", "sn"], devices: &["MIN", "MCN"], max_cols: 16 },
         ],
+        compact: Some(["IN", "OUT"]),
     },
 ];
 
@@ -233,8 +236,8 @@ pub const BIAS_ARRAYS: &[Array] = &[
             ports: &["VDD", "IBIAS", "VBN", "VBP"],
             devices: &["MB1", "MB2", "MB5", "MDP"],
             max_cols: 8,
-            dummies: true,
         }],
+        compact: None,
     },
     Array {
         part: "n",
@@ -245,8 +248,8 @@ pub const BIAS_ARRAYS: &[Array] = &[
             ports: &["VSS", "VBN", "VBP"],
             devices: &["MB3", "MB4", "MDN"],
             max_cols: 12,
-            dummies: true,
         }],
+        compact: None,
     },
 ];
 

@@ -4,6 +4,7 @@
 
 pub mod assembly;
 pub mod check;
+pub mod compact;
 pub mod gds;
 pub mod geom;
 pub mod lef;

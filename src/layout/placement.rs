@@ -97,8 +97,8 @@ pub struct Placement {
 }
 
 /// Places one group: per unit kind a dummy row, the folded palindrome with
-/// end dummies, and a dummy row; a compact group's kinds get the palindrome
-/// alone. `device` finds a device of the block's topology by name.
+/// end dummies, and a dummy row. `device` finds a device of the block's
+/// topology by name.
 pub fn place(
     spec: &Spec,
     cell: &str,
@@ -131,12 +131,9 @@ pub fn place(
         let cols = grid.iter().map(|r| r.len()).max().unwrap_or(0);
         let mut next: BTreeMap<&str, usize> = BTreeMap::new();
         let dummy_row = || Row { unit: k.clone(), dummy_row: true, slots: vec![None; cols + 2], xs: vec![], y: 0 };
-        let end: Vec<Option<UnitInst>> = if group.dummies { vec![None] } else { Vec::new() };
-        if group.dummies {
-            rows.push(dummy_row());
-        }
+        rows.push(dummy_row());
         for r in grid {
-            let mut slots = end.clone();
+            let mut slots = vec![None];
             for s in r {
                 slots.push(s.map(|dev| {
                     let i = next.entry(device(&dev).name).or_insert(0);
@@ -145,12 +142,10 @@ pub fn place(
                     inst
                 }));
             }
-            slots.extend(end.clone());
+            slots.push(None);
             rows.push(Row { unit: k.clone(), dummy_row: false, slots, xs: vec![], y: 0 });
         }
-        if group.dummies {
-            rows.push(dummy_row());
-        }
+        rows.push(dummy_row());
     }
     let mut right = 0;
     for row in rows.iter_mut() {
@@ -158,15 +153,6 @@ pub fn place(
         let px = g.bbox.w() + GAP_X;
         row.xs = (0..row.slots.len() as i32).map(|i| i * px + GAP_X / 2 - g.bbox.x0).collect();
         right = right.max(row.slots.len() as i32 * px);
-    }
-    // a compact group's short rows sit at the right, by its exits, so that
-    // their tracks stay short
-    if !group.dummies {
-        for row in rows.iter_mut() {
-            let px = units[&row.unit].bbox.w() + GAP_X;
-            let shift = right - row.slots.len() as i32 * px;
-            row.xs.iter_mut().for_each(|x| *x += shift);
-        }
     }
     Ok(Placement { kinds, rows, right })
 }
