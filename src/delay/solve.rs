@@ -62,10 +62,11 @@ pub fn load_units(tab: &mut Tables, d: &Drawing) -> Result<()> {
     Ok(())
 }
 
-/// The load count of NMOS units nearest the target at a given PMOS count, or
-/// None where even one unit is too slow.
-fn nearest(tt: &Chain, mcp: u32, target: f64) -> Result<Option<(Load, Delay)>> {
-    let at = |mcn: u32| -> Result<Delay> { tt.delay(&Load { mcn, mcp, wire_f: 0.0 }) };
+/// The load count of NMOS units nearest the target at a given PMOS count and
+/// wiring, or None where even one unit is too slow.
+fn nearest(tt: &Chain, mcp: u32, wire_f: f64, target: f64) -> Result<Option<(Load, Delay)>> {
+    let load = |mcn: u32| Load { mcn, mcp, wire_f };
+    let at = |mcn: u32| -> Result<Delay> { tt.delay(&load(mcn)) };
     if at(1)?.tpd() > target {
         return Ok(None);
     }
@@ -73,7 +74,7 @@ fn nearest(tt: &Chain, mcp: u32, target: f64) -> Result<Option<(Load, Delay)>> {
     let mut hi = 2;
     while at(hi)?.tpd() < target {
         if hi >= MAX_LOAD {
-            return Ok(Some((Load { mcn: hi, mcp, wire_f: 0.0 }, at(hi)?)));
+            return Ok(Some((load(hi), at(hi)?)));
         }
         hi = (hi * 2).min(MAX_LOAD);
     }
@@ -88,7 +89,31 @@ fn nearest(tt: &Chain, mcp: u32, target: f64) -> Result<Option<(Load, Delay)>> {
     }
     let (a, b) = (at(lo)?, at(hi)?);
     let pick = if (a.tpd() - target).abs() <= (b.tpd() - target).abs() { (lo, a) } else { (hi, b) };
-    Ok(Some((Load { mcn: pick.0, mcp, wire_f: 0.0 }, pick.1)))
+    Ok(Some((load(pick.0), pick.1)))
+}
+
+/// The load for the target on `wire_f` of wiring a node: of the loads whose
+/// delay at tt, 27 °C (the first chain) lies within `TPD_TOL` of the target,
+/// the one with the least worst skew over every chain, then the fewest
+/// units. None where no load comes near enough.
+pub fn fit_load(all: &[Chain], target: f64, wire_f: f64) -> Result<Option<Load>> {
+    let tt = all.first().context("no chain to fit the load on")?;
+    let mut best: Option<(f64, u32, Load)> = None;
+    for mcp in 1..=MAX_LOAD {
+        let Some((load, dly)) = nearest(tt, mcp, wire_f, target)? else { break };
+        if !((dly.tpd() - target).abs() <= TPD_TOL * target) {
+            continue;
+        }
+        let mut worst = 0.0f64;
+        for c in all {
+            worst = worst.max(c.delay(&load)?.skew_pct());
+        }
+        let units = load.mcn + load.mcp;
+        if best.map_or(true, |(w, u, _)| worst < w - 1e-9 || ((worst - w).abs() <= 1e-9 && units < u)) {
+            best = Some((worst, units, load));
+        }
+    }
+    Ok(best.map(|(_, _, load)| load))
 }
 
 /// N and the load for the spec's target.
@@ -102,22 +127,7 @@ pub fn solve(spec: &Spec, tab: &mut Tables, caps: &CapTable, jobs: usize) -> Res
         let d = Drawing::of(spec, n)?;
         load_units(tab, &d)?;
         let all = chains(spec, tab, caps, &d, &pts, jobs)?;
-        let mut best: Option<(f64, u32, Load)> = None;
-        for mcp in 1..=MAX_LOAD {
-            let Some((load, dly)) = nearest(&all[0], mcp, target)? else { break };
-            if !((dly.tpd() - target).abs() <= TPD_TOL * target) {
-                continue;
-            }
-            let mut worst = 0.0f64;
-            for c in &all {
-                worst = worst.max(c.delay(&load)?.skew_pct());
-            }
-            let units = load.mcn + load.mcp;
-            if best.map_or(true, |(w, u, _)| worst < w - 1e-9 || ((worst - w).abs() <= 1e-9 && units < u)) {
-                best = Some((worst, units, load));
-            }
-        }
-        let Some((_, _, load)) = best else {
+        let Some(load) = fit_load(&all, target, 0.0)? else {
             bail!("{}", spec.err_at("delay.tpd_ns", format!("{} ns cannot be drawn within {} % at N = {n} with 1..{MAX_LOAD} units of each load", dl.tpd_ns, TPD_TOL * 100.0)));
         };
         let delays = all.iter().map(|c| c.delay(&load)).collect::<Result<Vec<_>>>()?;
