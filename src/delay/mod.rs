@@ -6,8 +6,10 @@ pub mod capacitance;
 pub mod check;
 pub mod model;
 pub mod netlist;
+pub mod resize;
 pub mod solve;
 pub mod topology;
+pub mod wiring;
 
 use crate::spec::{self, Spec};
 use anyhow::Result;

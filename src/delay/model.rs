@@ -214,6 +214,13 @@ impl Chain {
         g(i, j) * (1.0 - fx) * (1.0 - fy) + g(i + 1, j) * fx * (1.0 - fy) + g(i, j + 1) * (1.0 - fx) * fy + g(i + 1, j + 1) * fx * fy
     }
 
+    /// The chain with wiring on each stage's two inner nodes (F).
+    pub fn with_inner_wiring(mut self, sn_f: f64, sp_f: f64) -> Chain {
+        self.c_sn.iter_mut().for_each(|c| *c += sn_f);
+        self.c_sp.iter_mut().for_each(|c| *c += sp_f);
+        self
+    }
+
     /// The current into a stage's output (A): pull-up less pull-down.
     pub fn net_current(&self, vin: f64, vout: f64) -> f64 {
         Self::current(&self.up, self.vdd, vin, vout) - Self::current(&self.down, self.vdd, vin, vout)
