@@ -111,6 +111,73 @@ The delay holds within 7 % everywhere. The skew does not. The model puts
 the same signs on the corners, but up to 13 points too far apart, so the
 load split it chooses against skew is only roughly balanced.
 
+## Second sizing pass
+
+Once the stage is laid out, `ditsize resize` fits the load again to the
+wiring that `signoff extract signoff/delay_stage.toml delay_stage` finds.
+N stays as drawn.
+
+    ditsize resize specs/delay_stage.toml --sizing CURRENT \
+        --extracted build/extracted/delay_stage.spice --out NEXT [--report FILE]
+
+It reads the stage's wiring from the extracted netlist (src/delay/wiring.rs),
+adds it to the model of every stage and draws the load by the solver's rule
+at tt, 27 °C (`fit_load` in src/delay/solve.rs, shared with `ditsize solve`).
+NEXT has the form of solve.toml, with MSN and MSP copied from CURRENT. Its
+device lines equal CURRENT's when the load holds. One line is printed, and
+with `--report` the same figures are added as a row of a markdown table:
+
+    resize: OUT 22.44 fF + IN 6.87 fF + 3 x 0.37 fF OUT-IN = 30.43 fF of wiring a node, sn 20.27 fF, sp 24.54 fF; load 13 x dnc + 7 x dpc -> 5 x dnc + 1 x dpc; tpd 74.57 -> 49.03 ns predicted at tt, 27 C
+
+`ditsize delay-predict --extracted NETLIST` puts the same wiring into the
+model before it is compared with the bench.
+
+### The wiring of a stage
+
+In the chain, a stage's OUT and the next stage's IN are one node. That node
+carries OUT's capacitance from its driver's extraction and IN's from its
+load's, and it couples to both neighbours through their IN-OUT capacitance.
+The predecessor swings the other way during the node's first half swing,
+while the successor waits until the node passes its trip point. One
+coupling therefore counts twice and the other once. We measured the weight
+with docs/delay_stage-coupling.sp, run from the root with
+`ngspice -b docs/delay_stage-coupling.sp` on the netlist of N = 9,
+13 × dnc and 7 × dpc. The delay was 47.69 ns bare, 49.78 ns with 2 fF from
+every node to ground, and 50.99 ns with 1 fF between every stage's IN and
+OUT. 1 fF of coupling thus acts as 3.15 fF to ground, and the model takes 3.
+
+The inner nodes sn and sp carry wiring too, and it matters. At each edge
+they take charge from OUT, so their wiring speeds the stage up. Their
+capacitance to every other net is added to the model's inner-node
+capacitance.
+
+The extraction is read strictly. The run fails if the cell, its `.ends` or
+one of OUT, IN, sn and sp is missing, if one of these nets has no
+capacitor, if a capacitor line cannot be read, or if a resistor lies on
+one of them. The last case would be an R/C extraction, which spreads a
+net over nodes of other names.
+
+### Checks
+
+- Hand figure. Wiring ΔC on every node delays each edge by
+  ΔC·(VDD/2)/I, with I = N × 100 nA. At N = 8 (tests/cases/delay_sizing.toml)
+  the model gives 1.316 ns/fF against 1.125 ns/fF by hand (test
+  `the_delay_moves_with_the_wiring_as_the_starved_current_charges_it`,
+  limit 20 %). At N = 9 the coupling run above gives 1.048 ns/fF in
+  ngspice against 1.000 ns/fF by hand. The model's slope there is
+  1.163 ns/fF, which is 11 % steep.
+- First layout. The first pass of flow/passes.sh (13 × dnc, 7 × dpc)
+  extracts to the wiring in the line above, about 15 times the spec's
+  `wire_ff` on each node. Scratch ngspice runs of the bench's chain on that
+  netlist, with delay_bias from the schematic, were not kept. The chain
+  gave 47.68 ns with the extracted capacitors removed (47.69 ns on the
+  schematic) and 68.96 ns with them, against 74.57 ns from the model
+  (+8.1 %). Without the inner nodes' wiring the model read 85.67 ns
+  (+24 %), and no load of at least one unit of each flavour came within
+  2 % of 50 ns. The same netlist with its load cut to 5 × dnc and
+  1 × dpc gave 46.01 ns, against 49.03 ns predicted. That netlist keeps
+  the wiring of the larger load, so the second layout will differ.
+
 ## Sign-off on the schematic
 
 From `signoff run signoff/delay_stage.toml` on c93125c (about 1.5 min on three
