@@ -94,7 +94,7 @@ solve: $(SIZING)
 $(SOLVED): $(SPEC) $(TABLE_CSV) $(BIN)
 	$(BIN) solve $(SPEC)
 # a delay stage's load is re-fitted to its extracted wiring (flow/passes.sh)
-PASSES := 4
+PASSES := 6
 ifeq ($(DELAY_SPEC),yes)
 $(SIZING) $(REPORT) &: $(SOLVED) flow/passes.sh magic/units.tcl signoff/$(BLOCK).toml
 	flow/passes.sh $(BLOCK) $(SPEC) $(PASSES)

@@ -32,7 +32,7 @@ for k in $(seq 1 "$max"); do
     if [ "$k" -eq 1 ]; then
         DITSIZE_BLOCK=$block DITSIZE_BUILD=$pass magic -dnull -noconsole -rcfile "$magic_rc" magic/units.tcl </dev/null
     else
-        cmp -s "$root/1/$block/units.txt" "$pass/$block/units.txt" || { echo "passes: pass $k draws other units than pass 1" >&2; exit 1; }
+        [ "$(devices "$root/1/$block/units.txt")" = "$(devices "$pass/$block/units.txt")" ] || { echo "passes: pass $k draws other units than pass 1" >&2; exit 1; }
         ln -s "$(realpath "$root/1/$block/units")" "$pass/$block/units"
     fi
     $bin --build "$pass" tile "$spec" --sizing "$pass/sizing.toml"
