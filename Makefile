@@ -281,3 +281,21 @@ $(DELAY_SIM)/.done: $(NETLISTS) signoff/$(BLOCK).toml benches/delay.sp
 delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(DELAY_SIM)/.done $(BIN)
 	$(BIN) delay-predict $(SPEC) --sizing $(SIZING) --sim $(DELAY_SIM)/corners.txt --sim $(DELAY_SIM)/temps.txt
 .PHONY: delay-predict
+
+# RING
+# five stages of BLOCK=delay_stage in a ring (benches/ring.sp), a sanity run
+# outside CI: the ring's frequency against 1/(10 tpd) from the delay bench at
+# 27 C, held at tt and printed at the other corners of RING_CORNERS
+# (docs/delay_stage-ring.md). Both benches run on the schematic until the
+# stage is laid out; an empty RING_VIEW runs them on the extracted netlists.
+# A row of the delay bench missed here is a result, any other failure is not.
+RING_VIEW    ?= --schematic
+RING_CORNERS ?= tt
+RING_DIR     := build/$(BLOCK)/ring
+ring: $(NETLISTS) signoff/$(BLOCK).toml benches/ring.sp benches/delay.sp $(BIN)
+	rm -rf $(RING_DIR) && mkdir -p $(RING_DIR)
+	signoff sim signoff/$(BLOCK).toml ring $(RING_VIEW) --corner $(RING_CORNERS) --at temp=27 -j $(JOBS) --out $(RING_DIR)/ring > $(RING_DIR)/ring.txt
+	signoff sim signoff/$(BLOCK).toml delay $(RING_VIEW) --samples 0 --corner $(RING_CORNERS) --at temp=27 -j $(JOBS) --out $(RING_DIR)/delay > $(RING_DIR)/delay.txt || \
+	  grep -q '^row [a-z_]*, missed' $(RING_DIR)/delay.txt
+	$(BIN) ring-check --ring $(RING_DIR)/ring.txt --delay $(RING_DIR)/delay.txt
+.PHONY: ring

@@ -178,6 +178,16 @@ enum Cmd {
         #[arg(long, required = true)]
         sim: Vec<PathBuf>,
     },
+    /// Hold the five-stage ring's frequency against 1/(10 tpd) of the delay bench; exit 1 unless
+    /// they agree within 10 % at tt, 27 C
+    RingCheck {
+        /// the output of `signoff sim CONFIG ring --at temp=...`
+        #[arg(long)]
+        ring: PathBuf,
+        /// the output of `signoff sim CONFIG delay --at temp=...` at the same points
+        #[arg(long)]
+        delay: PathBuf,
+    },
 }
 
 fn load(spec_path: &Path) -> Result<spec::Spec> {
@@ -1158,10 +1168,28 @@ fn main() {
                 anyhow::bail!("layout check failed")
             }
         })(),
+        Cmd::RingCheck { ring, delay } => run_ring_check(ring, delay),
         Cmd::CapTables { .. } | Cmd::DelayPredict { .. } => unreachable!("the delay stage's commands"),
     } };
     if let Err(e) = r {
         eprintln!("ditsize: error: {e:#}");
         std::process::exit(1);
     }
+}
+
+fn run_ring_check(ring: &Path, delay: &Path) -> Result<()> {
+    let read = |p: &Path| std::fs::read_to_string(p).with_context(|| format!("{}: cannot read the bench's output", p.display()));
+    let rings = delay::ring::parse_ring(&read(ring)?, &ring.display().to_string())?;
+    let delays = delay::check::parse_sim(&read(delay)?, &delay.display().to_string())?;
+    let (lines, misses) = delay::ring::hold(&rings, &delays)?;
+    for l in lines {
+        println!("ring-check: {l}");
+    }
+    for m in &misses {
+        println!("ring-check MISS: {m}");
+    }
+    if !misses.is_empty() {
+        anyhow::bail!("the ring's frequency misses 1/(10 tpd) by more than {} %", delay::ring::TOL * 100.0);
+    }
+    Ok(())
 }

@@ -53,25 +53,35 @@ pub fn hold(pred: &[Row], sim: &[Row]) -> Result<(Vec<String>, Vec<String>)> {
     Ok((lines, misses))
 }
 
-/// The rows of `signoff sim CONFIG delay --at temp=...` output: one line a
-/// point, `delay CORNER temp=T: name=value, ...`, with tpd_ns and skew_pct
-/// among the values. Mismatch summaries and row verdicts are passed over; a
-/// point line without its temperature or either figure, a value that is not
-/// a number, a point twice, or no point at all fails.
-pub fn parse_sim(text: &str, what: &str) -> Result<Vec<Row>> {
-    let mut rows: Vec<Row> = Vec::new();
+/// One point of a bench in `signoff sim` output: the figures asked for, in
+/// their order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp_c: f64,
+    pub figures: Vec<f64>,
+}
+
+/// The points of `bench` in `signoff sim CONFIG BENCH --at temp=...` output:
+/// one line a point, `BENCH CORNER temp=T: name=value, ...`, with every one
+/// of `names` among the values. Mismatch summaries and row verdicts are
+/// passed over; a point line without its temperature or a figure, a figure
+/// that is not a number, a point twice, or no point at all fails.
+pub fn parse_points(text: &str, bench: &str, names: &[&str], what: &str) -> Result<Vec<Point>> {
+    let mut points: Vec<Point> = Vec::new();
+    let prefix = format!("{bench} ");
     for (k, line) in text.lines().enumerate() {
-        let Some(rest) = line.strip_prefix("delay ") else { continue };
+        let Some(rest) = line.strip_prefix(&prefix) else { continue };
         let bad = |why: &str| anyhow::anyhow!("{what}:{}: {why}: {line}", k + 1);
-        let (head, values) = rest.split_once(": ").ok_or_else(|| bad("not a point line `delay CORNER temp=T: ...`"))?;
+        let (head, values) = rest.split_once(": ").ok_or_else(|| bad(&format!("not a point line `{bench} CORNER temp=T: ...`")))?;
         let head: Vec<&str> = head.split_whitespace().collect();
-        if head.get(1) == Some(&"mismatch") {
+        if head.last() == Some(&"mismatch") {
             continue;
         }
         let temp = match head.as_slice() {
             [_, t] => t.strip_prefix("temp=").ok_or_else(|| bad("no temperature (run signoff sim with --at temp=...)"))?,
             [_] => return Err(bad("no temperature (run signoff sim with --at temp=...)")),
-            _ => return Err(bad("not a point line `delay CORNER temp=T: ...`")),
+            _ => return Err(bad(&format!("not a point line `{bench} CORNER temp=T: ...`"))),
         };
         let temp_c: f64 = temp.parse().ok().filter(|x: &f64| x.is_finite()).ok_or_else(|| bad("the temperature is not a number"))?;
         let get = |name: &str| -> Result<f64> {
@@ -81,16 +91,25 @@ pub fn parse_sim(text: &str, what: &str) -> Result<Vec<Row>> {
                 .ok_or_else(|| bad(&format!("no {name}")))?;
             v.parse::<f64>().ok().filter(|x| x.is_finite()).ok_or_else(|| bad(&format!("{name} is not a number")))
         };
-        let row = Row { corner: head[0].to_string(), temp_c, tpd_ns: get("tpd_ns")?, skew_pct: get("skew_pct")? };
-        if find(&rows, &row.corner, row.temp_c).is_some() {
+        let point = Point { corner: head[0].to_string(), temp_c, figures: names.iter().map(|n| get(n)).collect::<Result<_>>()? };
+        if points.iter().any(|p| p.corner == point.corner && (p.temp_c - point.temp_c).abs() < 1e-9) {
             return Err(bad("a point twice"));
         }
-        rows.push(row);
+        points.push(point);
     }
-    if rows.is_empty() {
-        bail!("{what}: no point of the delay bench");
+    if points.is_empty() {
+        bail!("{what}: no point of the {bench} bench");
     }
-    Ok(rows)
+    Ok(points)
+}
+
+/// The rows of `signoff sim CONFIG delay --at temp=...` output, with tpd_ns
+/// and skew_pct at every point (`parse_points`).
+pub fn parse_sim(text: &str, what: &str) -> Result<Vec<Row>> {
+    Ok(parse_points(text, "delay", &["tpd_ns", "skew_pct"], what)?
+        .into_iter()
+        .map(|p| Row { corner: p.corner, temp_c: p.temp_c, tpd_ns: p.figures[0], skew_pct: p.figures[1] })
+        .collect())
 }
 
 // OPERATING POINT

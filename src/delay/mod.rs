@@ -6,6 +6,7 @@ pub mod capacitance;
 pub mod check;
 pub mod model;
 pub mod netlist;
+pub mod ring;
 pub mod solve;
 pub mod topology;
 
