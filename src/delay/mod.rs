@@ -7,6 +7,7 @@ pub mod check;
 pub mod model;
 pub mod netlist;
 pub mod resize;
+pub mod ring;
 pub mod solve;
 pub mod topology;
 pub mod wiring;
