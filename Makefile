@@ -178,10 +178,10 @@ rc-check: $(TOP) $(NETLISTS) $(BIN)
 	mkdir -p $(RC_DIR)
 	sed 's/^ports = "VDD VSS IOUT"$$/&\nparasitics = "rc"/' signoff/$(BLOCK).toml > $(RC_DIR)/$(BLOCK).toml
 	grep -q '^parasitics = "rc"$$' $(RC_DIR)/$(BLOCK).toml
-	signoff extract signoff/$(BLOCK).toml $(BLOCK)
-	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_c.spice
-	signoff extract $(RC_DIR)/$(BLOCK).toml $(BLOCK)
-	cp build/extracted/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_rc.spice
+	signoff extract signoff/$(BLOCK).toml $(BLOCK) --out $(RC_DIR)/extract-c --to $(RC_DIR)/c
+	cp $(RC_DIR)/c/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_c.spice
+	signoff extract $(RC_DIR)/$(BLOCK).toml $(BLOCK) --out $(RC_DIR)/extract-rc --to $(RC_DIR)/rc
+	cp $(RC_DIR)/rc/$(BLOCK).spice $(RC_DIR)/$(BLOCK)_rc.spice
 	$(BIN) rc-check $(SPEC) --rc $(RC_DIR)/$(BLOCK)_rc.spice --c $(RC_DIR)/$(BLOCK)_c.spice
 
 # the Verilog-A model (build/views/BLOCK/BLOCK.va), fitted at tt to the top
@@ -198,8 +198,8 @@ MODEL        := build/views/$(BLOCK)/$(BLOCK).va
 characterise: $(MODEL)
 $(CHAR_DIR)/$(BLOCK)_c.spice: $(TOP) $(NETLISTS)
 	mkdir -p $(CHAR_DIR)
-	signoff extract signoff/$(BLOCK).toml $(BLOCK)
-	cp build/extracted/$(BLOCK).spice $@
+	signoff extract signoff/$(BLOCK).toml $(BLOCK) --out $(CHAR_DIR)/extract --to $(CHAR_DIR)/extracted
+	cp $(CHAR_DIR)/extracted/$(BLOCK).spice $@
 $(MODEL): $(CHAR_NETLIST) $(BIN)
 	$(BIN) characterise $(SPEC) --netlist $(CHAR_NETLIST)
 model-check: $(MODEL)
@@ -302,13 +302,13 @@ delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(DELAY_SIM)/.done $(BIN)
 # five stages of BLOCK=delay_stage in a ring (benches/ring.sp), a sanity run
 # outside CI: the ring's frequency against 1/(10 tpd) from the delay bench at
 # 27 C, held at tt and printed at the other corners of RING_CORNERS
-# (docs/delay_stage-ring.md). Both benches run on the schematic until the
-# stage is laid out; an empty RING_VIEW runs them on the extracted netlists.
-# A row of the delay bench missed here is a result, any other failure is not.
-RING_VIEW    ?= --schematic
+# (docs/delay_stage-ring.md). Both benches run on the extracted cells;
+# RING_VIEW=--schematic runs them on the schematic. A row of the delay bench
+# missed here is a result, any other failure is not.
+RING_VIEW    ?=
 RING_CORNERS ?= tt
 RING_DIR     := build/$(BLOCK)/ring
-ring: $(NETLISTS) signoff/$(BLOCK).toml benches/ring.sp benches/delay.sp $(BIN)
+ring: $(NETLISTS) $(TOP) signoff/$(BLOCK).toml benches/ring.sp benches/delay.sp $(BIN)
 	rm -rf $(RING_DIR) && mkdir -p $(RING_DIR)
 	signoff sim signoff/$(BLOCK).toml ring $(RING_VIEW) --corner $(RING_CORNERS) --at temp=27 -j $(JOBS) --out $(RING_DIR)/ring > $(RING_DIR)/ring.txt
 	signoff sim signoff/$(BLOCK).toml delay $(RING_VIEW) --samples 0 --corner $(RING_CORNERS) --at temp=27 -j $(JOBS) --out $(RING_DIR)/delay > $(RING_DIR)/delay.txt || \
