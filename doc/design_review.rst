@@ -131,12 +131,15 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - The starving devices mirror the 100 nA diodes N:1 upward. The spec
        refuses ``stage_min`` below 8, and ``ditsize solve`` raises N until
        2 fF more on every node moves the delay by at most 5 % (N = 9, about
-       56 fF a node). OUT on li1 and met1 and the second pass from
-       ``signoff extract`` wait for the stage's layout.
+       56 fF a node). The inverter and its load are drawn compact, OUT on
+       li1 and met1 within each ring, and flow/passes.sh fits the load
+       again to the wiring from ``signoff extract`` until it holds.
      - Test ``n_below_eight_is_refused_at_its_key``.
        ``make BLOCK=delay_stage`` (docs/delay_stage-sizing.md): +4.6 % at
-       N = 9 against +5.3 % at N = 8. The rows stay open until the stage
-       is laid out (``delay_stage:spec:*`` in signoff/pending).
+       N = 9 against +5.3 % at N = 8; four passes, 16.74 fF of wiring a
+       node, load 13/7 to 12/2 units. ``signoff run
+       signoff/delay_stage.toml`` on 564195c: 47.39 ns at tt, 27 °C and
+       36.93..62.46 ns over the corners on the extracted cells.
    * - R12
      - One ngspice run per device, length, corner and temperature is about
        240 runs, and a fault in the Rust would rebuild them.
@@ -162,10 +165,10 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        one gating run joins IOUT to IBIAS.
      - benches/delay.sp draws 100 nA out of IBIAS. benches/joined.sp joins
        iref100n's IOUT to IBIAS with nothing between them (project row
-       tpd_joined): ``signoff run signoff/delay_stage.toml`` reads
-       48.44 ns at tt, 27 °C on the schematics, against 48.45 ns with the
-       ideal sink, and IBIAS rests at 0.735 V. The row stays open until the
-       stage is laid out (``delay_stage:spec:tpd_joined``).
+       tpd_joined): ``signoff run signoff/delay_stage.toml`` on 564195c
+       reads 47.38 ns at tt, 27 °C on both blocks' extracted cells,
+       against 47.39 ns with the ideal sink (on the schematics before the
+       layout, 48.44 against 48.45 ns, IBIAS at 0.735 V).
    * - D2
      - The line row runs at 27 °C only and the tc row at 1.8 V only, so a
        cascode out of saturation at 1.62 V and −40 °C passes both (case 2

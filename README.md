@@ -8,8 +8,8 @@ First block: **iref100n**, the self-cascode beta-multiplier of "A Compact
 Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
 section II, Fig. 1, at 100 nA and 1.8 V. Second: **delay_stage**, a
 current-starved DLL delay stage with its bias cell delay_bias, sized from
-the same tables and held on the schematic; it has no layout yet
-(docs/delay_stage.md).
+the same tables, laid out by the same tiler and sized a second time on its
+extracted wiring (docs/delay_stage.md, docs/delay_stage-datasheet.md).
 
 ## Datasheet
 
@@ -68,7 +68,7 @@ signoff/iref100n.toml.
 | study | `make study` (`ditsize study specs/iref100n.toml --sizing build/iref100n/sizing.toml`) | spec (its `[study]` bias units), sizing, tables | docs/tc-study.md: the factors of Iref(T), freeze experiments, the model's bowl against ngspice's, and a search over the spec's choices (36 candidates with the one bias unit that `[study]` now names, 108 with n7m and n7l added back), with fs kept out of the ranking and the choice (docs/attempts/tc_stretch.md says what that means for the chosen sizing); not run by CI |
 | budget | `make budget` (`ditsize budget specs/iref100n.toml --sizing build/iref100n/sizing.toml --mc build/iref100n/mc300.txt --mc-tc build/iref100n/mctc60`) | sizing, tables (mismatch.csv), signoff's 300-sample Monte Carlo of the op bench and 60-sample Monte Carlo of the tc bench (seed 1) | docs/iref100n-mismatch.md: sigma(V_GS), sensitivity, contribution, share and area a device and source, for Iref and for the tilt of Iref(T), and the box TC's spread that the tilt gives; exit 1 unless each total is within 1.5x of its Monte Carlo and each budget's two largest sensitivities within 20 % of ngspice (ops, and temperature sweeps, with a 1 mV gate source) |
 | example | `ditsize example` | nothing | the worked example of "Design and testing of a CMOS Self-Biased Current Source", section III-B; exit 1 unless its residuals hold (docs/example.md) |
-| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places |
+| check-layout | `ditsize check-layout GDS...` | GDS alone | exit 1 naming an array without its closed guard ring or dummies (row-end dummies, all-dummy top and bottom rows, dummies above and below every gate of a live row); on the top cell, every array it places; `make BLOCK=delay_stage check-layout` holds delay_stage's and delay_bias's four matched arrays, not the compact inverter |
 | rc-check | `make rc-check` | the top cell's GDS | `signoff extract` twice (C, then R/C), one op at tt, 27 °C on each; exit 1 unless Iref and Idd agree within 1 % (src/extraction.rs) |
 | symbol | `ditsize symbol specs/iref100n.toml` (part of `make netlist`) | the LVS netlist's `.subckt iref100n` line | build/views/iref100n/iref100n.sym: the xschem symbol, pins VDD, VSS (inout) and IOUT (out) in the subcircuit's order, `type=subcircuit`; tests/symbol.rs places it in tests/cases/iref100n_tb.sch, netlists that with xschem in batch mode and holds ngspice's Iref within 0.5 % of signoff's op bench |
 | characterise | `make characterise` (`ditsize characterise specs/iref100n.toml --netlist build/iref100n/characterise/iref100n_c.spice`) | the top cell's C extraction (`signoff extract`; `CHAR_NETLIST=` names another netlist, such as the schematic one) | build/views/iref100n/iref100n.va: Iref and Idd at tt as polynomials in T and VDD over the 11 temperatures of -40..85 °C and 5 supplies of 1.62..1.98 V (the lowest orders whose largest residual is within 2e-5), Iref times tanh(V(IOUT)/knee) and a small slope; build/iref100n/characterise/fit.md |
@@ -77,8 +77,10 @@ signoff/iref100n.toml.
 | psrr-noise | `make psrr-noise` | an op dump of the schematic (benches/opdump.sp), the extracted netlist, the run's values.csv | the hand estimates of PSRR and noise at 1 kHz (docs/iref100n-psrr-noise.md); exit 1 unless each is within 2x of the run's psrr_1k and noise_1k at tt |
 | crossings | `make crossings` (benches/crossings.sh), not run by CI | the extracted top cell | the op and line benches at the crossings of process, temperature and supply: docs/iref100n-crossings.csv |
 | capacitance tables | `make tables` (tables/cap_run.sh, one ngspice run a flavour and corner, then `ditsize cap-tables`) | the unit list, tables/cap.sh, the kit's models | build/tables/cap.csv: C_gg and the drain's capacitance of every drawn unit at 0..1.8 V, -40, 27 and 85 °C |
-| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, `ditsize centre`, `ditsize netlist`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for 50 ns at tt, 27 °C, the least predicted skew), the sizing report with the predicted delay at five corners and three temperatures (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage); no layout stage |
-| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, `signoff sim` of benches/delay.sp at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay at tt, 27 °C lies within 15 % of the bench's, and VBN, VBP and the inverter's trip point within 50 mV of one ngspice op; every point printed (src/delay/check.rs) |
+| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, flow/passes.sh, `ditsize netlist`, `ditsize tile`, `ditsize assemble`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for 50 ns at tt, 27 °C, the least predicted skew, re-fitted on the extracted wiring), the sizing report with the passes (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage), the two top cells build/gds/delay_stage.gds and delay_bias.gds with their arrays and LEF (the inverter and load drawn compact, src/layout/compact.rs) |
+| passes | flow/passes.sh BLOCK SPEC 6 (part of `make BLOCK=delay_stage`) | the solver's sizing, the unit GDS | each pass in build/delay_stage/passes/K: netlist, tile, assemble, `signoff extract` of delay_stage, then `ditsize resize specs/delay_stage.toml --sizing S --extracted E --out NEXT --report R`, which reads the wiring of OUT, IN, sn and sp (src/delay/wiring.rs) and fits the load again; stops when the load holds, exit 1 after six passes |
+| delay-predict | `make BLOCK=delay_stage delay-predict` | sizing, tables, the extracted stage, `signoff sim` of benches/delay.sp on the extracted cells at the five corners at 27 °C and at tt at -40 and 85 °C | exit 1 unless the model's delay, with the extracted wiring, lies within 15 % of the bench's at tt, 27 °C, and VBN, VBP and the inverter's trip point within 50 mV of one ngspice op; every point printed (src/delay/check.rs) |
+| ring | `make BLOCK=delay_stage ring` (`RING_CORNERS=tt,ss,ff,sf,fs` for every corner), not run by CI | the extracted cells | benches/ring.sp and benches/delay.sp through `signoff sim`; exit 1 unless the ring's frequency is within 10 % of 1/(10 tpd) at tt, 27 °C (`ditsize ring-check`, src/delay/ring.rs; docs/delay_stage-ring.md) |
 
 `make views` copies build/views/iref100n/ into the committed views/iref100n/;
 signoff's `[[rebuilt]]` holds the two equal, so a change of spec or code
@@ -128,17 +130,18 @@ The model holds Iref and Idd at tt only, over -40..85 °C and 1.62..1.98 V
 and held at the box's edge outside it, and switches off below a supply of
 about 1.2 V without modelling the start-up.
 
-## Not built yet
+## Not met yet
 
-The delay stage's layout. signoff/pending lists it, with every row of the
-specification not yet met.
+signoff/pending lists every row of the specification not yet met: the
+delay stage's skew, and the ring's miss of 1/(10 tpd) (docs/delay_stage.md).
 
 ## Files
 
     specs/iref100n.toml        the spec file: units, [fixed] devices, [solver] and [study] choices
     specs/delay_stage.toml     the delay stage's spec: units, [fixed] devices, the [delay] target and choices
-    src/delay/                 the delay stage: topology, netlist, capacitance (the capacitance table), model, solve, check (the model against the bench)
-    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), datasheet, page and plots (the datasheet), example, layout/{units,placement,route,ring,tiler,assembly,gds,lef,check,geom}
+    src/delay/                 the delay stage: topology (with its arrays and top cells), netlist, capacitance (the capacitance table), model, solve, wiring and resize (the second pass), check (the model against the bench), ring (the ring against the bench)
+    flow/passes.sh             the delay stage's sizing passes on the extracted wiring
+    src/                       the tool: spec, circuit (topology), netlist, tables, mismatch (the mismatch tables), uicm (F(i), self-cascode), model (the tables read through the UICM), solver, regions (V_DSsat, margins, eq. (13)), predict, budget (the mismatch and TC budgets), study (the TC study), extraction (the R/C against the C extraction), datasheet, page and plots (the datasheet), example, layout/{units,placement,route,ring,tiler,compact,assembly,gds,lef,check,geom}
     tables/                    the table sweeps: deck.sh (the ngspice deck), run.sh (one run), units.sh, handcheck.sh; mismatch.sh and mismatch_run.sh (the mismatch runs); cap.sh and cap_run.sh (the capacitance runs)
     magic/units.tcl            draws the unit transistors
     klayout/layout_png.py      draws the top cell's picture for the datasheet

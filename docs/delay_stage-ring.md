@@ -5,7 +5,7 @@ from IBIAS, oscillate with a period of ten stage delays, because every edge
 passes each stage twice a period. The ring is therefore a second
 simulation of the delay bench's tpd, and its frequency should be
 1/(10 tpd). We hold the two within 10 % at tt, 27 °C. This is a sanity run
-outside CI, on the schematic until the stage is laid out.
+outside CI, on the extracted cells.
 
 ## Bench and check
 
@@ -27,26 +27,30 @@ delay benches as `signoff sim` prints them, with the reader that
 |---|---|
 | gated, tt | `make BLOCK=delay_stage ring` |
 | every corner | `make BLOCK=delay_stage ring RING_CORNERS=tt,ss,ff,sf,fs` |
-| extracted netlists, once laid out | `make BLOCK=delay_stage ring RING_VIEW=` |
+| on the schematic | `make BLOCK=delay_stage ring RING_VIEW=--schematic` |
 
-Both benches run with `signoff sim ... --schematic --at temp=27`, the delay
-bench with `--samples 0`.
+Both benches run with `signoff sim ... --at temp=27`, the delay bench with
+`--samples 0`.
 
 ## Results
 
 From `make BLOCK=delay_stage ring RING_CORNERS=tt,ss,ff,sf,fs` on the
-committed schematic, 27 °C, 1.8 V. Only tt is held to the limit.
+extracted cells of 564195c (load 12 × dnc and 2 × dpc), 27 °C, 1.8 V. Only
+tt is held to the limit.
 
 | corner | ring (MHz) | ring period / 10 (ns) | 1/(10 tpd) (MHz) | tpd, delay bench (ns) | ratio |
 |---|---|---|---|---|---|
-| tt | 1.8216 | 54.90 | 2.0639 | 48.45 | 0.883 |
-| ss | 1.9499 | 51.28 | 2.2017 | 45.42 | 0.886 |
-| ff | 1.7044 | 58.67 | 1.9371 | 51.62 | 0.880 |
-| sf | 1.8694 | 53.49 | 2.1125 | 47.34 | 0.885 |
-| fs | 1.7729 | 56.40 | 2.0114 | 49.72 | 0.881 |
+| tt | 1.8303 | 54.64 | 2.1101 | 47.39 | 0.867 |
+| ss | 1.9831 | 50.43 | 2.2973 | 43.53 | 0.863 |
+| ff | 1.6505 | 60.59 | 1.9138 | 52.25 | 0.862 |
+| sf | 1.8787 | 53.23 | 2.1755 | 45.97 | 0.864 |
+| fs | 1.7435 | 57.36 | 2.0062 | 49.85 | 0.869 |
 
-The ring runs 11.7 % slow at tt, so the check fails there. Every corner is
-between 11.4 and 12.0 % slow.
+The ring runs 13.3 % slow at tt, so the check fails there
+(`misses:delay_stage_ring` in signoff/pending). Every corner is between
+13.1 and 13.8 % slow. On the schematic of the solver's first load
+(13 × dnc, 7 × dpc), before the layout, the same run read 11.4 to 12.0 %
+slow (tt: 1.8216 MHz against 2.0639 MHz).
 
 ## Why the two differ
 
@@ -88,10 +92,11 @@ read 0.8248 V on VBP in the first cycle, 0.8271 V in the tenth and
 - The delay bench's tpd, which the rows tpd_target, tpd_corners and skew
   read, is the delay of a single burst of edges, and so is the joined
   bench's, which tpd_joined reads. A line that switches all the time, as a
-  DLL's does, is about 12 % slower. At tt, 27 °C the ring's 54.90 ns lies
+  DLL's does, is about 13 % slower. At tt, 27 °C the ring's 54.64 ns lies
   just inside the 45 to 55 ns target.
-- The ring was also run at 85 °C at ff and fs (`signoff sim
-  signoff/delay_stage.toml ring --schematic --corner ff,fs --at temp=85`):
-  65.39 ns at ff and 63.13 ns at fs, against 57.42 and 55.45 ns from the
-  delay bench. The ff figure is past the 65 ns that tpd_corners allows.
-- The delay bench and the rows were not changed here.
+- The ring was also run at 85 °C at ff and fs on the extracted cells
+  (`signoff sim signoff/delay_stage.toml ring --corner ff,fs --at
+  temp=85`): 72.64 ns at ff and 69.53 ns at fs, against 62.46 and
+  60.02 ns from the delay bench. Both are past the 65 ns that tpd_corners
+  allows.
+- The delay bench and the rows were not changed.

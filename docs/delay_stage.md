@@ -1,19 +1,19 @@
-# delay_stage — status
+# delay_stage
 
 Current-starved delay stage of a DLL delay line on sky130 at 1.8 V, with
 its bias cell delay_bias, fed 100 nA by iref100n (architecture section 9).
 Both cells are sized by `ditsize solve specs/delay_stage.toml` from the same
-tables as iref100n and written by the same netlister. Neither cell is laid
-out yet, so every row of signoff/delay_stage.limits.toml is held on the
-schematic only.
+tables as iref100n, written by the same netlister, tiled by the same tiler
+and assembled by the same assembly. The load is sized a second time on the
+extracted wiring. The datasheet is docs/delay_stage-datasheet.md.
 
 | view | state | run that shows it |
 |---|---|---|
 | spec | specs/delay_stage.toml: units, the bias cell, the inverter, the bias decoupling, the target and the choices in `[delay]` | `ditsize solve` refuses a spec that breaks the topology (tests/delay.rs) |
-| sizing | N = 9, load 13 × dnc and 7 × dpc (build/delay_stage/sizing.toml) | `make BLOCK=delay_stage` (ditsize solve, ditsize centre); docs/delay_stage-sizing.md |
+| sizing | N = 9, load 12 × dnc and 2 × dpc after four passes on the extracted wiring (build/delay_stage/sizing.toml) | `make BLOCK=delay_stage` (flow/passes.sh); docs/delay_stage-sizing.md |
 | schematic | views/delay_stage/delay_stage.spice, both cells | `ditsize netlist` |
-| layout, DRC, LVS, extraction | not built | |
-| corners | delay and joined benches on the schematic | `signoff run signoff/delay_stage.toml` |
+| layout | delay_stage 58.81 × 60.47 µm, delay_bias 63.54 × 94.71 µm; DRC, LVS, extraction and LEF pass | `signoff run signoff/delay_stage.toml` |
+| corners | delay and joined benches on the extracted cells | the same run |
 
 ## Cells
 
@@ -38,8 +38,8 @@ the PMOS diode on VBP.
 | MDN, MDP | delay_bias | 80 × dn to VSS, 20 × dp to VDD | VBN and VBP decoupling |
 | MSN, MSP | delay_stage | 9 × dn, 9 × dp | starving devices, N = 9 times the diodes |
 | MIN, MIP | delay_stage | 8/0.15 µm, 1.68/0.15 µm | inverter |
-| MCN | delay_stage | 13 × dnc (0.5/0.5 µm) | load, gate on OUT, the rest on VSS |
-| MCP | delay_stage | 7 × dpc (0.5/0.5 µm) | load, gate on OUT, the rest on VDD |
+| MCN | delay_stage | 12 × dnc (0.5/0.5 µm) | load, gate on OUT, the rest on VSS |
+| MCP | delay_stage | 2 × dpc (0.5/0.5 µm) | load, gate on OUT, the rest on VDD |
 
 The starving devices mirror the 100 nA diodes N:1 upward, so a stage
 switches about 0.95 µA and its node carries about 56 fF. At 1:1 the same
@@ -49,179 +49,182 @@ delay would need about 5 fF, and each femtofarad of wiring would add about
 (`wire_ff`, `wire_share`), so the solver stops at N = 9.
 
 MDN and MDP were added after the first model and the bench disagreed by
-35 % at tt, 27 °C (37.57 ns simulated at the first sizing). A scratch
-ngspice run of the bench circuit, on the netlist without them,
-showed VBP falling from 0.828 to 0.812 V and VBN rising from 0.560 to
-0.576 V while the chain switched, since every starving device couples its
-drain's swing into its gate line. MSP then carried 1.07 to 1.20 µA against
-0.95 µA at rest, and the delay depended on how many stages were switching.
-The decoupling (about 160 µm² of gate on each line) holds both lines.
+35 % at tt, 27 °C. Without them VBP fell from 0.828 to 0.812 V and VBN
+rose from 0.560 to 0.576 V while the chain switched, since every starving
+device couples its drain's swing into its gate line. The decoupling (about
+160 µm² of gate on each line) holds both lines at rest, but not during a
+burst of edges (see the ring below).
 
-## Sizing and model
+## Layout
 
-`ditsize solve` (src/delay/solve.rs) starts at the spec's least N (8). For
-every count of PMOS load units it finds the count of NMOS load units whose
-delay at tt, 27 °C lies nearest 50 ns, keeps the pairs within 2 %, and
-draws the one with the least predicted worst skew over the five corners at
-−40, 27 and 85 °C. N then rises until the wiring allowance holds.
+Each cell is a column of arrays, assembled as iref100n's top cell is: the
+arrays stand in one column, every port leaves its array on met2 to a met3
+trunk in the channel on the right, and the pins are the trunks' ends on
+met3 at the bottom edge. The delay cells are aligned on their right edges,
+so a narrow array sits beside the channel.
 
-The model (src/delay/model.rs) integrates the five-stage chain of the bench
-in time. At each corner and temperature it solves the bias cell from the
-tables' units for VBN and VBP. It then tabulates each stage's pull-down and
-pull-up as the current of the starving and the inverter device in series
-against the stage's input and output on a 20 mV grid, together with the
-voltage of the node between them. A node's capacitance is the load's, the
-next inverter's C_gg and the own inverter's drains, from the capacitance
-table. The charge that the two inner nodes take as they follow input and
-output is drawn from the output. With that charge but without MDN and MDP
-the model read 12 % above the bench at tt, 27 °C (44.90 ns simulated), and
-with both 3.8 %.
+| cell | arrays, from the top | drawn by |
+|---|---|---|
+| delay_stage | delay_stage_sp (MSP), delay_stage_sn (MSN), delay_stage_inv (MIP, MCP, MIN, MCN) | tiler, tiler, layout::compact |
+| delay_bias | delay_bias_p (MB1, MB2, MB5, MDP), delay_bias_n (MB3, MB4, MDN) | tiler |
 
-The capacitance table (build/tables/cap.csv) is measured by ngspice like
-the rest of the tables (tables/cap.sh, ten runs): C_gg with drain, source
-and bulk together, and the drain's capacitance with the other terminals
-together, for every drawn unit at 0..1.8 V, every corner and −40, 27 and
-85 °C. The hand figure at one point is C_ox·W·L of the load unit dnc, with
-C_ox from the kit's oxide thickness of the 1.8 V devices (4.148 nm):
-2.081 fF, against 2.123 fF in the table at V_GS = 1.8 V, tt, 27 °C (test
-`c_gg_of_the_load_unit_meets_the_hand_figure`, limit 20 %).
+The matched devices (the bias mirrors and the starving devices) are tiled
+with dummies and a guard ring, and `make BLOCK=delay_stage check-layout`
+holds those four arrays. The inverter and its load match nothing and are
+drawn compact (src/layout/compact.rs). Each flavour has one ring with one
+row: the load units, then the switch. A met1 bar joins the loads' gate
+strips and runs onto the switch's output strip, so OUT stays on li1 and
+met1 within each ring. OUT and IN cross between the two rings on one met2
+column each and leave the cell once, from the NMOS ring. The inverter cell
+sits at the bottom of the column, next to the pins. The trunks run IN,
+VSS, OUT, VDD, VBN, VBP, so OUT lies between the rails and away from IN.
 
-### Model against the bench
+The first tiled version of the inverter (its own array with the channel
+router) gave about 30 fF of wiring a node, and the compact cell about
+17 fF. Much of what remains belongs to the load units themselves, whose
+poly heads, gate contacts and strips are wiring to the extraction: between
+passes 1 and 3 below, OUT gains about 0.4 fF a load unit.
 
-`make BLOCK=delay_stage delay-predict` runs benches/delay.sp through
-`signoff sim` on the committed schematic and holds the delay at tt, 27 °C
-within 15 % of the model's. The other points are printed.
+## Sizing passes
+
+The load is sized on the schematic first and then on the extracted wiring.
+flow/passes.sh lays out each sizing, extracts delay_stage
+(`signoff extract`, into the pass's own folder) and runs `ditsize resize`.
+That command reads OUT's, IN's, sn's and sp's wiring (src/delay/wiring.rs)
+and fits the load again by the solver's rule at tt, 27 °C, with N kept. The
+passes stop when the load holds, and fail after six. In the chain, a
+stage's OUT and the next stage's IN are one node, which couples to both
+neighbours, so the IN-OUT capacitance counts three times
+(docs/delay_stage-coupling.sp: 1 fF of coupling acts like 3.15 fF to
+ground).
+
+| pass | wiring a node (fF) | load before | load after | tpd after, model (ns) |
+|---|---|---|---|---|
+| 1 | 19.15 | 13 dnc + 7 dpc | 11 dnc + 2 dpc | 50.53 |
+| 2 | 16.35 | 11 dnc + 2 dpc | 12 dnc + 3 dpc | 50.89 |
+| 3 | 17.14 | 12 dnc + 3 dpc | 12 dnc + 2 dpc | 50.21 |
+| 4 | 16.74 | 12 dnc + 2 dpc | 12 dnc + 2 dpc | 49.75 |
+
+From `make BLOCK=delay_stage` on 564195c (docs/delay_stage-sizing.md). The
+final extraction has 11.21 fF on OUT, 3.53 fF on IN and 0.67 fF between
+them, 18.82 fF on sn and 22.06 fF on sp.
+
+The wiring is now about 30 % of the node, against the 2 fF that the spec's
+`wire_ff` allows for. It is fixed by the layout and sized out by the
+passes. What remains of design review R11's concern is the spread of the
+wiring itself: if the metal capacitance moved by 15 %, the 17 fF would
+move by about 2.5 fF, or about 5 % of the delay at 1 ns/fF. The sign-off
+corners run at the kit's typical metal (res_typical__cap_typical).
+
+## Model and bench
+
+`make BLOCK=delay_stage delay-predict` extracts delay_stage, runs
+benches/delay.sp through `signoff sim` on the extracted cells, puts the
+extracted wiring into the model and holds the delay at tt, 27 °C within
+15 % of the bench's. The other points are printed. From that command on
+564195c:
 
 | corner | temp (°C) | tpd model (ns) | tpd bench (ns) | error | skew model (%) | skew bench (%) |
 |---|---|---|---|---|---|---|
-| tt | 27 | 50.31 | 48.45 | +3.8 % | 1.5 | 6.1 |
-| ss | 27 | 46.71 | 45.42 | +2.8 % | 5.7 | 3.7 |
-| ff | 27 | 54.36 | 51.62 | +5.3 % | 11.5 | 7.7 |
-| sf | 27 | 47.60 | 47.34 | +0.6 % | 15.6 | 8.3 |
-| fs | 27 | 53.18 | 49.72 | +7.0 % | 18.9 | 20.3 |
-| tt | −40 | 43.24 | 42.36 | +2.1 % | 16.7 | 3.7 |
-| tt | 85 | 57.79 | 54.09 | +6.8 % | 20.9 | 13.9 |
+| tt | 27 | 49.75 | 47.39 | +5.0 % | 3.7 | 0.3 |
+| ss | 27 | 45.61 | 43.53 | +4.8 % | 8.3 | 2.3 |
+| ff | 27 | 55.62 | 52.25 | +6.5 % | 8.3 | 9.4 |
+| sf | 27 | 47.62 | 45.97 | +3.6 % | 26.0 | 18.1 |
+| fs | 27 | 52.96 | 49.85 | +6.3 % | 21.0 | 20.2 |
+| tt | −40 | 42.21 | 39.69 | +6.4 % | 17.7 | 6.9 |
+| tt | 85 | 60.05 | 56.71 | +5.9 % | 21.4 | 24.8 |
 
-The same command holds the model's bias lines and the inverter's trip
-point (one stage with OUT on IN) against one ngspice op of the netlist at
-tt, 27 °C, within 50 mV: VBN 0.5597 V against 0.5598 V, VBP 0.8273 V
-against 0.8273 V, trip point 1.0449 V against 1.0224 V.
+VBN, VBP and the trip point hold within 50 mV of one ngspice op at tt,
+27 °C (0.5597 against 0.5598 V, 0.8273 against 0.8273 V, 1.0449 against
+1.0224 V). The model reads the delay 4 to 7 % high, so the passes' load
+lands below 50 ns on the bench. It places the skew poorly, which is why the
+load split that the passes choose against skew is only roughly balanced.
 
-The delay holds within 7 % everywhere. The skew does not. The model puts
-the same signs on the corners, but up to 13 points too far apart, so the
-load split it chooses against skew is only roughly balanced.
+The model integrates the five-stage chain of the bench in time. At each
+corner and temperature it solves the bias cell from the tables' units for
+VBN and VBP and tabulates each stage's pull-down and pull-up against input
+and output. A node's capacitance is the load's, the next inverter's C_gg,
+the own inverter's drains and the extracted wiring. The charge that the
+inner nodes sn and sp take as they follow input and output is drawn from
+the output, and their extracted wiring is added to them. The capacitance
+table (build/tables/cap.csv, tables/cap.sh) holds C_gg and the drain's
+capacitance of every drawn unit. Its hand figure is C_ox·W·L of dnc,
+2.081 fF against 2.123 fF in the table at V_GS = 1.8 V, tt, 27 °C (test
+`c_gg_of_the_load_unit_meets_the_hand_figure`, limit 20 %). The wiring's
+hand figure is ΔC·(VDD/2)/I: 1.125 ns/fF at N = 8 against the model's
+1.316 ns/fF (test
+`the_delay_moves_with_the_wiring_as_the_starved_current_charges_it`, limit
+20 %).
 
-## Second sizing pass
+## Sign-off
 
-Once the stage is laid out, `ditsize resize` fits the load again to the
-wiring that `signoff extract signoff/delay_stage.toml delay_stage` finds.
-N stays as drawn.
+From `signoff run signoff/delay_stage.toml` on 564195c: lock, rebuilt, LEF,
+extraction, LVS and DRC pass on delay_stage, delay_bias and iref100n, and
+every row runs on their C extraction. The verdict is OPEN on the skew row
+(signoff/pending).
 
-    ditsize resize specs/delay_stage.toml --sizing CURRENT \
-        --extracted build/extracted/delay_stage.spice --out NEXT [--report FILE]
-
-It reads the stage's wiring from the extracted netlist (src/delay/wiring.rs),
-adds it to the model of every stage and draws the load by the solver's rule
-at tt, 27 °C (`fit_load` in src/delay/solve.rs, shared with `ditsize solve`).
-NEXT has the form of solve.toml, with MSN and MSP copied from CURRENT. Its
-device lines equal CURRENT's when the load holds. One line is printed, and
-with `--report` the same figures are added as a row of a markdown table:
-
-    resize: OUT 22.44 fF + IN 6.87 fF + 3 x 0.37 fF OUT-IN = 30.43 fF of wiring a node, sn 20.27 fF, sp 24.54 fF; load 13 x dnc + 7 x dpc -> 5 x dnc + 1 x dpc; tpd 74.57 -> 49.03 ns predicted at tt, 27 C
-
-`ditsize delay-predict --extracted NETLIST` puts the same wiring into the
-model before it is compared with the bench.
-
-### The wiring of a stage
-
-In the chain, a stage's OUT and the next stage's IN are one node. That node
-carries OUT's capacitance from its driver's extraction and IN's from its
-load's, and it couples to both neighbours through their IN-OUT capacitance.
-The predecessor swings the other way during the node's first half swing,
-while the successor waits until the node passes its trip point. One
-coupling therefore counts twice and the other once. We measured the weight
-with docs/delay_stage-coupling.sp, run from the root with
-`ngspice -b docs/delay_stage-coupling.sp` on the netlist of N = 9,
-13 × dnc and 7 × dpc. The delay was 47.69 ns bare, 49.78 ns with 2 fF from
-every node to ground, and 50.99 ns with 1 fF between every stage's IN and
-OUT. 1 fF of coupling thus acts as 3.15 fF to ground, and the model takes 3.
-
-The inner nodes sn and sp carry wiring too, and it matters. At each edge
-they take charge from OUT, so their wiring speeds the stage up. Their
-capacitance to every other net is added to the model's inner-node
-capacitance.
-
-The extraction is read strictly. The run fails if the cell, its `.ends` or
-one of OUT, IN, sn and sp is missing, if one of these nets has no
-capacitor, if a capacitor line cannot be read, or if a resistor lies on
-one of them. The last case would be an R/C extraction, which spreads a
-net over nodes of other names.
-
-### Checks
-
-- Hand figure. Wiring ΔC on every node delays each edge by
-  ΔC·(VDD/2)/I, with I = N × 100 nA. At N = 8 (tests/cases/delay_sizing.toml)
-  the model gives 1.316 ns/fF against 1.125 ns/fF by hand (test
-  `the_delay_moves_with_the_wiring_as_the_starved_current_charges_it`,
-  limit 20 %). At N = 9 the coupling run above gives 1.048 ns/fF in
-  ngspice against 1.000 ns/fF by hand. The model's slope there is
-  1.163 ns/fF, which is 11 % steep.
-- First layout. The first pass of flow/passes.sh (13 × dnc, 7 × dpc)
-  extracts to the wiring in the line above, about 15 times the spec's
-  `wire_ff` on each node. Scratch ngspice runs of the bench's chain on that
-  netlist, with delay_bias from the schematic, were not kept. The chain
-  gave 47.68 ns with the extracted capacitors removed (47.69 ns on the
-  schematic) and 68.96 ns with them, against 74.57 ns from the model
-  (+8.1 %). Without the inner nodes' wiring the model read 85.67 ns
-  (+24 %), and no load of at least one unit of each flavour came within
-  2 % of 50 ns. The same netlist with its load cut to 5 × dnc and
-  1 × dpc gave 46.01 ns, against 49.03 ns predicted. That netlist keeps
-  the wiring of the larger load, so the second layout will differ.
-
-## Sign-off on the schematic
-
-From `signoff run signoff/delay_stage.toml` on c93125c (about 1.5 min on three
-cores). Every row fails as a row, since there is no layout, and its
-schematic item reads:
-
-| row | limit | schematic | status |
+| row | limit | extracted | status |
 |---|---|---|---|
-| tpd_target | 45..55 ns at tt, 27 °C | 48.45 ns | met |
-| tpd_corners | 35..65 ns, five corners, −40..85 °C | 39.88 (ss, −40 °C) .. 57.42 (ff, 85 °C) | met |
-| skew | ≤ 20 % | 25.10 % (fs, 85 °C), 20.32 % (fs, 27 °C), 20.03 % (sf, −40 °C) | missed |
-| tpd_joined (project row) | 45..55 ns at tt, 27 °C | 48.44 ns | met |
-| tpd_mismatch (stretch) | σ/μ ≤ 3 % of 30 samples | 11.8 % | missed |
+| tpd_target | 45..55 ns at tt, 27 °C | 47.39 ns | met |
+| tpd_corners | 35..65 ns, five corners, −40..85 °C | 36.93 (ss, −40 °C) .. 62.46 (ff, 85 °C) | met |
+| skew | ≤ 20 % | 44.73 % (fs, 85 °C), 39.68 % (ff, 85 °C), 30.24 % (sf, −40 °C), 24.83 % (tt, 85 °C) | missed |
+| tpd_joined (project row) | 45..55 ns at tt, 27 °C | 47.38 ns | met |
+| tpd_mismatch (stretch) | σ/μ ≤ 3 % of 30 samples | 11.3 % | missed |
 
 | corner | tpd at −40 / 27 / 85 °C (ns) | skew at −40 / 27 / 85 °C (%) |
 |---|---|---|
-| tt | 42.36 / 48.45 / 54.09 | 3.7 / 6.1 / 13.9 |
-| ss | 39.88 / 45.42 / 50.97 | 5.2 / 3.7 / 13.0 |
-| ff | 45.03 / 51.62 / 57.42 | 3.2 / 7.7 / 13.7 |
-| sf | 41.90 / 47.34 / 52.73 | 20.0 / 8.3 / 2.1 |
-| fs | 42.99 / 49.72 / 55.45 | 11.2 / 20.3 / 25.1 |
+| tt | 39.69 / 47.39 / 56.71 | 6.9 / 0.3 / 24.8 |
+| ss | 36.93 / 43.53 / 51.47 | 8.9 / 2.3 / 9.7 |
+| ff | 42.83 / 52.25 / 62.46 | 6.5 / 9.4 / 39.7 |
+| sf | 39.69 / 45.97 / 53.37 | 30.2 / 18.1 / 2.1 |
+| fs | 40.11 / 49.85 / 60.02 | 13.7 / 20.2 / 44.7 |
 
-The joined bench (benches/joined.sp) puts iref100n's schematic and
-delay_bias in one deck with IOUT on IBIAS and nothing between them. IBIAS
-rests at 0.735 V, and the stage delay matches the one with an ideal 100 nA
-sink within 0.02 ns (48.44 against 48.45 ns). signoff/delay_stage.toml lists iref100n by its
-schematic alone, and its layout signs off in signoff/iref100n.toml.
+The joined bench (benches/joined.sp) puts iref100n's and delay_bias's
+extracted netlists in one deck with IOUT on IBIAS and nothing between them.
+Its delay matches the one with an ideal 100 nA sink within 0.02 ns (47.38
+against 47.39 ns).
+
+## Five-stage ring
+
+Five stages in a ring oscillate with a period of ten stage delays
+(docs/delay_stage-ring.md). `make BLOCK=delay_stage ring
+RING_CORNERS=tt,ss,ff,sf,fs` on the extracted cells (564195c):
+
+| corner | ring (MHz) | ring period / 10 (ns) | 1/(10 tpd) (MHz) | tpd, delay bench (ns) | ratio |
+|---|---|---|---|---|---|
+| tt | 1.8303 | 54.64 | 2.1101 | 47.39 | 0.867 |
+| ss | 1.9831 | 50.43 | 2.2973 | 43.53 | 0.863 |
+| ff | 1.6505 | 60.59 | 1.9138 | 52.25 | 0.862 |
+| sf | 1.8787 | 53.23 | 2.1755 | 45.97 | 0.864 |
+| fs | 1.7435 | 57.36 | 2.0062 | 49.85 | 0.869 |
+
+The ring runs 13.3 % slow at tt, past the 10 % the check allows
+(`misses:delay_stage_ring` in signoff/pending). The ring is not wrong.
+With VBN and VBP held by ideal buffers, the ring and the bench's middle
+stage agree within 0.03 % (benches/ring_quiet.sp, on the schematic). In
+the delay bench the burst of edges pulls VBP down by 9 mV and VBN up by
+6 mV just as the middle stage switches (a probe run on the schematic that
+was not kept), which makes that stage faster. The rows are defined on that
+bench, so they hold. A line that switches all the time, as a DLL's does, is
+slower: 54.6 ns at tt, 27 °C, and 72.6 ns at ff, 85 °C and 69.5 ns at fs,
+85 °C (`signoff sim signoff/delay_stage.toml ring --corner ff,fs --at
+temp=85`), past the 65 ns of tpd_corners.
 
 ## Open items
 
 - Skew. A stage's falling output waits for the input to turn MIP off and
   its rising output for MIN to turn off, so the two delays follow the PMOS
-  and the NMOS threshold apart. The signed skew (tphl − tplh)/tpd spans
-  −20.0 % (sf, −40 °C) to +25.1 % (fs, 85 °C), 45 points, where the
-  limit allows 40. `signoff sim` of the bench on hand-edited copies of the
-  netlist (not kept) moved the load split from 19/1 to 2/18 units and the
-  inverter's widths by 2× either way. The spread stayed between 40 and 60
-  points, and the split only shifted it. Before the bias decoupling it was
-  about 35 points, because the coupling into VBN and VBP during each edge
-  partly made up for it.
-- Mismatch. σ/μ is 11.8 %, mostly from the bias chain's five 1 × 2 µm and
+  and the NMOS threshold apart. On the extracted cells the signed skew
+  spans 75 points (45 on the schematic). About 25 of them come from the
+  wiring of sn and sp, which reach the inverter through the top cell's
+  channel. The load split only shifts the spread. Drawing each starving
+  device beside its switch would bring it back towards 45 points, which
+  still exceeds the 40 that the limit allows (docs/attempts/delay_stage-skew.md).
+- Bias under activity. The delay depends on how many stages switch at
+  once, by about 13 % between the bench's burst and a ring. More
+  decoupling, or a buffered bias, would make the figure the bench reads
+  the one a running line has.
+- Mismatch. σ/μ is 11.3 %, mostly from the bias chain's five 1 × 2 µm and
   4 × 2 µm devices at 100 nA. A scratch run with 2 × 8 and 4 × 8 µm units
-  gave 5.2 %, but their larger V_DSsat left the starving devices short of
-  headroom at −40 °C (the skew reached 63 % at sf in a direct ngspice
-  sweep), so the short units stayed.
-- Layout. The stage and its bias cell are not drawn yet. Once they are, the
-  load is to be sized a second time with the node capacitance from `signoff extract` (R11).
+  gave 5.2 % on the schematic, but their larger V_DSsat left the starving
+  devices short of headroom at −40 °C, so the short units stayed.
