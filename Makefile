@@ -232,6 +232,25 @@ PAGE_DIR   := docs/$(BLOCK)-datasheet
 PAGE_CHECK := build/$(BLOCK)/datasheet
 LAYOUT_PX  := 400
 .PHONY: datasheet datasheet-check psrr-noise crossings
+ifeq ($(DELAY_SPEC),yes)
+# the delay stage's page shows a picture of the stage and one of its bias
+# cell, each drawn where its GDS exists; the page itself fails when the run
+# judged a layout whose GDS or picture is missing
+PAGE_CELLS := $(BLOCK) $(if $(filter %_stage,$(BLOCK)),$(BLOCK:_stage=_bias),$(BLOCK)_bias)
+datasheet: $(BIN)
+	mkdir -p $(PAGE_DIR)
+	for c in $(PAGE_CELLS); do [ ! -f build/gds/$$c.gds ] || \
+	  $(PYTHON_EXE) klayout/layout_png.py build/gds/$$c.gds $$c $(PAGE_DIR)/$$c.png $(LAYOUT_PX) || exit 1; done
+	$(BIN) datasheet $(SPEC)
+
+datasheet-check: $(BIN)
+	rm -rf $(PAGE_CHECK)
+	mkdir -p $(PAGE_CHECK)/$(BLOCK)-datasheet
+	$(BIN) datasheet $(SPEC) --check $(PAGE_CHECK)
+	for c in $(PAGE_CELLS); do [ ! -f build/gds/$$c.gds ] || { \
+	  $(PYTHON_EXE) klayout/layout_png.py build/gds/$$c.gds $$c $(PAGE_CHECK)/$(BLOCK)-datasheet/$$c.png $(LAYOUT_PX) && \
+	  cmp $(PAGE_DIR)/$$c.png $(PAGE_CHECK)/$(BLOCK)-datasheet/$$c.png; } || exit 1; done
+else
 datasheet: $(BIN)
 	mkdir -p $(PAGE_DIR)
 	$(PYTHON_EXE) klayout/layout_png.py build/gds/$(BLOCK).gds $(BLOCK) $(PAGE_DIR)/layout.png $(LAYOUT_PX)
@@ -243,6 +262,7 @@ datasheet-check: $(BIN)
 	$(BIN) datasheet $(SPEC) --check $(PAGE_CHECK)
 	$(PYTHON_EXE) klayout/layout_png.py build/gds/$(BLOCK).gds $(BLOCK) $(PAGE_CHECK)/$(BLOCK)-datasheet/layout.png $(LAYOUT_PX)
 	cmp $(PAGE_DIR)/layout.png $(PAGE_CHECK)/$(BLOCK)-datasheet/layout.png
+endif
 
 # the hand estimates of PSRR and noise at 1 kHz (docs/BLOCK-psrr-noise.md) from
 # an op dump of the schematic and the extracted wiring, held within 2x of the

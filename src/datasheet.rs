@@ -158,6 +158,7 @@ pub struct Value {
     pub place: String,
     pub value: f64,
     pub unit: String,
+    pub netlist: String, // "schematic" for a row held before the layout exists
 }
 
 fn csv_fields(line: &str) -> Result<Vec<String>> {
@@ -202,7 +203,7 @@ pub fn parse_values(text: &str) -> Result<Vec<Value>> {
         if !value.is_finite() {
             bail!("values.csv line {}: the value of {} at {} is {value}", k + 1, f[0], f[1]);
         }
-        out.push(Value { row: f[0].clone(), place: f[1].clone(), value, unit: f[3].clone() });
+        out.push(Value { row: f[0].clone(), place: f[1].clone(), value, unit: f[3].clone(), netlist: f[4].clone() });
     }
     if out.is_empty() {
         bail!("values.csv holds no value");
@@ -292,6 +293,7 @@ pub struct Line {
     pub typical: Option<f64>,
     pub count: usize,
     pub met: bool,
+    pub schematic: bool, // held on the schematic alone (ROW/schematic), the layout not yet drawn
 }
 
 impl Line {
@@ -446,21 +448,35 @@ pub fn electrical(limits: &Limits, values: &[Value], report: &Report) -> Result<
         let ext = extremes(&points)?;
         let met = points.iter().all(|(v, _)| within(row, *v));
         let count = expected(row, limits).map_or(1, |w| w.len());
-        let line = Line { row: row.clone(), extremes: ext, typical, count, met };
+        // before the layout exists signoff judges a row on the schematic as
+        // figure spec.ROW.schematic and item ROW/schematic
+        let schematic = !report.figures.contains_key(&format!("spec.{}", row.name)) && report.figures.contains_key(&format!("spec.{}.schematic", row.name));
+        if schematic {
+            if let Some(v) = mine.iter().find(|v| v.netlist != "schematic") {
+                bail!("row {}: report.json holds it on the schematic, but values.csv gives its value at {} on the {} netlist", row.name, v.place, v.netlist);
+            }
+        }
+        let line = Line { row: row.clone(), extremes: ext, typical, count, met, schematic };
 
         // the report must say the same
-        let figure = report.figures.get(&format!("spec.{}", row.name)).ok_or_else(|| anyhow!("report.json has no figure spec.{}", row.name))?;
+        let (key, item_name, note_tail) = if schematic {
+            (format!("spec.{}.schematic", row.name), format!("{}/schematic", row.name), " on the schematic")
+        } else {
+            (format!("spec.{}", row.name), row.name.clone(), "")
+        };
+        let figure = report.figures.get(&key).ok_or_else(|| anyhow!("report.json has no figure {key}"))?;
         if !same(*figure, line.worst()) {
             bail!("row {}: report.json's worst value {figure} is not values.csv's {}", row.name, line.worst());
         }
         let said = if row.stretch {
-            match stretch_note(report, &row.name).as_deref() {
+            let note = stretch_note(report, &row.name);
+            match note.as_deref().and_then(|n| n.strip_suffix(note_tail)) {
                 Some("met") => true,
                 Some("missed") => false,
-                other => bail!("row {}: report.json's spec notes say {:?} of this stretch row", row.name, other),
+                _ => bail!("row {}: report.json's spec notes say {:?} of this stretch row", row.name, note),
             }
         } else {
-            let item = report.checks["spec"].items.iter().find(|i| i.name == row.name).ok_or_else(|| anyhow!("report.json's spec check has no item {}", row.name))?;
+            let item = report.checks["spec"].items.iter().find(|i| i.name == item_name).ok_or_else(|| anyhow!("report.json's spec check has no item {item_name}"))?;
             item.status == "pass"
         };
         if said != met {

@@ -10,12 +10,16 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
+pub mod delay;
+
 pub struct Paths {
     pub spec: PathBuf,
     pub config: PathBuf,
     pub run: PathBuf,
     pub pending: PathBuf,
     pub crossings: PathBuf,
+    pub sizing: PathBuf,
+    pub gds: PathBuf,
     pub out: PathBuf,
 }
 
@@ -27,6 +31,8 @@ impl Paths {
             run: PathBuf::from(format!("build/signoff/{name}")),
             pending: PathBuf::from("signoff/pending"),
             crossings: PathBuf::from(format!("docs/{name}-crossings.csv")),
+            sizing: PathBuf::from(format!("build/{name}/sizing.toml")),
+            gds: PathBuf::from("build/gds"),
             out: out.to_path_buf(),
         }
     }
@@ -179,6 +185,9 @@ fn crossings(path: &Path, limits: &Limits) -> Result<Option<String>> {
 /// The page and its plots, from the run in `paths.run`.
 pub fn build(paths: &Paths) -> Result<Page> {
     let s = spec::load(&paths.spec)?;
+    if s.delay.is_some() {
+        return delay::build(paths, &s);
+    }
     let name = s.name.clone();
     let limits = ds::read_limits(&paths.config)?;
     let report_path = paths.run.join("report.json");

@@ -1,0 +1,453 @@
+//! The delay stage's page: delay_stage and its bias cell from one sign-off
+//! run, on the schematic until the cells are laid out.
+
+use super::{git, limit, plain, read, Page, Paths, RUN_HEADING};
+use crate::datasheet::{self as ds, fmt, say_place, Corner, Limits, Line, Report};
+use crate::delay::{self, topology};
+use crate::netlist::fmt_um;
+use crate::plots::{self, Series};
+use crate::spec::Spec;
+use anyhow::{anyhow, bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::Path;
+
+// BENCH RUNS
+
+/// One run of the delay bench at a corner and temperature.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub corner: String,
+    pub temp: f64,
+    pub tplh: f64,
+    pub tphl: f64,
+    pub tpd: f64,
+    pub skew: f64,
+}
+
+impl Point {
+    pub fn place(&self) -> String {
+        format!("{} temp={}", self.corner, self.temp)
+    }
+}
+
+fn figure(log: &Path, name: &str) -> Result<f64> {
+    ds::log_figure(&read(log)?, name).with_context(|| format!("{}", log.display()))
+}
+
+/// The bench's runs at every corner and temperature, from BENCH/CORNER_temp_T/run.log.
+pub fn grid(spec_dir: &Path, bench: &str, corners: &[Corner], temps: &[f64]) -> Result<Vec<Point>> {
+    if temps.is_empty() {
+        bail!("no temperature to read the {bench} bench at");
+    }
+    let mut out = Vec::new();
+    for c in corners {
+        for t in temps {
+            let log = spec_dir.join(bench).join(format!("{}_temp_{t}", c.name)).join("run.log");
+            out.push(Point {
+                corner: c.name.clone(),
+                temp: *t,
+                tplh: figure(&log, "tplh_ns")?,
+                tphl: figure(&log, "tphl_ns")?,
+                tpd: figure(&log, "tpd_ns")?,
+                skew: figure(&log, "skew_pct")?,
+            });
+        }
+    }
+    Ok(out)
+}
+
+/// The least and greatest delay and the greatest skew over the runs, each with its place.
+pub struct Spans {
+    pub tpd: ds::Extremes,
+    pub skew: ds::Extremes,
+}
+
+pub fn spans(points: &[Point]) -> Result<Spans> {
+    let tpd: Vec<(f64, String)> = points.iter().map(|p| (p.tpd, p.place())).collect();
+    let skew: Vec<(f64, String)> = points.iter().map(|p| (p.skew, p.place())).collect();
+    Ok(Spans { tpd: ds::extremes(&tpd)?, skew: ds::extremes(&skew)? })
+}
+
+/// The temperatures the specification runs a bench's figure at over every corner.
+fn temps_of(limits: &Limits, bench: &str) -> Vec<f64> {
+    let mut temps: Vec<f64> = Vec::new();
+    for r in &limits.rows {
+        if r.figure.split('.').next() == Some(bench) && r.samples.is_none() && r.corners.is_none() {
+            for t in &r.temps {
+                if !temps.contains(t) {
+                    temps.push(*t);
+                }
+            }
+        }
+    }
+    temps.sort_by(|a, b| a.total_cmp(b));
+    temps
+}
+
+fn by_corner(points: &[Point], corners: &[Corner], y: impl Fn(&Point) -> f64) -> Vec<Series> {
+    corners
+        .iter()
+        .map(|c| Series { label: c.name.clone(), points: points.iter().filter(|p| p.corner == c.name).map(|p| (p.temp, y(p))).collect() })
+        .collect()
+}
+
+// LAYOUT
+
+/// The cells' layouts as the run judged them: None before either is drawn,
+/// else each cell with its area.
+fn layouts(report: &Report, cells: &[String]) -> Result<Option<Vec<(String, f64)>>> {
+    let lvs = &report.checks["lvs"];
+    if lvs.status == "n/a" {
+        return Ok(None);
+    }
+    let mut out = Vec::new();
+    for c in cells {
+        let area = report.figures.get(&format!("{c}.area_um2")).ok_or_else(|| anyhow!("report.json has no figure {c}.area_um2, though its lvs check ran"))?;
+        out.push((c.clone(), *area));
+    }
+    Ok(Some(out))
+}
+
+// WORDS
+
+fn status(line: &Line) -> String {
+    let mut s = match (line.met, line.row.stretch) {
+        (true, _) => "met",
+        (false, false) => "**missed**",
+        (false, true) => "missed",
+    }
+    .to_string();
+    if line.schematic {
+        s += " on the schematic";
+    }
+    if line.row.stretch {
+        s += " (stretch)";
+    }
+    s
+}
+
+/// A pending key NAME:CHECK[:ITEM] as words, or None where NAME is not the block's.
+fn pending_words(key: &str, name: &str) -> Option<String> {
+    let mut parts = key.splitn(3, ':');
+    let (who, check, item) = (parts.next()?, parts.next()?, parts.next());
+    let matches = match who.split_once('*') {
+        Some((head, tail)) => name.len() >= head.len() + tail.len() && name.starts_with(head) && name.ends_with(tail),
+        None => who == name,
+    };
+    if !matches {
+        return None;
+    }
+    Some(match (check, item) {
+        ("spec", Some(row)) => match row.strip_suffix("/schematic") {
+            Some(r) => format!("row {r} on the schematic"),
+            None => format!("row {row}"),
+        },
+        (c, Some(i)) => format!("{c} check, item {i}"),
+        (c, None) => format!("{c} check"),
+    })
+}
+
+fn pin_use(cell: &str, pin: &str, s: &Spec, bias: &str) -> Result<(&'static str, String)> {
+    Ok(match pin {
+        "VDD" => ("supply", format!("{} V", plain(s.vdd_v))),
+        "VSS" => ("ground", "substrate and every NMOS body".to_string()),
+        "IBIAS" => ("input", format!("{} nA drawn out of the PMOS diode MB1 (iref100n's IOUT)", plain(s.iref_na))),
+        "VBN" if cell == bias => ("output", "the NMOS diode MB3's gate, decoupled to VSS by MDN".to_string()),
+        "VBP" if cell == bias => ("output", "the PMOS diode MB5's gate, decoupled to VDD by MDP".to_string()),
+        "VBN" => ("bias", format!("from {bias}: the gate of MSN")),
+        "VBP" => ("bias", format!("from {bias}: the gate of MSP")),
+        "IN" => ("input", "the previous stage's OUT, rail to rail".to_string()),
+        "OUT" => ("output", "drives the next stage's IN; carries the load MCN and MCP".to_string()),
+        p => bail!("the page has no words for pin {p} of {cell}"),
+    })
+}
+
+fn drawing(s: &Spec, device: &str) -> Result<String> {
+    let z = s.sizing.get(device).ok_or_else(|| anyhow!("the sizing draws no {device}"))?;
+    let u = s.units.get(&z.unit).ok_or_else(|| anyhow!("{device}: no unit {}", z.unit))?;
+    Ok(format!("{} × {} of {}/{} µm", z.m, z.unit, fmt_um(u.w_um), fmt_um(u.l_um)))
+}
+
+// PAGE
+
+/// The page and its plots, from the run in `paths.run`.
+pub fn build(paths: &Paths, spec: &Spec) -> Result<Page> {
+    let name = spec.name.clone();
+    let bias = topology::bias_cell(&name);
+    let s = delay::load_sized(&paths.spec, Some(&paths.sizing))?;
+    let n = topology::ratio(&s);
+    let limits = ds::read_limits(&paths.config)?;
+    let report_path = paths.run.join("report.json");
+    let values_path = paths.run.join("spec").join("values.csv");
+    let report: Report = ds::parse_report(&read(&report_path)?, &name).with_context(|| format!("{}", report_path.display()))?;
+    let values = ds::parse_values(&read(&values_path)?).with_context(|| format!("{}", values_path.display()))?;
+    let table = ds::electrical(&limits, &values, &report)?;
+    let source = format!("{} and spec/values.csv", report_path.display());
+    let header = format!("generated by ditsize datasheet {} from {}; do not edit", paths.spec.display(), paths.run.display());
+    let nominal = &limits.corners[0];
+    let corner_names: Vec<&str> = limits.corners.iter().map(|c| c.name.as_str()).collect();
+    let spec_dir = paths.run.join("spec");
+    let cells = vec![name.clone(), bias.clone()];
+    let layout = layouts(&report, &cells)?;
+    let on_schematic = table.iter().any(|l| l.schematic);
+    let dir = format!("{name}-datasheet");
+
+    // the delay bench over corners and temperatures, and its mismatch samples
+    let temps = temps_of(&limits, "delay");
+    let points = grid(&spec_dir, "delay", &limits.corners, &temps)?;
+    let spans = spans(&points)?;
+    let mut plots = Vec::new();
+    let tpd_series = by_corner(&points, &limits.corners, |p| p.tpd);
+    plots.push(("tpd_temp.svg".to_string(), plots::lines(&format!("{header} (delay bench, every corner)"), &format!("{name}: stage delay against temperature, {} V", plain(nominal.vdd)), "temperature (°C)", "tpd (ns)", &tpd_series)?));
+    let skew_series = by_corner(&points, &limits.corners, |p| p.skew);
+    plots.push(("skew_temp.svg".to_string(), plots::lines(&format!("{header} (delay bench, every corner)"), &format!("{name}: rise/fall skew against temperature, {} V", plain(nominal.vdd)), "temperature (°C)", "skew (%)", &skew_series)?));
+    let mismatch = limits.rows.iter().find(|r| r.figure == "delay.tpd_ns" && r.samples.is_some());
+    let mut sampled = None;
+    if let Some(row) = mismatch {
+        let corner = row.corners.as_ref().and_then(|c| c.first()).cloned().unwrap_or_else(|| nominal.name.clone());
+        let mut tpds = Vec::new();
+        for k in 1..=row.samples.unwrap_or(0) {
+            tpds.push(figure(&spec_dir.join("delay").join(format!("{corner}_sample_{k}")).join("run.log"), "tpd_ns")?);
+        }
+        plots.push(("mc_tpd.svg".to_string(), plots::histogram(&format!("{header} (delay bench, {} samples at {corner})", tpds.len()), &format!("{name}: stage delay over {} mismatch samples, {corner}", tpds.len()), "tpd (ns)", &tpds, 10)?));
+        sampled = Some((corner, tpds.len()));
+    }
+    let joined = limits.rows.iter().find(|r| r.figure.starts_with("joined.")).map(|r| {
+        let corner = r.corners.as_ref().and_then(|c| c.first()).cloned().unwrap_or_else(|| nominal.name.clone());
+        let log = spec_dir.join("joined").join(&corner).join("run.log");
+        figure(&log, "ibias_v").map(|v| (corner, v))
+    });
+    let joined = joined.transpose()?;
+
+    let mut m = String::new();
+    writeln!(m, "<!-- generated by `ditsize datasheet {}` from {source}; do not edit -->", paths.spec.display())?;
+    writeln!(m, "# {name}")?;
+    writeln!(m)?;
+    writeln!(
+        m,
+        "{name} is the current-starved delay stage of a DLL delay line for sky130 at {} V, and {bias} is its bias cell, fed {} nA. \
+A stage is an inverter, MIP ({}) over MIN ({}), between the starving devices MSP and MSN, which mirror {bias}'s PMOS diode MB5 and NMOS diode MB3 \
+{}:1, so the inverter switches about {} times the bias current. OUT carries a MOS load, which sets the delay with the next stage's input: \
+MCN, {}, with its gate on OUT and the rest on VSS, and MCP, {}, with the rest on VDD. {bias} takes its current out of IBIAS, the gate and drain of the \
+PMOS diode MB1, because iref100n's IOUT sinks it (design review D1). MB2 mirrors it into the NMOS diode MB3 ({}) on VBN, and MB4 back \
+into the PMOS diode MB5 ({}) on VBP. MDN ({}) and MDP ({}) hold both lines against the charge that every edge of a stage couples into them. \
+N and the load are `ditsize solve`'s ({}, docs/{name}-sizing.md). Every figure below comes from the whole sign-off run named at the end of this page, {}.",
+        plain(s.vdd_v),
+        plain(s.iref_na),
+        drawing(&s, "MIP")?,
+        drawing(&s, "MIN")?,
+        plain(n),
+        plain(n),
+        drawing(&s, "MCN")?,
+        drawing(&s, "MCP")?,
+        drawing(&s, "MB3")?,
+        drawing(&s, "MB5")?,
+        drawing(&s, "MDN")?,
+        drawing(&s, "MDP")?,
+        paths.sizing.display(),
+        if layout.is_some() { "on the C extraction of both cells" } else { "on the schematic" }
+    )?;
+    writeln!(m)?;
+    if layout.is_none() {
+        writeln!(m, "**This page comes from a sign-off run on the schematic.** Neither {name} nor {bias} is laid out yet, so no row of the specification is signed off, and every figure below lacks the wiring the layout will add.")?;
+        writeln!(m)?;
+    }
+
+    writeln!(m, "## Pins")?;
+    writeln!(m)?;
+    for (cell, ports) in [(&name, topology::STAGE_PORTS), (&bias, topology::BIAS_PORTS)] {
+        writeln!(m, "| {cell} pin | kind | use |")?;
+        writeln!(m, "|---|---|---|")?;
+        for p in ports {
+            let (kind, words) = pin_use(cell, p, &s, &bias)?;
+            writeln!(m, "| {p} | {kind} | {words} |")?;
+        }
+        writeln!(m)?;
+    }
+    writeln!(m, "One {bias} serves a chain of stages, whose VBN and VBP it drives. The schematic of both cells is views/{name}/{name}.spice.")?;
+    writeln!(m)?;
+
+    writeln!(m, "## Operating conditions")?;
+    writeln!(m)?;
+    let vdds: Vec<f64> = limits.corners.iter().map(|c| c.vdd).chain(limits.rows.iter().flat_map(|r| r.vdds.iter().copied())).collect();
+    let (vdd_lo, vdd_hi) = (vdds.iter().cloned().fold(f64::INFINITY, f64::min), vdds.iter().cloned().fold(f64::NEG_INFINITY, f64::max));
+    writeln!(m, "| condition | range |")?;
+    writeln!(m, "|---|---|")?;
+    if vdd_lo == vdd_hi {
+        writeln!(m, "| supply VDD | {} V |", plain(vdd_lo))?;
+    } else {
+        writeln!(m, "| supply VDD | {}..{} V |", plain(vdd_lo), plain(vdd_hi))?;
+    }
+    writeln!(m, "| temperature | {}..{} °C |", plain(s.temp_min_c), plain(s.temp_max_c))?;
+    writeln!(m, "| process corners | {} (the kit's combined models) |", corner_names.join(", "))?;
+    writeln!(m, "| IBIAS | {} nA drawn out of the pin |", plain(s.iref_na))?;
+    writeln!(m, "| IN | the previous stage's OUT |")?;
+    writeln!(m)?;
+    write!(m, "Unless a row says otherwise, a corner is at {} V and {} °C. The delay bench (benches/delay.sp) runs five stages in a chain after one {bias}, which an ideal {} nA sink biases, and measures the middle stage from 50 % to 50 % of VDD. The joined bench (benches/joined.sp) biases {bias} from iref100n's IOUT instead, with nothing between them.", plain(nominal.vdd), plain(nominal.temp), plain(s.iref_na))?;
+    if let Some((corner, v)) = &joined {
+        write!(m, " There IBIAS rests at {} V at {corner}.", fmt(*v))?;
+    }
+    writeln!(m)?;
+    writeln!(m)?;
+
+    writeln!(m, "## Electrical characteristics")?;
+    writeln!(m)?;
+    write!(m, "Each row is taken over every corner, temperature or mismatch sample the specification gives it (n). Typical is the value at {} and {} °C, {} V, or the mean of the samples. Min and max name where they were found.", nominal.name, plain(nominal.temp), plain(nominal.vdd))?;
+    if on_schematic {
+        write!(m, " A status on the schematic is signoff's judgement of the schematic alone (the item ROW/schematic). Such a row stays open until the layout is drawn, because a row is met only after extraction.")?;
+    }
+    writeln!(m)?;
+    writeln!(m)?;
+    writeln!(m, "| row | parameter | limit | min | typ | max | unit | n | min at | max at | status |")?;
+    writeln!(m, "|---|---|---|---|---|---|---|---|---|---|---|")?;
+    for l in &table {
+        let typ = l.typical.map(fmt).unwrap_or_else(|| "n/a".to_string());
+        writeln!(
+            m,
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+            l.row.name,
+            l.row.about,
+            limit(&l.row),
+            fmt(l.extremes.least),
+            typ,
+            fmt(l.extremes.greatest),
+            l.row.unit,
+            l.count,
+            say_place(&l.extremes.least_at),
+            say_place(&l.extremes.greatest_at),
+            status(l)
+        )?;
+    }
+    writeln!(m)?;
+
+    writeln!(m, "## Delay and skew at each corner")?;
+    writeln!(m)?;
+    writeln!(m, "The delay bench at every corner and temperature. tplh is the middle stage's rising output, tphl its falling one, and the skew is |tplh − tphl| / tpd.")?;
+    writeln!(m)?;
+    writeln!(m, "| corner | temperature (°C) | tplh (ns) | tphl (ns) | tpd (ns) | skew (%) |")?;
+    writeln!(m, "|---|---|---|---|---|---|")?;
+    for p in &points {
+        writeln!(m, "| {} | {} | {} | {} | {} | {} |", p.corner, plain(p.temp), fmt(p.tplh), fmt(p.tphl), fmt(p.tpd), fmt(p.skew))?;
+    }
+    writeln!(m)?;
+    writeln!(
+        m,
+        "Over these {} runs the delay spans {} ns ({}) to {} ns ({}). The skew is worst at {}, with {} %.",
+        points.len(),
+        fmt(spans.tpd.least),
+        say_place(&spans.tpd.least_at),
+        fmt(spans.tpd.greatest),
+        say_place(&spans.tpd.greatest_at),
+        say_place(&spans.skew.greatest_at),
+        fmt(spans.skew.greatest)
+    )?;
+    writeln!(m)?;
+
+    writeln!(m, "## Plots")?;
+    writeln!(m)?;
+    writeln!(m, "![stage delay against temperature at every corner (delay bench)]({dir}/tpd_temp.svg)")?;
+    writeln!(m)?;
+    writeln!(m, "![rise/fall skew against temperature at every corner (delay bench)]({dir}/skew_temp.svg)")?;
+    writeln!(m)?;
+    if let Some((corner, count)) = &sampled {
+        writeln!(m, "![stage delay over {count} mismatch samples at {corner} (delay bench)]({dir}/mc_tpd.svg)")?;
+        writeln!(m)?;
+    }
+
+    writeln!(m, "## Layout")?;
+    writeln!(m)?;
+    match &layout {
+        None => {
+            let note = report.checks["lvs"].notes.first().map(|n| format!(" (\"{n}\")")).unwrap_or_default();
+            writeln!(m, "Neither cell is drawn yet. signoff's drc, lvs and pex checks had no layout to judge{note}, so the page shows no picture and no area.")?;
+        }
+        Some(cells) => {
+            let folder = paths.out.join(&dir);
+            for (cell, _) in cells {
+                let gds = paths.gds.join(format!("{cell}.gds"));
+                if !gds.exists() {
+                    bail!("{} is missing: the run judged a layout of {cell}, and its picture is drawn from it", gds.display());
+                }
+                let png = folder.join(format!("{cell}.png"));
+                if !png.exists() {
+                    bail!("{} is missing: `make BLOCK={name} datasheet` draws it with klayout/layout_png.py", png.display());
+                }
+                writeln!(m, "![the cell {cell}]({dir}/{cell}.png)")?;
+                writeln!(m)?;
+            }
+            writeln!(m, "The pictures are drawn from {} by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. Areas are signoff's bounding boxes.", cells.iter().map(|(c, _)| paths.gds.join(format!("{c}.gds")).display().to_string()).collect::<Vec<_>>().join(" and "))?;
+            writeln!(m)?;
+            writeln!(m, "| cell | area (µm²) | LVS |")?;
+            writeln!(m, "|---|---|---|")?;
+            for (cell, area) in cells {
+                let lvs = report.checks["lvs"].items.iter().find(|i| &i.name == cell).map(|i| i.text.as_str()).unwrap_or("no item");
+                writeln!(m, "| {cell} | {} | {lvs} |", fmt(*area))?;
+            }
+        }
+    }
+    writeln!(m)?;
+
+    writeln!(m, "## Status")?;
+    writeln!(m)?;
+    writeln!(m, "| check | status | items |")?;
+    writeln!(m, "|---|---|---|")?;
+    for c in ds::CHECKS {
+        let check = &report.checks[*c];
+        if check.status == "n/a" {
+            writeln!(m, "| {c} | n/a | {} |", check.notes.first().map(String::as_str).unwrap_or("no note"))?;
+            continue;
+        }
+        let passed = check.items.iter().filter(|i| i.status == "pass").count();
+        writeln!(m, "| {c} | {} | {passed} of {} passed |", check.status, check.items.len())?;
+    }
+    writeln!(m)?;
+    writeln!(m, "The verdict of the run is SIGNOFF {}.", report.verdict)?;
+    writeln!(m)?;
+    let pending = read(&paths.pending)?;
+    let open: Vec<(String, String)> = pending
+        .lines()
+        .filter(|l| !l.trim().is_empty() && !l.starts_with('#'))
+        .filter_map(|l| {
+            let (key, reason) = l.split_once(char::is_whitespace).unwrap_or((l, ""));
+            pending_words(key, &name).map(|w| (w, reason.trim().to_string()))
+        })
+        .collect();
+    if open.is_empty() {
+        writeln!(m, "signoff/pending lists no open item of {name}.")?;
+    } else {
+        writeln!(m, "signoff/pending lists these items of {name} as open, each with its reason:")?;
+        writeln!(m)?;
+        for (what, reason) in &open {
+            writeln!(m, "- The {what}: {reason}")?;
+        }
+    }
+    writeln!(m)?;
+
+    // the run, which --check does not compare
+    writeln!(m, "{RUN_HEADING}")?;
+    writeln!(m)?;
+    let commit = git(&["rev-parse", "--short", "HEAD"])?;
+    let mut differ = Vec::new();
+    for (file, hash) in &report.inputs {
+        let now = ds::sha256_file(Path::new(file)).unwrap_or_default();
+        if &now != hash {
+            differ.push(file.clone());
+        }
+    }
+    let dirty = git(&["status", "--porcelain", "--untracked-files=no"])?;
+    let page_files = format!("docs/{name}-datasheet");
+    let changed: Vec<&str> = dirty.lines().map(|l| l.get(3..).unwrap_or("")).filter(|f| !f.starts_with(&page_files)).collect();
+    write!(m, "Every figure above comes from `signoff run {}` (signoff {}, SIGNOFF {}), read from {source} and the benches' logs. ", paths.config.display(), report.version, report.verdict)?;
+    if changed.is_empty() {
+        writeln!(m, "The page was written on commit {commit}.")?;
+    } else {
+        writeln!(m, "The page was written on commit {commit} with uncommitted changes to {}.", changed.join(", "))?;
+    }
+    writeln!(m)?;
+    if differ.is_empty() {
+        writeln!(m, "signoff's report does not name the commit it ran on. Each of the run's {} inputs equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.", report.inputs.len())?;
+    } else {
+        writeln!(m, "The figures come from a run on another state of the design than commit {commit}: {} of the run's {} inputs differ from the tree the page was written from ({}).", differ.len(), report.inputs.len(), differ.join(", "))?;
+    }
+    Ok(Page { markdown: m, plots })
+}
