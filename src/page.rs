@@ -20,6 +20,7 @@ pub struct Paths {
     pub crossings: PathBuf,
     pub sizing: PathBuf,
     pub gds: PathBuf,
+    pub views: PathBuf,
     pub out: PathBuf,
 }
 
@@ -33,6 +34,7 @@ impl Paths {
             crossings: PathBuf::from(format!("docs/{name}-crossings.csv")),
             sizing: PathBuf::from(format!("build/{name}/sizing.toml")),
             gds: PathBuf::from("build/gds"),
+            views: PathBuf::from(format!("views/{name}")),
             out: out.to_path_buf(),
         }
     }

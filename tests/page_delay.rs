@@ -59,6 +59,7 @@ fn paths(run: &Path) -> Paths {
     p.pending = PathBuf::from(format!("{CASES}/pending"));
     p.sizing = PathBuf::from("tests/cases/delay_sizing.toml");
     p.gds = run.join("gds");
+    p.views = run.join("views");
     p
 }
 
@@ -222,6 +223,20 @@ fn a_schematic_item_that_disagrees_fails() {
 
 // LAYOUT
 
+fn lef(cell: &str, size: &str) -> String {
+    format!("VERSION 5.7 ;\nMACRO {cell} ;\n    CLASS BLOCK  ;\n    ORIGIN 0 0 ;\n    {size}\nEND {cell}\nEND LIBRARY\n")
+}
+
+#[test]
+fn a_cells_size_is_read_from_its_own_macro() {
+    let two = lef("delay_stage_sp", "SIZE 43.14 BY 23.68 ;") + &lef("delay_stage", "SIZE 58.81 BY 81.11 ;");
+    assert_eq!(delay::lef_size(&two, "delay_stage").unwrap(), (58.81, 81.11));
+    assert_eq!(delay::lef_size(&two, "delay_stage_sp").unwrap(), (43.14, 23.68));
+    assert!(err(delay::lef_size(&two, "delay_bias")).contains("no SIZE of macro delay_bias"));
+    assert!(err(delay::lef_size(&lef("delay_bias", "SIZE 5O.1 BY 2 ;"), "delay_bias")).contains("cannot read 'SIZE 5O.1 BY 2 ;'"));
+    assert!(delay::lef_size(&lef("delay_bias", "SIZE -1 BY 2 ;"), "delay_bias").is_err());
+}
+
 #[test]
 fn a_run_with_a_layout_needs_both_gds_and_pictures() {
     let run = run_folder("layout", "report_layout.json");
@@ -233,10 +248,13 @@ fn a_run_with_a_layout_needs_both_gds_and_pictures() {
     assert!(build_err(&p).contains("delay_stage-datasheet/delay_stage.png is missing"));
     write(&run.join("docs/delay_stage-datasheet/delay_stage.png"), "");
     write(&run.join("docs/delay_stage-datasheet/delay_bias.png"), "");
+    assert!(build_err(&p).contains("views/delay_stage.lef"));
+    write(&run.join("views/delay_stage.lef"), &lef("delay_stage", "SIZE 30.5 BY 40.5 ;"));
+    write(&run.join("views/delay_bias.lef"), &lef("delay_bias", "SIZE 50.25 BY 46.68 ;"));
     let m = page::build(&p).unwrap().markdown;
     assert!(!m.contains("on the schematic |") && !m.contains("run on the schematic"));
-    assert!(m.contains("| delay_stage | 1234 | 42 devices and 6 ports match |"));
-    assert!(m.contains("| delay_bias | 2346 | 105 devices and 5 ports match |"));
+    assert!(m.contains("| delay_stage | 30.50 × 40.50 | 1234 | 42 devices and 6 ports match |"));
+    assert!(m.contains("| delay_bias | 50.25 × 46.68 | 2346 | 105 devices and 5 ports match |"));
     assert!(m.contains("![the cell delay_bias](delay_stage-datasheet/delay_bias.png)"));
     assert!(m.contains("| skew | rise/fall skew at most 20 % of the stage delay | ≤ 20 | 2.106 | 6.111 | 25.10 | % | 15 | sf, 85 °C | fs, 85 °C | **missed** |"));
     write(&run.join("report.json"), &case("report_layout.json").replace("\"delay_bias.area_um2\": 2345.6,", ""));

@@ -108,6 +108,27 @@ fn layouts(report: &Report, cells: &[String]) -> Result<Option<Vec<(String, f64)
     Ok(Some(out))
 }
 
+/// Width and height of a cell's LEF macro (SIZE W BY H).
+pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64)> {
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => inside = *name == cell,
+            ["END", name, ..] if *name == cell => inside = false,
+            ["SIZE", w, "BY", h, ..] if inside => {
+                let num = |x: &str| x.parse::<f64>().ok().filter(|v| v.is_finite() && *v > 0.0);
+                return match (num(w), num(h)) {
+                    (Some(w), Some(h)) => Ok((w, h)),
+                    _ => bail!("cannot read '{}' of macro {cell}", line.trim()),
+                };
+            }
+            _ => {}
+        }
+    }
+    bail!("no SIZE of macro {cell}")
+}
+
 // WORDS
 
 fn status(line: &Line) -> String {
@@ -375,13 +396,15 @@ N and the load are `ditsize solve`'s ({}, docs/{name}-sizing.md). Every figure b
                 writeln!(m, "![the cell {cell}]({dir}/{cell}.png)")?;
                 writeln!(m)?;
             }
-            writeln!(m, "The pictures are drawn from {} by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. Areas are signoff's bounding boxes.", cells.iter().map(|(c, _)| paths.gds.join(format!("{c}.gds")).display().to_string()).collect::<Vec<_>>().join(" and "))?;
+            writeln!(m, "The pictures are drawn from {} by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. Width and height are the LEF macros' in {}, areas signoff's bounding boxes.", cells.iter().map(|(c, _)| paths.gds.join(format!("{c}.gds")).display().to_string()).collect::<Vec<_>>().join(" and "), paths.views.display())?;
             writeln!(m)?;
-            writeln!(m, "| cell | area (µm²) | LVS |")?;
-            writeln!(m, "|---|---|---|")?;
+            writeln!(m, "| cell | width × height (µm) | area (µm²) | LVS |")?;
+            writeln!(m, "|---|---|---|---|")?;
             for (cell, area) in cells {
+                let lef = paths.views.join(format!("{cell}.lef"));
+                let (w, h) = lef_size(&read(&lef)?, cell).with_context(|| format!("{}", lef.display()))?;
                 let lvs = report.checks["lvs"].items.iter().find(|i| &i.name == cell).map(|i| i.text.as_str()).unwrap_or("no item");
-                writeln!(m, "| {cell} | {} | {lvs} |", fmt(*area))?;
+                writeln!(m, "| {cell} | {} × {} | {} | {lvs} |", fmt(w), fmt(h), fmt(*area))?;
             }
         }
     }
