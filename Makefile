@@ -236,10 +236,9 @@ ifeq ($(DELAY_SPEC),yes)
 # the delay stage's page shows a picture of the stage and one of its bias
 # cell, each drawn where its GDS exists; the page itself fails when the run
 # judged a layout whose GDS or picture is missing
-PAGE_CELLS := $(BLOCK) $(if $(filter %_stage,$(BLOCK)),$(BLOCK:_stage=_bias),$(BLOCK)_bias)
 datasheet: $(BIN)
 	mkdir -p $(PAGE_DIR)
-	for c in $(PAGE_CELLS); do [ ! -f build/gds/$$c.gds ] || \
+	for c in $(TOPS); do [ ! -f build/gds/$$c.gds ] || \
 	  $(PYTHON_EXE) klayout/layout_png.py build/gds/$$c.gds $$c $(PAGE_DIR)/$$c.png $(LAYOUT_PX) || exit 1; done
 	$(BIN) datasheet $(SPEC)
 
@@ -247,7 +246,7 @@ datasheet-check: $(BIN)
 	rm -rf $(PAGE_CHECK)
 	mkdir -p $(PAGE_CHECK)/$(BLOCK)-datasheet
 	$(BIN) datasheet $(SPEC) --check $(PAGE_CHECK)
-	for c in $(PAGE_CELLS); do [ ! -f build/gds/$$c.gds ] || { \
+	for c in $(TOPS); do [ ! -f build/gds/$$c.gds ] || { \
 	  $(PYTHON_EXE) klayout/layout_png.py build/gds/$$c.gds $$c $(PAGE_CHECK)/$(BLOCK)-datasheet/$$c.png $(LAYOUT_PX) && \
 	  cmp $(PAGE_DIR)/$$c.png $(PAGE_CHECK)/$(BLOCK)-datasheet/$$c.png; } || exit 1; done
 else

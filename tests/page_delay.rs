@@ -107,6 +107,8 @@ fn only_the_blocks_pending_rows_are_listed() {
     assert!(m.contains("- The row skew on the schematic: 25.1 % at fs, 85 C against at most 20 %\n"));
     assert!(m.contains("- The lvs check: a key whose name holds a wildcard\n"));
     assert!(m.contains("- The pex check, item delay_bias: an item of a check\n"));
+    assert!(m.contains("- The project's own row `misses:delay_stage_ring`: a project's own row about the block\n"));
+    assert!(!m.contains("about another block"));
     assert!(!m.contains("phase detector") && !m.contains("another block"));
 }
 

@@ -147,7 +147,9 @@ fn status(line: &Line) -> String {
     s
 }
 
-/// A pending key NAME:CHECK[:ITEM] as words, or None where NAME is not the block's.
+/// A pending key NAME:CHECK[:ITEM] as words, or None where the row is not
+/// the block's. A project's own row (misses:delay_stage_ring) is the block's
+/// where a later part of its key starts with the block's name.
 fn pending_words(key: &str, name: &str) -> Option<String> {
     let mut parts = key.splitn(3, ':');
     let (who, check, item) = (parts.next()?, parts.next()?, parts.next());
@@ -156,7 +158,8 @@ fn pending_words(key: &str, name: &str) -> Option<String> {
         None => who == name,
     };
     if !matches {
-        return None;
+        let ours = key.split(':').skip(1).any(|p| p.starts_with(name));
+        return ours.then(|| format!("project's own row `{key}`"));
     }
     Some(match (check, item) {
         ("spec", Some(row)) => match row.strip_suffix("/schematic") {
