@@ -255,7 +255,7 @@ A stage is an inverter, MIP ({}) over MIN ({}), between the starving devices MSP
 MCN, {}, with its gate on OUT and the rest on VSS, and MCP, {}, with the rest on VDD. {bias} takes its current out of IBIAS, the gate and drain of the \
 PMOS diode MB1, because iref100n's IOUT sinks it (design review D1). MB2 mirrors it into the NMOS diode MB3 ({}) on VBN, and MB4 back \
 into the PMOS diode MB5 ({}) on VBP. MDN ({}) and MDP ({}) hold both lines against the charge that every edge of a stage couples into them. \
-N and the load are `ditsize solve`'s ({}, docs/{name}-sizing.md). Every figure below comes from the whole sign-off run named at the end of this page, {}.",
+N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load to the extracted wiring. Both are read from {}, and docs/{name}-sizing.md reports them. Every figure below comes from the whole sign-off run named at the end of this page, {}.",
         plain(s.vdd_v),
         plain(s.iref_na),
         drawing(&s, "MIP")?,
@@ -288,7 +288,11 @@ N and the load are `ditsize solve`'s ({}, docs/{name}-sizing.md). Every figure b
         }
         writeln!(m)?;
     }
-    writeln!(m, "One {bias} serves a chain of stages, whose VBN and VBP it drives. The schematic of both cells is views/{name}/{name}.spice.")?;
+    write!(m, "One {bias} serves a chain of stages, whose VBN and VBP it drives. The schematic of both cells is views/{name}/{name}.spice")?;
+    if layout.is_some() {
+        write!(m, ", and their LEF abstracts are {}", cells.iter().map(|c| paths.views.join(format!("{c}.lef")).display().to_string()).collect::<Vec<_>>().join(" and "))?;
+    }
+    writeln!(m, ".")?;
     writeln!(m)?;
 
     writeln!(m, "## Operating conditions")?;
@@ -399,7 +403,7 @@ N and the load are `ditsize solve`'s ({}, docs/{name}-sizing.md). Every figure b
                 writeln!(m, "![the cell {cell}]({dir}/{cell}.png)")?;
                 writeln!(m)?;
             }
-            writeln!(m, "The pictures are drawn from {} by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. Width and height are the LEF macros' in {}, areas signoff's bounding boxes.", cells.iter().map(|(c, _)| paths.gds.join(format!("{c}.gds")).display().to_string()).collect::<Vec<_>>().join(" and "), paths.views.display())?;
+            writeln!(m, "The pictures are drawn from {} by klayout/layout_png.py (`make datasheet`), with wells, diffusion, poly and the three metals shown. Each cell is a column of its arrays with the routing channel on its right. Width and height are the LEF macros' in {}, areas signoff's bounding boxes.", cells.iter().map(|(c, _)| paths.gds.join(format!("{c}.gds")).display().to_string()).collect::<Vec<_>>().join(" and "), paths.views.display())?;
             writeln!(m)?;
             writeln!(m, "| cell | width × height (µm) | area (µm²) | LVS |")?;
             writeln!(m, "|---|---|---|---|")?;
