@@ -103,7 +103,7 @@ The pictures are drawn from build/gds/delay_stage.gds and build/gds/delay_bias.g
 | lef | pass | 9 of 9 passed |
 | spec | open | 4 of 5 passed |
 | rebuilt | pass | 15 of 15 passed |
-| faults | n/a | no [[fault]] is listed for this run |
+| faults | pass | 1 of 1 passed |
 
 The verdict of the run is SIGNOFF OPEN.
 
@@ -114,6 +114,6 @@ signoff/pending lists these items of delay_stage as open, each with its reason:
 
 ## The run behind this page
 
-Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit 7a10ccb.
+Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit 9c93ab6.
 
-signoff's report does not name the commit it ran on. Each of the run's 36 inputs equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
+signoff's report does not name the commit it ran on. Each of the run's 37 inputs equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
