@@ -120,11 +120,8 @@ The verdict of the run is SIGNOFF PASS. The top cell's LVS reads: 171 devices an
 These items of signoff/pending are open, each with its reason:
 
 - `ditsize:rc:iref100n`: tool: signoff's R/C extraction of the top cell reduces each rail to a dense network (169 276 resistors on the present layout); on the layout before the re-arm (220 974 resistors) one ngspice op took 204 s with KLU and a 1 ms start-up transient about 13 min, hours for the benches; the benches run on the C extraction and `make rc-check` (one op at tt on both extractions, Iref and Idd within 1 %) stands in: -0.18 % and -0.19 %
-- `delay_stage:spec:tpd_target`: delay_stage and delay_bias have no layout yet; met on the schematic, 48.45 ns at tt, 27 C
-- `delay_stage:spec:tpd_corners`: no layout yet; met on the schematic, 39.88..57.42 ns over the five corners at -40, 27 and 85 C
-- `delay_stage:spec:skew`: no layout yet, and missed on the schematic too (delay_stage:spec:skew/schematic)
-- `delay_stage:spec:skew/schematic`: 25.1 % at fs, 85 C, 20.3 % at fs, 27 C and 20.0 % at sf, -40 C against at most 20 %: the inverter's two switching points follow the NMOS and the PMOS threshold apart, and neither the load split nor the inverter's widths brought the spread of the signed skew below 40 points (docs/delay_stage.md; three attempts in docs/attempts/delay_stage-skew.md)
-- `delay_stage:spec:tpd_joined`: no layout yet; met on the schematic with iref100n's IOUT driving IBIAS, 48.44 ns at tt, 27 C (design review D1)
+- `delay_stage:spec:skew`: 44.7 % at fs, 85 C, 39.7 % at ff, 85 C, 30.2 % at sf, -40 C and 24.8 % at tt, 85 C on the extracted cells against at most 20 %: the signed skew spans 75 points over the corners and temperatures (45 on the schematic), the load split only shifts it, and the wiring of the inner nodes sn and sp (about 19 and 22 fF) adds about 25 of those points (docs/delay_stage.md; attempts in docs/attempts/delay_stage-skew.md)
+- `misses:delay_stage_ring`: `make BLOCK=delay_stage ring` (not in CI): on the extracted cells the five-stage ring runs at 1.830 MHz at tt, 27 C, 13.3 % below 1/(10 tpd) = 2.110 MHz from the delay bench (limit 10 %); the delay bench's burst of edges pulls VBN and VBP and speeds its middle stage up, which a line that switches all the time does not see (docs/delay_stage-ring.md)
 - `ditsize:predict:detuned_cold_end`: `make predict`: at S7 x 1.3 (the n7 unit 1.3 um wide) the model's Iref(-40)/Iref(27) - 1 is +0.42 % against +0.02 % in ngspice, far past 2x, since the simulated cold end sits near zero: the tables measure the n7 unit at 1 um only and the model scales its current by 1.3; the final sizing's figures all hold (box TC 175 against 184 ppm/C, both ends within 1.2x)
 - `ditsize:variant:25n`: the 25 nA variant is not built yet
 - `ditsize:variant:400n`: the 400 nA variant is not built yet
@@ -133,6 +130,6 @@ These items of signoff/pending are open, each with its reason:
 
 ## The run behind this page
 
-Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit e9285b7.
+Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit b982e8b.
 
 signoff's report does not name the commit it ran on. Each of the run's 48 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
