@@ -114,6 +114,6 @@ signoff/pending lists these items of delay_stage as open, each with its reason:
 
 ## The run behind this page
 
-Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit 9c93ab6.
+Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit ff2a764.
 
-signoff's report does not name the commit it ran on. Each of the run's 37 inputs equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
+signoff's report does not name the commit it ran on. Each of the run's 37 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.

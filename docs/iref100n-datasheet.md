@@ -130,6 +130,6 @@ These items of signoff/pending are open, each with its reason:
 
 ## The run behind this page
 
-Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit b982e8b.
+Every figure above, except the crossings, comes from `signoff run signoff/iref100n.toml` (signoff 1.6c, SIGNOFF PASS), read from build/signoff/iref100n/report.json and spec/values.csv. The page was written on commit 5e6a7f6.
 
 signoff's report does not name the commit it ran on. Each of the run's 48 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.
