@@ -8,11 +8,10 @@
 //! and drain on the rail). The switch's left strip is its output side, so
 //! that the bar reaches it without crossing the switch.
 
-use super::assembly;
 use super::geom::{self, Layer, Rect};
 use super::ring::{self, GRID, RING_W, PIN_LEN};
 use super::route::{self, Routed, PAD, STUB_W, TP};
-use super::tiler::{CellLayout, Placed};
+use super::tiler::{self, CellLayout, Placed};
 use super::units::UnitGeom;
 use crate::circuit::{self, Array, Device, Group};
 use crate::spec::Spec;
@@ -216,38 +215,8 @@ pub fn draw(
             grid: format!("{}\n", d.grid),
         });
     }
-    let heights: Vec<i32> = groups.iter().map(|g| g.bbox.h()).collect();
-    let tops = assembly::column(&heights);
-    let mut cell = CellLayout {
-        cell: name.clone(),
-        block: spec.name.clone(),
-        units: BTreeMap::new(),
-        placed: Vec::new(),
-        shapes: Vec::new(),
-        labels: Vec::new(),
-        pins: Vec::new(),
-        bbox: Rect::new(0, 0, 0, 0),
-        grid: String::new(),
-    };
-    let mut ys: Vec<(i32, i32)> = Vec::new(); // bar and gate via of each group, moved
-    let mut boxes = Vec::new();
-    for (k, ((mut g, y), d)) in groups.into_iter().zip(tops).zip(&drawn).enumerate() {
-        let dy = y - g.bbox.y0;
-        g.shift(0, dy);
-        ys.push((d.bar_y + dy, d.gate_y + dy));
-        boxes.push((format!("{name} group {}", k + 1), g.bbox));
-        cell.bbox = if k == 0 { g.bbox } else { cell.bbox.union(&g.bbox) };
-        cell.units.extend(g.units);
-        cell.placed.extend(g.placed);
-        cell.shapes.extend(g.shapes);
-        cell.labels.extend(g.labels);
-        cell.pins.extend(g.pins);
-        if k > 0 {
-            cell.grid.push('\n');
-        }
-        cell.grid += &g.grid;
-    }
-    assembly::check_gaps(&boxes)?;
+    let (mut cell, shifts) = tiler::stack(&name, &spec.name, groups)?;
+    let ys: Vec<(i32, i32)> = drawn.iter().zip(&shifts).map(|(d, dy)| (d.bar_y + dy, d.gate_y + dy)).collect(); // bar and gate via of each group, moved
 
     // the output and the input cross from each group to the last
     let (bar_last, gate_last) = *ys.last().expect("groups");

@@ -67,6 +67,44 @@ impl CellLayout {
     }
 }
 
+/// Stacks the groups in one column from the top, assembly::GAP apart, into
+/// the cell `name` of `block`; gives each group's vertical shift.
+pub fn stack(name: &str, block: &str, groups: Vec<CellLayout>) -> Result<(CellLayout, Vec<i32>)> {
+    let heights: Vec<i32> = groups.iter().map(|g| g.bbox.h()).collect();
+    let ys = assembly::column(&heights);
+    let mut cell = CellLayout {
+        cell: name.to_string(),
+        block: block.to_string(),
+        units: BTreeMap::new(),
+        placed: Vec::new(),
+        shapes: Vec::new(),
+        labels: Vec::new(),
+        pins: Vec::new(),
+        bbox: Rect::new(0, 0, 0, 0),
+        grid: String::new(),
+    };
+    let mut boxes = Vec::new();
+    let mut shifts = Vec::new();
+    for (k, (mut g, y)) in groups.into_iter().zip(ys).enumerate() {
+        let dy = y - g.bbox.y0;
+        g.shift(0, dy);
+        shifts.push(dy);
+        boxes.push((format!("{name} group {}", k + 1), g.bbox));
+        cell.bbox = if k == 0 { g.bbox } else { cell.bbox.union(&g.bbox) };
+        cell.units.extend(g.units);
+        cell.placed.extend(g.placed);
+        cell.shapes.extend(g.shapes);
+        cell.labels.extend(g.labels);
+        cell.pins.extend(g.pins);
+        if k > 0 {
+            cell.grid.push('\n');
+        }
+        cell.grid += &g.grid;
+    }
+    assembly::check_gaps(&boxes)?;
+    Ok((cell, shifts))
+}
+
 /// One group: placed, routed and in its ring, with its lower left corner at
 /// (0, 0).
 fn tile_group(
@@ -119,35 +157,7 @@ pub fn tile_in(
     for g in array.groups {
         groups.push(tile_group(spec, &name, g, &letters, units, device)?);
     }
-    let heights: Vec<i32> = groups.iter().map(|g| g.bbox.h()).collect();
-    let ys = assembly::column(&heights);
-    let mut cell = CellLayout {
-        cell: name.clone(),
-        block: spec.name.clone(),
-        units: BTreeMap::new(),
-        placed: Vec::new(),
-        shapes: Vec::new(),
-        labels: Vec::new(),
-        pins: Vec::new(),
-        bbox: Rect::new(0, 0, 0, 0),
-        grid: String::new(),
-    };
-    let mut boxes = Vec::new();
-    for (k, (mut g, y)) in groups.into_iter().zip(ys).enumerate() {
-        g.shift(0, y);
-        boxes.push((format!("{name} group {}", k + 1), g.bbox));
-        cell.bbox = if k == 0 { g.bbox } else { cell.bbox.union(&g.bbox) };
-        cell.units.extend(g.units);
-        cell.placed.extend(g.placed);
-        cell.shapes.extend(g.shapes);
-        cell.labels.extend(g.labels);
-        cell.pins.extend(g.pins);
-        if k > 0 {
-            cell.grid.push('\n');
-        }
-        cell.grid += &g.grid;
-    }
-    assembly::check_gaps(&boxes)?;
+    let (mut cell, _) = stack(&name, &spec.name, groups)?;
     cell.to_origin();
     cell.shapes.push((geom::BOUNDARY, cell.bbox));
     let off = |v: i32| v.rem_euclid(GRID) != 0;
