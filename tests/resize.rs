@@ -147,7 +147,7 @@ fn the_delay_moves_with_the_wiring_as_the_starved_current_charges_it() {
     let model = (wired.tpd() - bare.tpd()) / extra;
     let n = delay::topology::ratio(&s);
     let hand = 0.5 * s.vdd_v / (n * s.iref_na * 1e-9);
-    println!("d(tpd)/d(wire_f) at tt, 27 C, N = {n}: {:.3} ns/fF in the model ({:.2} -> {:.2} ns for 4 fF), {:.3} ns/fF by hand", model * 1e-6, bare.tpd() * 1e9, wired.tpd() * 1e9, hand * 1e-6);
+    println!("d(tpd)/d(wire_f) at tt, 27 C, N = {n}: {:.3} ns/fF in the model ({:.2} -> {:.2} ns for 4 fF), {:.3} ns/fF from dC (VDD/2) / I", model * 1e-6, bare.tpd() * 1e9, wired.tpd() * 1e9, hand * 1e-6);
     assert!((model / hand - 1.0).abs() <= 0.2, "{model:e} against {hand:e} s/F");
 }
 
