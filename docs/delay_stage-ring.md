@@ -4,8 +4,8 @@ Five delay_stage cells in a ring, fed by one delay_bias with 100 nA drawn
 from IBIAS, oscillate with a period of ten stage delays, because every edge
 passes each stage twice a period. The ring is therefore a second
 simulation of the delay bench's tpd, and its frequency should be
-1/(10 tpd). We hold the two within 10 % at tt, 27 °C. This is a sanity run
-outside CI, on the extracted cells.
+1/(10 tpd). `ditsize ring-check` holds the two within 10 % at tt, 27 °C.
+This is a sanity run outside CI, on the extracted cells.
 
 ## Bench and check
 

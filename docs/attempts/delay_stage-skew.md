@@ -31,7 +31,7 @@ together or shifts the whole spread. None of them changes its width much.
 ## Attempts
 
 The attempts were run with `signoff sim signoff/delay_stage.toml delay
---schematic` on hand-edited copies of the netlist and with direct ngspice
+--schematic` on edited copies of the netlist and with direct ngspice
 sweeps. Those decks were not kept, so the figures below are the ones noted
 during the runs.
 
@@ -52,8 +52,8 @@ switched, so the delay depended on how many stages were moving.
 ## On the extracted cells
 
 The runs below were direct ngspice runs of the decks that the sign-off run
-wrote (build/signoff/delay_stage/spec/delay/CORNER/run.sp), each on a
-hand-edited copy of its cells.spice. The copies were not kept.
+wrote (build/signoff/delay_stage/spec/delay/CORNER/run.sp), each on an
+edited copy of its cells.spice. The copies were not kept.
 
 4. **Load split after extraction.** With the extracted wiring kept, the
    load was redrawn as 12/2, 10/6 and 8/10 dnc/dpc units. The largest skew
