@@ -299,22 +299,13 @@ ifeq ($(DELAY_SPEC),yes)
 $(SOLVED): $(CAP_CSV)
 endif
 
-# the delay model against benches/delay.sp (own check): signoff simulates
-# the bench on the extracted top cells at the five corners at 27 C and at tt
-# at -40 and 85 C, and the model reads the stage's extracted wiring; a row
-# the bench misses there is a result, any other failure is not
-DELAY_SIM := build/$(BLOCK)/delay-sim
-$(DELAY_SIM)/.done: $(NETLISTS) $(TOP) signoff/$(BLOCK).toml benches/delay.sp
-	rm -rf $(DELAY_SIM) && mkdir -p $(DELAY_SIM)
-	signoff extract signoff/$(BLOCK).toml $(BLOCK) --out $(DELAY_SIM)/extract --to $(DELAY_SIM)/extracted > $(DELAY_SIM)/extract.txt
-	signoff sim signoff/$(BLOCK).toml delay --samples 0 --at temp=27 -j $(JOBS) --out $(DELAY_SIM)/corners > $(DELAY_SIM)/corners.txt || \
-	  grep -q '^row [a-z_]*, missed:' $(DELAY_SIM)/corners.txt
-	signoff sim signoff/$(BLOCK).toml delay --samples 0 --corner tt --at temp=-40,85 -j $(JOBS) --out $(DELAY_SIM)/temps > $(DELAY_SIM)/temps.txt || \
-	  grep -q '^row [a-z_]*, missed:' $(DELAY_SIM)/temps.txt
-	@touch $@
-delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(DELAY_SIM)/.done $(BIN)
-	$(BIN) delay-predict $(SPEC) --sizing $(SIZING) --extracted $(DELAY_SIM)/extracted/$(BLOCK).spice \
-	  --sim $(DELAY_SIM)/corners.txt --sim $(DELAY_SIM)/temps.txt
+# the delay model against benches/delay.sp (own check), after make signoff:
+# the model reads the wiring of the run's extracted stage and is held against
+# the running line's delay of every run at every corner and temperature
+SIGNOFF_RUN := build/signoff/$(BLOCK)
+delay-predict: $(SIZING) $(TABLE_CSV) $(CAP_CSV) $(BIN)
+	$(BIN) delay-predict $(SPEC) --sizing $(SIZING) --extracted $(SIGNOFF_RUN)/netlists/$(BLOCK).spice \
+	  --runs $(SIGNOFF_RUN)/spec/delay
 .PHONY: delay-predict
 
 # RING

@@ -3,7 +3,7 @@ Design review of iref100n: findings and their fixes
 
 The plan of iref100n went through a design review, which gave R1 to R12, and
 a second review, whose two cases ("Cases from a second review of the plan")
-are C1 and C2 here. Later reviews and probes gave D1 to D9
+are C1 and C2 here. Later reviews and probes gave D1 to D10
 ("Findings since the plan"), D1 and D2 being the same two cases, and W1 to W4
 ("Review of the whole-block plan"). Each finding has one row below, with its
 fix, or the reason there is none, and the test or run that covers it. A
@@ -270,6 +270,14 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        (253..363 µs). With the TC-under-mismatch sizing merged (e68859e):
        startup_glitch 135.4..171.0 µs on the extracted block, 30 samples at
        sf, −40 °C, seed 1: 142.0..156.9 µs.
+   * - D10
+     - The delay bench read the first edges after a rest, whose pull on VBN
+       and VBP sped its stage by 13..15 %, so a running line reached
+       73.2 ns at ff, 85 °C.
+     - high
+     - delay.tpd_ns is read on a running line, and the passes aim it at
+       47.2 ns.
+     - See docs/delay_stage.md.
    * - W1
      - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
        and the start cell's tap is 0.125 µm from MS1's n-well.

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Sizing passes of a delay stage: the sizing is laid out, the top cell is
-# extracted, and `ditsize resize` re-fits the load to the extracted wiring on
-# OUT and IN, until a pass leaves the load as it was. At most MAX passes.
+# extracted, the running line's delay at tt, 27 C is simulated on the
+# extracted cells, and `ditsize resize` re-fits the load to the extracted
+# wiring and that delay, until a pass leaves the load as it was. At most MAX
+# passes.
 #   flow/passes.sh BLOCK SPEC MAX
 # Each pass k builds in build/BLOCK/passes/k; the converged sizing goes to
 # build/BLOCK/sizing.toml and the passes' table to the sizing report.
@@ -45,14 +47,18 @@ for k in $(seq 1 "$max"); do
     grep -q "^layout = \"$pass/" "$pass/$block.toml" || { echo "passes: $config names no layout build/gds/{cell}.gds" >&2; exit 1; }
     signoff extract "$pass/$block.toml" "$block" --out "$pass/extract" --to "$pass/extracted" > "$pass/extract.txt"
 
+    # the running line at tt, 27 C; a missed row is a figure here, any other failure is not
+    signoff sim "$pass/$block.toml" delay --corner tt --at temp=27 --samples 0 --out "$pass/sim" > "$pass/sim.txt" || \
+        grep -q '^row [a-z_]*, missed' "$pass/sim.txt" || { echo "passes: the delay bench failed in pass $k ($pass/sim.txt)" >&2; exit 1; }
+
     mkdir -p "$root/$((k + 1))"
-    $bin resize "$spec" --sizing "$pass/sizing.toml" --extracted "$pass/extracted/$block.spice" \
+    $bin resize "$spec" --sizing "$pass/sizing.toml" --extracted "$pass/extracted/$block.spice" --sim "$pass/sim.txt" \
         --out "$root/$((k + 1))/sizing.toml" --report "$table"
     if [ "$(devices "$pass/sizing.toml")" = "$(devices "$root/$((k + 1))/sizing.toml")" ]; then
         cp "$pass/sizing.toml" "build/$block/sizing.toml"
         {
             printf '\n## Sizing passes\n\n'
-            printf 'Each pass lays out the sizing, extracts the top cell %s (`signoff extract`) and re-fits the load to the wiring on OUT and IN (`ditsize resize`, flow/passes.sh). The load held after %d pass(es).\n\n' "$block" "$k"
+            printf 'Each pass lays out the sizing, extracts the top cell %s (`signoff extract`), runs the running-line delay bench at tt, 27 C on the extracted cells (`signoff sim`) and re-fits the load to the wiring and that delay (`ditsize resize`, flow/passes.sh). The load held after %d pass(es).\n\n' "$block" "$k"
             cat "$table"
         } >> "$report"
         echo "passes: the load held after $k pass(es); build/$block/sizing.toml"

@@ -167,16 +167,19 @@ enum Cmd {
         #[arg(long, default_value = "build/tables/cap")]
         runs: PathBuf,
     },
-    /// Hold the delay model against benches/delay.sp as `signoff sim` printed it; exit 1 unless
-    /// the delay at tt, 27 C is within 15 %
+    /// Hold the delay model against benches/delay.sp as `signoff sim` printed it or a sign-off
+    /// run left it; exit 1 unless the delay at tt, 27 C is within 15 %
     DelayPredict {
         #[arg(default_value = "specs/delay_stage.toml")]
         spec: PathBuf,
         #[arg(long)]
         sizing: PathBuf,
         /// the output of `signoff sim CONFIG delay`, one file or more
-        #[arg(long, required = true)]
+        #[arg(long, required_unless_present = "runs")]
         sim: Vec<PathBuf>,
+        /// a sign-off run's folder of the delay bench (build/signoff/NAME/spec/delay)
+        #[arg(long, conflicts_with = "sim")]
+        runs: Option<PathBuf>,
         /// the stage's netlist from `signoff extract`: its wiring goes into the model
         #[arg(long)]
         extracted: Option<PathBuf>,
@@ -191,6 +194,9 @@ enum Cmd {
         /// the stage's netlist from `signoff extract`
         #[arg(long)]
         extracted: PathBuf,
+        /// the output of `signoff sim CONFIG delay --corner tt --at temp=27` on those cells
+        #[arg(long)]
+        sim: PathBuf,
         /// the refitted sizing, in the form of solve.toml
         #[arg(long)]
         out: PathBuf,
@@ -1069,8 +1075,8 @@ fn delay_command(cli: &Cli) -> Option<Result<()>> {
         Cmd::Tile { spec, sizing } if is(spec) => Some(run_delay_tile(&cli.build, spec, sizing.as_deref())),
         Cmd::Assemble { spec } if is(spec) => Some(run_delay_assemble(&cli.build, spec)),
         Cmd::CapTables { runs } => Some(delay::capacitance::run(runs, &cli.build.join("tables"))),
-        Cmd::DelayPredict { spec, sizing, sim, extracted } => Some(run_delay_predict(&cli.build, spec, sizing, sim, extracted.as_deref())),
-        Cmd::Resize { spec, sizing, extracted, out, report } => Some(run_delay_resize(&cli.build, spec, sizing, extracted, out, report.as_deref())),
+        Cmd::DelayPredict { spec, sizing, sim, runs, extracted } => Some(run_delay_predict(&cli.build, spec, sizing, sim, runs.as_deref(), extracted.as_deref())),
+        Cmd::Resize { spec, sizing, extracted, sim, out, report } => Some(run_delay_resize(&cli.build, spec, sizing, extracted, sim, out, report.as_deref())),
         _ => None,
     }
 }
@@ -1149,7 +1155,7 @@ fn run_delay_centre(build: &Path, spec_path: &Path) -> Result<()> {
     Ok(())
 }
 
-fn run_delay_predict(build: &Path, spec_path: &Path, sizing: &Path, sim: &[PathBuf], extracted: Option<&Path>) -> Result<()> {
+fn run_delay_predict(build: &Path, spec_path: &Path, sizing: &Path, sim: &[PathBuf], runs: Option<&Path>, extracted: Option<&Path>) -> Result<()> {
     let s = delay::load_sized(spec_path, Some(sizing))?;
     let wiring = extracted.map(|p| delay::wiring::load(p, &s.name)).transpose()?;
     if let (Some(w), Some(p)) = (&wiring, extracted) {
@@ -1161,6 +1167,9 @@ fn run_delay_predict(build: &Path, spec_path: &Path, sizing: &Path, sim: &[PathB
     for p in sim {
         let text = std::fs::read_to_string(p).with_context(|| format!("{}: cannot read the bench's output", p.display()))?;
         logs.extend(delay::check::parse_sim(&text, &p.display().to_string())?);
+    }
+    if let Some(dir) = runs {
+        logs.extend(delay::check::read_runs(dir)?);
     }
     let n = delay::topology::ratio(&s);
     let d = delay::model::Drawing::of(&s, 1)?;
@@ -1247,12 +1256,21 @@ fn main() {
     }
 }
 
-fn run_delay_resize(build: &Path, spec_path: &Path, sizing: &Path, extracted: &Path, out: &Path, report: Option<&Path>) -> Result<()> {
+fn run_delay_resize(build: &Path, spec_path: &Path, sizing: &Path, extracted: &Path, sim: &Path, out: &Path, report: Option<&Path>) -> Result<()> {
     let s = delay::load_sized(spec_path, Some(sizing))?;
     let wiring = delay::wiring::load(extracted, &s.name)?;
+    let text = std::fs::read_to_string(sim).with_context(|| format!("{}: cannot read the bench's output", sim.display()))?;
+    let bench = delay::check::tt_nominal(&delay::check::parse_sim(&text, &sim.display().to_string())?, &sim.display().to_string())?;
     let (mut tab, caps) = delay_tables(build)?;
-    let pass = delay::resize::resize(&s, &mut tab, &caps, wiring, 3)?;
-    let cmd = format!("ditsize resize {} --sizing {} --extracted {} --out {}", spec_path.display(), sizing.display(), extracted.display(), out.display());
+    let pass = delay::resize::resize(&s, &mut tab, &caps, wiring, bench.tpd_ns * 1e-9, 3)?;
+    let cmd = format!(
+        "ditsize resize {} --sizing {} --extracted {} --sim {} --out {}",
+        spec_path.display(),
+        sizing.display(),
+        extracted.display(),
+        sim.display(),
+        out.display()
+    );
     let devices = delay::resize::devices(&s, &pass)?;
     let text = spec::sizing_text(&format!("# generated by `{cmd}`: the delay stage's N and load; do not edit"), &[], &devices.iter().map(|(d, z)| (*d, z)).collect::<Vec<_>>());
     write_atomic(out, text.as_bytes())?;

@@ -47,7 +47,7 @@ fn run_folder(tag: &str, report: &str) -> PathBuf {
         write(&dir.join("spec/delay").join(folder).join("run.log"), &log(v.value, skew));
     }
     for k in 1..=30 {
-        write(&dir.join(format!("spec/delay/tt_sample_{k}/run.log")), &log(40.0 + k as f64, 5.0));
+        write(&dir.join(format!("spec/burst/tt_sample_{k}/run.log")), &log(40.0 + k as f64, 5.0));
     }
     write(&dir.join("spec/joined/tt/run.log"), "ibias_v = 0.829832\ntpd_ns = 48.4405\n");
     dir
@@ -175,7 +175,7 @@ fn a_log_without_a_figure_fails() {
 #[test]
 fn a_missing_mismatch_sample_fails() {
     let run = run_folder("sample", "report.json");
-    std::fs::remove_dir_all(run.join("spec/delay/tt_sample_17")).unwrap();
+    std::fs::remove_dir_all(run.join("spec/burst/tt_sample_17")).unwrap();
     assert!(build_err(&paths(&run)).contains("tt_sample_17/run.log"));
 }
 

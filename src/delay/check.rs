@@ -112,6 +112,43 @@ pub fn parse_sim(text: &str, what: &str) -> Result<Vec<Row>> {
         .collect())
 }
 
+/// The rows of a sign-off run's delay bench, one run folder a point
+/// (`DIR/CORNER_temp_T/run.log`, each printing tpd_ns and skew_pct). A folder
+/// named by its corner alone ran at the corner's own temperature for a row
+/// without `at`, and is passed over with the mismatch samples. A folder of
+/// another name, a log without a figure, or no point at all fails.
+pub fn read_runs(dir: &Path) -> Result<Vec<Row>> {
+    let entries = std::fs::read_dir(dir).with_context(|| format!("{}: cannot read the sign-off run's bench folder (signoff run first)", dir.display()))?;
+    let mut rows = Vec::new();
+    for e in entries {
+        let path = e?.path();
+        let name = path.file_name().and_then(|n| n.to_str()).unwrap_or_default().to_string();
+        if name.contains("_sample_") || crate::tables::CORNERS.contains(&name.as_str()) {
+            continue;
+        }
+        let (corner, temp) = name.split_once("_temp_").with_context(|| format!("{}: not a run folder CORNER_temp_T", path.display()))?;
+        let temp_c: f64 = temp.parse().ok().filter(|t: &f64| t.is_finite()).with_context(|| format!("{}: the temperature is not a number", path.display()))?;
+        let log = path.join("run.log");
+        let text = std::fs::read_to_string(&log).with_context(|| format!("{}: cannot read the run's log", log.display()))?;
+        let get = |n: &str| crate::datasheet::log_figure(&text, n).with_context(|| format!("{}", log.display()));
+        rows.push(Row { corner: corner.to_string(), temp_c, tpd_ns: get("tpd_ns")?, skew_pct: get("skew_pct")? });
+    }
+    if rows.is_empty() {
+        bail!("{}: no run of the delay bench", dir.display());
+    }
+    rows.sort_by(|a, b| a.corner.cmp(&b.corner).then(a.temp_c.total_cmp(&b.temp_c)));
+    Ok(rows)
+}
+
+/// The row at tt, 27 °C, which must be the only one: a pass reads the bench there alone.
+pub fn tt_nominal(rows: &[Row], what: &str) -> Result<Row> {
+    match rows {
+        [r] if r.corner == "tt" && (r.temp_c - 27.0).abs() < 1e-9 => Ok(r.clone()),
+        [r] => bail!("{what}: the bench ran at {}, {} C, not at tt, 27 C", r.corner, r.temp_c),
+        _ => bail!("{what}: {} points of the bench, not tt at 27 C alone", rows.len()),
+    }
+}
+
 // OPERATING POINT
 
 /// How near the model's bias voltages and trip point must come to ngspice's (V).

@@ -1,22 +1,35 @@
-//! `ditsize resize`: the load refitted to the wiring of a laid-out stage,
-//! N kept as drawn.
+//! `ditsize resize`: the load refitted to the wiring of a laid-out stage and
+//! to the running line's delay there, N kept as drawn.
+//!
+//! The model holds VBN and VBP at rest, as a running line does, but it reads
+//! the running line's delay several per cent low. Each pass therefore takes
+//! the bench's delay at tt, 27 °C on the extracted cells, scales the model
+//! by bench over model at the drawn load, and draws the load whose scaled
+//! delay lies nearest the aim. The skew plays no part here, since no load
+//! split meets its row (docs/attempts/delay_stage-skew.md). The load holds
+//! once the bench lies within `PASS_TOL` of the aim.
 
 use super::capacitance::CapTable;
 use super::model::{chains, Drawing, Load};
-use super::solve::{fit_load, load_units, points, TPD_TOL};
+use super::solve::{load_units, nearest_load, points};
 use super::topology;
 use super::wiring::StageWiring;
 use crate::model::Tables;
 use crate::spec::{Size, Spec};
 use anyhow::{bail, Context, Result};
 
-/// One pass: the wiring, the load before and after, and the delay at tt,
-/// 27 °C on that wiring with each.
+/// How near the aim the running line's delay at tt, 27 °C must lie for the load to hold.
+pub const PASS_TOL: f64 = 0.01;
+
+/// One pass: the wiring, the load before and after, the running line's
+/// delay at tt, 27 °C with the load before, and the model's delay on that
+/// wiring with each load.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pass {
     pub wiring: StageWiring,
     pub before: Load,
     pub after: Load,
+    pub bench: f64,
     pub tpd_before: f64,
     pub tpd_after: f64,
 }
@@ -24,6 +37,16 @@ pub struct Pass {
 impl Pass {
     pub fn changed(&self) -> bool {
         (self.before.mcn, self.before.mcp) != (self.after.mcn, self.after.mcp)
+    }
+
+    /// The bench's delay over the model's, at the load before.
+    pub fn scale(&self) -> f64 {
+        self.bench / self.tpd_before
+    }
+
+    /// The running line's delay that the load after is fitted to give.
+    pub fn expected(&self) -> f64 {
+        self.tpd_after * self.scale()
     }
 }
 
@@ -35,36 +58,49 @@ pub fn drawing(spec: &Spec) -> Result<Drawing> {
 }
 
 /// Refits the load of a sized stage (`spec` with the current sizing over it)
-/// to `wiring` on every stage, by the solver's rule.
-pub fn resize(spec: &Spec, tab: &mut Tables, caps: &CapTable, wiring: StageWiring, jobs: usize) -> Result<Pass> {
+/// to `wiring` on every stage and to `bench`, the running line's delay (s)
+/// at tt, 27 °C on the extracted cells with the present load.
+pub fn resize(spec: &Spec, tab: &mut Tables, caps: &CapTable, wiring: StageWiring, bench: f64, jobs: usize) -> Result<Pass> {
     let dl = spec.delay.as_ref().context("not a delay stage spec")?;
-    let target = dl.tpd_ns * 1e-9;
+    if !(bench > 0.0 && bench.is_finite()) {
+        bail!("the running line's delay at tt, 27 C is not a delay: {bench:e} s");
+    }
+    let aim = dl.tpd_ns * 1e-9;
     let d = drawing(spec)?;
     load_units(tab, &d)?;
     let all = wiring.onto(chains(spec, tab, caps, &d, &points(), jobs)?);
     let wire_f = wiring.wire_f();
     let before = Load { mcn: spec.sizing["MCN"].m, mcp: spec.sizing["MCP"].m, wire_f };
-    let Some(after) = fit_load(&all, target, wire_f)? else {
-        let least = all[0].delay(&Load { mcn: 1, mcp: 1, wire_f })?.tpd();
-        bail!(
-            "{}",
-            spec.err_at(
-                "delay.tpd_ns",
-                format!(
-                    "{} ns cannot be drawn within {} % at N = {} on {:.2} fF of wiring a node: the least load, 1 x {} + 1 x {}, gives {:.2} ns (the spec allows {} fF of wiring)",
-                    dl.tpd_ns,
-                    TPD_TOL * 100.0,
-                    topology::ratio(spec),
-                    wire_f * 1e15,
-                    dl.load_n,
-                    dl.load_p,
-                    least * 1e9,
-                    dl.wire_ff
-                )
-            )
-        );
+    let tpd_before = all[0].delay(&before)?.tpd();
+    let scale = bench / tpd_before;
+    let after = if (bench / aim - 1.0).abs() <= PASS_TOL {
+        before
+    } else {
+        match nearest_load(&all[0], aim / scale, wire_f)? {
+            Some((after, dly)) if (dly.tpd() * scale / aim - 1.0).abs() <= PASS_TOL => after,
+            nearest => {
+                let near = match nearest {
+                    Some((l, dly)) => format!("the nearest load, {} x {} + {} x {}, gives {:.2} ns", l.mcn, dl.load_n, l.mcp, dl.load_p, dly.tpd() * scale * 1e9),
+                    None => format!("the least load, 1 x {} + 1 x {}, is too slow", dl.load_n, dl.load_p),
+                };
+                bail!(
+                    "{}",
+                    spec.err_at(
+                        "delay.tpd_ns",
+                        format!(
+                            "{} ns cannot be drawn within {} % at N = {} on {:.2} fF of wiring a node: {near} on the running line (the model times {:.3}, the bench over the model with the load drawn)",
+                            dl.tpd_ns,
+                            PASS_TOL * 100.0,
+                            topology::ratio(spec),
+                            wire_f * 1e15,
+                            scale
+                        )
+                    )
+                );
+            }
+        }
     };
-    Ok(Pass { wiring, before, after, tpd_before: all[0].delay(&before)?.tpd(), tpd_after: all[0].delay(&after)?.tpd() })
+    Ok(Pass { wiring, before, after, bench, tpd_before, tpd_after: all[0].delay(&after)?.tpd() })
 }
 
 /// The drawing after the pass: the starving devices as they were, the new load.
@@ -87,27 +123,30 @@ fn load_text(spec: &Spec, load: &Load) -> String {
 /// The line `ditsize resize` prints.
 pub fn line(spec: &Spec, pass: &Pass) -> String {
     format!(
-        "resize: {}; load {} -> {}{}; tpd {:.2} -> {:.2} ns predicted at tt, 27 C",
+        "resize: {}; running line {:.2} ns against the model's {:.2} ns at tt, 27 C (x {:.3}); load {} -> {}{}; tpd {:.2} ns expected on the running line",
         pass.wiring.describe(),
+        pass.bench * 1e9,
+        pass.tpd_before * 1e9,
+        pass.scale(),
         load_text(spec, &pass.before),
         load_text(spec, &pass.after),
         if pass.changed() { "" } else { " (unchanged)" },
-        pass.tpd_before * 1e9,
-        pass.tpd_after * 1e9
+        pass.expected() * 1e9
     )
 }
 
 // REPORT
 
-const HEADER: &str = "| pass | extraction | OUT (fF) | IN (fF) | OUT-IN (fF) | node (fF) | sn (fF) | sp (fF) | load before | load after | tpd before (ns) | tpd after (ns) |";
-const RULE: &str = "|---|---|---|---|---|---|---|---|---|---|---|---|";
+const HEADER: &str = "| pass | extraction | OUT (fF) | IN (fF) | OUT-IN (fF) | node (fF) | sn (fF) | sp (fF) | load before | running line (ns) | model (ns) | load after | expected (ns) |";
+const RULE: &str = "|---|---|---|---|---|---|---|---|---|---|---|---|---|";
 
 fn report_head(spec: &Spec) -> String {
     format!(
         "<!-- generated by `ditsize resize`: one row a sizing pass on the extracted wiring; do not edit -->\n\
          # {}: sizing passes on the extracted wiring\n\n\
          The node's wiring is what each node of the chain carries, with the OUT-IN coupling counted {} times, and sn and sp are the stage's inner nodes. \
-         The delays are the model's at tt, 27 C on that wiring.\n\n\
+         The running line's delay is benches/delay.sp's at tt, 27 C on the pass's extracted cells with the load before, and the model's is at the same point on that wiring. \
+         The load after is fitted on the model scaled by their ratio, and the expected delay is the scaled model's with the load after.\n\n\
          {HEADER}\n{RULE}\n",
         spec.name,
         super::wiring::COUPLING_WEIGHT
@@ -133,7 +172,7 @@ pub fn report(spec: &Spec, existing: Option<&str>, extraction: &str, pass: &Pass
     };
     let w = &pass.wiring;
     Ok(format!(
-        "{}| {} | {extraction} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {} | {} | {:.2} | {:.2} |\n",
+        "{}| {} | {extraction} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {:.2} | {} | {:.2} | {:.2} | {} | {:.2} |\n",
         existing.unwrap_or(&head),
         rows + 1,
         w.out_f * 1e15,
@@ -143,8 +182,9 @@ pub fn report(spec: &Spec, existing: Option<&str>, extraction: &str, pass: &Pass
         w.sn_f * 1e15,
         w.sp_f * 1e15,
         load_text(spec, &pass.before),
-        load_text(spec, &pass.after),
+        pass.bench * 1e9,
         pass.tpd_before * 1e9,
-        pass.tpd_after * 1e9
+        load_text(spec, &pass.after),
+        pass.expected() * 1e9
     ))
 }

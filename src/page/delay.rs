@@ -218,16 +218,17 @@ pub fn build(paths: &Paths, spec: &Spec) -> Result<Page> {
     plots.push(("tpd_temp.svg".to_string(), plots::lines(&format!("{header} (delay bench, every corner)"), &format!("{name}: stage delay against temperature, {} V", plain(nominal.vdd)), "temperature (°C)", "tpd (ns)", &tpd_series)?));
     let skew_series = by_corner(&points, &limits.corners, |p| p.skew);
     plots.push(("skew_temp.svg".to_string(), plots::lines(&format!("{header} (delay bench, every corner)"), &format!("{name}: rise/fall skew against temperature, {} V", plain(nominal.vdd)), "temperature (°C)", "skew (%)", &skew_series)?));
-    let mismatch = limits.rows.iter().find(|r| r.figure == "delay.tpd_ns" && r.samples.is_some());
+    let mismatch = limits.rows.iter().find(|r| r.figure.ends_with(".tpd_ns") && r.samples.is_some());
     let mut sampled = None;
     if let Some(row) = mismatch {
+        let bench = row.figure.split('.').next().unwrap_or_default().to_string();
         let corner = row.corners.as_ref().and_then(|c| c.first()).cloned().unwrap_or_else(|| nominal.name.clone());
         let mut tpds = Vec::new();
         for k in 1..=row.samples.unwrap_or(0) {
-            tpds.push(figure(&spec_dir.join("delay").join(format!("{corner}_sample_{k}")).join("run.log"), "tpd_ns")?);
+            tpds.push(figure(&spec_dir.join(&bench).join(format!("{corner}_sample_{k}")).join("run.log"), "tpd_ns")?);
         }
-        plots.push(("mc_tpd.svg".to_string(), plots::histogram(&format!("{header} (delay bench, {} samples at {corner})", tpds.len()), &format!("{name}: stage delay over {} mismatch samples, {corner}", tpds.len()), "tpd (ns)", &tpds, 10)?));
-        sampled = Some((corner, tpds.len()));
+        plots.push(("mc_tpd.svg".to_string(), plots::histogram(&format!("{header} ({bench} bench, {} samples at {corner})", tpds.len()), &format!("{name}: stage delay over {} mismatch samples, {corner}", tpds.len()), "tpd (ns)", &tpds, 10)?));
+        sampled = Some((corner, tpds.len(), bench));
     }
     let joined = limits.rows.iter().find(|r| r.figure.starts_with("joined.")).map(|r| {
         let corner = r.corners.as_ref().and_then(|c| c.first()).cloned().unwrap_or_else(|| nominal.name.clone());
@@ -248,7 +249,7 @@ A stage is an inverter, MIP ({}) over MIN ({}), between the starving devices MSP
 MCN, {}, with its gate on OUT and the rest on VSS, and MCP, {}, with the rest on VDD. {bias} takes its current out of IBIAS, the gate and drain of the \
 PMOS diode MB1, because iref100n's IOUT sinks it (design review D1). MB2 mirrors it into the NMOS diode MB3 ({}) on VBN, and MB4 back \
 into the PMOS diode MB5 ({}) on VBP. MDN ({}) and MDP ({}) hold both lines against the charge that every edge of a stage couples into them. \
-N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load to the extracted wiring. Both are read from {}, and docs/{name}-sizing.md reports them. Every figure below comes from the whole sign-off run named at the end of this page, {}.",
+N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load to the extracted wiring and to the running line's delay at {} and {} °C, aimed at {} ns. Both are read from {}, and docs/{name}-sizing.md reports them. Every figure below comes from the whole sign-off run named at the end of this page, {}.",
         plain(s.vdd_v),
         plain(s.iref_na),
         drawing(&s, "MIP")?,
@@ -261,6 +262,9 @@ N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load t
         drawing(&s, "MB5")?,
         drawing(&s, "MDN")?,
         drawing(&s, "MDP")?,
+        nominal.name,
+        plain(nominal.temp),
+        plain(s.delay.as_ref().context("not a delay stage spec")?.tpd_ns),
         paths.sizing.display(),
         if layout.is_some() { "on the C extraction of both cells" } else { "on the schematic" }
     )?;
@@ -303,7 +307,13 @@ N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load t
     writeln!(m, "| IBIAS | {} nA drawn out of the pin |", plain(s.iref_na))?;
     writeln!(m, "| IN | the previous stage's OUT |")?;
     writeln!(m)?;
-    write!(m, "Unless a row says otherwise, a corner is at {} V and {} °C. The delay bench (benches/delay.sp) runs five stages in a chain after one {bias}, which an ideal {} nA sink biases, and measures the middle stage from 50 % to 50 % of VDD. The joined bench (benches/joined.sp) biases {bias} from iref100n's IOUT instead, with nothing between them.", plain(nominal.vdd), plain(nominal.temp), plain(s.iref_na))?;
+    write!(
+        m,
+        "Unless a row says otherwise, a corner is at {} V and {} °C. The delay bench (benches/delay.sp) runs a line of five stages after one {bias}, which an ideal {} nA sink biases, and measures the middle stage from 50 % to 50 % of VDD while the line runs: the first stage is driven from t = 0 by a 500 ns square wave with 1 ns edges, and tplh and tphl are the means over periods 27 to 30 of a 15.2 µs run, once VBN and VBP have settled (periods 27 and 30 agree within 0.5 %). The joined bench (benches/joined.sp) runs the same line with {bias} biased from iref100n's IOUT instead, with nothing between them. The burst bench (benches/burst.sp) measures the same chain on the first edges after a rest, which the mismatch row reads. Those edges pull VBN and VBP, so that it reads faster than the running line.",
+        plain(nominal.vdd),
+        plain(nominal.temp),
+        plain(s.iref_na)
+    )?;
     if let Some((corner, v)) = &joined {
         write!(m, " There IBIAS rests at {} V at {corner}.", fmt(*v))?;
     }
@@ -350,8 +360,8 @@ N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load t
     writeln!(m)?;
     writeln!(m, "![rise/fall skew against temperature at every corner (delay bench)]({dir}/skew_temp.svg)")?;
     writeln!(m)?;
-    if let Some((corner, count)) = &sampled {
-        writeln!(m, "![stage delay over {count} mismatch samples at {corner} (delay bench)]({dir}/mc_tpd.svg)")?;
+    if let Some((corner, count, bench)) = &sampled {
+        writeln!(m, "![stage delay over {count} mismatch samples at {corner} ({bench} bench)]({dir}/mc_tpd.svg)")?;
         writeln!(m)?;
     }
 
