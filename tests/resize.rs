@@ -247,3 +247,41 @@ fn a_pass_reads_the_bench_at_tt_27_c_alone() {
     }
     assert!(parse_sim("delay tt temp=27: tpd_ns=fast, skew_pct=3.1\n", "a").is_err());
 }
+
+/// Of the loads near the target, the passes draw the one whose delay spreads
+/// least over the chains, the solver the one of least worst skew; each is
+/// the least of every load within the tolerance, which the test lists itself.
+#[test]
+fn the_fit_takes_the_least_spread_or_the_least_skew_of_the_loads_near_the_target() {
+    use delay::solve::{fit_load, Rank};
+    let s = sized();
+    let (mut tab, caps) = tables();
+    let d = resize::drawing(&s).unwrap();
+    delay::solve::load_units(&mut tab, &d).unwrap();
+    let pts = [("tt".to_string(), 27.0), ("ss".to_string(), -40.0), ("ff".to_string(), 85.0)];
+    let all = delay::model::chains(&s, &tab, &caps, &d, &pts, 3).unwrap();
+    let (target, tol, wire_f) = (45e-9, 0.01, 0.0);
+    let spread = |l: &Load| {
+        let t: Vec<f64> = all.iter().map(|c| c.delay(l).unwrap().tpd()).collect();
+        t.iter().cloned().fold(0.0, f64::max) / t.iter().cloned().fold(f64::INFINITY, f64::min)
+    };
+    let skew = |l: &Load| all.iter().map(|c| c.delay(l).unwrap().skew_pct()).fold(0.0, f64::max);
+    let mut near = Vec::new();
+    for mcp in 1..=12 {
+        for mcn in 1..=30 {
+            let l = Load { mcn, mcp, wire_f };
+            if (all[0].delay(&l).unwrap().tpd() / target - 1.0).abs() <= tol {
+                near.push(l);
+            }
+        }
+    }
+    assert!(near.len() >= 2, "too few loads near the target to choose among: {near:?}");
+    let by_spread = fit_load(&all, target, wire_f, tol, Rank::Spread).unwrap().unwrap();
+    let by_skew = fit_load(&all, target, wire_f, tol, Rank::Skew).unwrap().unwrap();
+    println!("{} loads within 1 % of 45 ns; least spread {by_spread:?} ({:.4}), least skew {by_skew:?} ({:.2} %)", near.len(), spread(&by_spread), skew(&by_skew));
+    for l in &near {
+        assert!(spread(&by_spread) <= spread(l) + 1e-9, "{l:?} spreads less than {by_spread:?}");
+        assert!(skew(&by_skew) <= skew(l) + 1e-9, "{l:?} skews less than {by_skew:?}");
+    }
+    assert!(fit_load(&all, 1e-12, wire_f, tol, Rank::Spread).unwrap().is_none(), "no load is that fast");
+}

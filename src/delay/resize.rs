@@ -4,14 +4,16 @@
 //! The model holds VBN and VBP at rest, as a running line does, but it reads
 //! the running line's delay several per cent low. Each pass therefore takes
 //! the bench's delay at tt, 27 °C on the extracted cells, scales the model
-//! by bench over model at the drawn load, and draws the load whose scaled
-//! delay lies nearest the aim. The skew plays no part here, since no load
-//! split meets its row (docs/attempts/delay_stage-skew.md). The load holds
-//! once the bench lies within `PASS_TOL` of the aim.
+//! by bench over model at the drawn load, and draws, of the loads whose
+//! scaled delay lies within `PASS_TOL` of the aim, the one whose delay the
+//! model spreads least over the corners and temperatures, since that is what
+//! tpd_corners needs. The skew plays no part here, as no load split meets
+//! its row (docs/attempts/delay_stage-skew.md). The load holds once the
+//! bench lies within `PASS_TOL` of the aim.
 
 use super::capacitance::CapTable;
 use super::model::{chains, Drawing, Load};
-use super::solve::{load_units, nearest_load, points};
+use super::solve::{fit_load, load_units, points, Rank};
 use super::topology;
 use super::wiring::StageWiring;
 use crate::model::Tables;
@@ -76,29 +78,27 @@ pub fn resize(spec: &Spec, tab: &mut Tables, caps: &CapTable, wiring: StageWirin
     let after = if (bench / aim - 1.0).abs() <= PASS_TOL {
         before
     } else {
-        match nearest_load(&all[0], aim / scale, wire_f)? {
-            Some((after, dly)) if (dly.tpd() * scale / aim - 1.0).abs() <= PASS_TOL => after,
-            nearest => {
-                let near = match nearest {
-                    Some((l, dly)) => format!("the nearest load, {} x {} + {} x {}, gives {:.2} ns", l.mcn, dl.load_n, l.mcp, dl.load_p, dly.tpd() * scale * 1e9),
-                    None => format!("the least load, 1 x {} + 1 x {}, is too slow", dl.load_n, dl.load_p),
-                };
-                bail!(
-                    "{}",
-                    spec.err_at(
-                        "delay.tpd_ns",
-                        format!(
-                            "{} ns cannot be drawn within {} % at N = {} on {:.2} fF of wiring a node: {near} on the running line (the model times {:.3}, the bench over the model with the load drawn)",
-                            dl.tpd_ns,
-                            PASS_TOL * 100.0,
-                            topology::ratio(spec),
-                            wire_f * 1e15,
-                            scale
-                        )
+        let Some(after) = fit_load(&all, aim / scale, wire_f, PASS_TOL, Rank::Spread)? else {
+            let least = all[0].delay(&Load { mcn: 1, mcp: 1, wire_f })?.tpd() * scale;
+            bail!(
+                "{}",
+                spec.err_at(
+                    "delay.tpd_ns",
+                    format!(
+                        "{} ns cannot be drawn within {} % at N = {} on {:.2} fF of wiring a node: the least load, 1 x {} + 1 x {}, gives {:.2} ns on the running line (the model times {:.3}, the bench over the model with the load drawn)",
+                        dl.tpd_ns,
+                        PASS_TOL * 100.0,
+                        topology::ratio(spec),
+                        wire_f * 1e15,
+                        dl.load_n,
+                        dl.load_p,
+                        least * 1e9,
+                        scale
                     )
-                );
-            }
-        }
+                )
+            );
+        };
+        after
     };
     Ok(Pass { wiring, before, after, bench, tpd_before, tpd_after: all[0].delay(&after)?.tpd() })
 }

@@ -92,11 +92,20 @@ fn nearest(tt: &Chain, mcp: u32, wire_f: f64, target: f64) -> Result<Option<(Loa
     Ok(Some((load(pick.0), pick.1)))
 }
 
+/// What decides among the loads near the target.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Rank {
+    /// the least worst skew over every chain
+    Skew,
+    /// the least spread of the delay over every chain, greatest over least
+    Spread,
+}
+
 /// The load for the target on `wire_f` of wiring a node: of the loads whose
 /// delay at tt, 27 °C (the first chain) lies within `tol` of the target,
-/// the one with the least worst skew over every chain, then the fewest
-/// units. None where no load comes near enough.
-pub fn fit_load(all: &[Chain], target: f64, wire_f: f64, tol: f64) -> Result<Option<Load>> {
+/// the best by `rank` over every chain, then the fewest units. None where
+/// no load comes near enough.
+pub fn fit_load(all: &[Chain], target: f64, wire_f: f64, tol: f64, rank: Rank) -> Result<Option<Load>> {
     let tt = all.first().context("no chain to fit the load on")?;
     let mut best: Option<(f64, u32, Load)> = None;
     for mcp in 1..=MAX_LOAD {
@@ -104,32 +113,20 @@ pub fn fit_load(all: &[Chain], target: f64, wire_f: f64, tol: f64) -> Result<Opt
         if !((dly.tpd() - target).abs() <= tol * target) {
             continue;
         }
-        let mut worst = 0.0f64;
-        for c in all {
-            worst = worst.max(c.delay(&load)?.skew_pct());
-        }
+        let delays = all.iter().map(|c| c.delay(&load)).collect::<Result<Vec<_>>>()?;
+        let score = match rank {
+            Rank::Skew => delays.iter().map(|d| d.skew_pct()).fold(0.0, f64::max),
+            Rank::Spread => {
+                let (lo, hi) = delays.iter().map(|d| d.tpd()).fold((f64::INFINITY, 0.0f64), |(a, b), t| (a.min(t), b.max(t)));
+                hi / lo
+            }
+        };
         let units = load.mcn + load.mcp;
-        if best.map_or(true, |(w, u, _)| worst < w - 1e-9 || ((worst - w).abs() <= 1e-9 && units < u)) {
-            best = Some((worst, units, load));
+        if best.map_or(true, |(w, u, _)| score < w - 1e-9 || ((score - w).abs() <= 1e-9 && units < u)) {
+            best = Some((score, units, load));
         }
     }
     Ok(best.map(|(_, _, load)| load))
-}
-
-/// The load whose delay at tt, 27 °C (the chain `tt`) lies nearest the
-/// target on `wire_f` of wiring a node, then the one of fewer units. None
-/// where even one unit of each flavour is too slow.
-pub fn nearest_load(tt: &Chain, target: f64, wire_f: f64) -> Result<Option<(Load, Delay)>> {
-    let mut best: Option<(f64, u32, Load, Delay)> = None;
-    for mcp in 1..=MAX_LOAD {
-        let Some((load, dly)) = nearest(tt, mcp, wire_f, target)? else { break };
-        let miss = (dly.tpd() - target).abs();
-        let units = load.mcn + load.mcp;
-        if best.map_or(true, |(m, u, _, _)| miss < m - 1e-15 || ((miss - m).abs() <= 1e-15 && units < u)) {
-            best = Some((miss, units, load, dly));
-        }
-    }
-    Ok(best.map(|(_, _, load, dly)| (load, dly)))
 }
 
 /// N and the load for the spec's target.
@@ -143,7 +140,7 @@ pub fn solve(spec: &Spec, tab: &mut Tables, caps: &CapTable, jobs: usize) -> Res
         let d = Drawing::of(spec, n)?;
         load_units(tab, &d)?;
         let all = chains(spec, tab, caps, &d, &pts, jobs)?;
-        let Some(load) = fit_load(&all, target, 0.0, TPD_TOL)? else {
+        let Some(load) = fit_load(&all, target, 0.0, TPD_TOL, Rank::Skew)? else {
             bail!("{}", spec.err_at("delay.tpd_ns", format!("{} ns cannot be drawn within {} % at N = {n} with 1..{MAX_LOAD} units of each load", dl.tpd_ns, TPD_TOL * 100.0)));
         };
         let delays = all.iter().map(|c| c.delay(&load)).collect::<Result<Vec<_>>>()?;

@@ -50,7 +50,7 @@ The node's wiring is what each node of the chain carries, with the OUT-IN coupli
 
 | pass | extraction | OUT (fF) | IN (fF) | OUT-IN (fF) | node (fF) | sn (fF) | sp (fF) | load before | running line (ns) | model (ns) | load after | expected (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | build/delay_stage/passes/1/extracted/delay_stage.spice | 14.41 | 3.53 | 0.67 | 19.94 | 19.78 | 23.66 | 14 x dnc + 8 x dpc | 63.05 | 58.50 | 5 x dnc + 9 x dpc | 47.31 |
-| 2 | build/delay_stage/passes/2/extracted/delay_stage.spice | 11.32 | 3.53 | 0.67 | 16.85 | 19.78 | 23.66 | 5 x dnc + 9 x dpc | 43.95 | 40.74 | 1 x dnc + 16 x dpc | 47.07 |
-| 3 | build/delay_stage/passes/3/extracted/delay_stage.spice | 12.62 | 3.53 | 0.67 | 18.15 | 19.77 | 23.66 | 1 x dnc + 16 x dpc | 48.38 | 44.95 | 2 x dnc + 14 x dpc | 47.21 |
-| 4 | build/delay_stage/passes/4/extracted/delay_stage.spice | 12.19 | 3.53 | 0.67 | 17.72 | 19.78 | 23.66 | 2 x dnc + 14 x dpc | 46.75 | 43.44 | 2 x dnc + 14 x dpc | 46.75 |
+| 1 | build/delay_stage/passes/1/extracted/delay_stage.spice | 14.41 | 3.53 | 0.67 | 19.94 | 19.78 | 23.66 | 14 x dnc + 8 x dpc | 63.05 | 58.50 | 9 x dnc + 4 x dpc | 47.31 |
+| 2 | build/delay_stage/passes/2/extracted/delay_stage.spice | 10.85 | 3.53 | 0.67 | 16.38 | 19.78 | 23.66 | 9 x dnc + 4 x dpc | 43.51 | 40.25 | 11 x dnc + 4 x dpc | 47.33 |
+| 3 | build/delay_stage/passes/3/extracted/delay_stage.spice | 11.62 | 3.53 | 0.67 | 17.15 | 19.78 | 23.66 | 11 x dnc + 4 x dpc | 48.11 | 44.58 | 13 x dnc + 1 x dpc | 47.38 |
+| 4 | build/delay_stage/passes/4/extracted/delay_stage.spice | 11.20 | 3.53 | 0.67 | 16.73 | 19.78 | 23.66 | 13 x dnc + 1 x dpc | 46.96 | 43.47 | 13 x dnc + 1 x dpc | 46.96 |
