@@ -97,13 +97,13 @@ fn a_spec_with_neither_ptat_ratio_nor_delay_is_refused() {
 fn a_sizing_that_starves_in_two_ratios_is_refused() {
     let mut s = spec::load(&root().join("specs/delay_stage.toml")).unwrap();
     let (_, text) = case("delay_sizing.toml");
-    spec::apply_sizing(&mut s, "t.toml", &text.replace("MSP = { unit = \"dp\", m = 8", "MSP = { unit = \"dp\", m = 9")).unwrap();
+    spec::apply_sizing(&mut s, "t.toml", &text.replace("MSP = { unit = \"dp\", m = 16", "MSP = { unit = \"dp\", m = 17")).unwrap();
     let msg = format!("{:#}", topology::check(&s).expect_err("two ratios"));
     assert!(msg.contains("sizing.MSP") && msg.contains("one ratio"), "{msg}");
     let mut s = spec::load(&root().join("specs/delay_stage.toml")).unwrap();
-    spec::apply_sizing(&mut s, "t.toml", &text.replace("m = 8, s = 1 }\nMSP = { unit = \"dp\", m = 8", "m = 7, s = 1 }\nMSP = { unit = \"dp\", m = 7")).unwrap();
-    let msg = format!("{:#}", topology::check(&s).expect_err("N = 7"));
-    assert!(msg.contains("N = 7"), "{msg}");
+    spec::apply_sizing(&mut s, "t.toml", &text.replace("m = 16, s = 1 }\nMSP = { unit = \"dp\", m = 16", "m = 15, s = 1 }\nMSP = { unit = \"dp\", m = 15")).unwrap();
+    let msg = format!("{:#}", topology::check(&s).expect_err("N = 15"));
+    assert!(msg.contains("N = 15"), "{msg}");
 }
 
 // NETLIST
@@ -115,7 +115,7 @@ fn the_netlist_holds_both_cells_with_their_ports_and_units() {
     assert!(text.contains("\n.subckt delay_bias IBIAS VBN VBP VDD VSS\n"), "{text}");
     assert!(text.contains("\n.subckt delay_stage IN OUT VBN VBP VDD VSS\n"), "{text}");
     let count = |p: &str| text.lines().filter(|l| l.starts_with(p)).count();
-    assert_eq!((count("XMSN_"), count("XMSP_"), count("XMCN_"), count("XMCP_")), (8, 8, 14, 6));
+    assert_eq!((count("XMSN_"), count("XMSP_"), count("XMCN_"), count("XMCP_")), (16, 16, 14, 6));
     assert!(text.contains("XMB1_1_1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8"), "IBIAS is a PMOS diode (D1)");
     assert!(text.contains("XMCN_1_1 VSS OUT VSS VSS sky130_fd_pr__nfet_01v8"));
     assert!(text.contains("XMCP_1_1 VDD OUT VDD VDD sky130_fd_pr__pfet_01v8"));
@@ -246,6 +246,40 @@ fn the_bench_output_is_read_and_a_garbled_one_fails() {
         let msg = format!("{:#}", check::parse_sim(&bad, "sim.txt").expect_err(why));
         assert!(msg.contains(why), "{why}: {msg}");
     }
+}
+
+/// A sign-off run's delay folder: one run folder a point, the corner's own
+/// folder and the mismatch samples passed over.
+#[test]
+fn a_runs_folder_is_read_and_a_garbled_one_fails() {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("delay-runs");
+    let fresh = || {
+        let _ = std::fs::remove_dir_all(&dir);
+        for (folder, tpd, skew) in [("tt_temp_27", 46.9612, 4.89), ("ss_temp_-40", 35.3587, 3.3), ("tt", 1.0, 1.0), ("tt_sample_3", 2.0, 2.0)] {
+            std::fs::create_dir_all(dir.join(folder)).unwrap();
+            std::fs::write(dir.join(folder).join("run.log"), format!("Note: a run\ntplh_ns = 1\ntpd_ns = {tpd}\nskew_pct = {skew}\n")).unwrap();
+        }
+    };
+    fresh();
+    assert_eq!(check::read_runs(&dir).unwrap(), vec![row("ss", -40.0, 35.3587, 3.3), row("tt", 27.0, 46.9612, 4.89)]);
+
+    let garbled: [(&str, Box<dyn Fn()>); 4] = [
+        ("not a run folder", Box::new(|| std::fs::create_dir_all(dir.join("tt-27")).unwrap())),
+        ("the temperature is not a number", Box::new(|| std::fs::create_dir_all(dir.join("ff_temp_hot")).unwrap())),
+        ("prints no skew_pct", Box::new(|| std::fs::write(dir.join("ss_temp_-40/run.log"), "tpd_ns = 35.3\n").unwrap())),
+        ("cannot read the run's log", Box::new(|| std::fs::remove_file(dir.join("ss_temp_-40/run.log")).unwrap())),
+    ];
+    for (why, spoil) in garbled {
+        fresh();
+        spoil();
+        let msg = format!("{:#}", check::read_runs(&dir).expect_err(why));
+        assert!(msg.contains(why), "{why}: {msg}");
+    }
+    fresh();
+    std::fs::remove_dir_all(dir.join("tt_temp_27")).unwrap();
+    std::fs::remove_dir_all(dir.join("ss_temp_-40")).unwrap();
+    assert!(format!("{:#}", check::read_runs(&dir).unwrap_err()).contains("no run of the delay bench"));
+    assert!(format!("{:#}", check::read_runs(&dir.join("none")).unwrap_err()).contains("signoff run first"));
 }
 
 // MODEL

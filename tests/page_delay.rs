@@ -92,7 +92,7 @@ fn a_schematic_run_gives_a_page_that_says_so() {
 fn n_and_the_load_come_from_the_sizing() {
     let run = run_folder("sizing", "report.json");
     let m = page::build(&paths(&run)).unwrap().markdown;
-    assert!(m.contains("NMOS diode MB3 8:1"), "the test sizing draws N = 8");
+    assert!(m.contains("NMOS diode MB3 16:1"), "the test sizing draws N = 16");
     assert!(m.contains("MCN, 14 × dnc of 0.5/0.5 µm") && m.contains("MCP, 6 × dpc of 0.5/0.5 µm"));
     let mut p = paths(&run);
     p.sizing = run.join("no_sizing.toml");
