@@ -130,16 +130,16 @@ finding that no run has shown met yet keeps a row in signoff/pending.
      - high
      - The starving devices mirror the 100 nA diodes N:1 upward. The spec
        refuses ``stage_min`` below 8, and ``ditsize solve`` raises N until
-       2 fF more on every node moves the delay by at most 5 % (N = 9, about
-       56 fF a node). The inverter and its load are drawn compact, OUT on
+       2 fF more on every node moves the delay by at most 5 % (N = 16
+       from the spec's least N, about 95 fF a node). The inverter and its load are drawn compact, OUT on
        li1 and met1 within each ring, and flow/passes.sh fits the load
        again to the wiring from ``signoff extract`` until it holds.
      - Test ``n_below_eight_is_refused_at_its_key``.
-       ``make BLOCK=delay_stage`` (docs/delay_stage-sizing.md): +4.6 % at
-       N = 9 against +5.3 % at N = 8; four passes, 16.74 fF of wiring a
-       node, load 13/7 to 12/2 units. ``signoff run
-       signoff/delay_stage.toml`` on 564195c: 47.39 ns at tt, 27 °C and
-       36.93..62.46 ns over the corners on the extracted cells.
+       ``make BLOCK=delay_stage`` (docs/delay_stage-sizing.md): +2.8 % at
+       N = 16; five passes, 24.10 fF of wiring a node, load 26/16 to 32/1
+       units. ``signoff run signoff/delay_stage.toml`` on ee336a3:
+       46.58 ns at tt, 27 °C and 36.82..64.14 ns over the corners on a
+       running line of the extracted cells.
    * - R12
      - One ngspice run per device, length, corner and temperature is about
        240 runs, and a fault in the Rust would rebuild them.
@@ -165,10 +165,9 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        one gating run joins IOUT to IBIAS.
      - benches/delay.sp draws 100 nA out of IBIAS. benches/joined.sp joins
        iref100n's IOUT to IBIAS with nothing between them (project row
-       tpd_joined): ``signoff run signoff/delay_stage.toml`` on 564195c
-       reads 47.38 ns at tt, 27 °C on both blocks' extracted cells,
-       against 47.39 ns with the ideal sink (on the schematics before the
-       layout, 48.44 against 48.45 ns, IBIAS at 0.735 V).
+       tpd_joined): ``signoff run signoff/delay_stage.toml`` on ee336a3
+       reads 46.57 ns at tt, 27 °C on a running line of both blocks'
+       extracted cells, against 46.58 ns with the ideal sink.
    * - D2
      - The line row runs at 27 °C only and the tc row at 1.8 V only, so a
        cascode out of saturation at 1.62 V and −40 °C passes both (case 2
@@ -275,9 +274,10 @@ finding that no run has shown met yet keeps a row in signoff/pending.
        and VBP sped its stage by 13..15 %, so a running line reached
        73.2 ns at ff, 85 °C.
      - high
-     - delay.tpd_ns is read on a running line, and the passes aim it at
-       47.2 ns.
-     - See docs/delay_stage.md.
+     - delay.tpd_ns is read on a running line; the passes aim it at
+       46.2 ns, N = 16.
+     - ``signoff run``: 36.82..64.14 ns
+       (docs/attempts/delay_stage-tpd_corners.md).
    * - W1
      - Butted arrays leave 0.25 µm between p+ taps (difftap.3 asks 0.27 µm),
        and the start cell's tap is 0.125 µm from MS1's n-well.

@@ -6,7 +6,8 @@
 //! current of its two devices in series against the stage's input and
 //! output, on a 20 mV grid. A node's capacitance against its voltage is the
 //! load's, the next inverter's C_gg and the own inverter's drains, from
-//! build/tables/cap.csv. The chain is driven by a 1 ns edge as in
+//! build/tables/cap.csv. The chain is driven from rest by a 1 ns edge,
+//! with VBN and VBP held where they rest, as on the running line of
 //! benches/delay.sp, and the middle stage's delays are read 50 % to 50 %.
 //! Since the inverter conducts both starved currents while its input is
 //! between its two switching points, the delay holds the swing from the
@@ -23,7 +24,7 @@ pub const GRID: usize = 91;
 /// Stages of the chain, and the one measured (counted from 1).
 pub const STAGES: usize = 5;
 pub const MEASURED: usize = 3;
-/// The input edge (s), as the bench's pulse.
+/// The input edge (s), as the bench's square wave.
 pub const EDGE_S: f64 = 1e-9;
 /// Integration: the most a node moves in one step (V), and the longest step (s).
 const DV_MAX: f64 = 2e-3;

@@ -10,7 +10,7 @@ use std::path::Path;
 /// to its successor through the next. The predecessor swings the other way
 /// while the node makes its first half swing, which doubles that part, and
 /// the successor waits for the node to pass its trip point. The chain of
-/// benches/delay.sp gives 3.15 (docs/delay_stage-coupling.sp).
+/// the burst bench (benches/burst.sp) gave 3.15 (docs/delay_stage-coupling.sp).
 pub const COUPLING_WEIGHT: f64 = 3.0;
 
 /// The wiring of the asked nets: each net's capacitance to every other net,

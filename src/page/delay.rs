@@ -309,7 +309,7 @@ N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load t
     writeln!(m)?;
     write!(
         m,
-        "Unless a row says otherwise, a corner is at {} V and {} °C. The delay bench (benches/delay.sp) runs a line of five stages after one {bias}, which an ideal {} nA sink biases, and measures the middle stage from 50 % to 50 % of VDD while the line runs: the first stage is driven from t = 0 by a 500 ns square wave with 1 ns edges, and tplh and tphl are the means over periods 27 to 30 of a 15.2 µs run, once VBN and VBP have settled (periods 27 and 30 agree within 0.5 %). The joined bench (benches/joined.sp) runs the same line with {bias} biased from iref100n's IOUT instead, with nothing between them. The burst bench (benches/burst.sp) measures the same chain on the first edges after a rest, which the mismatch row reads. Those edges pull VBN and VBP, so that it reads faster than the running line.",
+        "Unless a row says otherwise, a corner is at {} V and {} °C. The delay bench (benches/delay.sp) runs a line of five stages after one {bias}, which an ideal {} nA sink biases, and measures the middle stage from 50 % to 50 % of VDD while the line runs: the first stage is driven from t = 0 by a 500 ns square wave with 1 ns edges, and tplh and tphl are the means over periods 27 to 30 of a 15.2 µs run, once VBN and VBP have settled (periods 27 and 30 agree within 0.5 %). The joined bench (benches/joined.sp) runs the same line with {bias} biased from iref100n's IOUT instead, with nothing between them.",
         plain(nominal.vdd),
         plain(nominal.temp),
         plain(s.iref_na)
@@ -317,6 +317,7 @@ N is `ditsize solve`'s, and the sizing passes (flow/passes.sh) re-fit the load t
     if let Some((corner, v)) = &joined {
         write!(m, " There IBIAS rests at {} V at {corner}.", fmt(*v))?;
     }
+    write!(m, " The burst bench (benches/burst.sp) measures the same chain on the first edges after a rest, which the mismatch row reads. Those edges pull VBN and VBP, so that it reads faster than the running line.")?;
     writeln!(m)?;
     writeln!(m)?;
 

@@ -9,7 +9,8 @@ Untrimmed 48ppm/°C All MOS Current Reference Circuit" (Monga and Halonen),
 section II, Fig. 1, at 100 nA and 1.8 V. Second: **delay_stage**, a
 current-starved DLL delay stage with its bias cell delay_bias, sized from
 the same tables, laid out by the same tiler and sized a second time on its
-extracted wiring (docs/delay_stage.md, docs/delay_stage-datasheet.md).
+extracted wiring and on the delay of a running line
+(docs/delay_stage.md, docs/delay_stage-datasheet.md).
 
 ## Datasheet
 
@@ -77,8 +78,8 @@ signoff/iref100n.toml.
 | psrr-noise | `make psrr-noise` | an op dump of the schematic (benches/opdump.sp), the extracted netlist, the run's values.csv | the hand estimates of PSRR and noise at 1 kHz (docs/iref100n-psrr-noise.md); exit 1 unless each is within 2x of the run's psrr_1k and noise_1k at tt |
 | crossings | `make crossings` (benches/crossings.sh), not run by CI | the extracted top cell | the op and line benches at the crossings of process, temperature and supply: docs/iref100n-crossings.csv |
 | capacitance tables | `make tables` (tables/cap_run.sh, one ngspice run a flavour and corner, then `ditsize cap-tables`) | the unit list, tables/cap.sh, the kit's models | build/tables/cap.csv: C_gg and the drain's capacitance of every drawn unit at 0..1.8 V, -40, 27 and 85 °C |
-| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, flow/passes.sh, `ditsize netlist`, `ditsize tile`, `ditsize assemble`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for the spec's aim at tt, 27 °C with the least predicted skew, re-fitted on the extracted wiring and the running line's delay), the sizing report with the passes (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage), the two top cells build/gds/delay_stage.gds and delay_bias.gds with their arrays and LEF (the inverter and load drawn compact, src/layout/compact.rs) |
-| passes | flow/passes.sh BLOCK SPEC 6 (part of `make BLOCK=delay_stage`) | the solver's sizing, the unit GDS | each pass in build/delay_stage/passes/K: netlist, tile, assemble, `signoff extract` of delay_stage, `signoff sim` of benches/delay.sp (the running line) at tt, 27 °C on the extracted cells, then `ditsize resize specs/delay_stage.toml --sizing S --extracted E --sim F --out NEXT --report R`, which reads the wiring of OUT, IN, sn and sp (src/delay/wiring.rs), scales the model by the bench's delay over the model's and fits the load again; stops when the running line lies within 1 % of the aim, exit 1 after six passes |
+| delay stage | `make BLOCK=delay_stage` (`ditsize solve specs/delay_stage.toml`, flow/passes.sh, `ditsize netlist`, `ditsize tile`, `ditsize assemble`) | spec (its `[delay]` and `[fixed]`), tables, capacitance table | build/delay_stage/sizing.toml (N and the load for the spec's aim at tt, 27 °C, re-fitted on the extracted wiring and the running line's delay), the sizing report with the passes (docs/delay_stage-sizing.md), build/views/delay_stage/delay_stage.spice (delay_bias and delay_stage), the two top cells build/gds/delay_stage.gds and delay_bias.gds with their arrays and LEF (the inverter and load drawn compact, src/layout/compact.rs) |
+| passes | flow/passes.sh BLOCK SPEC 6 (part of `make BLOCK=delay_stage`) | the solver's sizing, the unit GDS | each pass in build/delay_stage/passes/K: netlist, tile, assemble, `signoff extract` of delay_stage, `signoff sim` of benches/delay.sp (the running line) at tt, 27 °C on the extracted cells, then `ditsize resize specs/delay_stage.toml --sizing S --extracted E --sim F --out NEXT --report R`, which reads the wiring of OUT, IN, sn and sp (src/delay/wiring.rs), scales the model by the bench's delay over the model's and draws, of the loads within 1 % of the aim, the one the model spreads least over the corners; stops when the running line lies within 1 % of the aim, exit 1 after six passes |
 | delay-predict | `make BLOCK=delay_stage delay-predict`, after `signoff run signoff/delay_stage.toml` | sizing, tables, the run's extracted stage and its delay bench at every corner and temperature (build/signoff/delay_stage/spec/delay) | exit 1 unless the model's delay, with the extracted wiring, lies within 15 % of the running line's at tt, 27 °C, and VBN, VBP and the inverter's trip point within 50 mV of one ngspice op; every point printed (src/delay/check.rs) |
 | ring | `make BLOCK=delay_stage ring` (`RING_CORNERS=tt,ss,ff,sf,fs` for every corner), not run by CI | the extracted cells | benches/ring.sp and benches/delay.sp through `signoff sim`; exit 1 unless the ring's frequency is within 10 % of 1/(10 tpd) at tt, 27 °C (`ditsize ring-check`, src/delay/ring.rs; docs/delay_stage-ring.md) |
 
@@ -133,7 +134,8 @@ about 1.2 V without modelling the start-up.
 ## Not met yet
 
 signoff/pending lists every row of the specification not yet met: the
-delay stage's skew, and the ring's miss of 1/(10 tpd) (docs/delay_stage.md).
+delay stage's skew and its mismatch stretch row, and the ring bench's
+settling guard, which the ring misses at N = 16 (docs/delay_stage.md).
 
 ## Files
 

@@ -120,13 +120,16 @@ The verdict of the run is SIGNOFF PASS. The top cell's LVS reads: 171 devices an
 These items of signoff/pending are open, each with its reason:
 
 - `ditsize:rc:iref100n`: tool: signoff's R/C extraction of the top cell reduces each rail to a dense network (169 276 resistors on the present layout); on the layout before the re-arm (220 974 resistors) one ngspice op took 204 s with KLU and a 1 ms start-up transient about 13 min, hours for the benches; the benches run on the C extraction and `make rc-check` (one op at tt on both extractions, Iref and Idd within 1 %) stands in: -0.18 % and -0.19 %
-- `delay_stage:spec:skew`: 44.7 % at fs, 85 C, 39.7 % at ff, 85 C, 30.2 % at sf, -40 C and 24.8 % at tt, 85 C on the extracted cells against at most 20 %: the signed skew spans 75 points over the corners and temperatures (45 on the schematic), the load split only shifts it, and the wiring of the inner nodes sn and sp (about 19 and 22 fF) adds about 25 of those points (docs/delay_stage.md; attempts in docs/attempts/delay_stage-skew.md)
-- `misses:delay_stage_ring`: `make BLOCK=delay_stage ring` (not in CI): on the extracted cells the five-stage ring runs at 1.830 MHz at tt, 27 C, 13.3 % below 1/(10 tpd) = 2.110 MHz from the delay bench (limit 10 %); the delay bench's burst of edges pulls VBN and VBP and speeds its middle stage up, which a line that switches all the time does not see (docs/delay_stage-ring.md)
+- `delay_stage:spec:skew`: 54.0 % at fs, 85 C, 46.5 % at ff, 85 C, 40.0 % at fs, 27 C and 37.1 % at fs, -40 C on the extracted cells against at most 20 %, 8 of 15 points outside: the signed skew (tphl - tplh)/tpd spans 65 points, from -11.3 % (sf, -40 C) to +54.0 % (fs, 85 C); the load is nearly all NMOS (32 dnc + 1 dpc), drawn for the spread of the delay that tpd_corners needs, and no load split brings the skew near 20 % (docs/delay_stage.md; attempts in docs/attempts/delay_stage-skew.md)
 - `ditsize:predict:detuned_cold_end`: `make predict`: at S7 x 1.3 (the n7 unit 1.3 um wide) the model's Iref(-40)/Iref(27) - 1 is +0.42 % against +0.02 % in ngspice, far past 2x, since the simulated cold end sits near zero: the tables measure the n7 unit at 1 um only and the model scales its current by 1.3; the final sizing's figures all hold (box TC 175 against 184 ppm/C, both ends within 1.2x)
 - `ditsize:variant:25n`: the 25 nA variant is not built yet
 - `ditsize:variant:400n`: the 400 nA variant is not built yet
+- `iref25n:*`: the 25 nA variant's rows, cells and faults, until built and met
+- `iref400n:*`: the 400 nA variant's rows, cells and faults, until built and met
 - `ditsize:dll`: the full DLL with phase detector is not built yet
 - `ditsize:sg13g2`: the port of the flow to ihp-sg13g2 is not built yet
+- `misses:delay_stage_ring`: `make BLOCK=delay_stage ring` (not in CI) fails on the ring bench's own guard at N = 16: on the extracted cells at tt, 27 C the ring's period still moves from 474.75 to 478.32 ns (0.75 %, limit 0.5 %) between its 12th and 20th rising edge, as the larger starved current pulls VBN and VBP further at the start; one tenth of that period, 47.5..47.8 ns, lies within 3 % of the running line's 46.58 ns (limit 10 %) (docs/delay_stage-ring.md)
+- `stretch:delay_stage:tpd_mismatch`: sigma/mean of the burst bench's delay over 30 mismatch samples at tt is 0.1089 against at most 0.03, mostly from the bias chain's short 1 x 2 um and 4 x 2 um units at 100 nA (docs/delay_stage.md)
 
 ## The run behind this page
 
