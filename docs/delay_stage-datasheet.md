@@ -115,6 +115,6 @@ signoff/pending lists these items of delay_stage as open, each with its reason:
 
 ## The run behind this page
 
-Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit ee336a3 with uncommitted changes to README.md, doc/design_review.rst, docs/delay_stage-ring.md, docs/delay_stage.md, docs/iref100n-datasheet.md, signoff/pending, src/delay/model.rs, src/delay/wiring.rs, src/page/delay.rs.
+Every figure above comes from `signoff run signoff/delay_stage.toml` (signoff 1.6c, SIGNOFF OPEN), read from build/signoff/delay_stage/report.json and spec/values.csv and the benches' logs. The page was written on commit c05becc with uncommitted changes to docs/iref100n-datasheet.md, signoff/pending.
 
 signoff's report does not name the commit it ran on. Each of the run's 38 inputs (benches, GDS, views, fault patches) equals the file in the tree the page was written from, so the figures are those of this design, even where the run was made on an earlier commit.

@@ -130,6 +130,11 @@ These items of signoff/pending are open, each with its reason:
 - `ditsize:sg13g2`: the port of the flow to ihp-sg13g2 is not built yet
 - `misses:delay_stage_ring`: `make BLOCK=delay_stage ring` (not in CI) fails on the ring bench's own guard at N = 16: on the extracted cells at tt, 27 C the ring's period still moves from 474.75 to 478.32 ns (0.75 %, limit 0.5 %) between its 12th and 20th rising edge, as the larger starved current pulls VBN and VBP further at the start; one tenth of that period, 47.5..47.8 ns, lies within 3 % of the running line's 46.58 ns (limit 10 %) (docs/delay_stage-ring.md)
 - `stretch:delay_stage:tpd_mismatch`: sigma/mean of the burst bench's delay over 30 mismatch samples at tt is 0.1089 against at most 0.03, mostly from the bias chain's short 1 x 2 um and 4 x 2 um units at 100 nA (docs/delay_stage.md)
+- `stretch:iref100n:tc_stretch`: box TC 191.6..217.5 ppm/C over the five corners, worst at sf, against at most 100 (`signoff run signoff/iref100n.toml` on b982e8b; docs/attempts/tc_stretch.md)
+- `stretch:iref100n:tc_mismatch`: mean box TC of 30 mismatch samples at tt 214.0 ppm/C against at most 100 (the same run)
+- `stretch:iref100n:area`: 91912 um2, the bounding box of iref100n, against at most 20000 (the same run)
+- `stretch:iref100n:psrr_1k`: -31.35 dB at ss (-32.35 at ff) against at most -40: the wiring capacitance on VP (docs/iref100n-psrr-noise.md; the same run)
+- `stretch:iref100n:brownout_settle`: 358.8 us at sf, -40 C against at most 200 after the dip to 0.6 V (the same run)
 
 ## The run behind this page
 
